@@ -1,0 +1,50 @@
+# gailad: build, benches and checks. `make` runs the main job (the whole bench at typical);
+# `make check` installs what it uses, runs the tests and `signoff run` on each configuration.
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BUILD := build
+VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
+RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
+
+.PHONY: all whole rtl deps test check signoff blocks corners crossings clean
+
+all: whole
+
+whole: rtl
+	signoff sim signoff/gailad.toml whole --corner tt
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s gailad_cal_cosim $(RTL)
+
+# what CI installs: Debian and PyPI packages the project uses
+deps:
+	@if ! command -v iverilog >/dev/null || ! command -v ngspice >/dev/null || ! command -v signoff >/dev/null; then \
+	  echo "deps: iverilog, ngspice and signoff must be on PATH"; exit 1; fi
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@rc=0; for c in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$c || rc=1; \
+	  echo "signoff run $$c: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
+	done; \
+	$(PYTHON) scripts/bench_minutes.py $(CONFIGS) || rc=1; \
+	exit $$rc
+
+check: deps test signoff
+
+# block benches at typical (design aids, outside CI)
+BLOCK_BENCHES := ota integ comp dac dac_servo_loop lvlshift bias phases
+blocks: rtl
+	@for b in $(BLOCK_BENCHES); do signoff sim signoff/blocks.toml $$b --corner tt || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,76 @@
+gailad ac bench: the whole analog filter, trim held at mid-code; DC gain and three tones
+* Prints the gains measured on OUT sampled at the end of phi2 (benches/measure.py ac runs after
+* the deck): gain_100k_err_db, gain_500k_err_db, atten_2mhz_db against design/ladder.py.
+* Timeline: supplies ramp 0..1 us, clocks from 1 us; +0.1 V then -0.1 V differential DC; a
+* 500 kHz tone; then 100 kHz and 2 MHz together (2 MHz is the 20th harmonic of 100 kHz: nothing
+* falls on either bin). Each segment settles 5 us (50 cycles) before its window; every window holds
+* whole periods. Input through 1 kohm per side, output loaded with 1 pF per side.
+
+.include cells/gailad.sp
+
+.param t_clk=1u
+.param a_dc1=0.1 a_dc2=-0.1
+.param t_dc2=8u t_dc1_m0=6.5u t_dc1_m1=8u
+.param t_b=14u t_dc2_m0=12.5u t_dc2_m1=14u
+.param f_b=500k a_b=0.15 t_b_m0=19u t_b_m1=23u
+.param t_c=23u f_c1=100k a_c1=0.1 f_c2=2Meg a_c2=0.15 t_c_m0=28u t_c_m1=38u
+.param t_stop=38u
+
+* supplies from zero
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddh vddh 0 pwl(0 0 1u {vddh})
+vvss vss 0 0
+
+* PHI1 high 2..48 ns, PHI2 52..98 ns, 0.5 ns edges, 100 ohm; CLK rises at the period's start
+vphi1 phi1s 0 pulse(0 {vddh} {t_clk+2n} 0.5n 0.5n 45.5n 100n)
+vphi2 phi2s 0 pulse(0 {vddh} {t_clk+52n} 0.5n 0.5n 45.5n 100n)
+vclk clks 0 pulse(0 {vdd} {t_clk-0.25n} 0.5n 0.5n 49.5n 100n)
+rphi1 phi1s phi1 100
+rphi2 phi2s phi2 100
+rclk clks clk 100
+
+* differential input around VDD/2 through 1 kohm per side
+bsd srcd 0 v = {a_dc1}*(1-u(time-{t_dc2})) + {a_dc2}*u(time-{t_dc2})*(1-u(time-{t_b}))
++ + {a_b}*sin(2*pi*{f_b}*(time-{t_b}))*u(time-{t_b})*(1-u(time-{t_c}))
++ + ({a_c1}*sin(2*pi*{f_c1}*(time-{t_c})) + {a_c2}*sin(2*pi*{f_c2}*(time-{t_c})))*u(time-{t_c})
+bsp srcp 0 v = v(vdd)/2 + v(srcd)/2
+bsn srcn 0 v = v(vdd)/2 - v(srcd)/2
+rinp srcp inp 1k
+rinn srcn inn 1k
+
+* trim at mid-code (64), no dither; CAL, CONN, SWAP, CMP_EN low (normal operation)
+vt6 t6 0 {vdd}
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 0
+vdi dith 0 0
+vcal cal 0 0
+vcon conn 0 0
+vswp swap 0 0
+vcen cmpen 0 0
+
+xdut inp inn outp outn phi1 phi2 clk t0 t1 t2 t3 t4 t5 t6 dith cal conn swap cmpen cmp vdd vddh vss gailad
+* the next stage: 1 pF per side
+cloadp outp 0 1p
+cloadn outn 0 1p
+ccmp cmp 0 5f
+
+.options interp
+.tran 1n {t_stop}
+.save v(phi2) v(outp) v(outn) v(srcp) v(srcn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let outd = v(outp) - v(outn)
+let ind = v(srcp) - v(srcn)
+let outcm = (v(outp) + v(outn))/2
+let phi2 = v(phi2)
+wrdata ac.data phi2 outd ind outcm
+echo "simulated: whole analog filter (transistors), trim code 64, supplies from 0, 38 us transient"
+.endc
+.end

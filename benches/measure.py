@@ -1,0 +1,347 @@
+#!/usr/bin/env python3
+"""gailad bench measurements: reads a deck's sampled data and prints figures as "name = number".
+
+    python3 benches/measure.py ac    [RUN_DIR]   gains of the ac bench
+    python3 benches/measure.py whole [RUN_DIR]   offset, calibration time, gain and supply of the whole bench
+
+RUN_DIR defaults to $SIGNOFF_DIR. The deck that ran (RUN_DIR/run.sp) gives the timeline: every
+`.param t_... / f_... / a_...` line, and vdd. The data file (RUN_DIR/ac.data or whole.data) is
+ngspice `wrdata` output with one time column and a header of vector names.
+
+OUT is read as the filter drives it to the next stage: sampled 1 ns before each falling edge of
+PHI2 (the end of phi2, when INTEG3 holds), so the samples compare with the z-domain design values of
+design/ladder.py. A gain is a single-bin DFT over whole periods of the tone, output over input,
+both sampled at those instants. Any missing file, column or parameter, a window without whole
+periods, or a failed consistency check stops with an error and exit status 1: nothing is printed as
+a figure then.
+"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "design"))
+import ladder  # noqa: E402
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- reading
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+          "f": 1e-15}
+
+
+def spice_number(s):
+    """A SPICE number with an optional scale suffix (1u, 2Meg, 38e-6)."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", s.lower())
+    if not m:
+        raise MeasureError("not a number: %r" % s)
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
+def read_params(deck_path):
+    """Every `.param name=value` (numbers only) in the deck that ran; later lines win."""
+    if not os.path.isfile(deck_path):
+        raise MeasureError("deck not found: %s" % deck_path)
+    return read_params_text(open(deck_path, encoding="utf-8", errors="replace").read())
+
+
+def read_params_text(text):
+    params = {}
+    num = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?:meg|[tgkmunpf])?"
+    for line in text.lower().splitlines():
+        if not line.startswith(".param"):
+            continue
+        for name, val in re.findall(r"(\w+)\s*=\s*(%s)(?![\w.])" % num, line[6:]):
+            params[name.lower()] = spice_number(val)
+    return params
+
+
+def need(params, *names):
+    out = []
+    for n in names:
+        if n not in params:
+            raise MeasureError("deck has no .param %s" % n)
+        out.append(params[n])
+    return out if len(out) > 1 else out[0]
+
+
+def read_wrdata(path):
+    """ngspice wrdata with wr_singlescale and wr_vecnames: header of names, then numeric rows."""
+    if not os.path.isfile(path):
+        raise MeasureError("data file not found: %s" % path)
+    with open(path, encoding="utf-8", errors="replace") as f:
+        header = f.readline().split()
+        if not header:
+            raise MeasureError("data file %s is empty" % path)
+        rows = []
+        for i, line in enumerate(f, 2):
+            parts = line.split()
+            if not parts:
+                continue
+            if len(parts) != len(header):
+                raise MeasureError("%s line %d: %d columns, header has %d" % (path, i, len(parts), len(header)))
+            try:
+                rows.append([float(p) for p in parts])
+            except ValueError:
+                raise MeasureError("%s line %d: not a number" % (path, i))
+    if len(rows) < 10:
+        raise MeasureError("data file %s has too few rows (%d)" % (path, len(rows)))
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise MeasureError("data file %s holds nan or inf" % path)
+    if not np.all(np.diff(a[:, 0]) > 0):
+        raise MeasureError("data file %s: time does not increase" % path)
+    names = [re.sub(r"^v\((.*)\)$", r"\1", n.lower()) for n in header]
+    return {name: a[:, k] for k, name in enumerate(names)}
+
+
+def col(data, name):
+    if name not in data:
+        raise MeasureError("data has no column %s (has %s)" % (name, ", ".join(sorted(data))))
+    return data[name]
+
+
+# ---------------------------------------------------------------- signal helpers
+
+def edges(t, x, level, kind):
+    """Times where x crosses level, kind 'rise' or 'fall' (linear interpolation)."""
+    if kind not in ("rise", "fall"):
+        raise MeasureError("edge kind must be rise or fall")
+    above = x > level
+    if kind == "rise":
+        idx = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, x0, x1 = t[idx], t[idx + 1], x[idx], x[idx + 1]
+    return t0 + (level - x0) * (t1 - t0) / (x1 - x0)
+
+
+def end_of_phi2(t, phi2, vddh, before=1e-9):
+    """Sample instants: 1 ns before each falling edge of PHI2 (at half of VDDH)."""
+    e = edges(t, phi2, 0.5 * vddh, "fall")
+    if len(e) < 4:
+        raise MeasureError("PHI2 has %d falling edges: the clock did not run" % len(e))
+    return e - before
+
+
+def sample(t, x, instants):
+    return np.interp(instants, t, x)
+
+
+def in_window(instants, t0, t1):
+    sel = (instants >= t0) & (instants < t1)
+    if not np.any(sel):
+        raise MeasureError("no samples in window %.3g..%.3g s" % (t0, t1))
+    return sel
+
+
+def tone(y, ts, f):
+    """Complex amplitude of tone f in samples y taken every ts, over whole periods only."""
+    n = len(y)
+    periods = n * ts * f
+    if n < 4 or abs(periods - round(periods)) > 1e-3 or round(periods) < 1:
+        raise MeasureError("window of %d samples holds %.4f periods of %.6g Hz, not a whole number"
+                           % (n, periods, f))
+    k = np.arange(n)
+    return 2.0 / n * np.sum(y * np.exp(-2j * math.pi * f * ts * k))
+
+
+def tone_gain_db(t_s, out, inp, f, t0, t1, ts):
+    """Gain in dB of tone f, output over input, on samples in [t0, t1)."""
+    sel = in_window(t_s, t0, t1)
+    a_out = tone(out[sel], ts, f)
+    a_in = tone(inp[sel], ts, f)
+    if abs(a_in) == 0.0:
+        raise MeasureError("no input tone at %.6g Hz" % f)
+    if abs(a_out) == 0.0:
+        raise MeasureError("no output tone at %.6g Hz" % f)
+    return 20.0 * math.log10(abs(a_out) / abs(a_in))
+
+
+def window_mean(t_s, y, t0, t1):
+    return float(np.mean(y[in_window(t_s, t0, t1)]))
+
+
+def sample_period(t_s):
+    d = np.diff(t_s)
+    ts = float(np.median(d))
+    if np.max(np.abs(d - ts)) > 0.02 * ts:
+        raise MeasureError("sample instants are not evenly spaced (clock glitch or missing edge)")
+    return ts
+
+
+# ---------------------------------------------------------------- benches
+
+def measure_ac(run_dir):
+    p = read_params(os.path.join(run_dir, "run.sp"))
+    data = read_wrdata(os.path.join(run_dir, "ac.data"))
+    vddh = need(p, "vddh")
+    t = col(data, "time")
+    t_s = end_of_phi2(t, col(data, "phi2"), vddh)
+    ts = sample_period(t_s)
+    out = sample(t, col(data, "outd"), t_s)
+    inp = sample(t, col(data, "ind"), t_s)
+    d1, d2 = need(p, "a_dc1", "a_dc2")
+    y1 = window_mean(t_s, out, *need(p, "t_dc1_m0", "t_dc1_m1"))
+    y2 = window_mean(t_s, out, *need(p, "t_dc2_m0", "t_dc2_m1"))
+    x1 = window_mean(t_s, inp, *need(p, "t_dc1_m0", "t_dc1_m1"))
+    x2 = window_mean(t_s, inp, *need(p, "t_dc2_m0", "t_dc2_m1"))
+    if abs(x1 - x2) < 0.5 * abs(d1 - d2) or abs(d1 - d2) == 0:
+        raise MeasureError("the two DC input levels did not reach the input")
+    g_dc = (y1 - y2) / (x1 - x2)
+    if g_dc <= 0:
+        raise MeasureError("DC gain %.4g is not positive: output polarity wrong" % g_dc)
+    gain_dc_db = 20 * math.log10(g_dc)
+    w = need(p, "t_b_m0", "t_b_m1")
+    g500 = tone_gain_db(t_s, out, inp, need(p, "f_b"), w[0], w[1], ts)
+    w = need(p, "t_c_m0", "t_c_m1")
+    g100 = tone_gain_db(t_s, out, inp, need(p, "f_c1"), w[0], w[1], ts)
+    g2m = tone_gain_db(t_s, out, inp, need(p, "f_c2"), w[0], w[1], ts)
+    d = ladder.design_table()
+    fig = {
+        "gain_dc_db": gain_dc_db,
+        "gain_100k_db": g100,
+        "gain_500k_db": g500,
+        "gain_2mhz_db": g2m,
+        "design_100k_db": d["gain_100k_db"],
+        "design_500k_db": d["gain_500k_db"],
+        "gain_100k_err_db": g100 - d["gain_100k_db"],
+        "gain_500k_err_db": g500 - d["gain_500k_db"],
+        "atten_2mhz_db": gain_dc_db - g2m,
+        "out_cm_v": window_mean(t_s, sample(t, col(data, "outcm"), t_s), *need(p, "t_dc1_m0", "t_dc1_m1")),
+    }
+    return fig
+
+
+def digital(x, vdd):
+    """0/1 from an analog logic level; anything between 30% and 70% of VDD mid-window is refused."""
+    return x > 0.5 * vdd
+
+
+def code_at(data, t, instants, vdd):
+    bits = [digital(sample(t, col(data, "t%d" % k), instants), vdd) for k in range(7)]
+    return sum((1 << k) * b.astype(int) for k, b in enumerate(bits))
+
+
+def measure_whole(run_dir):
+    p = read_params(os.path.join(run_dir, "run.sp"))
+    data = read_wrdata(os.path.join(run_dir, "whole.data"))
+    vdd, vddh = need(p, "vdd", "vddh")
+    t = col(data, "time")
+    t_s = end_of_phi2(t, col(data, "phi2"), vddh)
+    ts = sample_period(t_s)
+    out = sample(t, col(data, "outd"), t_s)
+    inp = sample(t, col(data, "ind"), t_s)
+    clk_up = edges(t, col(data, "clk"), 0.5 * vdd, "rise")
+    rst_up = edges(t, col(data, "rst_n"), 0.5 * vdd, "rise")
+    done_up = edges(t, col(data, "done"), 0.5 * vdd, "rise")
+    if len(rst_up) != 1:
+        raise MeasureError("RST_N rose %d times, expected once" % len(rst_up))
+    if len(done_up) != 1:
+        raise MeasureError("DONE rose %d times: calibration did not finish" % len(done_up))
+    t_rst, t_done = rst_up[0], done_up[0]
+    t_rel = need(p, "t_rst")
+    if abs(t_rst - t_rel) > 5e-9:
+        raise MeasureError("RST_N rose at %.4g s, the deck says %.4g s" % (t_rst, t_rel))
+    cycles = int(np.sum((clk_up > t_rst) & (clk_up <= t_done)))
+    # offset before: code 64, CAL = 1, over the last microsecond of reset
+    before = window_mean(t_s, out, t_rst - 1e-6, t_rst)
+    # offset after: from DONE on, input held at common mode
+    t_tone = need(p, "t_tone")
+    t_off_end = min(t_done + need(p, "t_offset_win"), t_tone)
+    if t_off_end - t_done < 1e-6:
+        raise MeasureError("less than 1 us between DONE and the tone: no offset window")
+    after = window_mean(t_s, out, t_done, t_off_end)
+    # trim LSB from the search itself: OUT at code 64 (end of the MSB's wait) against the bit-2 trial
+    codes = code_at(data, t, t_s, vdd)
+    after_rst = t_s > t_rst
+    idx = np.nonzero(after_rst)[0]
+    first_change = idx[np.nonzero(codes[idx] != 64)[0]]
+    if len(first_change) == 0:
+        raise MeasureError("the trim code never left 64 after reset release")
+    k1 = first_change[0]
+    c2 = codes[k1]
+    if abs(c2 - 64) != 32:
+        raise MeasureError("first trial code %d is not 64 +- 32" % c2)
+    nxt = np.nonzero(codes[k1:] != c2)[0]
+    if len(nxt) == 0:
+        raise MeasureError("the bit-2 trial code was never left")
+    k2 = k1 + nxt[0]
+    y64 = float(np.mean(out[k1 - 5:k1]))
+    yb2 = float(np.mean(out[k2 - 5:k2]))
+    lsb = abs(y64 - yb2) / 32.0
+    # DR-4 sign: a larger code drives OUT negative
+    if (yb2 - y64) * (c2 - 64) >= 0:
+        raise MeasureError("trim moved OUT the wrong way: code %d -> %d, OUT %.4g -> %.4g V" % (64, c2, y64, yb2))
+    # gain at 100 kHz after calibration
+    g100 = tone_gain_db(t_s, out, inp, need(p, "f_tone"), *need(p, "t_tone_m0", "t_tone_m1"), ts)
+    d = ladder.design_table()
+    # supply: VDD and VDDH together, the larger of calibration and normal operation
+    itot = -(col(data, "ivdd") + col(data, "ivddh"))
+    cal_win = (t > t_rst + 2e-6) & (t < t_done - 1e-6)
+    run_win = (t > need(p, "t_tone_m0")) & (t < need(p, "t_tone_m1"))
+    if not np.any(cal_win) or not np.any(run_win):
+        raise MeasureError("no supply window")
+    i_cal = float(np.trapezoid(itot[cal_win], t[cal_win]) / (t[cal_win][-1] - t[cal_win][0]))
+    i_run = float(np.trapezoid(itot[run_win], t[run_win]) / (t[run_win][-1] - t[run_win][0]))
+    # switch-gate levels of the level-shifted controls: a stuck control fails here
+    levels = {}
+    for name, t_hi, t_lo in (("calh", t_done - 0.5e-6, t_done + 1e-6),
+                             ("connh", t_done - 0.5e-6, t_done + 1e-6),
+                             ("swaph", t_done - 0.5e-6, t_rst - 0.2e-6)):
+        x = col(data, name)
+        hi = float(np.interp(t_hi, t, x))
+        lo = float(np.interp(t_lo, t, x))
+        levels[name + "_high_v"] = hi
+        levels[name + "_low_v"] = lo
+        if hi < 0.9 * vddh or lo > 0.1 * vddh:
+            raise MeasureError("%s gate stuck: %.3f V when high, %.3f V when low (VDDH %.2f V)" % (name, hi, lo, vddh))
+    final_code = codes[np.nonzero(t_s > t_done)[0][0]]
+    fig = {
+        "offset_before_mv": abs(before) * 1e3,
+        "offset_before_signed_mv": before * 1e3,
+        "offset_after_mv": abs(after) * 1e3,
+        "offset_after_signed_mv": after * 1e3,
+        "cal_cycles": cycles,
+        "final_code": final_code,
+        "err": int(np.interp(t_done + 0.5e-6, t, col(data, "err")) > 0.5 * vdd),
+        "gain_100k_db": g100,
+        "gain_100k_err_db": g100 - d["gain_100k_db"],
+        "trim_lsb_mv": lsb * 1e3,
+        "trim_span_mv": 64 * lsb * 1e3,
+        "idd_cal_ma": i_cal * 1e3,
+        "idd_run_ma": i_run * 1e3,
+        "idd_ma": max(i_cal, i_run) * 1e3,
+    }
+    fig.update(levels)
+    return fig
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in ("ac", "whole"):
+        print("usage: measure.py ac|whole [RUN_DIR]", file=sys.stderr)
+        return 2
+    run_dir = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    if not run_dir:
+        print("measure.py: no RUN_DIR and no $SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        fig = (measure_ac if argv[0] == "ac" else measure_whole)(run_dir)
+    except MeasureError as e:
+        print("measure.py %s: %s" % (argv[0], e), file=sys.stderr)
+        return 1
+    for k, v in fig.items():
+        print("%s = %.6g" % (k, v))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,69 @@
+gailad whole bench: supplies from 0, reset, start-up calibration with the logic, then a 100 kHz tone
+* The whole circuit: every analog block as transistors, the calibration logic (rtl/gailad_cal.sv)
+* in d_cosim driving the analog side through kit buffers. benches/measure.py whole runs after the
+* deck and prints offset_before_mv, offset_after_mv, cal_cycles, gain_100k_err_db, idd_ma,
+* trim_lsb_mv, trim_span_mv and the CAL, CONN and SWAP gate levels.
+* Start condition (datasheet): both supplies in range, then PHI1, PHI2 and CLK run for at least
+* 10 us before RST_N rises. This bench uses exactly that minimum: supplies ramp 0..1 us, clocks
+* start at 1 us, RST_N rises at 11.025 us (mid-way between CLK edges). Input held at VDD/2 (zero differential) until t_tone.
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include cells/gailad.sp
+.include benches/cal_logic.inc
+
+.param t_clk=1u t_rst=11.025u
+.param t_offset_win=3u
+.param t_tone=58u f_tone=100k a_tone=0.15 t_tone_m0=63u t_tone_m1=73u
+.param t_stop=73u
+
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddh vddh 0 pwl(0 0 1u {vddh})
+vvss vss 0 0
+
+vphi1 phi1s 0 pulse(0 {vddh} {t_clk+2n} 0.5n 0.5n 45.5n 100n)
+vphi2 phi2s 0 pulse(0 {vddh} {t_clk+52n} 0.5n 0.5n 45.5n 100n)
+vclk clks 0 pulse(0 {vdd} {t_clk-0.25n} 0.5n 0.5n 49.5n 100n)
+rphi1 phi1s phi1 100
+rphi2 phi2s phi2 100
+rclk clks clk 100
+vrst rsts 0 pwl(0 0 {t_rst-0.25n} 0 {t_rst+0.25n} {vdd})
+rrst rsts rst_n 100
+
+bsd srcd 0 v = {a_tone}*sin(2*pi*{f_tone}*(time-{t_tone}))*u(time-{t_tone})
+bsp srcp 0 v = v(vdd)/2 + v(srcd)/2
+bsn srcn 0 v = v(vdd)/2 - v(srcd)/2
+rinp srcp inp 1k
+rinn srcn inn 1k
+
+xdut inp inn outp outn phi1 phi2 clk t0 t1 t2 t3 t4 t5 t6 dith cal conn swap cmpen cmp vdd vddh vss gailad
+xlog clk rst_n cmp t0 t1 t2 t3 t4 t5 t6 dith cal conn swap cmpen done err vdd vss gailad_cal_logic
+cloadp outp 0 1p
+cloadn outn 0 1p
+cdone done 0 5f
+cerr err 0 5f
+
+.options interp
+.tran 1n {t_stop}
+.save v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(done) v(err) v(t0) v(t1) v(t2) v(t3)
++ v(t4) v(t5) v(t6) v(dith) v(cmp) v(xdut.calh) v(xdut.connh) v(xdut.swaph) i(vvdd) i(vvddh)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let outd = v(outp) - v(outn)
+let ind = v(srcp) - v(srcn)
+let phi2 = v(phi2)
+let clk = v(clk)
+let rst_n = v(rst_n)
+let done = v(done)
+let err = v(err)
+let calh = v(xdut.calh)
+let connh = v(xdut.connh)
+let swaph = v(xdut.swaph)
+let ivdd = i(vvdd)
+let ivddh = i(vvddh)
+wrdata whole.data phi2 outd ind clk rst_n done err t0 t1 t2 t3 t4 t5 t6 calh connh swaph ivdd ivddh
+echo "simulated: whole circuit (analog blocks as transistors, logic in d_cosim), supplies from 0, 73 us"
+.endc
+.end

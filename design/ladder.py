@@ -1,0 +1,286 @@
+#!/usr/bin/env python3
+"""gailad ladder synthesis: the one source of every gain row's design value.
+
+Doubly, equally terminated Butterworth ladder (Rs = RL = 1), LDI-transformed into three
+fully differential SC integrators (INTEG1 = C1, INTEG2 = L2, INTEG3 = C3).
+
+  g_k = 2 sin((2k - 1) pi / (2 N))                  Butterworth prototype elements
+  w_c' = 2 f_s sin(pi f_c / f_s)                    LDI prewarp of the cutoff
+  C_k / C_u = g_k f_s / w_c'                        integrating capacitor over sampling unit
+
+Charge equations of the drawn phasing (n = end of phi1, n + 1/2 = end of phi2; INTEG1 and INTEG3
+transfer on phi1, INTEG2 on phi2; a_k = C_u / C_k from the drawn unit counts):
+
+  V2(n+1/2) = V2(n-1/2) + a2 [V1(n) - V3(n)]
+  V1(n+1)   = V1(n)     + a1 [Vin(n+1/2) - V1(src) - V2(n+1/2)]
+  V3(n+1)   = V3(n)     + a3 [V2(n+1/2) - V3(load)]
+
+where the source damping V1(src) is V1(n) (delayed) or V1(n+1) (delay-free), and the load damping
+V3(load) likewise. The drawn choice is source delayed, load delay-free (design review DR-11).
+The output is V3 sampled at the end of phi2 (it holds through phi2), so a gain is |H(e^jwT)|.
+
+Run it to print the design table; `--json` prints the same as JSON for the benches.
+"""
+import argparse
+import json
+import math
+import sys
+
+import numpy as np
+
+KB = 1.380649e-23
+
+# The drawn design (architecture: one cap_cmim unit; C_u = 5 units, set by noise).
+FS = 10e6
+FC = 500e3
+ORDER = 3
+CU_UNITS = 5
+UNIT_F = 40e-15          # nominal unit capacitance used for kT/C (about 5.2 um square cap_cmim)
+DAMPING = ("delayed", "delay_free")   # (source, load): the drawn phasing
+
+
+def butterworth_g(order):
+    """Elements of the equally terminated Butterworth prototype, g_1 .. g_N."""
+    if not isinstance(order, int) or order < 1:
+        raise ValueError("order must be a positive integer")
+    return [2.0 * math.sin((2 * k - 1) * math.pi / (2 * order)) for k in range(1, order + 1)]
+
+
+def prewarped_wc(fs, fc):
+    """LDI prewarp: the analogue cutoff whose LDI image falls at fc."""
+    if not (fs > 0 and 0 < fc < fs / 2):
+        raise ValueError("need 0 < fc < fs/2")
+    return 2.0 * fs * math.sin(math.pi * fc / fs)
+
+
+def ratios(fs=FS, fc=FC, order=ORDER):
+    """C_k / C_u for each integrator."""
+    wc = prewarped_wc(fs, fc)
+    return [g * fs / wc for g in butterworth_g(order)]
+
+
+def drawn_units(cu_units=CU_UNITS, fs=FS, fc=FC, order=ORDER):
+    """Integrating capacitors in whole units, nearest to the ratios."""
+    if not isinstance(cu_units, int) or cu_units < 1:
+        raise ValueError("cu_units must be a positive integer")
+    return [int(round(r * cu_units)) for r in ratios(fs, fc, order)]
+
+
+def state_space(units=None, cu_units=CU_UNITS, damping=DAMPING):
+    """(A, B, Bdac, C) of s(n+1) = A s(n) + B u(n+1/2) + Bdac q, y = C s.
+
+    s = [V1(n), V2(n-1/2), V3(n)]. Bdac is the response to a charge q (in units of C_u volts, i.e.
+    q = I T / C_u) put straight into INTEG1's summing node each period, as the trim DAC does.
+    """
+    if units is None:
+        units = drawn_units(cu_units)
+    if len(units) != 3 or any(u <= 0 for u in units):
+        raise ValueError("need three positive integrating-capacitor unit counts")
+    src, load = damping
+    for d in damping:
+        if d not in ("delayed", "delay_free"):
+            raise ValueError("damping must be 'delayed' or 'delay_free', got %r" % (d,))
+    a1, a2, a3 = (cu_units / u for u in units)
+    # V2' = V2 + a2 (V1 - V3)
+    r2 = np.array([a2, 1.0, -a2])
+    # V1' (1 + a1 [src free]) = V1 (1 - a1 [src delayed]) - a1 V2' + a1 u + a1 q
+    k1 = 1.0 + (a1 if src == "delay_free" else 0.0)
+    r1 = (np.array([1.0 - (a1 if src == "delayed" else 0.0), 0.0, 0.0]) - a1 * r2) / k1
+    b1 = a1 / k1
+    # V3' (1 + a3 [load free]) = V3 (1 - a3 [load delayed]) + a3 V2'
+    k3 = 1.0 + (a3 if load == "delay_free" else 0.0)
+    r3 = (np.array([0.0, 0.0, 1.0 - (a3 if load == "delayed" else 0.0)]) + a3 * r2) / k3
+    A = np.vstack([r1, r2, r3])
+    B = np.array([b1, 0.0, 0.0])
+    C = np.array([0.0, 0.0, 1.0])
+    return A, B, B.copy(), C
+
+
+def response(f, units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS):
+    """Complex H(e^{j 2 pi f / fs}) from Vin to V3."""
+    A, B, _, C = state_space(units, cu_units, damping)
+    z = np.exp(2j * math.pi * f / fs)
+    return complex(C @ np.linalg.solve(z * np.eye(3) - A, B))
+
+
+def gain_db(f, **kw):
+    return 20.0 * math.log10(abs(response(f, **kw)))
+
+
+def f3db(units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS):
+    """Frequency where the gain falls 3.0103 dB below DC (bisection)."""
+    dc = gain_db(0.0, units=units, cu_units=cu_units, damping=damping, fs=fs)
+    lo, hi = 1.0, fs / 2 * 0.999
+    for _ in range(100):
+        mid = 0.5 * (lo + hi)
+        if gain_db(mid, units=units, cu_units=cu_units, damping=damping, fs=fs) > dc - 10 * math.log10(2):
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def dac_transresistance(cu_f, units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS):
+    """DC output volts per ampere of differential current into INTEG1's summing nodes.
+
+    A current I into the summing node puts q = I T / C_u (in C_u volts) into INTEG1 each period.
+    With C_u in farads this gives R_eq times the DC gain of that path (R_eq / 2 for the drawn
+    phasing, R_eq = 1 / (f_s C_u)).
+    """
+    A, _, Bd, C = state_space(units, cu_units, damping)
+    dc = float(C @ np.linalg.solve(np.eye(3) - A, Bd))
+    return dc / (fs * cu_f)
+
+
+def step_settling(steps=(32, 16, 8, 4, 2, 1), tol_lsb=0.25, units=None, cu_units=CU_UNITS,
+                  damping=DAMPING, cycles=200):
+    """Cycles after a DAC step of k LSB until the output stays within tol_lsb of its final value.
+
+    Returns ({k: cycles}, overshoot fraction, cycle of the peak).
+    """
+    A, _, Bd, C = state_space(units, cu_units, damping)
+    s = np.zeros(3)
+    y = []
+    for _ in range(cycles):
+        s = A @ s + Bd
+        y.append(float(C @ s))
+    y = np.array(y)
+    final = float(C @ np.linalg.solve(np.eye(3) - A, Bd))
+    e = y / final - 1.0
+    out = {}
+    for k in steps:
+        bad = np.nonzero(np.abs(e) * k >= tol_lsb)[0]
+        out[k] = int(bad[-1]) + 2 if len(bad) else 1
+    peak = int(np.argmax(y))
+    return out, float(y[peak] / final - 1.0), peak + 1
+
+
+def branch_noise_paths(units=None, cu_units=CU_UNITS, damping=DAMPING):
+    """Per switched branch: (name, integrator index, vector that maps its injected noise voltage).
+
+    A sampled noise voltage v on a branch's C_u enters its integrator as a1 v (like that branch's
+    input). The seven branches: INTEG1 Vin, V1, V2; INTEG2 V1, V3; INTEG3 V2, V3.
+    """
+    names = [("integ1_vin", 0), ("integ1_v1", 0), ("integ1_v2", 0),
+             ("integ2_v1", 1), ("integ2_v3", 1), ("integ3_v2", 2), ("integ3_v3", 2)]
+    return names
+
+
+def ktc_noise_vrms(temp_k=300.0, cu_f=CU_UNITS * UNIT_F, f_hi=1e6, units=None, cu_units=CU_UNITS,
+                   damping=DAMPING, fs=FS, npts=2000):
+    """Differential output noise (V rms, DC..f_hi) from kT/C of the seven switched branches.
+
+    Each branch samples 4kT/C_u (differential: 2kT/C per side per cycle) once a period; that white
+    sequence (PSD 4kT/C_u / f_s one-sided x2 / 2) reaches V3 through the transfer from its
+    integrator's summing node, shaped by the drawn phasing.
+    """
+    if temp_k <= 0 or cu_f <= 0 or not (0 < f_hi <= fs / 2):
+        raise ValueError("bad noise arguments")
+    A, _, _, C = state_space(units, cu_units, damping)
+    if units is None:
+        units = drawn_units(cu_units)
+    a = [cu_units / u for u in units]
+    var = 4.0 * KB * temp_k / cu_f
+    freqs = np.linspace(0.0, f_hi, npts)
+    total = 0.0
+    for _, idx in branch_noise_paths(units, cu_units, damping):
+        # injection vector: the noise enters the integrator it feeds; for INTEG2 it also
+        # reaches INTEG1/3 through the same-cycle updates, so derive it from the state space
+        # by perturbing that integrator's equation.
+        inj = _injection_vector(idx, a, damping)
+        h2 = np.array([abs(C @ np.linalg.solve(np.exp(2j * math.pi * f / fs) * np.eye(3) - A, inj)) ** 2
+                       for f in freqs])
+        # one-sided PSD of a white sampled sequence of variance var: 2 var / fs
+        total += var * 2.0 / fs * np.trapezoid(h2, freqs)
+    return math.sqrt(total)
+
+
+def _injection_vector(idx, a, damping):
+    """State response to a unit voltage injected on one branch of integrator idx (0, 1, 2)."""
+    a1, a2, a3 = a
+    src, load = damping
+    k1 = 1.0 + (a1 if src == "delay_free" else 0.0)
+    k3 = 1.0 + (a3 if load == "delay_free" else 0.0)
+    if idx == 0:
+        return np.array([a1 / k1, 0.0, 0.0])
+    if idx == 1:
+        # V2' gets a2 v, which V1' and V3' see in the same period
+        return np.array([-a1 * a2 / k1, a2, a3 * a2 / k3])
+    if idx == 2:
+        return np.array([0.0, 0.0, a3 / k3])
+    raise ValueError("integrator index must be 0, 1 or 2")
+
+
+def design_table(cu_units=CU_UNITS, fs=FS, fc=FC):
+    units = drawn_units(cu_units, fs, fc)
+    r = ratios(fs, fc)
+    cu_f = cu_units * UNIT_F
+    settle, overshoot, peak = step_settling(units=units, cu_units=cu_units)
+    alt = ("delayed", "delayed")
+    t = {
+        "g": butterworth_g(ORDER),
+        "fs_hz": fs,
+        "fc_hz": fc,
+        "wc_prewarped_rad_s": prewarped_wc(fs, fc),
+        "ratios": r,
+        "cu_units": cu_units,
+        "units": units,
+        "ratio_error_pct": [100.0 * (u / cu_units / x - 1.0) for u, x in zip(units, r)],
+        "damping": list(DAMPING),
+        "gain_dc_db": gain_db(0.0, units=units, cu_units=cu_units, fs=fs),
+        "gain_100k_db": gain_db(100e3, units=units, cu_units=cu_units, fs=fs),
+        "gain_500k_db": gain_db(500e3, units=units, cu_units=cu_units, fs=fs),
+        "gain_2mhz_db": gain_db(2e6, units=units, cu_units=cu_units, fs=fs),
+        "f3db_hz": f3db(units=units, cu_units=cu_units, fs=fs),
+        "atten_2mhz_db": gain_db(0.0, units=units, cu_units=cu_units, fs=fs)
+        - gain_db(2e6, units=units, cu_units=cu_units, fs=fs),
+        "atten_2mhz_both_delayed_db": gain_db(0.0, units=units, cu_units=cu_units, damping=alt, fs=fs)
+        - gain_db(2e6, units=units, cu_units=cu_units, damping=alt, fs=fs),
+        "dac_transresistance_ohm": dac_transresistance(cu_f, units=units, cu_units=cu_units, fs=fs),
+        "r_eq_ohm": 1.0 / (fs * cu_f),
+        "ktc_noise_uvrms": 1e6 * ktc_noise_vrms(cu_f=cu_f, units=units, cu_units=cu_units, fs=fs),
+        "ktc_noise_mirrored_uvrms": 1e6 * ktc_noise_vrms(cu_f=cu_f, units=units, cu_units=cu_units,
+                                                         damping=("delay_free", "delayed"), fs=fs),
+        "step_overshoot_pct": 100.0 * overshoot,
+        "step_peak_cycle": peak,
+        "settle_cycles_quarter_lsb": {str(k): v for k, v in settle.items()},
+    }
+    return t
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    p.add_argument("--cu-units", type=int, default=CU_UNITS)
+    p.add_argument("--fs", type=float, default=FS)
+    p.add_argument("--fc", type=float, default=FC)
+    p.add_argument("--json", action="store_true", help="print the table as JSON")
+    a = p.parse_args(argv)
+    try:
+        t = design_table(a.cu_units, a.fs, a.fc)
+    except ValueError as e:
+        print("ladder.py: %s" % e, file=sys.stderr)
+        return 2
+    if a.json:
+        print(json.dumps(t, indent=1))
+        return 0
+    print("gailad ladder design (design/ladder.py)")
+    print("g = %s" % ", ".join("%.4f" % g for g in t["g"]))
+    print("w_c' = %.5g rad/s; ratios C/C_u = %s" % (t["wc_prewarped_rad_s"], ", ".join("%.4f" % r for r in t["ratios"])))
+    print("drawn: C_u = %d units; C1, L2, C3 = %s units; ratio error %s %%" % (
+        t["cu_units"], ", ".join(str(u) for u in t["units"]), ", ".join("%+.3f" % e for e in t["ratio_error_pct"])))
+    print("phasing: source damping %s, load damping %s" % tuple(t["damping"]))
+    for k in ("gain_dc_db", "gain_100k_db", "gain_500k_db", "gain_2mhz_db"):
+        print("%-14s %8.3f dB" % (k, t[k]))
+    print("f_-3dB         %8.1f kHz" % (t["f3db_hz"] / 1e3))
+    print("atten 2 MHz    %8.2f dB below DC (both dampings delayed: %.2f dB)" % (
+        t["atten_2mhz_db"], t["atten_2mhz_both_delayed_db"]))
+    print("DAC transresistance %.1f kohm (R_eq = %.1f kohm)" % (t["dac_transresistance_ohm"] / 1e3, t["r_eq_ohm"] / 1e3))
+    print("kT/C noise DC-1 MHz %.1f uVrms (mirrored phasing %.1f uVrms)" % (t["ktc_noise_uvrms"], t["ktc_noise_mirrored_uvrms"]))
+    print("step: overshoot %.1f %% at cycle %d; settle to 0.25 LSB: %s" % (
+        t["step_overshoot_pct"], t["step_peak_cycle"],
+        ", ".join("%s LSB %d" % (k, v) for k, v in t["settle_cycles_quarter_lsb"].items())))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
