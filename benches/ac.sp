@@ -58,14 +58,15 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 ccmp cmp 0 5f
 
-.options interp
-.tran 1n {t_stop}
+* internal steps up to 10 ns between edges; `linearize` puts the saved vectors on a 1 ns grid
+.tran 1n {t_stop} 0 10n
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+linearize v(phi2) v(outp) v(outn) v(srcp) v(srcn)
 let outd = v(outp) - v(outn)
 let ind = v(srcp) - v(srcn)
 let outcm = (v(outp) + v(outn))/2

@@ -283,14 +283,13 @@ def measure_whole(run_dir):
     # gain at 100 kHz after calibration
     g100 = tone_gain_db(t_s, out, inp, need(p, "f_tone"), *need(p, "t_tone_m0", "t_tone_m1"), ts)
     d = ladder.design_table()
-    # supply: VDD and VDDH together, the larger of calibration and normal operation
-    itot = -(col(data, "ivdd") + col(data, "ivddh"))
-    cal_win = (t > t_rst + 2e-6) & (t < t_done - 1e-6)
-    run_win = (t > need(p, "t_tone_m0")) & (t < need(p, "t_tone_m1"))
-    if not np.any(cal_win) or not np.any(run_win):
-        raise MeasureError("no supply window")
-    i_cal = float(np.trapezoid(itot[cal_win], t[cal_win]) / (t[cal_win][-1] - t[cal_win][0]))
-    i_run = float(np.trapezoid(itot[run_win], t[run_win]) / (t[run_win][-1] - t[run_win][0]))
+    # supply: VDD and VDDH together (the deck integrates their charge at every time point), the
+    # larger of calibration and normal operation
+    q = col(data, "qdd") * need(p, "c_q")
+    windows = ((t_rst + 2e-6, t_done - 1e-6), need(p, "t_tone_m0", "t_tone_m1"))
+    i_cal, i_run = [float((np.interp(b, t, q) - np.interp(a, t, q)) / (b - a)) for a, b in windows]
+    if windows[0][1] - windows[0][0] < 5e-6:
+        raise MeasureError("calibration window for the supply is shorter than 5 us")
     # switch-gate levels of the level-shifted controls: a stuck control fails here
     levels = {}
     for name, t_hi, t_lo in (("calh", t_done - 0.5e-6, t_done + 1e-6),

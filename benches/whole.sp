@@ -41,16 +41,22 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 cdone done 0 5f
 cerr err 0 5f
+* charge drawn from VDD and VDDH together, integrated at every time point on c_q (1 V per 10 nC)
+.param c_q=10n
+bqdd 0 qdd i = -i(vvdd) - i(vvddh)
+cqdd qdd 0 {c_q}
+rqdd qdd 0 1e15
 
-.options interp
-.tran 1n {t_stop}
+* internal steps up to 10 ns between edges; `linearize` puts the saved vectors on a 1 ns grid
+.tran 1n {t_stop} 0 10n
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(done) v(err) v(t0) v(t1) v(t2) v(t3)
-+ v(t4) v(t5) v(t6) v(dith) v(cmp) v(xdut.calh) v(xdut.connh) v(xdut.swaph) i(vvdd) i(vvddh)
++ v(t4) v(t5) v(t6) v(dith) v(cmp) v(xdut.calh) v(xdut.connh) v(xdut.swaph) v(qdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+linearize
 let outd = v(outp) - v(outn)
 let ind = v(srcp) - v(srcn)
 let phi2 = v(phi2)
@@ -61,9 +67,8 @@ let err = v(err)
 let calh = v(xdut.calh)
 let connh = v(xdut.connh)
 let swaph = v(xdut.swaph)
-let ivdd = i(vvdd)
-let ivddh = i(vvddh)
-wrdata whole.data phi2 outd ind clk rst_n done err t0 t1 t2 t3 t4 t5 t6 calh connh swaph ivdd ivddh
+let qdd = v(qdd)
+wrdata whole.data phi2 outd ind clk rst_n done err t0 t1 t2 t3 t4 t5 t6 calh connh swaph qdd
 echo "simulated: whole circuit (analog blocks as transistors, logic in d_cosim), supplies from 0, 73 us"
 .endc
 .end

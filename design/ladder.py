@@ -195,6 +195,60 @@ def ktc_noise_vrms(temp_k=300.0, cu_f=CU_UNITS * UNIT_F, f_hi=1e6, units=None, c
     return math.sqrt(total)
 
 
+def injected_noise_vrms(injections, f_hi=1e6, units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS,
+                        npts=2000):
+    """Differential output noise (V rms, DC..f_hi) of white sampled sequences put into the ladder.
+
+    injections: list of (kind, variance V^2 per sample): kind 0, 1, 2 adds the sample to that
+    integrator's output once a period (an OTA's settled noise left in its state); "b0", "b1", "b2"
+    put it on a sampling branch of that integrator (as a sampled input voltage, like kT/C); "out"
+    adds it straight to the sampled output.
+    """
+    A, _, _, C = state_space(units, cu_units, damping)
+    if units is None:
+        units = drawn_units(cu_units)
+    a = [cu_units / u for u in units]
+    freqs = np.linspace(0.0, f_hi, npts)
+    total = 0.0
+    for kind, var in injections:
+        if var < 0:
+            raise ValueError("a variance cannot be negative")
+        if kind == "out":
+            h2 = np.ones_like(freqs)
+        elif kind in ("b0", "b1", "b2"):
+            inj = _injection_vector(int(kind[1]), a, damping)
+            h2 = np.array([abs(C @ np.linalg.solve(np.exp(2j * math.pi * f / fs) * np.eye(3) - A, inj)) ** 2
+                           for f in freqs])
+        elif kind in (0, 1, 2):
+            inj = _injection_vector(kind, a, damping) / a[kind]
+            h2 = np.array([abs(C @ np.linalg.solve(np.exp(2j * math.pi * f / fs) * np.eye(3) - A, inj)) ** 2
+                           for f in freqs])
+        else:
+            raise ValueError("unknown injection kind %r" % (kind,))
+        total += var * 2.0 / fs * np.trapezoid(h2, freqs)
+    return math.sqrt(total)
+
+
+def dac_noise_vrms(freqs, s_i, cu_f, f_hi=1e6, units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS,
+                   npts=2000):
+    """Output noise (V rms, DC..f_hi) of a differential current noise PSD s_i (A^2/Hz, one-sided,
+    given at freqs) flowing into INTEG1's summing nodes: integrated over each period (sinc) and
+    shaped by the ladder from INTEG1's charge input to V3."""
+    freqs = np.asarray(freqs, dtype=float)
+    s_i = np.asarray(s_i, dtype=float)
+    if freqs.ndim != 1 or freqs.shape != s_i.shape or len(freqs) < 2 or np.any(s_i < 0):
+        raise ValueError("need matching frequency and PSD arrays")
+    if freqs[0] > 100.0 or freqs[-1] < f_hi:
+        raise ValueError("the PSD must span 100 Hz to f_hi")
+    A, _, Bd, C = state_space(units, cu_units, damping)
+    f = np.linspace(0.0, f_hi, npts)
+    s = np.interp(f, freqs, s_i)
+    req = 1.0 / (fs * cu_f)
+    h = np.array([abs(C @ np.linalg.solve(np.exp(2j * math.pi * x / fs) * np.eye(3) - A, Bd)) for x in f])
+    h = h * req * np.abs(np.sinc(f / fs))
+    return math.sqrt(np.trapezoid(s * h ** 2, f))
+
+
 def _injection_vector(idx, a, damping):
     """State response to a unit voltage injected on one branch of integrator idx (0, 1, 2)."""
     a1, a2, a3 = a

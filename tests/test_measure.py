@@ -172,8 +172,7 @@ def make_whole(tmp, offset_mv=12.0, lsb_mv=0.7, final_code=81, done_cycles=423, 
     if stuck:
         cols[stuck] = np.zeros_like(t)
     idd = np.where(t < t_done, i_cal, i_run)
-    cols["ivdd"] = -0.8 * idd
-    cols["ivddh"] = -0.2 * idd
+    cols["qdd"] = np.concatenate([[0.0], np.cumsum(0.5 * (idd[1:] + idd[:-1]) * np.diff(t))]) / p["c_q"]
     os.makedirs(tmp, exist_ok=True)
     open(os.path.join(tmp, "run.sp"), "w").write(deck("whole"))
     write(os.path.join(tmp, "whole.data"), cols)

@@ -1,0 +1,468 @@
+gailad loop bench: loop gain of each integrator's OTA in its transfer-phase feedback and load
+* Differential and common-mode loops of the three OTAs, each in its own integrator's transfer
+* phase, with the whole chain around it (next stages' sampling capacitors, 1 pF per side on OUT).
+* Method: Tian / Middlebrook double injection. DM: balanced probes (series voltage, shunt current)
+* between each OTA's outputs and its integrator's network. CM (the SC CMFB loop, inside the OTA):
+* a probe between the CMFB sensing plate VCS and the sinks' gates VCG of gailad_ota_core
+* (gailad_ota ties them; the network halves gailad_integ*_net are the integrators less the OTA).
+* Phases frozen: state A = phi1 (P1 = P1D = VDDH): INTEG1 and INTEG3 transfer; state B = phi2:
+* INTEG2 transfers.
+* DC paths (DR-7): 1 H across each integrating capacitor (open well below the loops' crossovers,
+* 6 Mohm at 1 MHz against C1's 0.24 Mohm; larger values
+* leave the transient matrix ill-conditioned), in series with a VDD/4 level shift so
+* that the summing nodes sit at VCMI when the outputs sit at VOCM; each CMFB node through
+* 10 Mohm (open against CC above ~100 kHz) to an
+* anchor: its VCTRL from a short clocked transient of gailad_integ1/2/3 (1.5 us, beside the
+* probed chain) at that transient's output CM, with the SC CMFB's unity slope; the sinks' gate leakage drop
+* across the 10 Mohm is added back.
+* The deck prints no figure unless every output of the probed chain sits at VOCM +- 10 mV in both
+* operating points.
+* Bias: ideal 10 uA sinks at each IBIAS (gailad_bias is not in this bench yet).
+* Prints: dm_pm_deg, cm_pm_deg (the lowest of the three loops), and dm_pm_i1..3, cm_pm_i1..3,
+* with each loop's crossover frequency echoed.
+*
+* ==== TRIM DAC SERVO: its reference servo loop (gailad_dac) joins here later; its phase
+* ==== margin is to enter the minimum that dm_pm_deg prints (see 'min_dm' in the control part).
+
+.include cells/gailad_integ1.sp
+.include cells/gailad_integ2.sp
+.include cells/gailad_integ3.sp
+.param vocm={vdd/2} vcmi={vdd/4}
+
+VDD  vdd  0 {vdd}
+VDDH vddh 0 {vddh}
+VOC  vocm 0 {vocm}
+VCM  vcmi 0 {vcmi}
+
+* ======== phases for the transient: 0/VDDH, 0.5 ns edges, 100 ohm, P1 high 2.5-48 ns,
+* P2 52.5-98 ns, P1D/P2D falling 1 ns later
+VP1  p1s  0 pulse(0 {vddh} 2n  0.5n 0.5n 45.5n 100n)
+VP1D p1ds 0 pulse(0 {vddh} 2n  0.5n 0.5n 46.5n 100n)
+VP2  p2s  0 pulse(0 {vddh} 52n 0.5n 0.5n 45.5n 100n)
+VP2D p2ds 0 pulse(0 {vddh} 52n 0.5n 0.5n 46.5n 100n)
+* the probed chain's phases: DC, altered per state
+VQ1  q1  0 {vddh}
+VQ1D q1d 0 {vddh}
+VQ2  q2  0 0
+VQ2D q2d 0 0
+
+* ======== the integrators themselves (gailad_integ1/2/3), clocked: the short transient that gives
+* each CMFB node's level; own supply and bias, switched off after the transient so that the
+* .op/.ac see only the probed chain
+VDDT vddt 0 {vdd}
+IBT1 ibt1 0 10u
+IBT2 ibt2 0 10u
+IBT3 ibt3 0 10u
+RP1  p1s  p1  100
+RP1D p1ds p1d 100
+RP2  p2s  p2  100
+RP2D p2ds p2d 100
+RTIP vocm tip 1k
+RTIN vocm tin 1k
+XT1 tip tin t2p t2n t1p t1n ts1p ts1n 0 vddh vocm vcmi ibt1 p1 p1d p2 p2d vddt vddh 0 gailad_integ1
+XT2 t1p t1n t3p t3n t2p t2n vocm vcmi ibt2 p1 p1d p2 p2d vddt vddh 0 gailad_integ2
+XT3 t2p t2n t3p t3n vocm vcmi ibt3 p1 p1d p2 p2d vddt vddh 0 gailad_integ3
+CTLP t3p 0 1p
+CTLN t3n 0 1p
+XWTP t3p 0 cparasitic c=10f
+XWTN t3n 0 cparasitic c=10f
+.ic v(t1p)={vocm} v(t1n)={vocm} v(t2p)={vocm} v(t2n)={vocm} v(t3p)={vocm} v(t3n)={vocm}
+.ic v(ts1p)={vcmi} v(ts1n)={vcmi} v(xt2.sump)={vcmi} v(xt2.sumn)={vcmi} v(xt3.sump)={vcmi} v(xt3.sumn)={vcmi}
+.ic v(xt1.xn.tpp)={vcmi} v(xt1.xn.tpn)={vcmi} v(xt2.xn.tpp)={vcmi} v(xt2.xn.tpn)={vcmi} v(xt3.xn.tpp)={vcmi} v(xt3.xn.tpn)={vcmi}
+.ic v(xt1.xota.vctrl)=0.32 v(xt2.xota.vctrl)=0.32 v(xt3.xota.vctrl)=0.32
+
+* ======== the probed chain: integrator networks and OTA cores (gailad_ota less its VCS-VCG tie)
+RIP vocm inp 1k
+RIN vocm inn 1k
+IB1 ib1 0 10u
+IB2 ib2 0 10u
+IB3 ib3 0 10u
+XN1 inp inn o2p o2n o1p o1n s1p s1n 0 vddh vocm vcmi q1 q1d q2 q2d 0 gailad_integ1_net
+XO1 s1n s1p a1p a1n ib1 vocm q1 q2 vdd vddh 0 vcs1 vcg1 gailad_ota_core
+XN2 o1p o1n o3p o3n o2p o2n s2p s2n vcmi q1 q1d q2 q2d 0 gailad_integ2_net
+XO2 s2n s2p a2p a2n ib2 vocm q2 q1 vdd vddh 0 vcs2 vcg2 gailad_ota_core
+XN3 o2p o2n o3p o3n s3p s3n vcmi q1 q1d q2 q2d 0 gailad_integ3_net
+XO3 s3n s3p a3p a3n ib3 vocm q1 q2 vdd vddh 0 vcs3 vcg3 gailad_ota_core
+* OUT load: 1 pF per side and the comparator's input
+CLP o3p 0 1p
+CLN o3n 0 1p
+XWCP o3p 0 cparasitic c=10f
+XWCN o3n 0 cparasitic c=10f
+* ---- INTEG1's summing nodes SUMP/SUMN: the trim DAC's outputs join here later
+* ---- bottom plates only shorted P to N in a transfer phase (and every plate at t = 0) float at
+* DC: 1 Tohm from every node to ground gives them a DC level (nothing at the loop's frequencies;
+* those plates then sit near 0 V rather than at the input CM, which barely moves the switches' Ron)
+.option rshunt=1e12
+* ---- OTA1: DM probes (a = OTA pin, o = network), CM probe (VCS -> VCG), DC paths
+VZ1P o1p a1p dc 0 ac 0
+VZ1N o1n a1n dc 0 ac 0
+IZ1P 0 a1p dc 0 ac 0
+IZ1N 0 a1n dc 0 ac 0
+VZC1 vcg1 vcs1 dc 0 ac 0
+IZC1 0 vcs1 dc 0 ac 0
+LF1P o1p l1p 1
+VL1P l1p s1p {vdd/4}
+LF1N o1n l1n 1
+VL1N l1n s1n {vdd/4}
+RCT1 vcg1 vct1 10meg
+VANC1 anc1 0 0
+VCMT1 cmt1 0 {vocm}
+EVC1 vct1 0 vol='v(anc1) + (v(o1p) + v(o1n))/2 - v(cmt1)'
+* ---- OTA2: DM probes (a = OTA pin, o = network), CM probe (VCS -> VCG), DC paths
+VZ2P o2p a2p dc 0 ac 0
+VZ2N o2n a2n dc 0 ac 0
+IZ2P 0 a2p dc 0 ac 0
+IZ2N 0 a2n dc 0 ac 0
+VZC2 vcg2 vcs2 dc 0 ac 0
+IZC2 0 vcs2 dc 0 ac 0
+LF2P o2p l2p 1
+VL2P l2p s2p {vdd/4}
+LF2N o2n l2n 1
+VL2N l2n s2n {vdd/4}
+RCT2 vcg2 vct2 10meg
+VANC2 anc2 0 0
+VCMT2 cmt2 0 {vocm}
+EVC2 vct2 0 vol='v(anc2) + (v(o2p) + v(o2n))/2 - v(cmt2)'
+* ---- OTA3: DM probes (a = OTA pin, o = network), CM probe (VCS -> VCG), DC paths
+VZ3P o3p a3p dc 0 ac 0
+VZ3N o3n a3n dc 0 ac 0
+IZ3P 0 a3p dc 0 ac 0
+IZ3N 0 a3n dc 0 ac 0
+VZC3 vcg3 vcs3 dc 0 ac 0
+IZC3 0 vcs3 dc 0 ac 0
+LF3P o3p l3p 1
+VL3P l3p s3p {vdd/4}
+LF3N o3n l3n 1
+VL3N l3n s3n {vdd/4}
+RCT3 vcg3 vct3 10meg
+VANC3 anc3 0 0
+VCMT3 cmt3 0 {vocm}
+EVC3 vct3 0 vol='v(anc3) + (v(o3p) + v(o3n))/2 - v(cmt3)'
+.save v(vdd) v(xt1.xota.vctrl) v(xt2.xota.vctrl) v(xt3.xota.vctrl) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n)
+.save v(o1p) v(o1n) v(a1p) v(a1n) v(vcs1) v(vcg1) v(vct1) i(vz1p) i(vz1n) i(vzc1)
+.save v(o2p) v(o2n) v(a2p) v(a2n) v(vcs2) v(vcg2) v(vct2) i(vz2p) i(vz2n) i(vzc2)
+.save v(o3p) v(o3n) v(a3p) v(a3n) v(vcs3) v(vcg3) v(vct3) i(vz3p) i(vz3n) i(vzc3) v(vddh)
+
+.control
+* ---- short clocked transient of gailad_integ1/2/3: CMFB nodes and output CMs at the end of each
+* OTA's transfer phase (INTEG1, INTEG3: phi1 ends at 1448 ns; INTEG2: phi2 ends at 1398 ns)
+tran 0.5n 1500n
+let vocmv = v(vdd)[0]/2
+set vocmv = "$&vocmv"
+meas tran vct1_t find v(xt1.xota.vctrl) at=1447n
+meas tran vct2_t find v(xt2.xota.vctrl) at=1397n
+meas tran vct3_t find v(xt3.xota.vctrl) at=1447n
+let c1 = (v(t1p) + v(t1n))/2
+let c2 = (v(t2p) + v(t2n))/2
+let c3 = (v(t3p) + v(t3n))/2
+meas tran cm1_t find c1 at=1447n
+meas tran cm2_t find c2 at=1397n
+meas tran cm3_t find c3 at=1447n
+meas tran cm1_p find c1 at=1347n
+meas tran cm2_p find c2 at=1297n
+meas tran cm3_p find c3 at=1347n
+let ok = 1
+let vddhv = v(vddh)[0]
+set vddhv = "$&vddhv"
+set anc1 = "$&vct1_t"
+set cmt1 = "$&cm1_t"
+let cmerr1 = (cm1_t - $vocmv)*1000
+echo "transient: OTA1 vctrl $&vct1_t V, output CM - VOCM $&cmerr1 mV (one cycle earlier $&cm1_p)"
+if abs(cm1_t - cm1_p) > 1m
+  let ok = 0
+  echo "OTA1: output CM not settled in the transient"
+end
+alter vanc1 dc = $anc1
+alter vcmt1 dc = $cmt1
+set anc2 = "$&vct2_t"
+set cmt2 = "$&cm2_t"
+let cmerr2 = (cm2_t - $vocmv)*1000
+echo "transient: OTA2 vctrl $&vct2_t V, output CM - VOCM $&cmerr2 mV (one cycle earlier $&cm2_p)"
+if abs(cm2_t - cm2_p) > 1m
+  let ok = 0
+  echo "OTA2: output CM not settled in the transient"
+end
+alter vanc2 dc = $anc2
+alter vcmt2 dc = $cmt2
+set anc3 = "$&vct3_t"
+set cmt3 = "$&cm3_t"
+let cmerr3 = (cm3_t - $vocmv)*1000
+echo "transient: OTA3 vctrl $&vct3_t V, output CM - VOCM $&cmerr3 mV (one cycle earlier $&cm3_p)"
+if abs(cm3_t - cm3_p) > 1m
+  let ok = 0
+  echo "OTA3: output CM not settled in the transient"
+end
+alter vanc3 dc = $anc3
+alter vcmt3 dc = $cmt3
+set ok = "$&ok"
+alter vddt dc = 0
+alter ibt1 dc = 0
+alter ibt2 dc = 0
+alter ibt3 dc = 0
+* ---- operating point, state a: anchors, then the leakage drop across RCT added back
+op
+let d1 = v(vct1) - v(vcg1)
+let a1 = $anc1 + d1
+set a1a = "$&a1"
+let d2 = v(vct2) - v(vcg2)
+let a2 = $anc2 + d2
+set a2a = "$&a2"
+let d3 = v(vct3) - v(vcg3)
+let a3 = $anc3 + d3
+set a3a = "$&a3"
+alter vanc1 dc = $a1a
+alter vanc2 dc = $a2a
+alter vanc3 dc = $a3a
+op
+let okop = 1
+let ep = (v(o1p) - $vocmv)*1000
+let en = (v(o1n) - $vocmv)*1000
+echo "state a: OTA1 outputs - VOCM $&ep $&en mV"
+if abs(ep) > 10
+  let okop = 0
+end
+if abs(en) > 10
+  let okop = 0
+end
+let ep = (v(o2p) - $vocmv)*1000
+let en = (v(o2n) - $vocmv)*1000
+echo "state a: OTA2 outputs - VOCM $&ep $&en mV"
+if abs(ep) > 10
+  let okop = 0
+end
+if abs(en) > 10
+  let okop = 0
+end
+let ep = (v(o3p) - $vocmv)*1000
+let en = (v(o3n) - $vocmv)*1000
+echo "state a: OTA3 outputs - VOCM $&ep $&en mV"
+if abs(ep) > 10
+  let okop = 0
+end
+if abs(en) > 10
+  let okop = 0
+end
+set okopa = "$&okop"
+* ---- OTA1, differential loop
+alter @vz1p[acmag] = 1
+alter @vz1n[acmag] = 1
+alter @vz1n[acphase] = 180
+ac dec 20 1k 10g
+set pv = $curplot
+let tv = -(v(a1p) - v(a1n))/(v(o1p) - v(o1n))
+alter @vz1p[acmag] = 0
+alter @vz1n[acmag] = 0
+alter @iz1p[acmag] = 1
+alter @iz1n[acmag] = 1
+alter @iz1n[acphase] = 180
+ac dec 20 1k 10g
+let i1 = -i(vz1p) + i(vz1n)
+let ti = (2 - i1)/i1
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=last
+let fref = fc/10
+meas ac tref find tdb at=fref
+meas ac phref find tph at=fref
+meas ac ph find tph at=fc
+let pm = 180 + ph - 360*floor((phref + 180)/360)
+let fcm = fc/1e6
+echo "OTA1 differential loop: crossover $&fcm MHz, |T| $&tref dB at a tenth of it, PM $&pm deg"
+set dm1 = "$&pm"
+alter @iz1p[acmag] = 0
+alter @iz1n[acmag] = 0
+* ---- OTA1, common-mode (CMFB) loop
+alter @vzc1[acmag] = 1
+ac dec 20 1k 10g
+set pv = $curplot
+let tv = -v(vcs1)/v(vcg1)
+alter @vzc1[acmag] = 0
+alter @izc1[acmag] = 1
+ac dec 20 1k 10g
+let i1 = -i(vzc1)
+let ti = (1 - i1)/i1
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=last
+let fref = fc/10
+meas ac tref find tdb at=fref
+meas ac phref find tph at=fref
+meas ac ph find tph at=fc
+let pm = 180 + ph - 360*floor((phref + 180)/360)
+let fcm = fc/1e6
+echo "OTA1 common-mode loop: crossover $&fcm MHz, |T| $&tref dB at a tenth of it, PM $&pm deg"
+set cm1 = "$&pm"
+alter @izc1[acmag] = 0
+* ---- OTA3, differential loop
+alter @vz3p[acmag] = 1
+alter @vz3n[acmag] = 1
+alter @vz3n[acphase] = 180
+ac dec 20 1k 10g
+set pv = $curplot
+let tv = -(v(a3p) - v(a3n))/(v(o3p) - v(o3n))
+alter @vz3p[acmag] = 0
+alter @vz3n[acmag] = 0
+alter @iz3p[acmag] = 1
+alter @iz3n[acmag] = 1
+alter @iz3n[acphase] = 180
+ac dec 20 1k 10g
+let i1 = -i(vz3p) + i(vz3n)
+let ti = (2 - i1)/i1
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=last
+let fref = fc/10
+meas ac tref find tdb at=fref
+meas ac phref find tph at=fref
+meas ac ph find tph at=fc
+let pm = 180 + ph - 360*floor((phref + 180)/360)
+let fcm = fc/1e6
+echo "OTA3 differential loop: crossover $&fcm MHz, |T| $&tref dB at a tenth of it, PM $&pm deg"
+set dm3 = "$&pm"
+alter @iz3p[acmag] = 0
+alter @iz3n[acmag] = 0
+* ---- OTA3, common-mode (CMFB) loop
+alter @vzc3[acmag] = 1
+ac dec 20 1k 10g
+set pv = $curplot
+let tv = -v(vcs3)/v(vcg3)
+alter @vzc3[acmag] = 0
+alter @izc3[acmag] = 1
+ac dec 20 1k 10g
+let i1 = -i(vzc3)
+let ti = (1 - i1)/i1
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=last
+let fref = fc/10
+meas ac tref find tdb at=fref
+meas ac phref find tph at=fref
+meas ac ph find tph at=fc
+let pm = 180 + ph - 360*floor((phref + 180)/360)
+let fcm = fc/1e6
+echo "OTA3 common-mode loop: crossover $&fcm MHz, |T| $&tref dB at a tenth of it, PM $&pm deg"
+set cm3 = "$&pm"
+alter @izc3[acmag] = 0
+* ---- state B: phi2 (INTEG2 transfers)
+alter vq1 dc = 0
+alter vq1d dc = 0
+alter vq2 dc = $vddhv
+alter vq2d dc = $vddhv
+* ---- operating point, state b: anchors, then the leakage drop across RCT added back
+op
+let d1 = v(vct1) - v(vcg1)
+let a1 = $anc1 + d1
+set a1b = "$&a1"
+let d2 = v(vct2) - v(vcg2)
+let a2 = $anc2 + d2
+set a2b = "$&a2"
+let d3 = v(vct3) - v(vcg3)
+let a3 = $anc3 + d3
+set a3b = "$&a3"
+alter vanc1 dc = $a1b
+alter vanc2 dc = $a2b
+alter vanc3 dc = $a3b
+op
+let okop = 1
+let ep = (v(o1p) - $vocmv)*1000
+let en = (v(o1n) - $vocmv)*1000
+echo "state b: OTA1 outputs - VOCM $&ep $&en mV"
+if abs(ep) > 10
+  let okop = 0
+end
+if abs(en) > 10
+  let okop = 0
+end
+let ep = (v(o2p) - $vocmv)*1000
+let en = (v(o2n) - $vocmv)*1000
+echo "state b: OTA2 outputs - VOCM $&ep $&en mV"
+if abs(ep) > 10
+  let okop = 0
+end
+if abs(en) > 10
+  let okop = 0
+end
+let ep = (v(o3p) - $vocmv)*1000
+let en = (v(o3n) - $vocmv)*1000
+echo "state b: OTA3 outputs - VOCM $&ep $&en mV"
+if abs(ep) > 10
+  let okop = 0
+end
+if abs(en) > 10
+  let okop = 0
+end
+set okopb = "$&okop"
+* ---- OTA2, differential loop
+alter @vz2p[acmag] = 1
+alter @vz2n[acmag] = 1
+alter @vz2n[acphase] = 180
+ac dec 20 1k 10g
+set pv = $curplot
+let tv = -(v(a2p) - v(a2n))/(v(o2p) - v(o2n))
+alter @vz2p[acmag] = 0
+alter @vz2n[acmag] = 0
+alter @iz2p[acmag] = 1
+alter @iz2n[acmag] = 1
+alter @iz2n[acphase] = 180
+ac dec 20 1k 10g
+let i1 = -i(vz2p) + i(vz2n)
+let ti = (2 - i1)/i1
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=last
+let fref = fc/10
+meas ac tref find tdb at=fref
+meas ac phref find tph at=fref
+meas ac ph find tph at=fc
+let pm = 180 + ph - 360*floor((phref + 180)/360)
+let fcm = fc/1e6
+echo "OTA2 differential loop: crossover $&fcm MHz, |T| $&tref dB at a tenth of it, PM $&pm deg"
+set dm2 = "$&pm"
+alter @iz2p[acmag] = 0
+alter @iz2n[acmag] = 0
+* ---- OTA2, common-mode (CMFB) loop
+alter @vzc2[acmag] = 1
+ac dec 20 1k 10g
+set pv = $curplot
+let tv = -v(vcs2)/v(vcg2)
+alter @vzc2[acmag] = 0
+alter @izc2[acmag] = 1
+ac dec 20 1k 10g
+let i1 = -i(vzc2)
+let ti = (1 - i1)/i1
+let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+meas ac fc when tdb=0 fall=last
+let fref = fc/10
+meas ac tref find tdb at=fref
+meas ac phref find tph at=fref
+meas ac ph find tph at=fc
+let pm = 180 + ph - 360*floor((phref + 180)/360)
+let fcm = fc/1e6
+echo "OTA2 common-mode loop: crossover $&fcm MHz, |T| $&tref dB at a tenth of it, PM $&pm deg"
+set cm2 = "$&pm"
+alter @izc2[acmag] = 0
+* ---- the lowest of the three (the DAC servo's PM joins min_dm later)
+let min_dm = min($dm1, min($dm2, $dm3))
+let min_cm = min($cm1, min($cm2, $cm3))
+let okall = $ok * $okopa * $okopb
+if okall = 1
+  echo "dm_pm_i1 = $dm1"
+  echo "dm_pm_i2 = $dm2"
+  echo "dm_pm_i3 = $dm3"
+  echo "cm_pm_i1 = $cm1"
+  echo "cm_pm_i2 = $cm2"
+  echo "cm_pm_i3 = $cm3"
+  echo "dm_pm_deg = $&min_dm"
+  echo "cm_pm_deg = $&min_cm"
+else
+  echo "FAIL: transient not settled or an output off VOCM +- 10 mV (ok $ok, state A $okopa, state B $okopb)"
+end
+.endc
+.end

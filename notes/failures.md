@@ -1,0 +1,68 @@
+# gailad: design failures
+
+Each failure met while building gailad, with its cause and fix. Newest at the end of each section.
+
+## Benches and tools
+
+- **Estimated wire load rejected.** `c1 y 0 cparasitic c=5f` stopped ngspice ("unknown parameter").
+  Cause: the kit's cparasitic is a subcircuit. Fix: instantiate it with an X prefix.
+- **Measure with a parameter threshold in .control.** `meas tran ... val={vdd/2}` inside .control
+  failed ("cannot evaluate right hand side"). Cause: braces are not expanded in control lines, and
+  `{vddh}` likewise. Fix: `.meas` lines outside .control, or read a source's value (`v(vha)[0]`).
+- **Icarus `$isunknown` on a concatenation.** The logic unit bench reported unknown outputs although
+  every bit printed 0 or 1. Cause: Icarus 13 returned true for the concatenated vector. Fix: test
+  `(^{...}) !== 1'bx`, which is exact for x and z.
+- **RST_N released on a CLK edge.** The synthetic check of cal_cycles counted 422 for 423 cycles:
+  RST_N rose at the same instant as CLK, so which edge counts was a race (in silicon too: the
+  release synchroniser could take either). Fix: the whole bench releases RST_N 25 ns after a CLK
+  edge, and cal_cycles counts CLK rising edges after the release.
+- **Inner current source names.** `i(xn.xl1.vm)` failed in ngspice. Cause: a source inside a
+  subcircuit is named `v.xn.xl1.vm`. Fix: `i(v.xn.xl1.vm)`; `$c.` in a control variable name also
+  swallows the dot, so such loops are unrolled.
+- **Parallel runs of one configuration.** Two `signoff sim` runs on the same configuration at once
+  overwrote each other's build folder. Fix: one configuration copy (one run folder) a worker.
+
+## gailad_bias
+
+- **Core stuck at 0.6 uA.** MN2's drain sat on a stray node; the core found a wrong state. Caught by
+  the bench's current check; drain moved to VGP.
+- **Divider taps reversed.** VOCM came out at 3/4 VDD. Segments reordered.
+- **Outputs moved 10-11 % over VDD 1.08-1.32 V.** The lv NMOS keeps about 15 %/V of output
+  conductance even at L = 8 um. Fix: cascode the core NMOS and the outputs from VCAS (now 2.2 %).
+- **Cascode bias VCAS.** Too low (MN1 Vds 0.07-0.13 V) spread the outputs 13-20 %; too high squeezed
+  MN2C at 1.08 V. Fix: its diode sized 0.4u/8u.
+- **Start-up not shown by removing it.** With the start-up removed, ngspice still started the core
+  after 12 us of the 1 us ramp, so "no start-up" does not leave the bias off in simulation. The
+  startup bench's failing path (DR-6) is shown with VGP held at VDD instead.
+
+## gailad_comp
+
+- **Input switches wired drain/source/gate.** The preamp inputs sat near 0.34 V. Cause: pins
+  written in the wrong order for the kit's d g s b. Fix: reordered.
+- **Wrong decision at 0.3 mV.** The NAND SR latch loaded the StrongARM outputs unevenly, by its
+  stored state. Fix: an inverter on each StrongARM output, feeding a NOR SR latch.
+- **Preamp nearly off at ss_cold.** The series PMOS enable switch on the IBIAS pin lacked gate
+  drive. Fix: one header switch at VDD shared by the diode and its mirror.
+- **Kickback 0.17 mV a side.** The latch input pair was too large. Fix: 1/0.2 um, now 0.066 mV a
+  side and 0.0003 mV differential.
+
+## gailad_dac
+
+- **Steering with one NMOS and one PMOS switch.** The cell node swung 0.45 V between states; the
+  unit current took about 1 us to move that charge, and DITHER toggling failed. Fix: NMOS switches
+  on both sides, a local inverter a bit.
+- **DITHER toggling off by -0.7 LSB.** Driven straight from DITHER, uneven edges moved charge between
+  the outputs each cycle. Fix: both switches from matched inverters, minimum size: now +0.25 LSB
+  (still open, see signoff/pending).
+- **Bench averages skewed by switching spikes.** Spikes went straight into the bench's ideal VCMI
+  sources, so averages depended on the time step. Fix: 10 kohm and 1 pF at the DAC pins in the bench.
+- **A deck that instantiates only a sub-cell gets no cells.** signoff supplies a listed cell's file
+  only when that cell is instantiated. Fix: the deck instantiates gailad_dac too.
+
+## ngspice control language
+
+- `>` and `<` in `let` are file redirections: use gt and lt.
+- `.meas` results are not vectors in batch .control; `let` vectors are lost when `op` or `ac` opens
+  a new plot (carry them with `set`); an `i(V)` that was not saved fails silently.
+- After `noise`, the current plot is the integrated one (noise2): `setplot noise1` before reading
+  `onoise_spectrum`.
