@@ -21,8 +21,14 @@ gailad loop bench: loop gain of each integrator's OTA in its transfer-phase feed
 * Prints: dm_pm_deg, cm_pm_deg (the lowest of the three loops), and dm_pm_i1..3, cm_pm_i1..3,
 * with each loop's crossover frequency echoed.
 *
-* ==== TRIM DAC SERVO: its reference servo loop (gailad_dac) joins here later; its phase
-* ==== margin is to enter the minimum that dm_pm_deg prints (see 'min_dm' in the control part).
+* The trim DAC's reference servo (gailad_dac) is the fourth feedback loop: its margin enters the
+* minimum that dm_pm_deg prints. In .ac the clocks are frozen and its switched-capacitor load would
+* pass no current, leaving the servo's follower nearly off; so (second review, R2-4) a clocked
+* transient of gailad_dac gives I_ref and V(X), the servo's own core (gailad_dac_core) is then
+* loaded with the equivalent resistance V(X)/I_ref = 1/(C_ref f_s) of that switched capacitor
+* (parasitics included), and the deck prints no figure unless that core's operating-point I_ref is
+* within 5 % of the clocked one. Loop broken between XS (follower source) and XA (servo input, a
+* gate), Middlebrook voltage injection: T = -v(XS)/v(XA). Code 64, summing nodes at VCMI.
 
 .include cells/gailad_integ1.sp
 .include cells/gailad_integ2.sp
@@ -138,10 +144,25 @@ RCT3 vcg3 vct3 10meg
 VANC3 anc3 0 0
 VCMT3 cmt3 0 {vocm}
 EVC3 vct3 0 vol='v(anc3) + (v(o3p) + v(o3n))/2 - v(cmt3)'
+* ======== trim DAC reference servo (see the header): A clocked, B its core with the equivalent load
+VDDB vddb 0 {vdd}
+IBSA vddb nbsa 2u
+XMBSA nbsa nbsa 0 0 sg13_lv_nmos w=2u l=1u
+XMOSA ibsa nbsa 0 0 sg13_lv_nmos w=2u l=1u
+IBSB vddb nbsb 2u
+XMBSB nbsb nbsb 0 0 sg13_lv_nmos w=2u l=1u
+XMOSB ibsb nbsb 0 0 sg13_lv_nmos w=2u l=1u
+XDA  0 0 0 0 0 0 vdd 0 vcmi vcmi ibsa p1 p2 vdd vddh 0 gailad_dac
+XCB  0 0 0 0 0 0 vdd 0 vcmi vcmi ibsb xsb xab vdd 0 gailad_dac_core
+VINJ xab xsb dc 0 ac 0
+VRL  xsb xrl 0
+RLB  xrl 0 2.4e6
+
 .save v(vdd) v(xt1.xota.vctrl) v(xt2.xota.vctrl) v(xt3.xota.vctrl) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n)
 .save v(o1p) v(o1n) v(a1p) v(a1n) v(vcs1) v(vcg1) v(vct1) i(vz1p) i(vz1n) i(vzc1)
 .save v(o2p) v(o2n) v(a2p) v(a2n) v(vcs2) v(vcg2) v(vct2) i(vz2p) i(vz2n) i(vzc2)
 .save v(o3p) v(o3n) v(a3p) v(a3n) v(vcs3) v(vcg3) v(vct3) i(vz3p) i(vz3n) i(vzc3) v(vddh)
+.save v(xda.x) @n.xda.xcore.xmc.nsg13_lv_nmos[ids] v(xsb) v(xab) i(vrl)
 
 .control
 * ---- short clocked transient of gailad_integ1/2/3: CMFB nodes and output CMs at the end of each
@@ -448,10 +469,55 @@ let fcm = fc/1e6
 echo "OTA2 common-mode loop: crossover $&fcm MHz, |T| $&tref dB at a tenth of it, PM $&pm deg"
 set cm2 = "$&pm"
 alter @izc2[acmag] = 0
-* ---- the lowest of the three (the DAC servo's PM joins min_dm later)
-let min_dm = min($dm1, min($dm2, $dm3))
+* ---- the trim DAC's reference servo: clocked I_ref, equivalent load, operating point, loop
+set oks = 0
+set dms = 0
+tran 0.5n 4u
+let irefa = @n.xda.xcore.xmc.nsg13_lv_nmos[ids]
+let ira = -1
+let vxa = -1
+meas tran ira avg irefa from=3u to=4u
+meas tran vxa avg v(xda.x) from=3u to=4u
+if (ira gt 0) and (vxa gt 0)
+  let req = vxa/ira
+  let iran = ira*1e9
+  let reqm = req*1e-6
+  echo "servo: clocked I_ref $&iran nA at V(X) $&vxa V: equivalent load $&reqm Mohm"
+  set req_s = $&req
+  set ira_s = $&ira
+  alter rlb = $req_s
+  op
+  let irb = i(vrl)
+  let dpct = 100*(irb/$ira_s - 1)
+  echo "servo: I_ref at the .ac operating point $&dpct % off the clocked value"
+  if abs(dpct) lt 5
+    alter @vinj[acmag] = 1
+    ac dec 40 100 1g
+    let tl = -v(xsb)/v(xab)
+    let tmag = db(tl)
+    let tph = 180*cph(tl)/pi
+    let fu = -1
+    meas ac fu when tmag=0 fall=1
+    if fu gt 0
+      let phu = -1e3
+      meas ac phu find tph at=fu
+      if phu gt -1e3
+        let spm = 180 + phu
+        let fum = fu*1e-6
+        echo "servo loop: crossover $&fum MHz, PM $&spm deg"
+        set dms = "$&spm"
+        set oks = 1
+      end
+    end
+    alter @vinj[acmag] = 0
+  end
+else
+  echo "servo: the clocked reference measures failed"
+end
+* ---- the lowest of the four differential loops, the lowest of the three CMFB loops
+let min_dm = min(min($dm1, min($dm2, $dm3)), $dms)
 let min_cm = min($cm1, min($cm2, $cm3))
-let okall = $ok * $okopa * $okopb
+let okall = $ok * $okopa * $okopb * $oks
 if okall = 1
   echo "dm_pm_i1 = $dm1"
   echo "dm_pm_i2 = $dm2"
@@ -459,10 +525,11 @@ if okall = 1
   echo "cm_pm_i1 = $cm1"
   echo "cm_pm_i2 = $cm2"
   echo "cm_pm_i3 = $cm3"
+  echo "dm_pm_servo = $dms"
   echo "dm_pm_deg = $&min_dm"
   echo "cm_pm_deg = $&min_cm"
 else
-  echo "FAIL: transient not settled or an output off VOCM +- 10 mV (ok $ok, state A $okopa, state B $okopb)"
+  echo "FAIL: transient not settled, an output off VOCM +- 10 mV, or the servo unmeasured (ok $ok, state A $okopa, state B $okopb, servo $oks)"
 end
 .endc
 .end
