@@ -22,6 +22,51 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
 - **Parallel runs of one configuration.** Two `signoff sim` runs on the same configuration at once
   overwrote each other's build folder. Fix: one configuration copy (one run folder) a worker.
 
+## gailad_ota and the integrators
+
+- **DC gain 49.6-52 dB.** A plain folded cascode: the kit's lv NMOS has gm/gds of only 20-30. Fix:
+  boosted NMOS cascodes (a PMOS gain stage with its source at the input pair's tail node), now
+  63.7-64.0 dB from ss_cold to ff_hot.
+- **Booster latched the cascodes off.** The first booster (common-gate NMOS) had the wrong polarity:
+  local positive feedback put the outputs at VDD. Fix: an inverting PMOS stage.
+- **Fold nodes at 0.13 V, CM loop collapsed at ff_hot.** A narrow booster; the sinks went into
+  triode. Fix: booster W = 5.5 um, sinks resized.
+- **Integrator outputs 30-40 mV below VOCM.** The sinks' large gates took most of the CMFB sensing
+  capacitors' signal, amplifying a phase-dependent offset. Fix: sinks at L = 0.5 um, CC two units a
+  side, VBN diode widened.
+- **Summing-node common mode pumped up about 0.1 V.** The W = 1 um P-N shorting switches drew their
+  turn-on channel charge through C_u while the top plate sat on the summing node. Fix: shorting
+  switches W = 0.3 um (Ron C about 0.6 ns).
+- **SC CMFB converged by only 2/3 a cycle.** Too slow for a 1 us bench from a guessed start. Fix:
+  CS and CC two units each a side; the error halves each cycle.
+- **Loop bench: timestep too small with 1 MH inductors.** The frozen probed copy in the same
+  transient failed. Fix: 1 H (still 25 times C1's impedance at 1 MHz), and the integrators' own
+  supply switched off after the anchoring transient.
+- **Loop bench: 26 mV dropped across a 1 Gohm CMFB anchor** by the sinks' gate leakage. Fix: 10 Mohm
+  with the drop added back.
+- **Loop bench: later operating points fell back to a slow transient op** after operating points at
+  +-0.3 V swing. Fix: the swing check runs last.
+- **OTA bench: summing nodes drifted through the inductors' operating-point current.** Fix: the
+  transient copy has no DC paths and starts from set values.
+
+## The whole circuit
+
+- **Run time.** The ac bench (38 us) did not finish in 10 minutes and the whole bench (73 us) ran
+  over 40 minutes. Cause: 1 ns internal steps (tstep as tmax), reltol 1e-4, and XSPICE (needed by
+  d_cosim) doubling the timepoints at every clock edge. Fix so far: tmax 10 ns, trapezoidal
+  integration at reltol 2e-3 (ac gains within 0.004 dB of gear at 1e-3), kit inverters at the logic
+  boundary: whole bench 22 minutes at tt. Still over the 6-minute target (notes/run_time.md).
+- **Interpolated output garbage.** With `.options interp` and internal steps longer than tstep,
+  ngspice wrote PHI2 at -5000 V into the data file; the measurement refused it (uneven sample
+  instants). Fix: no interp; `linearize` after the run.
+- **chgtol 1e-12 / 1e-13 looked 2-3x faster** but gave garbage waveforms with no ngspice error.
+  Rejected; the measurement's consistency checks caught it.
+- **Supply current from a 1 ns grid would miss the switching spikes.** Fix: the whole bench
+  integrates the VDD and VDDH charge at every time point (a B-source into 10 nF) and the measurement
+  takes the charge difference over each window.
+- **`signoff sim whole --corner tt` ran nine simulations.** The mismatch row adds eight samples at tt.
+  Fix: `--samples 0` while designing.
+
 ## gailad_bias
 
 - **Core stuck at 0.6 uA.** MN2's drain sat on a stray node; the core found a wrong state. Caught by
@@ -66,3 +111,12 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   a new plot (carry them with `set`); an `i(V)` that was not saved fails silently.
 - After `noise`, the current plot is the integrated one (noise2): `setplot noise1` before reading
   `onoise_spectrum`.
+
+## Convergence under trapezoidal integration (open)
+
+- **Timestep too small.** With trap at reltol 2e-3 (chosen for run time), the CI run of commit
+  4e1ed97 lost the whole bench at ss_cold (its first operating point) and in 5 of 8 mismatch
+  samples, and the loop bench at ff_hot. Gear at reltol 1e-4 in the loop deck fixed ff_hot but
+  stopped ss_cold at 2.5 ns (node xn1.tpp), so it was not kept. Open: listed in signoff/pending;
+  next, a per-deck gear setting for the whole bench once its run time allows it, and a look at the
+  nodes named (top plates floating between phases).
