@@ -10,9 +10,14 @@ Usage: python3 cells/gen_arrays.py   (from the repository root or from cells/)
 """
 import os
 import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design"))
+import ladder  # noqa: E402  (the one source of the unit counts)
 
 UNIT = "cap_cmim w=5.2u l=5.2u mm_ok=1"
-CU, C1, L2, C3 = 5, 16, 32, 16
+CU = ladder.CU_UNITS
+C1, L2, C3 = ladder.drawn_units()
 
 # name -> list of (instance prefix, top node, bottom node, units, comment)
 ARRAYS = {
