@@ -1,20 +1,21 @@
 gailad ac bench: the whole analog filter, trim held at mid-code; DC gain and three tones
 * Prints the gains measured on OUT sampled at the end of phi2 (benches/measure.py ac runs after
 * the deck): gain_100k_err_db, gain_500k_err_db, atten_2mhz_db against design/ladder.py.
-* Timeline: supplies ramp 0..1 us, clocks from 1 us; +0.1 V then -0.1 V differential DC; a
-* 500 kHz tone; then 100 kHz and 2 MHz together (2 MHz is the 20th harmonic of 100 kHz: nothing
-* falls on either bin). Each segment settles 5 us (50 cycles) before its window; every window holds
-* whole periods. Input through 1 kohm per side, output loaded with 1 pF per side.
+* Timeline: supplies ramp 0..1 us, clocks from 1 us. Segment A: +50 mV differential DC with a
+* 500 kHz tone; segment B from t_c: -50 mV DC with 100 kHz and 2 MHz together (2 MHz is the 20th
+* harmonic of 100 kHz: nothing falls on either bin). Each segment settles 5 us (50 cycles) before
+* its window; every window holds whole periods of every tone in it, so the window's mean is the
+* DC response and each single-bin DFT rejects DC and the other tone. DC gain = difference of the
+* two means over the difference of the two input means. Peak input 0.3 V differential (full
+* scale). Input through 1 kohm per side, output loaded with 1 pF per side.
 
 .include cells/gailad.sp
 
 .param t_clk=1u
-.param a_dc1=0.1 a_dc2=-0.1
-.param t_dc2=8u t_dc1_m0=6.5u t_dc1_m1=8u
-.param t_b=14u t_dc2_m0=12.5u t_dc2_m1=14u
-.param f_b=500k a_b=0.15 t_b_m0=19u t_b_m1=23u
-.param t_c=23u f_c1=100k a_c1=0.1 f_c2=2Meg a_c2=0.15 t_c_m0=28u t_c_m1=38u
-.param t_stop=38u
+.param a_dc1=0.05 a_dc2=-0.05
+.param f_b=500k a_b=0.15 t_a_m0=6u t_a_m1=10u
+.param t_c=10u f_c1=100k a_c1=0.1 f_c2=2Meg a_c2=0.15 t_c_m0=15u t_c_m1=25u
+.param t_stop=25u
 
 * supplies from zero
 vvdd vdd 0 pwl(0 0 1u {vdd})
@@ -28,11 +29,16 @@ vclk clks 0 pulse(0 {vdd} {t_clk-0.25n} 0.5n 0.5n 49.5n 100n)
 rphi1 phi1s phi1 100
 rphi2 phi2s phi2 100
 rclk clks clk 100
+* the chip's clock routing to the macro's pins (estimated wire loads): without them each
+* 100 ohm source sees only a few fF of gate, a sub-picosecond pole on which Newton fails
+* ('timestep too small', trouble with node phi1) during the supply ramp at ss_cold
+xwphi1 phi1 0 cparasitic c=50f
+xwphi2 phi2 0 cparasitic c=50f
+xwclk clk 0 cparasitic c=20f
 
 * differential input around VDD/2 through 1 kohm per side
-bsd srcd 0 v = {a_dc1}*(1-u(time-{t_dc2})) + {a_dc2}*u(time-{t_dc2})*(1-u(time-{t_b}))
-+ + {a_b}*sin(2*pi*{f_b}*(time-{t_b}))*u(time-{t_b})*(1-u(time-{t_c}))
-+ + ({a_c1}*sin(2*pi*{f_c1}*(time-{t_c})) + {a_c2}*sin(2*pi*{f_c2}*(time-{t_c})))*u(time-{t_c})
+bsd srcd 0 v = ({a_dc1} + {a_b}*sin(2*pi*{f_b}*(time-{t_clk})))*(1-u(time-{t_c}))
++ + ({a_dc2} + {a_c1}*sin(2*pi*{f_c1}*(time-{t_c})) + {a_c2}*sin(2*pi*{f_c2}*(time-{t_c})))*u(time-{t_c})
 bsp srcp 0 v = v(vdd)/2 + v(srcd)/2
 bsn srcn 0 v = v(vdd)/2 - v(srcd)/2
 rinp srcp inp 1k
@@ -58,20 +64,26 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 ccmp cmp 0 5f
 
-* internal steps up to 10 ns between edges; `linearize` puts the saved vectors on a 1 ns grid
-.tran 1n {t_stop} 0 10n
+* internal steps up to 10 ns between edges; `linearize` puts the saved vectors on a 1 ns grid.
+* uic: the supplies start at 0 V, so the all-zero state is the true initial state (no operating
+* point is searched, so none can silently fall back to a transient one).
+.tran 1n {t_stop} 0 10n uic
+* xmu = 0.4: a little damping of the trapezoidal rule's ringing on the stiff clock-input nodes
+* (as in the whole bench, where pure trapezoidal integration stopped a mismatch sample)
+.option xmu=0.4
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
+rusage totiter traniter tranpoints
 linearize v(phi2) v(outp) v(outn) v(srcp) v(srcn)
 let outd = v(outp) - v(outn)
 let ind = v(srcp) - v(srcn)
 let outcm = (v(outp) + v(outn))/2
 let phi2 = v(phi2)
 wrdata ac.data phi2 outd ind outcm
-echo "simulated: whole analog filter (transistors), trim code 64, supplies from 0, 38 us transient"
+echo "simulated: whole analog filter (transistors), trim code 64, supplies from 0, 25 us transient"
 .endc
 .end

@@ -189,21 +189,21 @@ def measure_ac(run_dir):
     out = sample(t, col(data, "outd"), t_s)
     inp = sample(t, col(data, "ind"), t_s)
     d1, d2 = need(p, "a_dc1", "a_dc2")
-    y1 = window_mean(t_s, out, *need(p, "t_dc1_m0", "t_dc1_m1"))
-    y2 = window_mean(t_s, out, *need(p, "t_dc2_m0", "t_dc2_m1"))
-    x1 = window_mean(t_s, inp, *need(p, "t_dc1_m0", "t_dc1_m1"))
-    x2 = window_mean(t_s, inp, *need(p, "t_dc2_m0", "t_dc2_m1"))
-    if abs(x1 - x2) < 0.5 * abs(d1 - d2) or abs(d1 - d2) == 0:
+    wa = need(p, "t_a_m0", "t_a_m1")
+    wc = need(p, "t_c_m0", "t_c_m1")
+    # the tones first: each refuses a window that does not hold whole periods of its tone, so
+    # the window means below hold no tone either
+    g500 = tone_gain_db(t_s, out, inp, need(p, "f_b"), wa[0], wa[1], ts)
+    g100 = tone_gain_db(t_s, out, inp, need(p, "f_c1"), wc[0], wc[1], ts)
+    g2m = tone_gain_db(t_s, out, inp, need(p, "f_c2"), wc[0], wc[1], ts)
+    y1, x1 = window_mean(t_s, out, *wa), window_mean(t_s, inp, *wa)
+    y2, x2 = window_mean(t_s, out, *wc), window_mean(t_s, inp, *wc)
+    if abs(d1 - d2) == 0 or abs(x1 - x2) < 0.5 * abs(d1 - d2):
         raise MeasureError("the two DC input levels did not reach the input")
     g_dc = (y1 - y2) / (x1 - x2)
     if g_dc <= 0:
         raise MeasureError("DC gain %.4g is not positive: output polarity wrong" % g_dc)
     gain_dc_db = 20 * math.log10(g_dc)
-    w = need(p, "t_b_m0", "t_b_m1")
-    g500 = tone_gain_db(t_s, out, inp, need(p, "f_b"), w[0], w[1], ts)
-    w = need(p, "t_c_m0", "t_c_m1")
-    g100 = tone_gain_db(t_s, out, inp, need(p, "f_c1"), w[0], w[1], ts)
-    g2m = tone_gain_db(t_s, out, inp, need(p, "f_c2"), w[0], w[1], ts)
     d = ladder.design_table()
     fig = {
         "gain_dc_db": gain_dc_db,
@@ -215,7 +215,7 @@ def measure_ac(run_dir):
         "gain_100k_err_db": g100 - d["gain_100k_db"],
         "gain_500k_err_db": g500 - d["gain_500k_db"],
         "atten_2mhz_db": gain_dc_db - g2m,
-        "out_cm_v": window_mean(t_s, sample(t, col(data, "outcm"), t_s), *need(p, "t_dc1_m0", "t_dc1_m1")),
+        "out_cm_v": window_mean(t_s, sample(t, col(data, "outcm"), t_s), *wa),
     }
     return fig
 

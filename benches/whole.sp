@@ -26,6 +26,12 @@ vclk clks 0 pulse(0 {vdd} {t_clk-0.25n} 0.5n 0.5n 49.5n 100n)
 rphi1 phi1s phi1 100
 rphi2 phi2s phi2 100
 rclk clks clk 100
+* the chip's clock routing to the macro's pins (estimated wire loads): without them each
+* 100 ohm source sees only a few fF of gate, a sub-picosecond pole on which Newton fails
+* ('timestep too small', trouble with node phi1) during the supply ramp at ss_cold
+xwphi1 phi1 0 cparasitic c=50f
+xwphi2 phi2 0 cparasitic c=50f
+xwclk clk 0 cparasitic c=20f
 vrst rsts 0 pwl(0 0 {t_rst-0.25n} 0 {t_rst+0.25n} {vdd})
 rrst rsts rst_n 100
 
@@ -47,15 +53,28 @@ bqdd 0 qdd i = -i(vvdd) - i(vvddh)
 cqdd qdd 0 {c_q}
 rqdd qdd 0 1e15
 
-* internal steps up to 10 ns between edges; `linearize` puts the saved vectors on a 1 ns grid
-.tran 1n {t_stop} 0 10n
+* internal steps up to 10 ns between edges; `linearize` puts the saved vectors on a 1 ns grid.
+* uic: the supplies start at 0 V, so the all-zero state is the true initial state; no operating
+* point is searched (at ss_cold the search fails, and a failed one silently becomes a transient one).
+.tran 1n {t_stop} 0 10n uic
+* xmu = 0.4 (0.5 is the pure trapezoidal rule): a little damping of the trapezoidal rule's
+* ringing on the stiff clock-input nodes (100 ohm into 50 fF), on which mismatch sample 2 stopped
+* at 12.9 us ('timestep too small', trouble with node phi1) with pure trapezoidal integration
+.option xmu=0.4
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(done) v(err) v(t0) v(t1) v(t2) v(t3)
 + v(t4) v(t5) v(t6) v(dith) v(cmp) v(xdut.calh) v(xdut.connh) v(xdut.swaph) v(qdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
+* ngspice lowers trtol from its default 7 to 1 for the whole circuit as soon as any XSPICE 'A'
+* device is present (here d_cosim and its bridges), unless xtrtol is set: 2.4 times the
+* timepoints and 2.1 times the iterations of the same deck without the logic (notes/run_time.md).
+* None of the code models here integrates a state, so the analog blocks get the truncation-error
+* control that every other bench of the project has.
+set xtrtol=7
 run
+rusage totiter traniter tranpoints
 linearize
 let outd = v(outp) - v(outn)
 let ind = v(srcp) - v(srcn)

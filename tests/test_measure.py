@@ -48,14 +48,17 @@ def make_ac(tmp, gains=AC_GAINS, phase=0.7):
     t = np.arange(0.0, p["t_stop"], 1e-9)
     phi2, _, valid = clocks(t, p["t_clk"])
     u = lambda x: (t >= x).astype(float)  # noqa: E731
-    ind = (p["a_dc1"] * (1 - u(p["t_dc2"])) + p["a_dc2"] * u(p["t_dc2"]) * (1 - u(p["t_b"]))
-           + p["a_b"] * np.sin(2 * math.pi * p["f_b"] * (t - p["t_b"])) * u(p["t_b"]) * (1 - u(p["t_c"]))
-           + (p["a_c1"] * np.sin(2 * math.pi * p["f_c1"] * (t - p["t_c"]))
-              + p["a_c2"] * np.sin(2 * math.pi * p["f_c2"] * (t - p["t_c"]))) * u(p["t_c"]))
-    out = (gains["dc"] * (p["a_dc1"] * (1 - u(p["t_dc2"])) + p["a_dc2"] * u(p["t_dc2"]) * (1 - u(p["t_b"])))
-           + gains["b"] * p["a_b"] * np.sin(2 * math.pi * p["f_b"] * (t - p["t_b"]) - phase) * u(p["t_b"]) * (1 - u(p["t_c"]))
-           + (gains["c1"] * p["a_c1"] * np.sin(2 * math.pi * p["f_c1"] * (t - p["t_c"]) - phase)
-              + gains["c2"] * p["a_c2"] * np.sin(2 * math.pi * p["f_c2"] * (t - p["t_c"]) - 2 * phase)) * u(p["t_c"]))
+    a = 1 - u(p["t_c"])
+    c = u(p["t_c"])
+    ind = ((p["a_dc1"] + p["a_b"] * np.sin(2 * math.pi * p["f_b"] * (t - p["t_clk"]))) * a
+           + (p["a_dc2"] + p["a_c1"] * np.sin(2 * math.pi * p["f_c1"] * (t - p["t_c"]))
+              + p["a_c2"] * np.sin(2 * math.pi * p["f_c2"] * (t - p["t_c"]))) * c)
+    # a fixed output offset of 20 mV: the DC gain comes from two levels, so it must cancel
+    out = (0.02 + (gains["dc"] * p["a_dc1"] + gains["b"] * p["a_b"]
+                   * np.sin(2 * math.pi * p["f_b"] * (t - p["t_clk"]) - phase)) * a
+           + (gains["dc"] * p["a_dc2"]
+              + gains["c1"] * p["a_c1"] * np.sin(2 * math.pi * p["f_c1"] * (t - p["t_c"]) - phase)
+              + gains["c2"] * p["a_c2"] * np.sin(2 * math.pi * p["f_c2"] * (t - p["t_c"]) - 2 * phase)) * c)
     out = np.where(valid, out, 0.4)
     os.makedirs(tmp, exist_ok=True)
     open(os.path.join(tmp, "run.sp"), "w").write(deck("ac"))
@@ -81,6 +84,13 @@ def test_ac_factor_of_two_is_seen(tmp_path):
     g = dict(AC_GAINS, b=2 * AC_GAINS["b"])
     fig = measure.measure_ac(make_ac(str(tmp_path), gains=g))
     assert fig["gain_500k_db"] == pytest.approx(-9.0 + 6.0206, abs=0.01)
+
+
+def test_ac_dc_factor_of_two_is_seen(tmp_path):
+    g = dict(AC_GAINS, dc=2 * AC_GAINS["dc"])
+    fig = measure.measure_ac(make_ac(str(tmp_path), gains=g))
+    assert fig["gain_dc_db"] == pytest.approx(0.0, abs=0.002)
+    assert fig["atten_2mhz_db"] == pytest.approx(40.0, abs=0.01)
 
 
 def test_ac_negative_dc_gain_fails(tmp_path):
