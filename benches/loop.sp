@@ -8,13 +8,16 @@ gailad loop bench: loop gain of each integrator's OTA in its transfer-phase feed
 * Phases frozen: state A = phi1 (P1 = P1D = VDDH): INTEG1 and INTEG3 transfer; state B = phi2:
 * INTEG2 transfers.
 * DC paths (DR-7): 1 H across each integrating capacitor (open well below the loops' crossovers,
-* 6 Mohm at 1 MHz against C1's 0.24 Mohm; larger values
-* leave the transient matrix ill-conditioned), in series with a VDD/4 level shift so
+* 6 Mohm at 1 MHz against C1's 0.12 Mohm), in series with a VDD/4 level shift so
 * that the summing nodes sit at VCMI when the outputs sit at VOCM; each CMFB node through
 * 10 Mohm (open against CC above ~100 kHz) to an
 * anchor: its VCTRL from a short clocked transient of gailad_integ1/2/3 (1.5 us, beside the
 * probed chain) at that transient's output CM, with the SC CMFB's unity slope; the sinks' gate leakage drop
 * across the 10 Mohm is added back.
+* The inductors are 1 nH while a transient runs and 1 H for the .op and .ac of the OTAs: a 1 H
+* branch in the transient's matrix has the companion coefficient 2L/h (2e12 at a 1 ps step) against
+* node conductances near 1e-3, and Newton then stalls on the branch currents ('timestep too small,
+* vl3n#branch'). At DC an inductor is a short whatever its value, and in .ac it is 1 H.
 * The deck prints no figure unless every output of the probed chain sits at VOCM +- 10 mV in both
 * operating points.
 * Bias: ideal 10 uA sinks at each IBIAS (gailad_bias is not in this bench yet).
@@ -106,9 +109,9 @@ IZ1P 0 a1p dc 0 ac 0
 IZ1N 0 a1n dc 0 ac 0
 VZC1 vcg1 vcs1 dc 0 ac 0
 IZC1 0 vcs1 dc 0 ac 0
-LF1P o1p l1p 1
+LF1P o1p l1p 1n
 VL1P l1p s1p {vdd/4}
-LF1N o1n l1n 1
+LF1N o1n l1n 1n
 VL1N l1n s1n {vdd/4}
 RCT1 vcg1 vct1 10meg
 VANC1 anc1 0 0
@@ -121,9 +124,9 @@ IZ2P 0 a2p dc 0 ac 0
 IZ2N 0 a2n dc 0 ac 0
 VZC2 vcg2 vcs2 dc 0 ac 0
 IZC2 0 vcs2 dc 0 ac 0
-LF2P o2p l2p 1
+LF2P o2p l2p 1n
 VL2P l2p s2p {vdd/4}
-LF2N o2n l2n 1
+LF2N o2n l2n 1n
 VL2N l2n s2n {vdd/4}
 RCT2 vcg2 vct2 10meg
 VANC2 anc2 0 0
@@ -136,9 +139,9 @@ IZ3P 0 a3p dc 0 ac 0
 IZ3N 0 a3n dc 0 ac 0
 VZC3 vcg3 vcs3 dc 0 ac 0
 IZC3 0 vcs3 dc 0 ac 0
-LF3P o3p l3p 1
+LF3P o3p l3p 1n
 VL3P l3p s3p {vdd/4}
-LF3N o3n l3n 1
+LF3N o3n l3n 1n
 VL3N l3n s3n {vdd/4}
 RCT3 vcg3 vct3 10meg
 VANC3 anc3 0 0
@@ -220,6 +223,13 @@ alter vddt dc = 0
 alter ibt1 dc = 0
 alter ibt2 dc = 0
 alter ibt3 dc = 0
+* the DC paths' inductors to their .ac value (see the header)
+alter lf1p = 1
+alter lf1n = 1
+alter lf2p = 1
+alter lf2n = 1
+alter lf3p = 1
+alter lf3n = 1
 * ---- operating point, state a: anchors, then the leakage drop across RCT added back
 op
 let d1 = v(vct1) - v(vcg1)
@@ -472,6 +482,13 @@ alter @izc2[acmag] = 0
 * ---- the trim DAC's reference servo: clocked I_ref, equivalent load, operating point, loop
 set oks = 0
 set dms = 0
+* the servo's clocked transient runs the whole deck again: the DC paths' inductors back to 1 nH
+alter lf1p = 1n
+alter lf1n = 1n
+alter lf2p = 1n
+alter lf2n = 1n
+alter lf3p = 1n
+alter lf3n = 1n
 tran 0.5n 4u
 let irefa = @n.xda.xcore.xmc.nsg13_lv_nmos[ids]
 let ira = -1

@@ -2,21 +2,30 @@
 """gailad noise bench (command): differential output noise, DC to 1 MHz, an estimate.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the
-clocked filter is estimated from three parts, each printed, and their root sum of squares:
+clocked filter is estimated from its parts, each printed, and their root sum of squares. OUT is V3
+sampled at the end of phi2 (as the gain rows read it); every band is 10 Hz (flicker is integrated
+from there) or DC to 1 MHz.
 
   ktc   kT/C of the seven switched sampling branches: 4kT/C_u a period each (differential), shaped
         by the path from its integrator to OUT (design/ladder.py). C_u is read from the netlist: the
         integrators' cap_cmim units are counted and their size measured in an .ac run at this
         corner.
-  ota   each OTA's .noise frozen in its transfer and its hold phase (feedback and loads of that
-        phase), integrated over 10 Hz..10 GHz: (1 - beta) of the transfer-phase noise stays in its
-        integrator's state; every branch that samples an OTA's output takes that phase's full noise
-        as a sampled input of its integrator; OUT takes INTEG3's hold-phase noise (the next stage
-        reads it in phi2). Correlations between these are neglected.
+  ota   each OTA's .noise frozen in its transfer and in its hold phase (feedback and loads of that
+        phase), read at its summing node (x) and at its output (e), 10 Hz to 10 GHz. Each OTA's
+        noise is split (design review DR-14):
+          lf  its summing-node noise below f_s/2 (flicker and the thermal floor), which passes at
+              baseband through the ladder's transfer from that OTA to OUT: x enters the state
+              through the sampling capacitors on the summing node and is read with the outputs
+              in both phases, half a period apart (ladder.ota_noise_gain2, part "lf");
+          wb  its noise above f_s/2, sampled at the end of each phase and spread white over the
+              Nyquist band: the transfer phase's x (variance above f_s/2) and the hold phase's
+              e (likewise), each through its own path to OUT (parts "transfer" and "hold").
+        r = e/x in the hold phase at 10 kHz (1 + the summing node's parasitics over C_int) is the
+        factor with which x reaches the output.
   dac   the trim DAC's differential current noise (.noise at mid-code), into INTEG1's summing
         nodes: integrated over each period and shaped to OUT. In .noise the clocks are frozen, so
         the DAC's switched-capacitor reference is replaced by its equivalent resistor
-        1/(C_ref f_s) in this deck only (the reference current then flows as in operation).
+        1/(C_ref f_s) in this deck only, C_ref read from gailad_dac's netlist and measured.
 
 Fixtures of this bench only (not in the IP): an ideal 10 uA bias sink (its noise is common mode to
 the OTA's halves), an ideal common-mode loop holding the OTA's CMFB node (differential noise does
@@ -92,22 +101,29 @@ def value(log, name):
 CAP = re.compile(r"^\s*x\S+\s+\S+\s+\S+\s+cap_cmim\s+(.*)$", re.I)
 
 
+def cap_size(line, where):
+    """(w, l) in metres of a cap_cmim instance line, or None if the line is not one."""
+    m = CAP.match(line)
+    if not m:
+        return None
+    kw = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+u?)", m.group(1)))
+    try:
+        w = float(kw["w"].rstrip("u")) * (1e-6 if kw["w"].endswith("u") else 1.0)
+        ln = float(kw["l"].rstrip("u")) * (1e-6 if kw["l"].endswith("u") else 1.0)
+    except (KeyError, ValueError):
+        raise NoiseError("cap_cmim without readable w and l in %s: %s" % (where, line.strip()))
+    return (w, ln)
+
+
 def cap_units(path):
     """Every cap_cmim instance in a file: list of (w, l) in metres."""
     if not os.path.isfile(path):
         raise NoiseError("missing %s" % path)
     out = []
     for line in open(path):
-        m = CAP.match(line)
-        if not m:
-            continue
-        kw = dict(re.findall(r"(\w+)\s*=\s*([0-9.eE+-]+u?)", m.group(1)))
-        try:
-            w = float(kw["w"].rstrip("u")) * (1e-6 if kw["w"].endswith("u") else 1.0)
-            ln = float(kw["l"].rstrip("u")) * (1e-6 if kw["l"].endswith("u") else 1.0)
-        except (KeyError, ValueError):
-            raise NoiseError("cap_cmim without readable w and l in %s: %s" % (path, line.strip()))
-        out.append((w, ln))
+        c = cap_size(line, path)
+        if c is not None:
+            out.append(c)
     return out
 
 
@@ -133,7 +149,7 @@ def integrator_units():
 
 # ---------------------------------------------------------------- decks
 
-def measure_unit(workdir, size):
+def measure_unit(workdir, size, name="unit_cap"):
     body = """vt t 0 dc 0 ac 1
 xu t 0 cap_cmim w=%gu l=%gu
 .control
@@ -142,7 +158,7 @@ let c = abs(i(vt))/(2*pi*1e6)
 print c
 .endc
 """ % (size[0] * 1e6, size[1] * 1e6)
-    c = value(run_deck(workdir, "unit_cap", body), "c")
+    c = value(run_deck(workdir, name, body), "c")
     if not 5e-15 < c < 200e-15:
         raise NoiseError("unit capacitor reads %.3g F" % c)
     return c
@@ -169,36 +185,52 @@ print s
     return s / want
 
 
-OTA_CFG = {
-    # integrator: (C_int units, units from OUT to the summing node besides C_int (delay-free branch),
-    #              sampling units from the summing node to AC ground in the transfer phase,
-    #              load units at each output in the transfer phase, in the hold phase, extra load F)
-    1: (16, 0, 15, 5, 5, 0.0),
-    2: (32, 0, 10, 10, 0, 0.0),
-    3: (16, 5, 5, 5, 0, 1e-12),
-}
+F_SPLIT = ladder.FS / 2      # below: baseband (lf); above: sampled and folded (wb)
+F_LO, F_HI = 10.0, 1e6       # the row's band; flicker from 10 Hz
+F_RATIO = 1e6                # where r = e/x is read: above the DC-path fixture's L-C resonance (~150 Hz), far below every pole
 
 
-def beta(k):
-    cint, cdf, cs = OTA_CFG[k][:3]
-    return (cint + cdf) / (cint + cdf + cs)
+def ota_config(k):
+    """Integrator k's feedback and loads, in C_u units from the ladder's drawn counts:
+    (C_int, delay-free units from OUT to the summing node, sampling units on the summing node in
+    the transfer phase, load units on each output in the transfer phase, in the hold phase, extra
+    load in F in both phases)."""
+    cint = ladder.drawn_units()
+    cu = ladder.CU_UNITS
+    return {1: (cint[0], 0, 3 * cu, cu, cu, 0.0),       # INTEG2's V1 branch reads V1 in phi1, own V1 branch in phi2
+            2: (cint[1], 0, 2 * cu, 2 * cu, 0, 0.0),    # INTEG1's and INTEG3's V2 branches read V2 in phi2
+            3: (cint[2], cu, cu, cu, 0, 1e-12)}[k]      # INTEG2's V3 branch in phi1; 1 pF OUT load
+
+
+def ota_cell(k):
+    """The OTA cell that integrator k instantiates (its XOTA line), so a variant cell is followed."""
+    path = os.path.join(ROOT, "cells", "gailad_integ%d.sp" % k)
+    if not os.path.isfile(path):
+        raise NoiseError("missing %s" % path)
+    names = re.findall(r"^XOTA\s+(?:\S+\s+){11}(\S+)\s*$", open(path).read(), re.M | re.I)
+    if len(names) != 1:
+        raise NoiseError("gailad_integ%d: expected one XOTA line with 11 pins, found %d" % (k, len(names)))
+    return names[0]
 
 
 def ota_noise(workdir, k, cu1, phase):
-    """Integrated differential output noise (V rms, 10 Hz..10 GHz) of OTA k frozen in one phase."""
-    cint, cdf, cs, cl_t, cl_h, cx = OTA_CFG[k]
+    """.noise of OTA k frozen in one phase: (f, S_e, S_x), the output's and the summing node's
+    differential PSDs in V^2/Hz, 10 Hz to 10 GHz."""
+    cint, cdf, cs, cl_t, cl_h, cx = ota_config(k)
     if phase == "transfer":
         cf, cs_, cl = (cint + cdf) * cu1, cs * cu1, cl_t * cu1 + cx
     elif phase == "hold":
         cf, cs_, cl = cint * cu1, 1e-18, cl_h * cu1 + cx
     else:
         raise NoiseError("phase must be transfer or hold")
+    name = "ota%d_%s" % (k, phase)
     body = """vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
 vocm vocm 0 {vdd/2}
 ib ibias 0 10u
-* the OTA frozen in its transfer phase (its P1 pin high): INP = SUMN, INN = SUMP
-xo sumn sump outp outn ibias vocm vddh 0 vdd vddh 0 vcs vcg gailad_ota_core
+* the OTA with its P1 pin high in both phases' runs (the CMFB switches load the outputs' common
+* mode, which the differential noise does not see): INP = SUMN, INN = SUMP
+xo sumn sump outp outn ibias vocm vddh 0 vdd vddh 0 vcs vcg %(core)s
 * ideal common-mode loop on the CMFB node (fixture)
 bcm vcg 0 v = v(xo.vbn) + 5*((v(outp)+v(outn))/2 - {vdd/2})
 rcs vcs 0 1G
@@ -221,35 +253,80 @@ let vo = v(outp) - v(outn)
 let vcm = (v(outp) + v(outn))/2
 print vo vcm
 noise v(outp,outn) vsb dec 20 10 10G
-setplot noise2
-let onoise = onoise_total
-print onoise
+setplot noise1
+print onoise_spectrum > %(name)s_e.txt
+noise v(sump,sumn) vsb dec 20 10 10G
+setplot noise3
+print onoise_spectrum > %(name)s_x.txt
 .endc
-""" % {"cf": cf, "cs": cs_, "cl": cl}
-    log = run_deck(workdir, "ota%d_%s" % (k, phase), body)
+""" % {"cf": cf, "cs": cs_, "cl": cl, "core": ota_cell(k) + "_core", "name": name}
+    log = run_deck(workdir, name, body)
     vo, vcm = value(log, "vo"), value(log, "vcm")
     vdd = float(env("SIGNOFF_VDD"))
     if abs(vo) > 0.01 or abs(vcm - vdd / 2) > 0.05:
         raise NoiseError("OTA %d operating point off: differential %.3g V, common mode %.3g V" % (k, vo, vcm))
-    return value(log, "onoise")
+    f, se = read_psd(os.path.join(workdir, name + "_e.txt"))
+    fx, sx = read_psd(os.path.join(workdir, name + "_x.txt"))
+    if len(f) != len(fx) or np.any(np.abs(f / fx - 1) > 1e-6):
+        raise NoiseError("%s: the two spectra are on different frequencies" % name)
+    return f, se ** 2, sx ** 2
 
 
-def ota_injections(et, eh):
-    """Where each OTA's settled noise goes (et: transfer phase, eh: hold phase; V rms by OTA).
+def band_power(f, s, f_lo, f_hi):
+    """Integral of the PSD s (V^2/Hz, at increasing frequencies f) from f_lo to f_hi, log-log
+    interpolated between points (exact for a power law between two points). f must cover the band."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or len(f) < 2:
+        raise NoiseError("need matching frequency and PSD arrays")
+    if not np.all(np.diff(f) > 0) or np.any(f <= 0) or np.any(s <= 0) or not np.all(np.isfinite(s)):
+        raise NoiseError("the spectrum needs increasing positive frequencies and positive finite values")
+    if f_lo < f[0] * (1 - 1e-9) or f_hi > f[-1] * (1 + 1e-9) or not f_lo < f_hi:
+        raise NoiseError("the spectrum (%.3g..%.3g Hz) does not cover %.3g..%.3g Hz" % (f[0], f[-1], f_lo, f_hi))
+    fl = np.clip(f, f_lo, f_hi)
+    sl = np.exp(np.interp(np.log(fl), np.log(f), np.log(s)))
+    total = 0.0
+    for i in range(len(fl) - 1):
+        a, b = fl[i], fl[i + 1]
+        if b <= a:
+            continue
+        n = math.log(sl[i + 1] / sl[i]) / math.log(b / a)     # s ~ f^n on this segment
+        if abs(n + 1) < 1e-9:
+            total += sl[i] * a * math.log(b / a)
+        else:
+            total += sl[i] * a / (n + 1) * ((b / a) ** (n + 1) - 1)
+    return total
 
-    The charge left in an integrator's state is (1 - beta) of its OTA's settled output noise; a
-    branch that samples an OTA's output takes the full noise of that phase; OUT is read in phi2,
-    INTEG3's hold phase.
+
+def ota_terms(k, f, se_t, sx_t, se_h, sx_h, fs=ladder.FS):
+    """OTA k's noise at OUT (V rms, 10 Hz / DC to 1 MHz): (lf, wb_transfer, wb_hold, r).
+
+    lf: the transfer phase's summing-node PSD below f_s/2, through ladder part "lf" (with r);
+    wb_transfer: the variance of x above f_s/2 (transfer phase), white over 0..f_s/2 (one-sided
+    PSD 2 var / f_s), through part "transfer"; wb_hold: the same for e in the hold phase.
     """
-    return [
-        (0, ((1 - beta(1)) * et[1]) ** 2), ("b1", et[1] ** 2), ("b0", eh[1] ** 2),
-        (1, ((1 - beta(2)) * et[2]) ** 2), ("b0", et[2] ** 2), ("b2", et[2] ** 2),
-        (2, ((1 - beta(3)) * et[3]) ** 2), ("b1", et[3] ** 2), ("out", eh[3] ** 2),
-    ]
+    if k not in (1, 2, 3):
+        raise NoiseError("OTA index must be 1, 2 or 3")
+    f = np.asarray(f, dtype=float)
+    r = math.sqrt(np.interp(F_RATIO, f, se_h) / np.interp(F_RATIO, f, sx_h))
+    if not 0.9 < r < 2.0:
+        raise NoiseError("OTA %d: e/x in the hold phase is %.3g, not 1 + parasitics/C_int" % (k, r))
+    band = (f >= F_LO * (1 - 1e-9)) & (f <= F_HI * (1 + 1e-9))
+    fb = f[band]
+    if len(fb) < 20 or fb[0] > F_LO * 1.001 or fb[-1] < F_HI * 0.999:
+        raise NoiseError("the spectrum does not cover %g..%g Hz" % (F_LO, F_HI))
+    g_lf = ladder.ota_noise_gain2(fb, k - 1, "lf", r=r, fs=fs)
+    lf = band_power(fb, np.asarray(sx_t)[band] * g_lf, F_LO, F_HI)
+    fw = np.linspace(0.0, F_HI, 401)
+    var_t = band_power(f, sx_t, fs / 2, f[-1])
+    var_h = band_power(f, se_h, fs / 2, f[-1])
+    wb_t = var_t * 2.0 / fs * np.trapezoid(ladder.ota_noise_gain2(fw, k - 1, "transfer", r=r, fs=fs), fw)
+    wb_h = var_h * 2.0 / fs * np.trapezoid(ladder.ota_noise_gain2(fw, k - 1, "hold", r=r, fs=fs), fw)
+    return math.sqrt(lf), math.sqrt(wb_t), math.sqrt(wb_h), r
 
 
-def dac_noise(workdir, cu1):
-    req = 1.0 / (ladder.FS * cu1)
+def dac_noise(workdir, cref):
+    req = 1.0 / (ladder.FS * cref)
     body = """.include %(dac)s
 vdd vdd 0 {vdd}
 ib ibias 0 2u
@@ -297,6 +374,20 @@ def read_psd(path):
     return np.array(f), np.array(s)
 
 
+def dac_cref_size():
+    """The DAC's reference capacitor (the one cap_cmim in gailad_dac_sc): (w, l) in metres."""
+    path = os.path.join(ROOT, "cells", "gailad_dac.sp")
+    if not os.path.isfile(path):
+        raise NoiseError("missing %s" % path)
+    m = re.search(r"^\.subckt\s+gailad_dac_sc\b(.*?)^\.ends", open(path).read(), re.S | re.M | re.I)
+    if not m:
+        raise NoiseError("no gailad_dac_sc in %s" % path)
+    caps = [c for c in (cap_size(l, path) for l in m.group(1).splitlines()) if c is not None]
+    if len(caps) != 1:
+        raise NoiseError("gailad_dac_sc: expected one reference capacitor, found %d" % len(caps))
+    return caps[0]
+
+
 def main():
     try:
         workdir = env("SIGNOFF_DIR")
@@ -306,25 +397,45 @@ def main():
         size = integrator_units()
         cu1 = measure_unit(workdir, size)
         cu = ladder.CU_UNITS * cu1
+        cref = measure_unit(workdir, dac_cref_size(), name="dac_cref")
         tk = temp_c + 273.15
         ktc = ladder.ktc_noise_vrms(temp_k=tk, cu_f=cu)
-        et = {k: ota_noise(workdir, k, cu1, "transfer") for k in (1, 2, 3)}
-        eh = {k: ota_noise(workdir, k, cu1, "hold") for k in (1, 2, 3)}
-        ota = ladder.injected_noise_vrms(ota_injections(et, eh))
-        f, s_i, iref = dac_noise(workdir, cu1)
+        terms = {}
+        for k in (1, 2, 3):
+            f, se_t, sx_t = ota_noise(workdir, k, cu1, "transfer")
+            fh, se_h, sx_h = ota_noise(workdir, k, cu1, "hold")
+            if len(f) != len(fh) or np.any(np.abs(f / fh - 1) > 1e-6):
+                raise NoiseError("OTA %d: the phases' spectra are on different frequencies" % k)
+            terms[k] = ota_terms(k, f, se_t, sx_t, se_h, sx_h) + (
+                math.sqrt(band_power(f, sx_t, F_LO, F_HI)), math.sqrt(band_power(f, sx_h, F_LO, F_HI)))
+        f, s_i, iref = dac_noise(workdir, cref)
         dac = ladder.dac_noise_vrms(f, s_i, cu)
     except (NoiseError, ValueError, subprocess.TimeoutExpired, OSError) as e:
         print("noise.py: %s" % e, file=sys.stderr)
         return 1
+    ota_k = {k: math.sqrt(v[0] ** 2 + v[1] ** 2 + v[2] ** 2) for k, v in terms.items()}
+    ota12 = math.sqrt(ota_k[1] ** 2 + ota_k[2] ** 2)
+    ota = math.sqrt(ota12 ** 2 + ota_k[3] ** 2)
     total = math.sqrt(ktc ** 2 + ota ** 2 + dac ** 2)
-    print("estimated: kT/C of the seven branches + OTAs' .noise in transfer phase + DAC .noise (not a periodic noise analysis)")
+    print("estimated (not a periodic noise analysis): OUT = V3 sampled at the end of phi2, DC to 1 MHz;")
+    print("  kT/C of the seven branches; each OTA's .noise split at f_s/2 into its baseband part (flicker")
+    print("  integrated from 10 Hz, through the ladder's transfer from that OTA to OUT) and its wideband")
+    print("  part (sampled, folded white over the Nyquist band); the DAC's .noise at mid-code")
     print("rppd_noise_ratio = %.4g" % ratio)
     print("unit_cap_ff = %.5g" % (cu1 * 1e15))
+    print("dac_cref_ff = %.5g" % (cref * 1e15))
     for k in (1, 2, 3):
-        print("ota%d_transfer_uvrms = %.5g" % (k, et[k] * 1e6))
-        print("ota%d_hold_uvrms = %.5g" % (k, eh[k] * 1e6))
+        lf, wbt, wbh, r, xt, xh = terms[k]
+        print("ota%d_x_transfer_uvrms = %.5g" % (k, xt * 1e6))
+        print("ota%d_x_hold_uvrms = %.5g" % (k, xh * 1e6))
+        print("ota%d_r = %.4g" % (k, r))
+        print("ota%d_lf_uvrms = %.5g" % (k, lf * 1e6))
+        print("ota%d_wb_transfer_uvrms = %.5g" % (k, wbt * 1e6))
+        print("ota%d_wb_hold_uvrms = %.5g" % (k, wbh * 1e6))
+        print("ota%d_uvrms = %.5g" % (k, ota_k[k] * 1e6))
     print("dac_iref_na = %.5g" % (iref * 1e9))
     print("ktc_uvrms = %.5g" % (ktc * 1e6))
+    print("ota12_uvrms = %.5g" % (ota12 * 1e6))
     print("ota_uvrms = %.5g" % (ota * 1e6))
     print("dac_uvrms = %.5g" % (dac * 1e6))
     print("out_noise_uvrms = %.5g" % (total * 1e6))

@@ -41,94 +41,94 @@ XWBN BBN  0 cparasitic c=8f
 * ---- capacitor arrays
 * BEGIN GENERATED ARRAYS (cells/gen_arrays.py; edit the script, not these lines)
 * L2, P side: 32 units
-XC2P01 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P02 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P03 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P04 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P05 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P06 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P07 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P08 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P09 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P10 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P11 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P12 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P13 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P14 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P15 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P16 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P17 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P18 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P19 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P20 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P21 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P22 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P23 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P24 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P25 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P26 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P27 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P28 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P29 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P30 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P31 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2P32 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
+XC2P01 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P02 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P03 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P04 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P05 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P06 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P07 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P08 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P09 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P10 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P11 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P12 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P13 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P14 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P15 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P16 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P17 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P18 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P19 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P20 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P21 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P22 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P23 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P24 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P25 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P26 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P27 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P28 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P29 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P30 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P31 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2P32 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
 * L2, N side: 32 units
-XC2N01 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N02 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N03 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N04 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N05 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N06 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N07 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N08 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N09 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N10 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N11 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N12 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N13 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N14 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N15 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N16 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N17 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N18 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N19 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N20 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N21 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N22 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N23 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N24 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N25 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N26 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N27 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N28 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N29 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N30 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N31 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC2N32 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
+XC2N01 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N02 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N03 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N04 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N05 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N06 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N07 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N08 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N09 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N10 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N11 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N12 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N13 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N14 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N15 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N16 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N17 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N18 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N19 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N20 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N21 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N22 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N23 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N24 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N25 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N26 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N27 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N28 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N29 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N30 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N31 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC2N32 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
 * V1 branch (direct), P side: 5 units
-XCAP01 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAP02 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAP03 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAP04 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAP05 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
+XCAP01 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAP02 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAP03 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAP04 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAP05 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
 * V1 branch (direct), N side: 5 units
-XCAN01 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAN02 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAN03 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAN04 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAN05 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
+XCAN01 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAN02 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAN03 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAN04 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAN05 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
 * V3 branch (crossed), P side: 5 units
-XCBP01 TPP BBP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCBP02 TPP BBP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCBP03 TPP BBP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCBP04 TPP BBP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCBP05 TPP BBP cap_cmim w=5.2u l=5.2u mm_ok=1
+XCBP01 TPP BBP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCBP02 TPP BBP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCBP03 TPP BBP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCBP04 TPP BBP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCBP05 TPP BBP cap_cmim w=7.5u l=7.5u mm_ok=1
 * V3 branch (crossed), N side: 5 units
-XCBN01 TPN BBN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCBN02 TPN BBN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCBN03 TPN BBN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCBN04 TPN BBN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCBN05 TPN BBN cap_cmim w=5.2u l=5.2u mm_ok=1
+XCBN01 TPN BBN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCBN02 TPN BBN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCBN03 TPN BBN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCBN04 TPN BBN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCBN05 TPN BBN cap_cmim w=7.5u l=7.5u mm_ok=1
 * END GENERATED ARRAYS
 .ends gailad_integ2_net

@@ -41,62 +41,62 @@ XWDN BDN  0 cparasitic c=8f
 * ---- capacitor arrays
 * BEGIN GENERATED ARRAYS (cells/gen_arrays.py; edit the script, not these lines)
 * C3, P side: 16 units
-XC3P01 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P02 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P03 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P04 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P05 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P06 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P07 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P08 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P09 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P10 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P11 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P12 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P13 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P14 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P15 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3P16 SUMP OUTP cap_cmim w=5.2u l=5.2u mm_ok=1
+XC3P01 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P02 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P03 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P04 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P05 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P06 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P07 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P08 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P09 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P10 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P11 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P12 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P13 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P14 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P15 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3P16 SUMP OUTP cap_cmim w=7.5u l=7.5u mm_ok=1
 * C3, N side: 16 units
-XC3N01 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N02 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N03 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N04 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N05 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N06 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N07 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N08 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N09 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N10 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N11 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N12 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N13 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N14 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N15 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
-XC3N16 SUMN OUTN cap_cmim w=5.2u l=5.2u mm_ok=1
+XC3N01 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N02 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N03 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N04 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N05 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N06 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N07 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N08 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N09 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N10 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N11 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N12 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N13 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N14 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N15 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
+XC3N16 SUMN OUTN cap_cmim w=7.5u l=7.5u mm_ok=1
 * V2 branch (direct, delayed), P side: 5 units
-XCAP01 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAP02 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAP03 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAP04 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAP05 TPP BAP cap_cmim w=5.2u l=5.2u mm_ok=1
+XCAP01 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAP02 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAP03 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAP04 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAP05 TPP BAP cap_cmim w=7.5u l=7.5u mm_ok=1
 * V2 branch (direct, delayed), N side: 5 units
-XCAN01 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAN02 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAN03 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAN04 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCAN05 TPN BAN cap_cmim w=5.2u l=5.2u mm_ok=1
+XCAN01 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAN02 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAN03 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAN04 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCAN05 TPN BAN cap_cmim w=7.5u l=7.5u mm_ok=1
 * damping branch (delay-free), P side: 5 units
-XCDP01 TPP BDP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCDP02 TPP BDP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCDP03 TPP BDP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCDP04 TPP BDP cap_cmim w=5.2u l=5.2u mm_ok=1
-XCDP05 TPP BDP cap_cmim w=5.2u l=5.2u mm_ok=1
+XCDP01 TPP BDP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCDP02 TPP BDP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCDP03 TPP BDP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCDP04 TPP BDP cap_cmim w=7.5u l=7.5u mm_ok=1
+XCDP05 TPP BDP cap_cmim w=7.5u l=7.5u mm_ok=1
 * damping branch (delay-free), N side: 5 units
-XCDN01 TPN BDN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCDN02 TPN BDN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCDN03 TPN BDN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCDN04 TPN BDN cap_cmim w=5.2u l=5.2u mm_ok=1
-XCDN05 TPN BDN cap_cmim w=5.2u l=5.2u mm_ok=1
+XCDN01 TPN BDN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCDN02 TPN BDN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCDN03 TPN BDN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCDN04 TPN BDN cap_cmim w=7.5u l=7.5u mm_ok=1
+XCDN05 TPN BDN cap_cmim w=7.5u l=7.5u mm_ok=1
 * END GENERATED ARRAYS
 .ends gailad_integ3_net

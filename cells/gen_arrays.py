@@ -3,8 +3,11 @@
 
 Each integrator file (cells/gailad_integ{1,2,3}.sp) is hand-written except the block between
 '* BEGIN GENERATED ARRAYS' and '* END GENERATED ARRAYS', which this script rewrites in place.
-Unit: cap_cmim w=5.2u l=5.2u mm_ok=1 (about 41 fF). Per side: C_u = 5 units for every
-sampling capacitor, C1 = C3 = 16 units, L2 = 32 units. PLUS (top plate) is always the OTA side.
+Unit: cap_cmim w=7.5u l=7.5u mm_ok=1 (about 86 fF: 1.5 fF/um2 x 56.25 um2 plus the 40 aF/um
+edge). Per side: C_u = 5 units (about 0.43 pF) for every sampling capacitor, C1 = C3 = 16 units,
+L2 = 32 units. PLUS (top plate) is always the OTA side. The unit was 5.2 um square (41 fF) in the
+first circuit; revision 2 enlarges its area 2.08 times for kT/C (noise budget <= 110 uVrms) and
+keeps the counts, so no ratio and no design value moves.
 
 Usage: python3 cells/gen_arrays.py   (from the repository root or from cells/)
 """
@@ -15,7 +18,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "design"))
 import ladder  # noqa: E402  (the one source of the unit counts)
 
-UNIT = "cap_cmim w=5.2u l=5.2u mm_ok=1"
+UNIT = "cap_cmim w=7.5u l=7.5u mm_ok=1"
 CU = ladder.CU_UNITS
 C1, L2, C3 = ladder.drawn_units()
 

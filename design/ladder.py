@@ -35,7 +35,8 @@ FS = 10e6
 FC = 500e3
 ORDER = 3
 CU_UNITS = 5
-UNIT_F = 40e-15          # nominal unit capacitance used for kT/C (about 5.2 um square cap_cmim)
+UNIT_F = 85.6e-15        # nominal unit capacitance for the design table: 7.5 um square cap_cmim
+                         # (1.5 fF/um2 x 56.25 um2 + 40 aF/um x 30 um); the noise bench measures it
 DAMPING = ("delayed", "delay_free")   # (source, load): the drawn phasing
 
 
@@ -195,40 +196,6 @@ def ktc_noise_vrms(temp_k=300.0, cu_f=CU_UNITS * UNIT_F, f_hi=1e6, units=None, c
     return math.sqrt(total)
 
 
-def injected_noise_vrms(injections, f_hi=1e6, units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS,
-                        npts=2000):
-    """Differential output noise (V rms, DC..f_hi) of white sampled sequences put into the ladder.
-
-    injections: list of (kind, variance V^2 per sample): kind 0, 1, 2 adds the sample to that
-    integrator's output once a period (an OTA's settled noise left in its state); "b0", "b1", "b2"
-    put it on a sampling branch of that integrator (as a sampled input voltage, like kT/C); "out"
-    adds it straight to the sampled output.
-    """
-    A, _, _, C = state_space(units, cu_units, damping)
-    if units is None:
-        units = drawn_units(cu_units)
-    a = [cu_units / u for u in units]
-    freqs = np.linspace(0.0, f_hi, npts)
-    total = 0.0
-    for kind, var in injections:
-        if var < 0:
-            raise ValueError("a variance cannot be negative")
-        if kind == "out":
-            h2 = np.ones_like(freqs)
-        elif kind in ("b0", "b1", "b2"):
-            inj = _injection_vector(int(kind[1]), a, damping)
-            h2 = np.array([abs(C @ np.linalg.solve(np.exp(2j * math.pi * f / fs) * np.eye(3) - A, inj)) ** 2
-                           for f in freqs])
-        elif kind in (0, 1, 2):
-            inj = _injection_vector(kind, a, damping) / a[kind]
-            h2 = np.array([abs(C @ np.linalg.solve(np.exp(2j * math.pi * f / fs) * np.eye(3) - A, inj)) ** 2
-                           for f in freqs])
-        else:
-            raise ValueError("unknown injection kind %r" % (kind,))
-        total += var * 2.0 / fs * np.trapezoid(h2, freqs)
-    return math.sqrt(total)
-
-
 def dac_noise_vrms(freqs, s_i, cu_f, f_hi=1e6, units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS,
                    npts=2000):
     """Output noise (V rms, DC..f_hi) of a differential current noise PSD s_i (A^2/Hz, one-sided,
@@ -247,6 +214,86 @@ def dac_noise_vrms(freqs, s_i, cu_f, f_hi=1e6, units=None, cu_units=CU_UNITS, da
     h = np.array([abs(C @ np.linalg.solve(np.exp(2j * math.pi * x / fs) * np.eye(3) - A, Bd)) for x in f])
     h = h * req * np.abs(np.sinc(f / fs))
     return math.sqrt(np.trapezoid(s * h ** 2, f))
+
+
+# ---------------------------------------------------------------- OTA noise paths (DR-14)
+
+OTA_NOISE_PARTS = ("lf", "transfer", "hold")
+
+
+def ota_noise_gain2(freqs, ota, part, r=1.0, units=None, cu_units=CU_UNITS, fs=FS):
+    """|H(f)|^2 from one OTA's noise to OUT sampled at the end of phi2, for the drawn phasing.
+
+    ota: 0, 1, 2 (INTEG1, INTEG2, INTEG3). Each OTA's noise appears as its summing-node voltage x
+    (the OTA's input-referred noise, as the feedback leaves it) and at its output. In the transfer
+    phase every sampling capacitor whose top plate is on the summing node takes x into the state:
+    INTEG1's three branches (3 a1 x), INTEG2's two (2 a2 x), INTEG3's V2 branch (a3 x; the
+    delay-free damping branch has its bottom plate on the output, so x cancels there). A branch
+    of the next stage that samples the output in that phase reads the new state plus r x (r = 1 +
+    C_par/C_int: the summing node's parasitics). In the hold phase the charge is kept and the
+    output is the state plus e_H (the hold phase's output noise). Readers (drawn phasing):
+    V1 in INTEG1's transfer (phi1) by INTEG2, in its hold (phi2) by its own V1 branch; V2 in
+    INTEG2's transfer (phi2) by INTEG1 and INTEG3; V3 in INTEG3's transfer (phi1) by INTEG2; OUT
+    is V3 at the end of phi2 (INTEG3's hold). INTEG2's hold-phase noise is read by nobody.
+
+    part "transfer": a white sampled sequence of x (unit variance), the phase's end sample;
+    "hold": a white sampled sequence of e_H (unit variance); "lf": a continuous low-frequency
+    noise v (x = v at the end of the transfer phase and e_H = r v at the end of the hold phase,
+    half a period apart), PSD at f in, PSD at f out. Returns an array of |H|^2 at freqs.
+    """
+    if ota not in (0, 1, 2):
+        raise ValueError("ota must be 0, 1 or 2")
+    if part not in OTA_NOISE_PARTS:
+        raise ValueError("part must be one of %s" % (OTA_NOISE_PARTS,))
+    if not r > 0:
+        raise ValueError("r must be positive")
+    freqs = np.atleast_1d(np.asarray(freqs, dtype=float))
+    out = np.empty(len(freqs))
+    for i, f in enumerate(freqs):
+        src = {}
+        if part in ("transfer", "lf"):
+            src["x%d" % (ota + 1)] = 1.0
+        if part == "hold":
+            src["e%d" % (ota + 1)] = 1.0
+        if part == "lf":
+            src["e%d" % (ota + 1)] = r
+        out[i] = abs(out_phasor(f, src, r=(r, r, r), units=units, cu_units=cu_units, fs=fs)) ** 2
+    return out
+
+
+def out_phasor(f, src, r=(1.0, 1.0, 1.0), units=None, cu_units=CU_UNITS, fs=FS):
+    """OUT (V3 at the end of phi2) for phasor inputs at f, from the charge equations of the drawn
+    phasing (source damping delayed, load damping delay-free) with the OTAs' noise in them.
+
+    src: {"u": input, "x1", "x2", "x3": summing-node noise at the end of that OTA's transfer
+    phase, "e1", "e3": output noise at the end of INTEG1's / INTEG3's hold phase; "e2", INTEG2's
+    hold-phase noise, is accepted and read by nobody}. Phasors are
+    referred to the end of phi1 (time n); samples at the end of phi2 carry exp(j pi f / fs).
+    r: each integrator's readout factor of x in its transfer phase.
+    """
+    if units is None:
+        units = drawn_units(cu_units)
+    bad = set(src) - {"u", "x1", "x2", "x3", "e1", "e2", "e3"}
+    if bad:
+        raise ValueError("unknown sources %s" % sorted(bad))
+    a1, a2, a3 = (cu_units / u for u in units)
+    z = np.exp(2j * math.pi * f / fs)
+    h = np.exp(1j * math.pi * f / fs)
+    u, x1, x2, x3 = (src.get(k, 0.0) for k in ("u", "x1", "x2", "x3"))
+    e1, e3 = src.get("e1", 0.0), src.get("e3", 0.0)
+    r1, r2, r3 = r
+    # unknowns [A1, B2, A3]: V1 state at n, V2 state at n+1/2, V3 state at n
+    # phi2:  B2 (1 - 1/z) = a2 [(A1 + r1 x1) - (A3 + r3 x3)] + 2 a2 x2 h
+    # phi1:  A1 (z - 1) = a1 [u h - (A1 + e1 h) - (B2 + r2 x2 h)] + 3 a1 x1 z
+    #        A3 (z (1 + a3) - 1) = a3 (B2 + r2 x2 h) + a3 x3 z
+    m = np.array([[-a2, 1.0 - 1.0 / z, a2],
+                  [z - 1.0 + a1, a1, 0.0],
+                  [0.0, -a3, z * (1.0 + a3) - 1.0]], dtype=complex)
+    b = np.array([a2 * (r1 * x1 - r3 * x3) + 2.0 * a2 * x2 * h,
+                  a1 * (u * h - e1 * h - r2 * x2 * h) + 3.0 * a1 * x1 * z,
+                  a3 * r2 * x2 * h + a3 * x3 * z], dtype=complex)
+    a1s, b2s, a3s = np.linalg.solve(m, b)
+    return complex(a3s + e3 * h)
 
 
 def _injection_vector(idx, a, damping):

@@ -44,9 +44,13 @@ def test_chosen_phasing_attenuates_more_than_both_delayed():
 
 
 def test_ktc_depends_on_which_end_is_delay_free():
+    # the first circuit's C_u (5 units of 40 fF): 156 and 170 uVrms (design review DR-11)
+    cu = 5 * 40e-15
+    assert 1e6 * ladder.ktc_noise_vrms(cu_f=cu) == pytest.approx(156, abs=1.5)
+    assert 1e6 * ladder.ktc_noise_vrms(cu_f=cu, damping=("delay_free", "delayed")) == pytest.approx(170, abs=1.5)
+    # revision 2's unit (7.5 um square, 85.6 fF): inside the 110 uVrms budget line
     t = ladder.design_table()
-    assert t["ktc_noise_uvrms"] == pytest.approx(156, abs=1.5)
-    assert t["ktc_noise_mirrored_uvrms"] == pytest.approx(170, abs=1.5)
+    assert t["ktc_noise_uvrms"] == pytest.approx(106.8, abs=0.5)
     # kT/C scales as 1/sqrt(C): four times the capacitor halves the noise
     a = ladder.ktc_noise_vrms(cu_f=200e-15)
     b = ladder.ktc_noise_vrms(cu_f=800e-15)

@@ -57,21 +57,25 @@ XNETT toutp toutn tsump tsumn bpp bpn fbnet
 * the probed copy (.op/.ac)
 XNET  outp outn sump sumn vocm vocm fbnet
 * its DC paths (open above ~1 kHz): 1 MH across each C1, with the VDD/4 level shift
-LFP outp lsp 1e6
+* 1 nH during the clocked transient, 1 MH from the first .op on: a 1 MH branch in the transient's
+* matrix (companion coefficient 2L/h, 2e16 at a 0.1 ns step) stalls Newton on its current
+* ('timestep too small, vzn#branch'); at DC an inductor is a short whatever its value
+LFP outp lsp 1n
 VLP  lsp sump {vdd/4}
-LFN outn lsn 1e6
+LFN outn lsn 1n
 VLN  lsn sumn {vdd/4}
 
 .subckt fbnet outp outn sump sumn bpp bpn
-* feedback: C1 = 16 units (4 x 4 units of 5.2 um), P: OUTP -> SUMP (= OTA INN), N: OUTN -> SUMN
-XC1P outp sump cap_cmim w=20.8u l=20.8u mm_ok=1
-XC1N outn sumn cap_cmim w=20.8u l=20.8u mm_ok=1
+* feedback: C1 = 16 units (4 x 4 units of 7.5 um, one plate: its edge is 1 % short of 16 units'),
+* P: OUTP -> SUMP (= OTA INN), N: OUTN -> SUMN
+XC1P outp sump cap_cmim w=30u l=30u mm_ok=1
+XC1N outn sumn cap_cmim w=30u l=30u mm_ok=1
 * sampling capacitors: 15 units per side, bottom plates driven (the transfer step)
-XCSP sump bpp cap_cmim w=26u l=15.6u mm_ok=1
-XCSN sumn bpn cap_cmim w=26u l=15.6u mm_ok=1
+XCSP sump bpp cap_cmim w=37.5u l=22.5u mm_ok=1
+XCSN sumn bpn cap_cmim w=37.5u l=22.5u mm_ok=1
 * next stage: INTEG2's V1 sampling capacitor (5 units) to its bottom-plate node (CM)
-XCLP outp 0 cap_cmim w=26u l=5.2u mm_ok=1
-XCLN outn 0 cap_cmim w=26u l=5.2u mm_ok=1
+XCLP outp 0 cap_cmim w=37.5u l=7.5u mm_ok=1
+XCLN outn 0 cap_cmim w=37.5u l=7.5u mm_ok=1
 * wire loads: summing nodes (top-plate switches and wiring) and outputs
 XWSP sump 0 cparasitic c=15f
 XWSN sumn 0 cparasitic c=15f
@@ -126,6 +130,8 @@ set cmerr = "$&cmerr"
 set ok_t = "$&ok_t"
 set vctlt = "$&vctl_t"
 * ---- 2. DC point of the probed copy, anchored to the transient's
+alter lfp = 1e6
+alter lfn = 1e6
 let cmt = $vocmv + $cmtv
 set cmt = "$&cmt"
 alter vanc dc = $vctlt

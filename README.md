@@ -47,14 +47,19 @@ Run: `signoff run signoff/gailad.toml` inside `bash .ci/run` on a clean clone of
 | calibration time (whole) | ≤ 480 cycles | 423 | no value | 423 | pending (ss_cold) |
 | supply current, both rails (whole, tt) | ≤ 2.6 mA | 0.54 mA (calibrating), 0.51 mA (running); logic not included | | | met |
 | function: gain at 100 kHz after calibration (whole) | ±0.3 dB | −0.016 dB | no value | −0.019 dB | function_tt met; function pending (ss_cold) |
-| noise DC–1 MHz, estimate (noise, tt) | ≤ 300 µVrms | 435 µVrms (kT/C 154, OTAs 401, DAC 73) | | | not met, pending |
-| DM phase margin, lowest of 3 OTAs and the DAC servo (loop) | ≥ 60° | 78.8° (servo) | 80.1° | no value | pending (ff_hot stops) |
-| CM phase margin, lowest of 3 CMFB loops (loop) | ≥ 45° | 100.9° | 100.2° | no value | pending (ff_hot stops) |
+| noise DC–1 MHz, estimate (noise, tt), flicker from 10 Hz | ≤ 300 µVrms | 195 µVrms (kT/C 107, OTA3 100, OTA1+2 124, DAC 35) ¹ | | | met ¹ |
+| DM phase margin, lowest of 3 OTAs and the DAC servo (loop) | ≥ 60° | 78.8° (servo) ¹ | 80.1° (servo) ¹ | 77.8° (servo) ¹ | met ¹ |
+| CM phase margin, lowest of 3 CMFB loops (loop) | ≥ 45° | 85.7° ¹ | 78.6° ¹ | 93.9° ¹ | met ¹ |
 | bias start-up, 1 µs and 1 ms ramps (startup) | ≤ 10 µs | 0 µs | 0.15 µs | 0.03 µs | met |
 | logic reset test in Icarus (logic) | 0 unknown | 0 | | | met |
 | logic self-checking bench around the model | 0 failures | not built | | | pending |
 | model agreement at 500 kHz; SFDR (stretch) | 0.3 dB; 60 dB | not built | | | pending |
 | flow: setup, hold slack, route violations | ≥ 0, ≥ 0, 0 | not built | | | pending |
+
+¹ Revision 2 (7.5 µm unit capacitor, gailad_ota at twice the first widths and currents): from
+`signoff sim signoff/gailad.toml BENCH --corner C --samples 0` on the schematic, 2026-12-24, not
+from the CI run above. The ac bench at tt after the same change: gain error −0.026 dB at 100 kHz,
+−0.060 dB at 500 kHz, 34.14 dB at 2 MHz (met). The other rows have not been rerun since.
 
 Other figures of the same run: trim LSB 0.59 mV and span ±38 mV at 1.2 V (from the search's first
 32-LSB step; the DAC block bench gives 0.73 mV, unexplained yet), ±43 mV at ff_hot (1.32 V); the

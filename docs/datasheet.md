@@ -32,6 +32,12 @@ inputs exchanged; final code (c1 + c2 + 1)/2 in half-LSB steps (DITHER toggles o
 cycle for a half code); WF = 40 cycles with CAL still 1; then CAL, CONN, CMP_EN fall and DONE rises:
 about 423 CLK cycles (logic unit bench), within the 480 of the specification.
 
+**Output noise.** DC to 1 MHz at OUT sampled at the end of φ2, typical: 195 µVrms estimated
+(specification 300): kT/C 107, the OTAs 159 (OTA3 100), the trim DAC 35 µVrms. Flicker noise is
+integrated from 10 Hz. The figure is an estimate from frozen-phase .noise runs and the ladder's
+z-domain paths (benches/noise.py, notes/noise.md), not a periodic noise analysis; run
+`signoff sim signoff/gailad.toml noise --corner tt --samples 0`, 2026-12-24, schematic.
+
 **Supply sensitivity (open).** The trim DAC's step is set by V_ref·C_ref/C_u with V_ref an rppd
 fraction of VDD, so the correction made at one VDD changes if VDD moves after DONE without a new
 reset (second review, R2-1). Until a supply-independent reference is built, recalibrate (pulse

@@ -13,12 +13,13 @@ run's place is given. Where nothing has been run yet, the row says so.
 | DR-4 | DAC reference from an SC resistor in a servo (capacitor ratios and VDD) | DAC block bench (I_ref within 4.3 % of V_ref C_ref f_s at tt); whole bench prints trim_lsb_mv 0.59 (tt), 0.67 (ff_hot) | shown; span +-38 mV at 1.2 V is below the plan's +-40 mV at 1.08 V (open) |
 | DR-5 | final code applied with CAL = 1, WF wait, then DONE | RTL; whole bench measures the offset from DONE on (0.18 mV at tt) | shown |
 | DR-6 | RST_N low >= 10 us after supplies; startup bench fails a bias that stays off | benches/startup.sp at three corners (CI run); its failing path shown with VGP held at VDD | shown |
-| DR-7 | DC paths in the loop bench; outputs at VOCM +- 10 mV or no figure | benches/loop.sp at tt and ss_cold (ff_hot stops, pending) | shown at tt, ss_cold |
+| DR-7 | DC paths in the loop bench; outputs at VOCM +- 10 mV or no figure | benches/loop.sp at tt, ss_cold and ff_hot (signoff sim, 2026-12-24, schematic: outputs within 6 mV of VOCM; the inductors are 1 nH in its transients, notes/failures.md) | shown |
 | DR-8 | model bench runs the transistor filter too | not built (the model is a later part) | open, pending |
 | DR-9 | level shifter sized at ss, -40 C, 1.08 V, VDDH 3.6 V; PHASES enforces non-overlap | lvlshift bench at ss_cold with VDDH 3.6 V: 1.34 ns; phases bench at ss, 85 C, VDDH 3.0 V: 1.83 ns non-overlap (0.99 ns with zero input non-overlap, tt) | shown on block benches; the full crossings run is pending |
 | DR-10 | measured minutes per bench | .ci/run prints each bench's minutes (scripts/bench_minutes.py) | shown; whole bench 31.5 min, over its 6-minute plan (pending) |
-| DR-11 | INTEG1 delayed, INTEG3 delay-free | tests/test_ladder.py (34.1 dB against 31.4 dB at 2 MHz; kT/C 156 against 170 uVrms) | shown |
-| DR-12 | GBW >= 70 MHz loaded at ss_cold | OTA block bench at ss_cold: 134.8 MHz | shown |
+| DR-11 | INTEG1 delayed, INTEG3 delay-free | tests/test_ladder.py (34.1 dB against 31.4 dB at 2 MHz; kT/C 156 against 170 uVrms at the first unit, 106.8 at the 7.5 um unit) | shown |
+| DR-12 | GBW >= 70 MHz loaded at ss_cold | OTA block bench at ss_cold with the 7.5 um unit's load (signoff sim, 2026-12-24): 128.9 MHz | shown |
+| DR-14 | noise estimate splits each OTA's noise into a baseband part (through the ladder's path from that OTA to OUT) and a sampled wideband part; flicker from 10 Hz | tests/test_noise.py (known answers); noise bench at tt (signoff sim, 2026-12-24): 195.1 uVrms, OTA3 100.4, OTA1+2 123.8, kT/C 106.8, DAC 35.3 (notes/noise.md) | shown at tt |
 | R2-1 | trim reference must not follow VDD | nothing run: needs a supply-independent reference | open, pending (supply_step_offset) |
 | R2-2 | final code (c1 + c2 + 1)/2 | logic unit bench, case 6.95 LSB | shown |
 | R2-3 | clocks run >= 10 us before RST_N rises; bench uses that minimum | whole bench timeline; datasheet start condition | shown |

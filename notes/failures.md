@@ -19,6 +19,23 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
 - **Inner current source names.** `i(xn.xl1.vm)` failed in ngspice. Cause: a source inside a
   subcircuit is named `v.xn.xl1.vm`. Fix: `i(v.xn.xl1.vm)`; `$c.` in a control variable name also
   swallows the dot, so such loops are unrolled.
+- **Loop and OTA benches: timestep too small on a probe's branch** (loop bench at ff_hot,
+  "vl3n#branch"; OTA block bench at every corner under trap, "vzn#branch"). Cause: the DC paths'
+  large inductors (1 H, 1 MH) were in the matrix of every transient: the trapezoidal companion
+  coefficient 2L/h (2e12 for 1 H at a 1 ps step) against node conductances near 1e-3 stalls Newton
+  on the branch currents at the clock edges. The loop bench's failure was in the DAC servo's
+  clocked transient (time 0.9985 us of it), which reran the probed chain with its 1 H inductors,
+  not in the anchoring transient: counted with `rusage` on commit 90a36be's deck at ff_hot, that
+  transient took 14234 iterations for 2489 timepoints before it stopped (5.7 a point); with the
+  inductors at 1 nH it ran its 4 us in 23937 iterations and 9868 timepoints (2.4 a point). The
+  anchoring transient took 8672 iterations and 3656 timepoints with 1 H or 1 nH alike. The OTA
+  bench: 107912 iterations for 2337 timepoints before stopping at 84 ns (46 a point); with 1 nH,
+  23462 for 11269 over the whole 1.1 us. Fix: the inductors are 1 nH while a transient runs and are
+  altered to 1 H (1 MH) for the .op and .ac (at DC an inductor is a short whatever its value).
+- **Noise fixture resonance.** The noise bench's 1 MH DC path across C_int resonates with it near
+  150 Hz: the frozen OTA's output noise there was 11 times its summing node's. The first estimate
+  integrated the output noise and so read OTA3's hold phase at 585-659 uVrms. Fix: the baseband
+  part is read at the summing node, and e/x above the resonance (notes/noise.md).
 - **Parallel runs of one configuration.** Two `signoff sim` runs on the same configuration at once
   overwrote each other's build folder. Fix: one configuration copy (one run folder) a worker.
 
@@ -48,6 +65,16 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   +-0.3 V swing. Fix: the swing check runs last.
 - **OTA bench: summing nodes drifted through the inductors' operating-point current.** Fix: the
   transient copy has no DC paths and starts from set values.
+
+- **Enlarged unit (7.5 um, C_u 0.43 pF): GBW 72.4 MHz and slew 18.8 V/us at ss_cold** in the OTA
+  bench (the load doubled; 70 MHz and 20 V/us needed, settling 39.7 ns of the 42 ns phase). Fix:
+  every width and current of the OTA doubled (about 276 uA at tt): GBW 128.9 MHz, slew 32.9 V/us,
+  settling 24.4 ns at ss_cold.
+- **Output CM -6 mV at tt after the doubling** (OTA bench, transfer phase; the loop bench's
+  operating point needs VOCM +- 10 mV). The CMFB's capacitors were doubled with the sinks, so the
+  CM share held but the injection and the sinks' Vds moved. Fix: VBN diode 2.8u -> 3.0u (with its
+  mirrors): -0.7, +1.2, +1.4 mV at tt, ss_cold, ff_hot. The CM moves about 0.75 mV per 1 % of that
+  width (3.4u gave +8.8 mV).
 
 ## The whole circuit
 
@@ -117,6 +144,8 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
 - **Timestep too small.** With trap at reltol 2e-3 (chosen for run time), the CI run of commit
   4e1ed97 lost the whole bench at ss_cold (its first operating point) and in 5 of 8 mismatch
   samples, and the loop bench at ff_hot. Gear at reltol 1e-4 in the loop deck fixed ff_hot but
-  stopped ss_cold at 2.5 ns (node xn1.tpp), so it was not kept. Open: listed in signoff/pending;
-  next, a per-deck gear setting for the whole bench once its run time allows it, and a look at the
-  nodes named (top plates floating between phases).
+  stopped ss_cold at 2.5 ns (node xn1.tpp), so it was not kept. The loop bench's stop had another
+  cause, found later (large inductors in the transient's matrix, under "Benches and tools"); it now
+  runs at all three corners under trap. The whole bench's stops remain open: listed in
+  signoff/pending; next, a per-deck gear setting for the whole bench once its run time allows it,
+  and a look at the nodes named (top plates floating between phases).
