@@ -116,24 +116,52 @@ def spectra(x_lf, x_t_wb, e_h_wb, r, flicker=0.0):
     return f, se_t, sx_t, se_h, sx_h
 
 
-@pytest.mark.parametrize("k", [1, 2, 3])
-def test_white_spectrum_known_answer(k):
+def white_known_answer_misses(mod, k):
+    """The terms of ota_terms (module mod) that miss their known answer for white spectra."""
     r = 1.25
     x_lf, x_t, e_h = 2e-16, 3e-16, 7e-16          # unequal, so a swapped term shows
     f, se_t, sx_t, se_h, sx_h = spectra(x_lf, x_t, e_h, r)
-    lf, wbt, wbh, rr = noise.ota_terms(k, f, se_t, sx_t, se_h, sx_h)
-    assert rr == pytest.approx(r, rel=1e-6)
+    lf, wbt, wbh, rr = mod.ota_terms(k, f, se_t, sx_t, se_h, sx_h)
     fl, gl = dense(k - 1, "lf", r, 10, 1e6)
-    assert lf ** 2 == pytest.approx(x_lf * np.trapezoid(gl, fl), rel=5e-3)
     fw, gt = dense(k - 1, "transfer", r, 0, 1e6, log=False)
-    var_t = x_t * (f[-1] - FS / 2)
-    assert wbt ** 2 == pytest.approx(var_t * 2 / FS * np.trapezoid(gt, fw), rel=5e-3)
-    fw, gh = dense(k - 1, "hold", r, 0, 1e6, log=False)
-    var_h = e_h * (f[-1] - FS / 2)
+    _, gh = dense(k - 1, "hold", r, 0, 1e6, log=False)
+    want = {"r": r, "lf": x_lf * np.trapezoid(gl, fl),
+            "wb_transfer": x_t * (f[-1] - FS / 2) * 2 / FS * np.trapezoid(gt, fw),
+            "wb_hold": e_h * (f[-1] - FS / 2) * 2 / FS * np.trapezoid(gh, fw)}
+    got = {"r": rr, "lf": lf ** 2, "wb_transfer": wbt ** 2, "wb_hold": wbh ** 2}
+    return [n for n in want if not (got[n] == pytest.approx(want[n], rel=5e-3, abs=1e-30))]
+
+
+@pytest.mark.parametrize("k", [1, 2, 3])
+def test_white_spectrum_known_answer(k):
+    assert white_known_answer_misses(noise, k) == []
     if k == 2:
-        assert wbh == 0.0
-    else:
-        assert wbh ** 2 == pytest.approx(var_h * 2 / FS * np.trapezoid(gh, fw), rel=5e-3)
+        assert noise.ota_terms(2, *spectra(2e-16, 3e-16, 7e-16, 1.25))[2] == 0.0   # nobody reads OTA2 in phi1
+
+
+def planted(tmp_path, name):
+    """A copy of benches/noise.py with a deliberate test bug (tests/cases/NAME.patch) applied."""
+    import importlib.util
+    import shutil
+    import subprocess
+    shutil.copy(os.path.join(ROOT, "benches", "noise.py"), tmp_path / "noise.py")
+    with open(os.path.join(ROOT, "tests", "cases", name + ".patch")) as fh:
+        r = subprocess.run(["patch", "-s", str(tmp_path / "noise.py")], stdin=fh, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    spec = importlib.util.spec_from_file_location("noise_planted_" + name, tmp_path / "noise.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_planted_factor_of_two_is_caught(tmp_path):
+    mod = planted(tmp_path, "noise_factor2")
+    assert white_known_answer_misses(mod, 1) == ["wb_transfer"]
+
+
+def test_planted_swapped_terms_are_caught(tmp_path):
+    mod = planted(tmp_path, "noise_swap")
+    assert white_known_answer_misses(mod, 1) == ["wb_transfer", "wb_hold"]
 
 
 def test_ota3_hold_term_is_a_fifth_of_its_variance():
