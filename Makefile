@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl deps test check signoff blocks corners crossings clean
+.PHONY: all whole rtl layout layout-png deps test check signoff blocks corners crossings clean
 
 all: whole
 
@@ -21,6 +21,19 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s gailad_cal_cosim $(RTL)
 
+# the drawn INTEG1 (klayout.db script; the GDS is built, never committed)
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS := $(BUILD)/gds/gailad_integ1.gds
+layout: $(GDS)
+
+$(GDS): layout/gailad_integ1.py cells/gailad_integ1.sp cells/gailad_ota.sp cells/gen_arrays.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/gailad_integ1.py $@
+
+# docs/img/integ1_layout.png from the GDS
+layout-png: $(GDS)
+	klayout -zz -rd gds=$(GDS) -rd png=docs/img/integ1_layout.png -r scripts/layout_png.py
+
 # what CI installs: Debian and PyPI packages the project uses
 deps:
 	@if ! command -v iverilog >/dev/null || ! command -v ngspice >/dev/null || ! command -v signoff >/dev/null; then \
@@ -30,7 +43,7 @@ deps:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@rc=0; for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$c || rc=1; \

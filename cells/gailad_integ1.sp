@@ -49,20 +49,8 @@ XFHS BFP  P1D BFN  VSS sg13_hv_nmos w=0.3u l=0.45u
 XVSP BVP  P2D V2N VSS sg13_hv_nmos w=1u l=0.45u
 XVSN BVN  P2D V2P VSS sg13_hv_nmos w=1u l=0.45u
 XVHS BVP  P1D BVN VSS sg13_hv_nmos w=0.3u l=0.45u
-* ---- estimated wire loads: summing nodes, top plates, outputs, bottom plates (cap_cmim's
-* bottom-plate parasitic is not in its model: ~4% of Cu)
-XWSP SUMP 0 cparasitic c=10f
-XWSN SUMN 0 cparasitic c=10f
-XWTP TPP  0 cparasitic c=15f
-XWTN TPN  0 cparasitic c=15f
-XWOP OUTP 0 cparasitic c=15f
-XWON OUTN 0 cparasitic c=15f
-XWIP BIP  0 cparasitic c=8f
-XWIN BIN  0 cparasitic c=8f
-XWFP BFP  0 cparasitic c=8f
-XWFN BFN  0 cparasitic c=8f
-XWVP BVP  0 cparasitic c=8f
-XWVN BVN  0 cparasitic c=8f
+* ---- no estimated wire loads: the block is drawn (layout/gailad_integ1.py), and its extracted
+* netlist carries its wiring's capacitance
 * ---- capacitor arrays
 * BEGIN GENERATED ARRAYS (cells/gen_arrays.py; edit the script, not these lines)
 * C1, P side: OUTP to the summing node SUMP: 16 units

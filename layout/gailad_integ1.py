@@ -1,0 +1,428 @@
+#!/usr/bin/env python3
+"""Layout of gailad_integ1 (INTEG1: its OTA, switches and capacitor arrays), a klayout.db script.
+
+    $PYTHON_EXE layout/gailad_integ1.py [OUT.gds]      (default build/gds/gailad_integ1.gds; `make layout`)
+
+Every device and its size comes from the netlists: cells/gailad_integ1.sp and cells/gailad_ota.sp
+(MOS w, l, ng; the OTA's CMFB units) and cells/gen_arrays.py's UNIT (the arrays' cap_cmim unit).
+Nothing is sized here; the script only places the kit's PCells (SG13_dev, one variant at a time)
+and wires them.
+
+Plan, top to bottom:
+- the capacitor array: C1 and the three branch capacitors of both sides in one grid of units,
+  each side's groups common-centroid (P in cells (i, j) and (C-1-i, R-1-j), N in the x-mirrored
+  cells, so P and N interleave), the odd units of the 5-unit groups in the innermost cells,
+  a ring of dummy units around it (both plates on VSS);
+- the OTA's CMFB units; the HV switches; the OTA's NMOS; its PMOS in one NWell.
+Every row of devices has a wiring channel below it: one Metal3 track a net, which each terminal
+reaches by a vertical stub (Metal2 from a MOS, Metal4 from a capacitor plate). A net that spans
+rows has a vertical Metal2 trunk at the left that joins its tracks; ports are labelled on it.
+In the array's channels the top-plate nets (summing nodes, top plates) lie on one side of a VSS
+track and the bottom-plate nets (outputs, branch inputs) on the other, so that no summing node
+runs beside an output.
+Substrate ties (ptap1) above every NMOS row, NWell ties (ntap1) above the PMOS row.
+"""
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
+sys.path += [os.path.join(KLAYOUT, "python"), os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
+import klayout.db as db  # noqa: E402
+import pya  # noqa: E402,F401  (the kit's PCell library registers itself through pya)
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+CELL = "gailad_integ1"
+PORTS = "INP INN V2P V2N OUTP OUTN SUMP SUMN CALH CALBH VOCM VCMI IBIAS P1 P1D P2 P2D VDD VDDH VSS".split()
+TOP_NETS = ("SUMP", "SUMN", "TPP", "TPN")  # top-plate side of the array's channels
+
+# GDS layers (layer, datatype)
+L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+     "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+     "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "tgo": (44, 0),
+     "m2text": (10, 25), "m3text": (30, 25)}
+
+# rule values (um) that the wiring uses: via 0.19 on every level, its endcap 0.05
+VIA, ENDCAP = 0.19, 0.05
+STUB_W, TRACK_W, TRACK_PITCH = 0.2, 0.3, 0.6
+TRUNK_PITCH = 0.7
+DEVICE_GAP = 1.6      # between MOS PCells in a row
+MIM_GAP = 1.8         # between MIM plates: TopMetal1 1.64, Metal5 plates 2 x 0.6 + 0.6 (wide lines)
+
+
+def um(text):
+    """'5.2u' -> 5.2 (um)."""
+    m = re.fullmatch(r"([0-9.eE+-]+)(u|n|m)?", text.strip().lower())
+    if not m:
+        raise SystemExit("cannot read the size %r" % text)
+    return float(m.group(1)) * {"u": 1.0, "n": 1e-3, "m": 1e3, None: 1e6}[m.group(2)]
+
+
+# ---------------------------------------------------------------- netlists
+
+def read_subckts(*paths):
+    subs = {}
+    for path in paths:
+        text = open(os.path.join(ROOT, path)).read()
+        text = re.sub(r"\n\+", " ", text)
+        cur = None
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                cur = subs.setdefault(words[1].lower(), {"ports": [w.upper() for w in words[2:]], "elems": []})
+            elif words[0].lower() == ".ends":
+                cur = None
+            elif cur is not None and words[0][0] in "Xx":
+                nodes = [w for w in words[1:] if "=" not in w]
+                params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+                cur["elems"].append((words[0].upper(), [n.upper() for n in nodes[:-1]], nodes[-1].lower(), params))
+    return subs
+
+
+def flatten(subs, name, mapping=None, prefix=""):
+    """Kit devices of subcircuit `name` as (instance, model, nodes, params); cparasitic wire loads skipped."""
+    sub = subs[name]
+    mapping = mapping or {p: p for p in sub["ports"]}
+    out = []
+    for inst, nodes, model, params in sub["elems"]:
+        nets = [mapping.get(n, n if n in ("0",) else prefix + n) for n in nodes]
+        nets = ["VSS" if n == "0" else n for n in nets]
+        if model == "cparasitic":
+            continue
+        if model in subs:
+            out += flatten(subs, model, dict(zip(subs[model]["ports"], nets)), prefix + inst + "_")
+        else:
+            out.append((prefix + inst, model, nets, params))
+    return out
+
+
+def unit_size():
+    """w, l of the array's unit from cells/gen_arrays.py's UNIT."""
+    text = open(os.path.join(ROOT, "cells", "gen_arrays.py")).read()
+    m = re.search(r'^UNIT\s*=\s*"([^"]+)"', text, re.M)
+    if not m:
+        raise SystemExit("cells/gen_arrays.py has no UNIT")
+    p = dict(w.split("=", 1) for w in m.group(1).split()[1:] if "=" in w)
+    return um(p["w"]), um(p["l"])
+
+
+# ---------------------------------------------------------------- drawing helpers
+
+class Drawing:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(CELL)
+        self.layers = {k: self.ly.layer(*v) for k, v in L.items()}
+        self.variants = {}
+        self.tracks = []      # (channel y list) filled per row
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via(self, layer, x, y, size=VIA):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def text(self, layer, s, x, y):
+        self.top.shapes(self.layers[layer]).insert(db.DText(s, db.DTrans(db.DVector(x, y))))
+
+    def pcell(self, name, params):
+        """One variant of a kit PCell, made once and placed as often as needed."""
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.variants:
+            cell = self.ly.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit("the kit has no PCell %s" % name)
+            self.variants[key] = cell
+        return self.variants[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    def shapes_of(self, cell, layer):
+        return [s.dbox for s in db.Region(cell.begin_shapes_rec(self.layers[layer])).each_merged()] if False else \
+            [db.DBox(p.bbox().left * 1e-3, p.bbox().bottom * 1e-3, p.bbox().right * 1e-3, p.bbox().top * 1e-3)
+             for p in db.Region(cell.begin_shapes_rec(self.layers[layer])).merged().each()]
+
+
+# ---------------------------------------------------------------- devices -> pins
+
+def mos(d, x, y, model, nets, params):
+    """A MOS PCell with its lower-left active corner at (x, y): gate bar above, S/D pads below.
+    Returns (pins [(x, y_via1, net, 'm2')], right edge, bottom edge, top edge)."""
+    kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[model]
+    w, l, ng = params["w"], params["l"], params.get("ng", "1")
+    cell = d.pcell(kind, {"w": w, "l": l, "ng": ng})
+    d.place(cell, x, y)
+    act = d.shapes_of(cell, "activ")
+    act = max(act, key=lambda b: b.area())
+    polys = sorted((b for b in d.shapes_of(cell, "poly") if b.height() > act.height()), key=lambda b: b.left)
+    m1 = sorted((b for b in d.shapes_of(cell, "m1") if b.height() >= act.height() - 1e-6), key=lambda b: b.left)
+    top, bottom = y + act.top, y + act.bottom
+    pins = []
+    dnet, gnet, snet = nets[0], nets[1], nets[2]
+    # S/D columns alternate, source first: extend each strip down to a Via1 pad
+    pad_y = bottom - 0.45
+    for k, strip in enumerate(m1):
+        xc = x + strip.center().x
+        d.box("m1", xc - 0.08, pad_y - 0.15, xc + 0.08, bottom + 0.1)
+        d.box("m1", xc - 0.13, pad_y - VIA / 2 - ENDCAP, xc + 0.13, pad_y + VIA / 2 + ENDCAP)
+        d.via("via1", xc, pad_y)
+        pins.append((xc, pad_y, snet if k % 2 == 0 else dnet))
+    # gate: poly bar above the fingers, one contact a finger, Metal1 bar to a Via1 left of the device
+    gy0, gy1 = top + 0.18, top + 0.55
+    left = x + min(p.left for p in polys)
+    right = x + max(p.right for p in polys)
+    for p in polys:
+        d.box("poly", x + p.left, y + p.top - 0.01, x + p.right, gy1)
+    d.box("poly", left, gy0, right, gy1)
+    cy = (gy0 + gy1) / 2 + 0.03
+    for p in polys:
+        xc = x + p.center().x
+        d.box("cont", xc - 0.08, cy - 0.08, xc + 0.08, cy + 0.08)
+    gx = x + act.left - 0.55
+    d.box("m1", gx - VIA / 2 - ENDCAP, cy - 0.13, right + 0.0, cy + 0.13)
+    d.via("via1", gx, cy)
+    pins.append((gx, cy, gnet))
+    bb = cell.dbbox()
+    return [(px, py, n, "m2") for px, py, n in pins], x + bb.right, min(y + bb.bottom, pad_y - 0.3), max(y + bb.top, gy1 + 0.1)
+
+
+def cap_unit(d, x0, y0, w, l, top_net, bot_net):
+    """A cap_cmim PCell with its MIM's lower-left corner at (x0, y0); pins on Metal4 below it."""
+    cell = d.pcell("cmim", {"w": "%gu" % w, "l": "%gu" % l})
+    d.place(cell, x0, y0)
+    pins = []
+    # bottom plate: Via4 in the plate's margin below the MIM
+    bx, by = x0 + 0.3, y0 - 0.3
+    d.box("m4", bx - 0.1, by - VIA / 2 - ENDCAP, bx + 0.1, by + VIA / 2 + ENDCAP)
+    d.via("via4", bx, by)
+    pins.append((bx, by, bot_net, "m4"))
+    # top plate: TopMetal1 down past the plate to a Metal5 island, TopVia1, Via4
+    xc = x0 + w / 2
+    iy = y0 - 0.6 - 0.3 - 0.31
+    d.box("tm1", xc - 0.82, iy - 0.21 - 0.42, xc + 0.82, y0 + 0.2)
+    d.box("m5", xc - 0.31, iy - 0.31, xc + 0.31, iy + 0.31)
+    d.via("topvia1", xc, iy, 0.42)
+    d.box("m4", xc - 0.1, iy - VIA / 2 - ENDCAP, xc + 0.1, iy + VIA / 2 + ENDCAP)
+    d.via("via4", xc, iy)
+    pins.append((xc, iy, top_net, "m4"))
+    return pins
+
+
+# ---------------------------------------------------------------- common-centroid assignment
+
+def centroid_grid(groups):
+    """groups: [(P name, N name, units)], equal units per side. Returns (C, R, {(i, j): name}) of the
+    inner grid: P pairs in (i, j) and (C-1-i, R-1-j), N pairs in (C-1-i, j) and (i, R-1-j)."""
+    total = 2 * sum(n for _, _, n in groups)
+    side = 2
+    while side * side < total:
+        side += 2
+    C = R = side
+    quads = sorted(((i, j) for i in range(C // 2) for j in range(R // 2)),
+                   key=lambda q: ((q[0] - (C - 1) / 2) ** 2 + (q[1] - (R - 1) / 2) ** 2, q))
+    grid = {}
+    singles = [(p, n) for p, n, k in groups if k % 2]
+    qi = 0
+    while singles:
+        i, j = quads[qi]
+        a, b, c, e = (i, j), (C - 1 - i, j), (i, R - 1 - j), (C - 1 - i, R - 1 - j)
+        for (pp, nn), (cp, cn) in zip(singles[:2], ((a, b), (e, c))):
+            grid[cp], grid[cn] = pp, nn
+        singles = singles[2:]
+        qi += 1
+    order = sorted(((k + 0.5) / (n // 2), gi) for gi, (_, _, n) in enumerate(groups) for k in range(n // 2))
+    for _, gi in order:
+        while all(cell in grid for cell in quad_cells(quads[qi], C, R)):
+            qi += 1
+        i, j = quads[qi]
+        p, n, _ = groups[gi]
+        grid[(i, j)] = grid[(C - 1 - i, R - 1 - j)] = p
+        grid[(C - 1 - i, j)] = grid[(i, R - 1 - j)] = n
+        qi += 1
+    return C, R, grid
+
+
+def quad_cells(q, C, R):
+    i, j = q
+    return [(i, j), (C - 1 - i, j), (i, R - 1 - j), (C - 1 - i, R - 1 - j)]
+
+
+# ---------------------------------------------------------------- rows and channels
+
+class Rows:
+    """Rows of devices, each with its channel of Metal3 tracks below; trunks join the channels."""
+
+    def __init__(self, d, x_left):
+        self.d = d
+        self.x_left = x_left
+        self.tracks = {}   # net -> [(y, x_min, x_max)]
+
+    def channel(self, pins, y_top, order=None):
+        """Tracks for the pins' nets below y_top; returns the channel's bottom."""
+        d = self.d
+        nets = sorted({p[2] for p in pins}, key=lambda n: (order(n) if order else 0, n))
+        ys = {}
+        for k, net in enumerate(nets):
+            ys[net] = y_top - 0.4 - k * TRACK_PITCH
+        for x, y, net, kind in pins:
+            ty = ys[net]
+            layer, via = ("m2", "via2") if kind == "m2" else ("m4", "via3")
+            d.box(layer, x - STUB_W / 2, ty - VIA / 2 - ENDCAP, x + STUB_W / 2, y + VIA / 2 + ENDCAP)
+            d.via(via, x, ty)
+        for net in nets:
+            xs = [p[0] for p in pins if p[2] == net]
+            self.tracks.setdefault(net, []).append([ys[net], min(xs), max(xs)])
+        return min(ys.values()) - 0.6 if ys else y_top
+
+    def finish(self, ports):
+        """Trunks on Metal2 at the left for nets in more than one channel; tracks drawn; ports labelled."""
+        d = self.d
+        trunk_nets = sorted(n for n, t in self.tracks.items() if len(t) > 1)
+        xs = {n: self.x_left - 1.0 - k * TRUNK_PITCH for k, n in enumerate(trunk_nets)}
+        for net, tracks in self.tracks.items():
+            for ty, x1, x2 in tracks:
+                if net in xs:
+                    x1 = min(x1, xs[net])
+                    d.via("via2", xs[net], ty)
+                x2 = max(x2, x1 + 0.5)  # Metal3 area
+                d.box("m3", x1 - 0.15, ty - TRACK_W / 2, x2 + 0.15, ty + TRACK_W / 2)
+            if net in xs:
+                y1 = min(t[0] for t in tracks) - 0.15
+                y2 = max(t[0] for t in tracks) + 0.15
+                d.box("m2", xs[net] - 0.15, y1, xs[net] + 0.15, y2)
+        labelled = set()
+        for net in ports:
+            if net in xs:
+                y = min(t[0] for t in self.tracks[net])
+                d.text("m2text", net, xs[net], y)
+                labelled.add(net)
+            elif net in self.tracks:
+                ty, x1, _ = self.tracks[net][0]
+                d.text("m3text", net, x1, ty)
+                labelled.add(net)
+        return labelled, (min(xs.values()) - 1.0 if xs else self.x_left)
+
+
+# ---------------------------------------------------------------- the block
+
+def build(out):
+    subs = read_subckts("cells/gailad_integ1.sp", "cells/gailad_ota.sp")
+    devices = flatten(subs, "gailad_integ1")
+    uw, ul = unit_size()
+    d = Drawing()
+    rows = Rows(d, 0.0)
+
+    caps = [e for e in devices if e[1] == "cap_cmim"]
+    array = [e for e in caps if not e[0].startswith("XOTA_")]
+    ota_caps = [e for e in caps if e[0].startswith("XOTA_")]
+    for e in array:
+        if (um(e[3]["w"]), um(e[3]["l"])) != (uw, ul):
+            raise SystemExit("%s is not the unit of cells/gen_arrays.py" % e[0])
+
+    # groups of the array by (top, bottom) net; the P group of each pair is the one on SUMP/TPP
+    by = {}
+    for inst, _, nets, _ in array:
+        by.setdefault((nets[0], nets[1]), []).append(inst)
+    groups, seen = [], set()
+    for (t, b), insts in sorted(by.items(), key=lambda kv: (-len(kv[1]), kv[0])):
+        if (t, b) in seen or not t.endswith("P"):
+            continue
+        mate = (t[:-1] + "N", b[:-1] + "N")
+        if mate not in by or len(by[mate]) != len(insts):
+            raise SystemExit("array group %s/%s has no equal N group" % (t, b))
+        groups.append(((t, b), mate, len(insts)))
+        seen |= {(t, b), mate}
+    if len(seen) != len(by):
+        raise SystemExit("array groups without a P/N mate: %s" % sorted(set(by) - seen))
+    C, R, grid = centroid_grid(groups)
+    for p, n, k in groups:
+        if sum(v == p for v in grid.values()) != k or sum(v == n for v in grid.values()) != k:
+            raise SystemExit("the common-centroid grid lost units of %s/%s" % (p, n))
+
+    pitch_x, y = uw + MIM_GAP, 0.0
+    order = lambda n: 0 if n.split("_")[-1] in TOP_NETS else (1 if n == "VSS" else 2)  # noqa: E731
+    for j in range(R + 1, -1, -1):
+        pins = []
+        for i in range(C + 2):
+            inner = (i - 1, j - 1)
+            t, b = grid.get(inner, ("VSS", "VSS")) if 0 < i <= C and 0 < j <= R else ("VSS", "VSS")
+            pins += cap_unit(d, i * pitch_x, y, uw, ul, t, b)
+        y = rows.channel(pins, y - 1.84 - 0.3, order) - 0.6 - ul
+    y += ul
+    # the OTA's CMFB units
+    y -= ul + 0.6
+    pins = []
+    for k, (inst, _, nets, p) in enumerate(ota_caps):
+        w, l = um(p["w"]), um(p["l"])
+        pins += cap_unit(d, k * (w + MIM_GAP), y, w, l, nets[0], nets[1])
+    y = rows.channel(pins, y - 1.84 - 0.3) - 1.0
+
+    # MOS rows: HV switches, NMOS, PMOS
+    hv = [e for e in devices if e[1] == "sg13_hv_nmos"]
+    nm = [e for e in devices if e[1] == "sg13_lv_nmos"]
+    pm = [e for e in devices if e[1] == "sg13_lv_pmos"]
+    half = (len(hv) + 1) // 2
+    for row, tie in ((hv[:half], "ptap1"), (hv[half:], "ptap1"), (nm, "ptap1"), (pm, "ntap1")):
+        y = mos_row(d, rows, row, tie, y)
+
+    labelled, x_min = rows.finish(PORTS)
+    # ports that no device uses inside (VDDH: the switch gates come from P1/P2): a labelled stub
+    for k, net in enumerate(p for p in PORTS if p not in labelled):
+        x = x_min - k * TRUNK_PITCH
+        d.box("m2", x - 0.15, 0.0, x + 0.15, 2.0)
+        d.text("m2text", net, x, 1.0)
+    d.top.flatten(-1, True)
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    d.ly.write(out)
+    bb = d.top.dbbox()
+    print("%s: %s, %.1f x %.1f um = %.0f um2, %d devices, array %dx%d units with the dummy ring"
+          % (out, CELL, bb.width(), bb.height(), bb.width() * bb.height(), len(devices), C + 2, R + 2))
+
+
+def mos_row(d, rows, row, tie, y_top):
+    """One row of MOS PCells under y_top, its tie strip above them, its channel below."""
+    # heights: active tops aligned
+    cells = []
+    for inst, model, nets, p in row:
+        kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV"}[model]
+        c = d.pcell(kind, {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
+        act = max(d.shapes_of(c, "activ"), key=lambda b: b.area())
+        cells.append((act, c))
+    hmax = max(a.height() for a, _ in cells)
+    # tie strip
+    tie_y = y_top - 1.2
+    act_top = tie_y - 2.15 - 0.5
+    x = 2.0
+    pins, bottoms, tops, right = [], [], [], x
+    for (inst, model, nets, p), (act, c) in zip(row, cells):
+        x += 0.8
+        ps, right, bottom, top = mos(d, x - act.left, act_top - act.top, model, nets, p)
+        pins += ps
+        bottoms.append(bottom)
+        tops.append(top)
+        x = right + DEVICE_GAP
+    width = right - 0.0
+    bulk = "VDD" if tie == "ntap1" else "VSS"
+    tc = d.pcell(tie, {"w": "%gu" % round(width - 1.0, 2), "l": "1u"})
+    tb = tc.dbbox()
+    tx, ty = 0.5 - tb.left, tie_y - tb.top + 0.2
+    d.place(tc, tx, ty)
+    # tie to its net: Via1 at its left end, Metal2 stub down beside the devices
+    vx, vy = tx + 0.5, ty + 0.5
+    d.via("via1", vx, vy)
+    pins.append((vx, vy, bulk, "m2"))
+    ybot = min(bottoms)
+    if tie == "ntap1":
+        d.box("nwell", tx + tb.left - 0.1, ybot + 0.3, tx + tb.right + 0.1, ty + tb.top)
+    if any(m == "sg13_hv_nmos" for _, m, _, _ in row):
+        d.box("tgo", 1.0, ybot + 0.2, width + 0.6, act_top + 0.9)
+    return rows.channel(pins, ybot - 0.2) - 0.8
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build", "gds", CELL + ".gds"))
