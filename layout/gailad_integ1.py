@@ -35,7 +35,65 @@ import sg13g2_pycell_lib  # noqa: E402,F401
 
 CELL = "gailad_integ1"
 PORTS = "INP INN V2P V2N OUTP OUTN SUMP SUMN CALH CALBH VOCM VCMI IBIAS P1 P1D P2 P2D VDD VDDH VSS".split()
-TOP_NETS = ("SUMP", "SUMN", "TPP", "TPN")  # top-plate side of the array's channels
+
+
+# Channel tracks, top to bottom, groups apart by GROUP_GAP with a VSS shield between and at both
+# edges: the summing nodes and top plates, the bottom plates, the outputs. The P and N nets of a
+# group lie at the same depth, so every unit's stubs are alike on both sides. A coupling from a
+# bottom plate to its top plate adds to that branch's Cu, one from an output to a summing node or
+# top plate adds to C1: shields lie between those groups. Couplings among the bottom plates, or
+# from an output to a bottom plate, move no differential charge (the bottom plates are shorted P
+# to N while they float), nor do those between the summing nodes and top plates.
+Y_SEQUENCE = [("VSS#0",), ("SUMP", "TPP", "TPN", "SUMN"), ("VSS",), ("BIP", "BFP", "BVP", "BVN", "BFN", "BIN"),
+              ("VSS#3",), ("OUTP", "OUTN"), ("VSS#5",)]
+# Trunks, from the block outwards on each side (P side's at the left, N side's at the right)
+X_SEQUENCE = [("SUMP", "TPP", "SUMN", "TPN"), ("VSS#0", "VSS#5"), ("BIP", "BFP", "BVP", "BIN", "BFN", "BVN"),
+              ("VSS", "VSS#3"), ("OUTP", "OUTN")]
+SHIELDS = ("VSS#0", "VSS", "VSS#3", "VSS#5")
+ARRAY_NETS = {"SUMP", "SUMN", "OUTP", "OUTN", "TPP", "TPN", "BIP", "BIN", "BFP", "BFN", "BVP", "BVN"}
+
+
+def _rank(net, sequence):
+    base = net.split("_")[-1]
+    for k, names in enumerate(sequence):
+        if (net in SHIELDS and net in names) or (net not in SHIELDS and base in names):
+            return (k, names.index(net if net in SHIELDS else base), "")
+    return (len(sequence), 0, net)
+
+
+def rank(net):
+    """A track's place in its channel."""
+    return _rank(net, Y_SEQUENCE)
+
+
+def xrank(net):
+    """A trunk's place, counted outwards."""
+    return _rank(net, X_SEQUENCE)
+
+
+P_NETS = {"SUMP", "TPP", "BIP", "BFP", "BVP", "OUTP", "INP", "V2P", "XIP", "FP", "GP", "DP", "AP", "BP", "VSS", "VSS#0"}
+N_NETS = {"SUMN", "TPN", "BIN", "BFN", "BVN", "OUTN", "INN", "V2N", "XIN", "FN", "GN", "DN", "AN", "BN", "VSS#3", "VSS#5"}
+
+
+def side(net):
+    """-1: the P side's net (its trunk at the left), +1: the N side's (at the right), 0: neither (left)."""
+    if net in SHIELDS:
+        return -1 if net in P_NETS else 1
+    base = net.split("_")[-1]
+    return -1 if base in P_NETS else (1 if base in N_NETS else 0)
+
+
+def mirrored(devices):
+    """A row's devices with the P side's at the left, the N side's mirrored at the right, and the
+    devices that join the two sides (the bottom plates' shorting switches, the tail) between: each
+    N device stands where its P twin's mirror image does, so the two sides' wires are alike."""
+    def where(e):
+        dside, sside = side(e[2][0]), side(e[2][2] if len(e[2]) > 2 else e[2][1])
+        return 0 if dside * sside < 0 and e[2][0][:-1] == e[2][2][:-1] else (dside or sside)
+    ps = [e for e in devices if where(e) < 0]
+    ns = [e for e in devices if where(e) > 0]
+    return ps + [e for e in devices if where(e) == 0] + ns[::-1]
+
 
 # GDS layers (layer, datatype)
 L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
@@ -45,8 +103,9 @@ L = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19,
 
 # rule values (um) that the wiring uses: via 0.19 on every level, its endcap 0.05
 VIA, ENDCAP = 0.19, 0.05
-STUB_W, TRACK_W, TRACK_PITCH = 0.2, 0.3, 0.6
-TRUNK_PITCH = 0.7
+STUB_W, TRACK_W, TRACK_PITCH = 0.2, 0.3, 1.0
+TRUNK_PITCH = 1.0
+GROUP_GAP = 2.0       # between groups of tracks or trunks (see group())
 DEVICE_GAP = 1.6      # between MOS PCells in a row
 MIM_GAP = 1.8         # between MIM plates: TopMetal1 1.64, Metal5 plates 2 x 0.6 + 0.6 (wide lines)
 
@@ -262,32 +321,45 @@ class Rows:
         self.x_left = x_left
         self.tracks = {}   # net -> [(y, x_min, x_max)]
 
-    def channel(self, pins, y_top, order=None):
+    def channel(self, pins, y_top):
         """Tracks for the pins' nets below y_top; returns the channel's bottom."""
         d = self.d
-        nets = sorted({p[2] for p in pins}, key=lambda n: (order(n) if order else 0, n))
-        ys = {}
+        nets = {p[2] for p in pins}
+        if {n.split("_")[-1] for n in nets} & ARRAY_NETS:
+            nets |= set(SHIELDS)
+        nets = sorted(nets, key=rank)
+        ys, y = {}, y_top - 0.4
         for k, net in enumerate(nets):
-            ys[net] = y_top - 0.4 - k * TRACK_PITCH
+            if k and rank(net)[0] != rank(nets[k - 1])[0]:
+                y -= GROUP_GAP - TRACK_PITCH
+            ys[net] = y
+            y -= TRACK_PITCH
         for x, y, net, kind in pins:
             ty = ys[net]
             layer, via = ("m2", "via2") if kind == "m2" else ("m4", "via3")
             d.box(layer, x - STUB_W / 2, ty - VIA / 2 - ENDCAP, x + STUB_W / 2, y + VIA / 2 + ENDCAP)
             d.via(via, x, ty)
         for net in nets:
-            xs = [p[0] for p in pins if p[2] == net]
+            xs = [p[0] for p in pins if p[2] == net] or [p[0] for p in pins]  # a shield spans the channel
             self.tracks.setdefault(net, []).append([ys[net], min(xs), max(xs)])
         return min(ys.values()) - 0.6 if ys else y_top
 
-    def finish(self, ports):
-        """Trunks on Metal2 at the left for nets in more than one channel; tracks drawn; ports labelled."""
+    def finish(self, ports, x_right):
+        """Trunks on Metal2 for nets in more than one channel, the P side's and the others at the
+        left, the N side's mirrored at the right (x_right); tracks drawn; ports labelled."""
         d = self.d
-        trunk_nets = sorted(n for n, t in self.tracks.items() if len(t) > 1)
-        xs = {n: self.x_left - 1.0 - k * TRUNK_PITCH for k, n in enumerate(trunk_nets)}
+        xs = {}
+        for where, x, step in ((-1, self.x_left - 1.0, -1), (1, x_right + 1.0, 1)):
+            nets = sorted((n for n, t in self.tracks.items() if len(t) > 1 and (side(n) > 0) == (where > 0)), key=xrank)
+            for k, net in enumerate(nets):
+                if k and xrank(net)[0] != xrank(nets[k - 1])[0]:
+                    x += step * (GROUP_GAP - TRUNK_PITCH)
+                xs[net] = x
+                x += step * TRUNK_PITCH
         for net, tracks in self.tracks.items():
             for ty, x1, x2 in tracks:
                 if net in xs:
-                    x1 = min(x1, xs[net])
+                    x1, x2 = min(x1, xs[net]), max(x2, xs[net])
                     d.via("via2", xs[net], ty)
                 x2 = max(x2, x1 + 0.5)  # Metal3 area
                 d.box("m3", x1 - 0.15, ty - TRACK_W / 2, x2 + 0.15, ty + TRACK_W / 2)
@@ -295,6 +367,15 @@ class Rows:
                 y1 = min(t[0] for t in tracks) - 0.15
                 y2 = max(t[0] for t in tracks) + 0.15
                 d.box("m2", xs[net] - 0.15, y1, xs[net] + 0.15, y2)
+        # the shields' trunks joined to VSS's by a Metal3 strap below every track
+        shields = [xs[n] for n in SHIELDS if n in xs]
+        if len(shields) > 1:
+            ys = min(t[0] for ts in self.tracks.values() for t in ts) - 1.5
+            for n in SHIELDS:
+                if n in xs:
+                    d.box("m2", xs[n] - 0.15, ys - 0.15, xs[n] + 0.15, min(t[0] for t in self.tracks[n]))
+                    d.via("via2", xs[n], ys)
+            d.box("m3", min(shields) - 0.15, ys - TRACK_W / 2, max(shields) + 0.15, ys + TRACK_W / 2)
         labelled = set()
         for net in ports:
             if net in xs:
@@ -311,6 +392,18 @@ class Rows:
 # ---------------------------------------------------------------- the block
 
 def build(out):
+    """Draw once to learn each row's width, then again with every row centred on the widest, so
+    that the P side's trunks (left) and the N side's (right) are equally far from their pins."""
+    widths = draw(None)
+    widest = max(widths)
+    draw([(widest - w) / 2 for w in widths], out)
+
+
+def draw(offsets, out=None):
+    """Draw the block with each row shifted right by offsets[k] (None: no shift); returns the
+    rows' widths; writes the GDS to out."""
+    shift = (lambda k: offsets[k]) if offsets else (lambda k: 0.0)
+    widths = []
     subs = read_subckts("cells/gailad_integ1.sp", "cells/gailad_ota.sp")
     devices = flatten(subs, "gailad_integ1")
     uw, ul = unit_size()
@@ -345,32 +438,35 @@ def build(out):
             raise SystemExit("the common-centroid grid lost units of %s/%s" % (p, n))
 
     pitch_x, y = uw + MIM_GAP, 0.0
-    order = lambda n: 0 if n.split("_")[-1] in TOP_NETS else (1 if n == "VSS" else 2)  # noqa: E731
     for j in range(R + 1, -1, -1):
         pins = []
         for i in range(C + 2):
             inner = (i - 1, j - 1)
             t, b = grid.get(inner, ("VSS", "VSS")) if 0 < i <= C and 0 < j <= R else ("VSS", "VSS")
-            pins += cap_unit(d, i * pitch_x, y, uw, ul, t, b)
-        y = rows.channel(pins, y - 1.84 - 0.3, order) - 0.6 - ul
+            pins += cap_unit(d, shift(0) + i * pitch_x, y, uw, ul, t, b)
+        y = rows.channel(pins, y - 1.84 - 0.3) - 0.6 - ul
+    widths.append((C + 2) * pitch_x - MIM_GAP)
     y += ul
     # the OTA's CMFB units
     y -= ul + 0.6
     pins = []
-    for k, (inst, _, nets, p) in enumerate(ota_caps):
+    for k, (inst, _, nets, p) in enumerate(mirrored(ota_caps)):
         w, l = um(p["w"]), um(p["l"])
-        pins += cap_unit(d, k * (w + MIM_GAP), y, w, l, nets[0], nets[1])
+        pins += cap_unit(d, shift(1) + k * (w + MIM_GAP), y, w, l, nets[0], nets[1])
+    widths.append(len(ota_caps) * (w + MIM_GAP) - MIM_GAP)
     y = rows.channel(pins, y - 1.84 - 0.3) - 1.0
 
     # MOS rows: HV switches, NMOS, PMOS
     hv = [e for e in devices if e[1] == "sg13_hv_nmos"]
     nm = [e for e in devices if e[1] == "sg13_lv_nmos"]
     pm = [e for e in devices if e[1] == "sg13_lv_pmos"]
-    half = (len(hv) + 1) // 2
-    for row, tie in ((hv[:half], "ptap1"), (hv[half:], "ptap1"), (nm, "ptap1"), (pm, "ntap1")):
-        y = mos_row(d, rows, row, tie, y)
+    for k, (row, tie) in enumerate(((mirrored(hv), "ptap1"), (mirrored(nm), "ptap1"), (mirrored(pm), "ntap1"))):
+        y, width = mos_row(d, rows, row, tie, y, shift(2 + k))
+        widths.append(width)
+    if out is None:
+        return widths
 
-    labelled, x_min = rows.finish(PORTS)
+    labelled, x_min = rows.finish(PORTS, d.top.dbbox().right)
     # ports that no device uses inside (VDDH: the switch gates come from P1/P2): a labelled stub
     for k, net in enumerate(p for p in PORTS if p not in labelled):
         x = x_min - k * TRUNK_PITCH
@@ -382,10 +478,12 @@ def build(out):
     bb = d.top.dbbox()
     print("%s: %s, %.1f x %.1f um = %.0f um2, %d devices, array %dx%d units with the dummy ring"
           % (out, CELL, bb.width(), bb.height(), bb.width() * bb.height(), len(devices), C + 2, R + 2))
+    return widths
 
 
-def mos_row(d, rows, row, tie, y_top):
-    """One row of MOS PCells under y_top, its tie strip above them, its channel below."""
+def mos_row(d, rows, row, tie, y_top, x0):
+    """One row of MOS PCells under y_top from x0, its tie strip above them, its channel below.
+    Returns the channel's bottom and the row's width."""
     # heights: active tops aligned
     cells = []
     for inst, model, nets, p in row:
@@ -397,7 +495,7 @@ def mos_row(d, rows, row, tie, y_top):
     # tie strip
     tie_y = y_top - 1.2
     act_top = tie_y - 2.15 - 0.5
-    x = 2.0
+    x = x0 + 2.0
     pins, bottoms, tops, right = [], [], [], x
     for (inst, model, nets, p), (act, c) in zip(row, cells):
         x += 0.8
@@ -406,11 +504,11 @@ def mos_row(d, rows, row, tie, y_top):
         bottoms.append(bottom)
         tops.append(top)
         x = right + DEVICE_GAP
-    width = right - 0.0
+    width = right - x0
     bulk = "VDD" if tie == "ntap1" else "VSS"
     tc = d.pcell(tie, {"w": "%gu" % round(width - 1.0, 2), "l": "1u"})
     tb = tc.dbbox()
-    tx, ty = 0.5 - tb.left, tie_y - tb.top + 0.2
+    tx, ty = x0 + 0.5 - tb.left, tie_y - tb.top + 0.2
     d.place(tc, tx, ty)
     # tie to its net: Via1 at its left end, Metal2 stub down beside the devices
     vx, vy = tx + 0.5, ty + 0.5
@@ -420,8 +518,8 @@ def mos_row(d, rows, row, tie, y_top):
     if tie == "ntap1":
         d.box("nwell", tx + tb.left - 0.1, ybot + 0.3, tx + tb.right + 0.1, ty + tb.top)
     if any(m == "sg13_hv_nmos" for _, m, _, _ in row):
-        d.box("tgo", 1.0, ybot + 0.2, width + 0.6, act_top + 0.9)
-    return rows.channel(pins, ybot - 0.2) - 0.8
+        d.box("tgo", x0 + 1.0, ybot + 0.2, x0 + width + 0.6, act_top + 0.9)
+    return rows.channel(pins, ybot - 0.2) - 0.8, width
 
 
 if __name__ == "__main__":
