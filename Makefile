@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl layout layout-png deps test check signoff blocks corners crossings clean
+.PHONY: all whole rtl layout layout-png margins deps test check signoff blocks corners crossings clean
 
 all: whole
 
@@ -34,6 +34,10 @@ $(GDS): layout/gailad_integ1.py cells/gailad_integ1.sp cells/gailad_ota.sp cells
 layout-png: $(GDS)
 	klayout -zz -rd gds=$(GDS) -rd png=docs/img/integ1_layout.png -r scripts/layout_png.py
 
+# LU.b and wide-metal spacing margins of the drawn INTEG1 (exits 1 on a negative margin)
+margins: $(GDS)
+	$(PYTHON_EXE) scripts/layout_margins.py $(GDS) gailad_integ1
+
 # what CI installs: Debian and PyPI packages the project uses
 deps:
 	@if ! command -v iverilog >/dev/null || ! command -v ngspice >/dev/null || ! command -v signoff >/dev/null; then \
@@ -52,7 +56,7 @@ signoff: rtl layout
 	$(PYTHON) scripts/bench_minutes.py $(CONFIGS) || rc=1; \
 	exit $$rc
 
-check: deps test signoff
+check: deps test margins signoff
 
 # block benches at typical (design aids, outside CI)
 BLOCK_BENCHES := ota integ comp dac dac_servo_loop lvlshift bias phases
