@@ -32,7 +32,7 @@ $(GDS): layout/gailad_integ1.py cells/gailad_integ1.sp cells/gailad_ota.sp cells
 
 # docs/img/integ1_layout.png from the GDS
 layout-png: $(GDS)
-	klayout -zz -rd gds=$(GDS) -rd png=docs/img/integ1_layout.png -r scripts/layout_png.py
+	klayout -zz -rd gds=$(GDS) -rd png=docs/img/integ1_layout.png -rd width=360 -r scripts/layout_png.py
 
 # LU.b and wide-metal spacing margins of the drawn INTEG1 (exits 1 on a negative margin)
 margins: $(GDS)

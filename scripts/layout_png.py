@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""A PNG of a drawn block, with the kit's layer colours: klayout -zz -rd gds=IN -rd png=OUT -r scripts/layout_png.py
+"""A PNG of a drawn block in the kit's layer colours (pya.LayoutView, no window).
 
-Makes docs/img/integ1_layout.png from build/gds/gailad_integ1.gds (`make layout-png`).
+    klayout -zz -rd gds=IN -rd png=OUT [-rd width=PX] -r scripts/layout_png.py
+
+`make layout-png` makes docs/img/integ1_layout.png from build/gds/gailad_integ1.gds.
 """
 import os
 
@@ -16,8 +18,8 @@ view = pya.LayoutView()
 view.load_layout(gds, False)
 view.load_layer_props(lyp)
 view.max_hier()
-view.zoom_fit()
-box = view.box()
-height = int(width * box.height() / box.width())
+box = view.cellview(0).cell.dbbox()
+height = int(round(width * box.height() / box.width()))
+view.zoom_box(box)
 view.save_image(png, width, height)
 print("%s: %d x %d px" % (png, width, height))

@@ -120,3 +120,31 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   stopped ss_cold at 2.5 ns (node xn1.tpp), so it was not kept. Open: listed in signoff/pending;
   next, a per-deck gear setting for the whole bench once its run time allows it, and a look at the
   nodes named (top plates floating between phases).
+
+## Layout (the drawn INTEG1, layout/gailad_integ1.py)
+
+- **LVS refused the schematic.** `signoff run signoff/gailad_integ1.toml --only lvs`: "the schematic
+  holds ideal elements, which can't be drawn: XN/XWSP ...". Cause: gailad_integ1_net carried the
+  estimated wire loads (cparasitic). Fix: the loads are gone from cells/gailad_integ1.sp; the drawn
+  block's extraction carries its wiring instead.
+- **ThickGateOx too near the HV row's substrate tie (TGO.b) and short Metal3 tracks (M3.d).** First
+  DRC run. Fix: the tie strip 0.5 um higher, ThickGateOx ending 0.9 um above the active; every
+  track at least 0.5 um long.
+- **integ1_transfer out on the extracted netlist: +1.44 % at ff_hot** (tt +0.37 %, ss_cold
+  +0.10 %; schematic -0.08 to +0.16 %). One Metal3 track a net at 0.6 um pitch, the nets in
+  alphabetical order, every trunk at the left. V1 moved by 2.7 mV during phi2, where the schematic
+  holds it. Cause: long parallel tracks and trunks (OUTP 200 fF of wiring against the 15 fF
+  estimated) and couplings between the two sides.
+- **Wider pitch (1 um) and grouped tracks made it worse: -1.84 to +1.65 %**, then mirrored track
+  order in the channels **+0.09 to +2.87 %**, then VSS shields between the groups **+0.38 to
+  +1.87 %**. Cause, found by deleting extracted capacitors by kind in copies of the tt and ss_cold
+  runs: a top plate's capacitance to VSS alone moved a1 by +2.2 % at ss_cold because it was not
+  equal on the two sides (TPN 58 fF, TPP 41 fF): the summing nodes' common mode sits about 80 mV
+  under VCMI and moves each cycle, and unequal P and N capacitance turns that into a differential
+  charge. The N side's trunks were 19 um further out than the P side's, and its top-plate tracks
+  lay at the bottom of each channel, beside the next row's bottom plates.
+- **Mirrored trunks (P side left, N side right) with the rows centred: -1.16 to +1.09 %.** The
+  N tracks were still at other depths in the channels than the P tracks. Fix: each channel holds
+  the summing nodes and top plates (P and N at the same depth), then the bottom plates, then the
+  outputs, with a VSS shield between the groups and at both edges; P and N wiring capacitance now
+  within 2-7 % of each other, and the row is met (-0.19 to +0.07 %, notes/layout.md).

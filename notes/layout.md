@@ -1,0 +1,55 @@
+# The drawn INTEG1
+
+`layout/gailad_integ1.py` (klayout.db, the kit's PCells) draws gailad_integ1: its OTA, its HV
+switches and its capacitor arrays; `make layout` writes build/gds/gailad_integ1.gds (not
+committed), `make layout-png` the picture below, `make margins` the two rule margins.
+Every size comes from the netlists (cells/gailad_integ1.sp, cells/gailad_ota.sp, and the unit of
+cells/gen_arrays.py). Configuration: signoff/gailad_integ1.toml (kind analog), which includes the
+locked signoff/gailad_integ1.limits.toml.
+
+![INTEG1 layout](../docs/img/integ1_layout.png)
+
+Floorplan, top to bottom: the capacitor array (10 x 10 units: 62 units of C1 and the three branch
+capacitors common-centroid per side, P and N interleaved, the two spare inner cells and a ring of
+dummy units on VSS), the OTA's eight CMFB units, the 25 HV switches, the OTA's NMOS, its PMOS in
+one NWell. Each row has a channel of Metal3 tracks below it and the tracks join on Metal2 trunks,
+the P side's at the left and the N side's at the right (see notes/failures.md, Layout, for why the
+wiring is mirrored and shielded).
+
+## Results
+
+Run: `signoff run signoff/gailad_integ1.toml`, 2026-12-24, layout of commit "Planted layout
+fault ..." (unit 5.2 um), 26 s on the machine (58 s of CPU: DRC, LVS, extraction, the row at three
+corners and the fault).
+
+| item | result |
+|---|---|
+| DRC (kit's KLayout deck; density and antenna rules not run) | no violation |
+| LVS (Magic, netgen) | 115 devices and 20 ports match |
+| area | 51,838 um2 (134.3 x 386.0 um) |
+| extracted wiring | 1,436 fF in all |
+| integ1_transfer, extracted (limit +-1 %) | tt -0.001 %, ss_cold +0.070 %, ff_hot -0.194 % (met) |
+| integ1_transfer, schematic, same bench | tt -0.013 %, ss_cold -0.087 %, ff_hot +0.160 % |
+| planted fault (a C1 unit's top plate on a net of its own) | caught by LVS |
+
+The schematic figures are from `signoff sim signoff/gailad_integ1.toml integ1 --corner C
+--schematic`, 2026-12-24, on cells/gailad_integ1.sp without its wire loads. a1 from the first
+step alone (a1_first, printed, not judged) is 0.3105 to 0.3115 extracted against 0.3112 to 0.3117
+schematic: it also holds the OTA's finite gain.
+
+The bench's operating point converges only through ngspice's transient fallback (signoff's note):
+the integrator has no DC solution with its switches open; the first microsecond, before the step,
+settles the CMFB.
+
+Margins (`make margins`, same GDS): LU.b 8.18 um (the farthest N+ is 11.82 um from a substrate
+tie); Metal1 wide-line space 0.895 um above its 0.22 um; Metal5 0.36 um above 0.24 um (the MIM
+bottom plates, 0.6 um apart); no Metal2-4 line wider than 0.39 um has a neighbour within 5.24 um;
+no 10 um class line; no TopMetal2.
+
+With the unit of revision 2 (cap_cmim 7.5 x 7.5 um, written into a scratch copy of gen_arrays.py
+and the OTA's CMFB units; not committed), the same script gave DRC clean, LVS match and the row
+met at the three corners (55,236 um2).
+
+Not done yet: interdigitation or common centroid of the OTA's input pair and mirrors (each device
+is one PCell in a row), guard rings, the supply rails' width (every net, supplies too, is a 0.3 um
+track), a LEF.
