@@ -16,11 +16,16 @@ Plan, top to bottom:
 - the OTA's CMFB units; the HV switches; the OTA's NMOS; its PMOS in one NWell.
 Every row of devices has a wiring channel below it: one Metal3 track a net, which each terminal
 reaches by a vertical stub (Metal2 from a MOS, Metal4 from a capacitor plate). A net that spans
-rows has a vertical Metal2 trunk at the left that joins its tracks; ports are labelled on it.
-In the array's channels the top-plate nets (summing nodes, top plates) lie on one side of a VSS
-track and the bottom-plate nets (outputs, branch inputs) on the other, so that no summing node
-runs beside an output.
+rows has a vertical Metal2 trunk that joins its tracks, the P side's nets at the left of the
+block and the N side's mirrored at the right; ports are labelled on the trunks (or on the track
+of a net that stays in one channel). The rows are centred, and each row's N devices stand where
+their P twins' mirror images do, so that both sides get the same wiring capacitance: the row
+integ1_transfer is sensitive to a difference between them (notes/failures.md, Layout). In the
+channels the summing nodes and top plates, the bottom plates and the outputs lie in groups with
+VSS shields between (Y_SEQUENCE).
 Substrate ties (ptap1) above every NMOS row, NWell ties (ntap1) above the PMOS row.
+A device that the script can't draw (another model, an m= multiplier, an element that is not an
+X line) stops it with an error.
 """
 import os
 import re
@@ -137,7 +142,11 @@ def read_subckts(*paths):
             elif cur is not None and words[0][0] in "Xx":
                 nodes = [w for w in words[1:] if "=" not in w]
                 params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+                if params.get("m", "1") != "1":
+                    raise SystemExit("%s: %s has m=%s: the script draws one device a line" % (path, words[0], params["m"]))
                 cur["elems"].append((words[0].upper(), [n.upper() for n in nodes[:-1]], nodes[-1].lower(), params))
+            elif cur is not None and not words[0].startswith("."):
+                raise SystemExit("%s: %s is not an X line: the script does not draw it" % (path, words[0]))
     return subs
 
 
@@ -177,7 +186,6 @@ class Drawing:
         self.top = self.ly.create_cell(CELL)
         self.layers = {k: self.ly.layer(*v) for k, v in L.items()}
         self.variants = {}
-        self.tracks = []      # (channel y list) filled per row
 
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -202,9 +210,9 @@ class Drawing:
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
 
     def shapes_of(self, cell, layer):
-        return [s.dbox for s in db.Region(cell.begin_shapes_rec(self.layers[layer])).each_merged()] if False else \
-            [db.DBox(p.bbox().left * 1e-3, p.bbox().bottom * 1e-3, p.bbox().right * 1e-3, p.bbox().top * 1e-3)
-             for p in db.Region(cell.begin_shapes_rec(self.layers[layer])).merged().each()]
+        """Bounding boxes (um) of the merged shapes of a layer in a cell."""
+        return [db.DBox(p.bbox().left * 1e-3, p.bbox().bottom * 1e-3, p.bbox().right * 1e-3, p.bbox().top * 1e-3)
+                for p in db.Region(cell.begin_shapes_rec(self.layers[layer])).merged().each()]
 
 
 # ---------------------------------------------------------------- devices -> pins
@@ -410,6 +418,9 @@ def draw(offsets, out=None):
     d = Drawing()
     rows = Rows(d, 0.0)
 
+    drawn = {"cap_cmim", "sg13_hv_nmos", "sg13_lv_nmos", "sg13_lv_pmos"}
+    if others := sorted({e[1] for e in devices} - drawn):
+        raise SystemExit("the script draws no %s" % ", ".join(others))
     caps = [e for e in devices if e[1] == "cap_cmim"]
     array = [e for e in caps if not e[0].startswith("XOTA_")]
     ota_caps = [e for e in caps if e[0].startswith("XOTA_")]
@@ -491,18 +502,16 @@ def mos_row(d, rows, row, tie, y_top, x0):
         c = d.pcell(kind, {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
         act = max(d.shapes_of(c, "activ"), key=lambda b: b.area())
         cells.append((act, c))
-    hmax = max(a.height() for a, _ in cells)
     # tie strip
     tie_y = y_top - 1.2
     act_top = tie_y - 2.15 - 0.5
     x = x0 + 2.0
-    pins, bottoms, tops, right = [], [], [], x
+    pins, bottoms, right = [], [], x
     for (inst, model, nets, p), (act, c) in zip(row, cells):
         x += 0.8
-        ps, right, bottom, top = mos(d, x - act.left, act_top - act.top, model, nets, p)
+        ps, right, bottom, _ = mos(d, x - act.left, act_top - act.top, model, nets, p)
         pins += ps
         bottoms.append(bottom)
-        tops.append(top)
         x = right + DEVICE_GAP
     width = right - x0
     bulk = "VDD" if tie == "ntap1" else "VSS"
