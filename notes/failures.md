@@ -147,4 +147,5 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   N tracks were still at other depths in the channels than the P tracks. Fix: each channel holds
   the summing nodes and top plates (P and N at the same depth), then the bottom plates, then the
   outputs, with a VSS shield between the groups and at both edges; P and N wiring capacitance now
-  within 2-7 % of each other, and the row is met (-0.19 to +0.07 %, notes/layout.md).
+  within 2 % of each other on the summing nodes, top plates and outputs (7 % on the bottom
+  plates), and the row is met (-0.19 to +0.07 %, notes/layout.md).

@@ -37,6 +37,12 @@ The schematic figures are from `signoff sim signoff/gailad_integ1.toml integ1 --
 step alone (a1_first, printed, not judged) is 0.3105 to 0.3115 extracted against 0.3112 to 0.3117
 schematic: it also holds the OTA's finite gain.
 
+The filter with this extraction in place of INTEG1's schematic: signoff/gailad.toml with
+gailad_integ1 added to [library] cells and a [[cell]] entry giving its layout (a scratch copy of
+the configuration, not committed), `signoff sim ... ac --corner tt --samples 0`, 2026-12-24, 3.9
+min: gain_100k_err -0.030 dB, gain_500k_err -0.049 dB, atten_2mhz 34.11 dB (the schematic's in
+the README: -0.013, -0.040, 34.14).
+
 The bench's operating point converges only through ngspice's transient fallback (signoff's note):
 the integrator has no DC solution with its switches open; the first microsecond, before the step,
 settles the CMFB.
