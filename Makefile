@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl deps test check signoff blocks corners crossings clean
+.PHONY: all whole rtl layout layout-png margins deps test check signoff blocks corners crossings clean
 
 all: whole
 
@@ -21,6 +21,23 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s gailad_cal_cosim $(RTL)
 
+# the drawn INTEG1 (klayout.db script; the GDS is built, never committed)
+PYTHON_EXE ?= /opt/eda/bin/python3
+GDS := $(BUILD)/gds/gailad_integ1.gds
+layout: $(GDS)
+
+$(GDS): layout/gailad_integ1.py cells/gailad_integ1.sp cells/gailad_ota.sp cells/gen_arrays.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/gailad_integ1.py $@
+
+# docs/img/integ1_layout.png from the GDS
+layout-png: $(GDS)
+	klayout -zz -rd gds=$(GDS) -rd png=docs/img/integ1_layout.png -rd width=360 -r scripts/layout_png.py
+
+# LU.b and wide-metal spacing margins of the drawn INTEG1 (exits 1 on a negative margin)
+margins: $(GDS)
+	$(PYTHON_EXE) scripts/layout_margins.py $(GDS) gailad_integ1
+
 # what CI installs: Debian and PyPI packages the project uses
 deps:
 	@if ! command -v iverilog >/dev/null || ! command -v ngspice >/dev/null || ! command -v signoff >/dev/null; then \
@@ -30,7 +47,7 @@ deps:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@rc=0; for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$c || rc=1; \
@@ -39,7 +56,7 @@ signoff: rtl
 	$(PYTHON) scripts/bench_minutes.py $(CONFIGS) || rc=1; \
 	exit $$rc
 
-check: deps test signoff
+check: deps test margins signoff
 
 # block benches at typical (design aids, outside CI)
 BLOCK_BENCHES := ota integ comp dac dac_servo_loop lvlshift bias phases
