@@ -30,6 +30,9 @@ xbo DONE a_done VDD VSS sg13g2_inv_1
 xbr ERR a_err VDD VSS sg13g2_inv_1
 .ends gailad_cal_logic
 
-.model gailad_adcb adc_bridge in_low={vdd/2} in_high={vdd/2}
+* rise_delay, fall_delay 0.1 ns (the bridge default is 1 ns): the logic's input buffers. With the
+* default, the whole bench slowed to 8 Newton iterations a timepoint in the calibration and stopped
+* at a CLK edge ("timestep too small", cause unrecorded) in some runs (notes/run_time.md).
+.model gailad_adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 .model gailad_dacb dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
 .model gailad_cal_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gailad_cal_cosim.vvp"]

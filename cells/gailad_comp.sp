@@ -94,6 +94,15 @@ Xw_ga  ga  VSS cparasitic c=3f
 Xw_gb  gb  VSS cparasitic c=3f
 Xw_pan pan VSS cparasitic c=3f
 Xw_pap pap VSS cparasitic c=3f
-Xw_lop lop VSS cparasitic c=2f
-Xw_lon lon VSS cparasitic c=2f
+* StrongARM: its nodes carry the wiring of a compact latch, a few fF each (the latch's outputs
+* also its cross-coupled pair's and the output inverters' gates). With 2 fF or less (device
+* capacitance alone on lt, lxp, lxn) the whole bench needed 8 Newton iterations a timepoint while
+* the comparator ran and stopped at a CLK edge in 5 of 12 runs ('timestep too small'); with these
+* loads it takes 4 and runs through (notes/run_time.md). Regeneration stays well inside the 50 ns
+* between the strobe and the logic's sampling edge.
+Xw_lt  lt  VSS cparasitic c=5f
+Xw_lxp lxp VSS cparasitic c=5f
+Xw_lxn lxn VSS cparasitic c=5f
+Xw_lop lop VSS cparasitic c=7f
+Xw_lon lon VSS cparasitic c=7f
 .ends gailad_comp
