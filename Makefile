@@ -58,10 +58,26 @@ signoff: rtl layout
 
 check: deps test margins signoff
 
-# block benches at typical (design aids, outside CI)
+# block benches at typical (design aids, outside CI; their own configuration, benches/blocks/blocks.toml)
 BLOCK_BENCHES := ota integ comp dac dac_servo_loop lvlshift bias phases
 blocks: rtl
-	@for b in $(BLOCK_BENCHES); do signoff sim signoff/blocks.toml $$b --corner tt || exit 1; done
+	@for b in $(BLOCK_BENCHES); do signoff sim benches/blocks/blocks.toml $$b --corner tt --samples 0 || exit 1; done
+
+# each block's shortest bench once at each crossing of the specification's ranges (outside CI;
+# benches/blocks/crossings.toml). Every run is made, each log is kept as
+# build/crossings/BENCH.CROSSING.log, build/crossings/summary.txt lists each run's exit code, and
+# the target exits 1 if any run failed. Results: notes/crossings.md.
+CROSSINGS := ss_cold_hv ff_hot_lv ff_mos_wcs_passives ss_mos_bcs_passives ss_hot_lv_overlap
+CROSS_BENCHES := ota integ comp dac_servo_loop dac lvlshift bias phases
+crossings: rtl
+	@mkdir -p $(BUILD)/crossings; rc=0; \
+	for b in $(CROSS_BENCHES); do for c in $(CROSSINGS); do \
+	  signoff sim benches/blocks/crossings.toml $$b --corner $$c --samples 0; r=$$?; \
+	  cp $(BUILD)/signoff/crossings.sim.$$b/spec/$$b/$$c/run.log $(BUILD)/crossings/$$b.$$c.log || r=1; \
+	  echo "$$b $$c exit $$r $$(date -u +%FT%TZ)" >> $(BUILD)/crossings/summary.txt; \
+	  [ $$r -eq 0 ] || rc=1; \
+	done; done; \
+	exit $$rc
 
 clean:
 	rm -rf $(BUILD)

@@ -86,7 +86,8 @@ while k le 5
   meas tran vbc FIND v(fp) AT=$&tsm
   meas tran vac FIND v(fp) AT=$&ts5
   meas tran c45 FIND v(cmp) AT=$&ts45
-  if (c45 lt 0)
+  * the sentinel is -1; CMP at 0 V may read a few nV below zero, which is a level, not a failure
+  if (c45 lt -0.5)
     let nfail = nfail + 1
   end
   let d = c45 gt hl

@@ -1,7 +1,10 @@
 gailad_phases block bench: edges, P1D/P2D lag, non-overlap, VDDH current
 * Two copies of the block, each output loaded with 0.5 pF (about 40 HV switch gates):
 *  A: clock generator as specified: PHI1 high 2-48 ns, PHI2 high 52-98 ns, 0.5 ns edges, 100 ohm
-*     (3.6 ns between the 10 % points);
+*     (3.6 ns between the 10 % points: the parameter nov, 3.6 ns unless the corner sets it; the
+*     crossing ss_hot_lv_overlap sets the specification's least non-overlap, 2 ns, DR-9: PHI1 stays,
+*     PHI2 rises nov - 0.1 ns after PHI1's edge ends and ends its fall nov - 0.1 ns before PHI1's
+*     next rise starts);
 *  Z: input non-overlap cut to 0: each rising input edge crosses 10 % together with the other
 *     input's falling edge (PHI1 0.4-48.5 ns, PHI2 48.4-100.5 ns); the block must keep its outputs
 *     apart on its own.
@@ -9,10 +12,15 @@ gailad_phases block bench: edges, P1D/P2D lag, non-overlap, VDDH current
 * nov_X_Y = time Y rises through 10 % less time X fell through 10 % (must be > 0).
 
 .param tr=0.5n
+* input non-overlap at the 10 % points (default: the clock generator's 3.6 ns); a corner's params
+* may set it (signoff's .param lines come after the deck's and win)
+.param nov=3.6n
+* gap between one edge's end and the other's start: the 10 % points sit 0.05 ns inside each edge
+.param tgap={nov - 0.2*tr}
 VHA vha 0 {vddh}
 VHZ vhz 0 {vddh}
 VA1 a1s 0 PULSE(0 {vddh} 2n {tr} {tr} 45.5n 100n)
-VA2 a2s 0 PULSE(0 {vddh} 52n {tr} {tr} 45.5n 100n)
+VA2 a2s 0 PULSE(0 {vddh} {48.5n + tgap} {tr} {tr} {52.5n - 2*tgap} 100n)
 VZ1 z1s 0 PULSE(0 {vddh} 0.4n {tr} {tr} 47.1n 100n)
 VZ2 z2s 0 PULSE(0 {vddh} 48.4n {tr} {tr} 51.1n 100n)
 RA1 a1s a_phi1 100
@@ -30,7 +38,7 @@ CZ2 z_p1d 0 0.5p
 CZ3 z_p2 0 0.5p
 CZ4 z_p2d 0 0.5p
 
-.save v(a_p1) v(a_p1d) v(a_p2) v(a_p2d) v(z_p1) v(z_p1d) v(z_p2) v(z_p2d) v(a_phi1) v(z_phi2)
+.save v(a_p1) v(a_p1d) v(a_p2) v(a_p2d) v(z_p1) v(z_p1d) v(z_p2) v(z_p2d) v(a_phi1) v(a_phi2) v(z_phi2)
 .save i(vha) i(vhz) v(vha)
 
 .control
@@ -41,6 +49,17 @@ let v50 = 0.5*vh
 let v90 = 0.9*vh
 let nfail = 0
 echo simulated: two copies at vddh, 0.5 pF a output, 100 ohm sources, 0.5 ns input edges, 270 ns
+* copy A's input non-overlap at its pins (10 % points, PHI1 falling near 248 ns, PHI2 rising after)
+let fin = -1
+let rin = -1
+meas tran fin when v(a_phi1)=$&v10 fall=1 td=220n
+meas tran rin when v(a_phi2)=$&v10 rise=1 td=240n
+if (fin < 0) | (rin < 0)
+  echo FAIL: an input edge was not found
+  quit 1
+end
+let nov_in_ns = 1e9*(rin - fin)
+print nov_in_ns
 print vh
 * edge times of every output in the third period; a failed measure leaves the sentinel -1
 foreach n a_p1 a_p1d z_p1 z_p1d
