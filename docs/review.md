@@ -15,7 +15,7 @@ run's place is given. Where nothing has been run yet, the row says so.
 | DR-6 | RST_N low >= 10 us after supplies; startup bench fails a bias that stays off | benches/startup.sp at three corners (CI run); its failing path shown with VGP held at VDD | shown |
 | DR-7 | DC paths in the loop bench; outputs at VOCM +- 10 mV or no figure | benches/loop.sp at tt, ss_cold and ff_hot (signoff sim, 2026-12-24, schematic: outputs within 6 mV of VOCM; the inductors are 1 nH in its transients, notes/failures.md) | shown |
 | DR-8 | model bench runs the transistor filter too | not built (the model is a later part) | open, pending |
-| DR-9 | level shifter sized at ss, -40 C, 1.08 V, VDDH 3.6 V; PHASES enforces non-overlap | lvlshift bench at ss_cold with VDDH 3.6 V: 1.34 ns; phases bench at ss, 85 C, VDDH 3.0 V: 1.83 ns non-overlap (0.99 ns with zero input non-overlap, tt) | shown on block benches; the full crossings run is pending |
+| DR-9 | level shifter sized at ss, -40 C, 1.08 V, VDDH 3.6 V; PHASES enforces non-overlap | `make crossings` (commit fd96d08, 2026-12-24, notes/crossings.md): lvlshift 1.34 ns at ss, -40 C, 1.08 V, VDDH 3.6 V (worst of the crossings 1.89 ns, at ss, 85 C, 3.0 V); phases with a 2 ns input non-overlap at ss, 85 C, 1.08 V, VDDH 3.0 V: 1.40 ns least output non-overlap (0.84 ns with none at the input, ss_cold_hv) | shown; the crossings run's other misses (OTA DC gain hot at 1.08 V, DAC benches' operating point at ss, -40 C) are listed in notes/crossings.md |
 | DR-10 | measured minutes per bench | .ci/run prints each bench's minutes (scripts/bench_minutes.py) | shown; whole bench 31.5 min, over its 6-minute plan (pending) |
 | DR-11 | INTEG1 delayed, INTEG3 delay-free | tests/test_ladder.py (34.1 dB against 31.4 dB at 2 MHz; kT/C 156 against 170 uVrms at the first unit, 106.8 at the 7.5 um unit) | shown |
 | DR-12 | GBW >= 70 MHz loaded at ss_cold | OTA block bench at ss_cold with the 7.5 um unit's load (signoff sim, 2026-12-24): 128.9 MHz | shown |

@@ -36,6 +36,11 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   150 Hz: the frozen OTA's output noise there was 11 times its summing node's. The first estimate
   integrated the output noise and so read OTA3's hold phase at 585-659 uVrms. Fix: the baseband
   part is read at the summing node, and e/x above the resonance (notes/noise.md).
+- **Comparator bench failed at the cold crossings with every decision right** (`make crossings`:
+  comp at ss_cold_hv "2 measures failed", ss_mos_bcs_passives "3"). Cause: the bench took any
+  CMP level below zero at strobe + 45 ns for its -1 sentinel of a failed measure; a low CMP read
+  -24 nV and -33 nV there. Fix: only a level below -0.5 V counts as a failed measure; comp reruns
+  at tt, ss_cold, ff_hot and both crossings ran with 0 decision errors (notes/crossings.md).
 - **Parallel runs of one configuration.** Two `signoff sim` runs on the same configuration at once
   overwrote each other's build folder. Fix: one configuration copy (one run folder) a worker.
 
@@ -75,6 +80,12 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   CM share held but the injection and the sinks' Vds moved. Fix: VBN diode 2.8u -> 3.0u (with its
   mirrors): -0.7, +1.2, +1.4 mV at tt, ss_cold, ff_hot. The CM moves about 0.75 mV per 1 % of that
   width (3.4u gave +8.8 mV).
+
+- **DC gain 57.7-58.5 dB at 85 C with VDD 1.08 V (open).** `make crossings`, ota bench at
+  ss_hot_lv_overlap and ff_hot_lv (notes/crossings.md); 63.5-63.7 dB at the locked corners. Cause:
+  the folding sinks MN1/MN2 leave saturation there (Vds 0.162 V, Vdsat 0.173 V at ss, 85 C,
+  1.08 V): the fold node, near TAIL - Vsg(booster), falls when hot at the low supply. Not fixed
+  yet; next: a fold node higher (narrower booster MG1/MG2) or sinks with a lower Vdsat.
 
 ## The whole circuit
 
@@ -130,6 +141,11 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   sources, so averages depended on the time step. Fix: 10 kohm and 1 pF at the DAC pins in the bench.
 - **A deck that instantiates only a sub-cell gets no cells.** signoff supplies a listed cell's file
   only when that cell is instantiated. Fix: the deck instantiates gailad_dac too.
+
+- **Block benches stop at their operating point at ss, -40 C (open).** dac.sp at ss_cold and at
+  the crossings ss_cold_hv and ss_mos_bcs_passives, dac_servo_loop.sp at ss_cold and ss_cold_hv:
+  NaN from the first iteration, "timestep too small". With gear at reltol 1e-4 (or `uic`) the same
+  decks run (servo 80.1 deg at ss_cold). Cause not found; listed in notes/crossings.md.
 
 ## ngspice control language
 
