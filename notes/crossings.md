@@ -117,6 +117,8 @@ the supply row is stated at typical only (56.5 uA here).
   `uic` under trap: 80.4 deg); dac.sp span 185.9 nA, LSB 2.929 nA, dither +0.25 LSB at
   ss_cold_hv, and 153.2 nA, 2.413 nA, +0.13 LSB at ss_mos_bcs_passives. So these are operating-point
   failures under the project's integration settings, not a dead block; their cause was not found.
+  Further reruns of dac_servo_loop's ss_cold deck: it also stops with ss MOS at -30 C and 0 C and
+  with typical passives at -40 C, and runs with tt MOS at -40 C (servo 78.6 deg).
   cells/gailad_dac.sp and benches/blocks/dac*.sp were run as they are.
 - **DAC dither at slow corners (listed with dac_dither_error).** Toggling DITHER gives half a step
   within 0.03 LSB at tt and the fast crossings, but +0.27 LSB at ss_hot_lv_overlap (and +0.25,
