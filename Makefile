@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl layout layout-png margins deps test check signoff blocks corners crossings clean
+.PHONY: all whole rtl layout layout-png margins deps test check signoff blocks crossings clean
 
 all: whole
 

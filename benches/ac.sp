@@ -45,7 +45,9 @@ rinp srcp inp 1k
 rinn srcn inn 1k
 
 * trim at mid-code (64), no dither; CAL, CONN, SWAP, CMP_EN low (normal operation)
-vt6 t6 0 {vdd}
+* T6 high follows VDD through its ramp, as the logic's output would (a fixed 1.2 V on a gate whose
+* supply starts at 0 V stopped the run in the ramp with uic: "timestep too small" at 0.62 us)
+vt6 t6 0 pwl(0 0 1u {vdd})
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
