@@ -29,6 +29,7 @@ gailad loop bench: loop gain of each integrator's OTA in its transfer-phase feed
 * (parasitics included), and the deck prints no figure unless that core's operating-point I_ref is
 * within 5 % of the clocked one. Loop broken between XS (follower source) and XA (servo input, a
 * gate), Middlebrook voltage injection: T = -v(XS)/v(XA). Code 64, summing nodes at VCMI.
+* The bandgap's amplifier loop is the fifth (its own block near the end of the deck).
 
 .include cells/gailad_integ1.sp
 .include cells/gailad_integ2.sp
@@ -152,8 +153,11 @@ XMOSA ibsa nbsa 0 0 sg13_lv_nmos w=2u l=1u
 IBSB vddb nbsb 2u
 XMBSB nbsb nbsb 0 0 sg13_lv_nmos w=2u l=1u
 XMOSB ibsb nbsb 0 0 sg13_lv_nmos w=2u l=1u
-XDA  0 0 0 0 0 0 vdd 0 vcmi vcmi ibsa p1 p2 vdd vddh 0 gailad_dac
-XCB  0 0 0 0 0 0 vdd 0 vcmi vcmi ibsb xsb xab vdd 0 gailad_dac_core
+* V_ref of the servo: the bandgap's design value from a bench source (the bandgap's own loop is
+* measured below)
+VRFD vrefd 0 0.39
+XDA  0 0 0 0 0 0 vdd 0 vcmi vcmi ibsa vrefd p1 p2 vdd vddh 0 gailad_dac
+XCB  0 0 0 0 0 0 vdd 0 vcmi vcmi ibsb vrefd xsb xab vdd 0 gailad_dac_core
 VINJ xab xsb dc 0 ac 0
 VRL  xsb xrl 0
 RLB  xrl 0 2.4e6
@@ -163,6 +167,20 @@ RLB  xrl 0 2.4e6
 .save v(o2p) v(o2n) v(a2p) v(a2n) v(vcs2) v(vcg2) v(vct2) i(vz2p) i(vz2n) i(vzc2)
 .save v(o3p) v(o3n) v(a3p) v(a3n) v(vcs3) v(vcg3) v(vct3) i(vz3p) i(vz3n) i(vzc3) v(vddh)
 .save v(xda.x) @n.xda.xcore.xmc.nsg13_lv_nmos[ids] v(xsb) v(xab) i(vrl)
+
+* ======== the bandgap's amplifier loop (gailad_bandgap): its own block, see the control part.
+* gailad_bandgap_core is gailad_bandgap with its amplifier output GA and the mirror gates G apart;
+* the probe sits between them (Middlebrook double injection, series voltage and shunt current,
+* T = -v(GA)/v(G) combined with the current ratio as for the CMFB loops). Its own supply; C_C is
+* on GA, the gates on G. The .op must find the running state (V_ref 0.39 V +- 10 %), else the deck
+* prints no figure; a nodeset near VDD - 0.4 V on G starts the search there.
+VDBG vddbg 0 {vdd}
+XBGC vrefc gabg gbg vddbg 0 gailad_bandgap_core
+VZBG gbg gabg dc 0 ac 0
+IZBG 0 gabg dc 0 ac 0
+XBGR vrefr vddbg 0 gailad_bandgap
+.nodeset v(gbg)={vdd-0.4} v(gabg)={vdd-0.4} v(xbgr.g)={vdd-0.4}
+.save v(vrefc) v(gbg) v(gabg) i(vzbg) v(vrefr)
 
 .control
 * ---- short clocked transient of gailad_integ1/2/3: CMFB nodes and output CMs at the end of each
@@ -514,10 +532,48 @@ if (ira gt 0) and (vxa gt 0)
 else
   echo "servo: the clocked reference measures failed"
 end
-* ---- the lowest of the four differential loops, the lowest of the three CMFB loops
-let min_dm = min(min($dm1, min($dm2, $dm3)), $dms)
+* ======== the bandgap's amplifier loop (gailad_bandgap_core, probe between GA and G)
+set okbg = 0
+set dmbg = 0
+op
+let vrc = v(vrefc)
+let vrr = v(vrefr)
+echo "bandgap: V_ref $&vrc V with the probe in place, $&vrr V closed"
+if (vrc gt 0.351) and (vrc lt 0.429)
+  alter @vzbg[acmag] = 1
+  ac dec 20 100 10g
+  set pv = $curplot
+  let tv = -v(gabg)/v(gbg)
+  alter @vzbg[acmag] = 0
+  alter @izbg[acmag] = 1
+  ac dec 20 100 10g
+  let i1 = -i(vzbg)
+  let ti = (1 - i1)/i1
+  let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  let fc = -1
+  meas ac fc when tdb=0 fall=last
+  if fc gt 0
+    let fref = fc/10
+    meas ac tref find tdb at=fref
+    meas ac phref find tph at=fref
+    meas ac ph find tph at=fc
+    let pm = 180 + ph - 360*floor((phref + 180)/360)
+    let fcm = fc/1e6
+    let tdc = tdb[0]
+    echo "bandgap amplifier loop: DC $&tdc dB, crossover $&fcm MHz, |T| $&tref dB at a tenth of it, PM $&pm deg"
+    set dmbg = "$&pm"
+    set okbg = 1
+  end
+  alter @izbg[acmag] = 0
+else
+  echo "bandgap: V_ref off its design value at the operating point (0.39 V +- 10 %): no loop figure"
+end
+* ---- the lowest of the five differential loops, the lowest of the three CMFB loops
+let min_dm = min(min(min($dm1, min($dm2, $dm3)), $dms), $dmbg)
 let min_cm = min($cm1, min($cm2, $cm3))
-let okall = $ok * $okopa * $okopb * $oks
+let okall = $ok * $okopa * $okopb * $oks * $okbg
 if okall = 1
   echo "dm_pm_i1 = $dm1"
   echo "dm_pm_i2 = $dm2"
@@ -526,10 +582,11 @@ if okall = 1
   echo "cm_pm_i2 = $cm2"
   echo "cm_pm_i3 = $cm3"
   echo "dm_pm_servo = $dms"
+  echo "dm_pm_bandgap = $dmbg"
   echo "dm_pm_deg = $&min_dm"
   echo "cm_pm_deg = $&min_cm"
 else
-  echo "FAIL: transient not settled, an output off VOCM +- 10 mV, or the servo unmeasured (ok $ok, state A $okopa, state B $okopb, servo $oks)"
+  echo "FAIL: transient not settled, an output off VOCM +- 10 mV, or the servo or bandgap unmeasured (ok $ok, state A $okopa, state B $okopb, servo $oks, bandgap $okbg)"
 end
 .endc
 .end

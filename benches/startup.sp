@@ -1,4 +1,4 @@
-gailad_bias start-up: supply ramps of 1 us and 1 ms from 0, IB_OTA1 settling to 2 %
+gailad_bias and gailad_bandgap start-up: supply ramps of 1 us and 1 ms from 0, settling to 2 %
 * The bias block alone with its real consumer loads: a PMOS diode from VDD into each IB pin, as
 * the OTAs, comparator and DAC hold their pins (an ammeter in series with IB_OTA1's diode).
 * Two transients of the same deck: VDD rises from 0 to {vdd} over tramp = 1 us, then over 1 ms.
@@ -9,6 +9,11 @@ gailad_bias start-up: supply ramps of 1 us and 1 ms from 0, IB_OTA1 settling to 
 * final current is near its design value: 10 uA within -50 % .. +70 %. The window is wider than
 * +-30 % on purpose: a constant-gm current goes as 1/(mu*R^2), 6.2 uA at ss_cold and 15.5 uA at
 * ff_hot; the off state is below 0.1 uA and a wrong state far outside either way.
+* The bandgap (gailad_bandgap, its own start-up) rises from the same ramp into the DAC servo's gate
+* (a gate: no load but its wire): its V_ref settles to 2 % of its final value, the final value
+* must be steady (0.2 % over the last 5 us) and near its design value, 0.39 V within +-10 % (the
+* untrimmed spread is about +-3 %; the zero state is 0 V, a state with the diodes off below
+* 0.25 V), else no settle_us is printed. settle_us is the worst of bias and bandgap, both ramps.
 
 .param tramp=1u
 VS vs 0 PWL(0 0 {tramp} {vdd})
@@ -24,8 +29,11 @@ XPC dc dc vs vs sg13_lv_pmos w=2u l=1u
 VMC dc IBC 0
 XPD dd dd vs vs sg13_lv_pmos w=1u l=1u
 VMD dd IBD 0
+* the bandgap, from the same supply, into its wire (the servo's gate is the only load)
+XBG vbg vs 0 gailad_bandgap
+XWBG vbg 0 cparasitic c=20f
 
-.save i(vm1) i(vm2) i(vm3) i(vmc) i(vmd) v(vs) v(vocm) v(vcmi) i(vs)
+.save i(vm1) i(vm2) i(vm3) i(vmc) i(vmd) v(vs) v(vocm) v(vcmi) i(vs) v(vbg)
 
 .control
 let inom = 10u
@@ -35,6 +43,11 @@ let nrun = 0
 let fails = 0
 let settle_1us_us = -1
 let settle_1ms_us = -1
+let bg_1us_us = -1
+let bg_1ms_us = -1
+let vbg_nom = 0.39
+let vbg_lo = 0.9*vbg_nom
+let vbg_hi = 1.1*vbg_nom
 foreach tr 1e-6 1e-3
   alterparam tramp = $tr
   reset
@@ -96,16 +109,52 @@ foreach tr 1e-6 1e-3
       end
     end
   end
+  * ---- the bandgap: V_ref near its design value, steady, and its 2 % settling time
+  let vb = v(vbg)
+  let vbfin = vb[npt-1]
+  let vref_bg_final_v = vbfin
+  let vbg_drift_pct = 100*(vb[npt-1] - vb[k5])/vbfin
+  print vref_bg_final_v vbg_drift_pct
+  if (vbfin < vbg_lo) | (vbfin > vbg_hi)
+    echo FAIL: the bandgap's V_ref ends away from its design value (off, or in a wrong state)
+    let fails = fails + 1
+  else
+    if abs(vbg_drift_pct) > 0.2
+      echo FAIL: the bandgap's V_ref still moving at the end of the run
+      let fails = fails + 1
+    else
+      let boutside = abs(vb - vbfin) gt 0.02*vbfin
+      let btlast = vecmax(time*boutside)
+      let bst = (btlast - $tr)*1e6
+      if bst < 0
+        let bst = 0
+      end
+      if $tr < 1e-5
+        let bg_1us_us = bst
+      else
+        let bg_1ms_us = bst
+      end
+    end
+  end
 end
-print settle_1us_us settle_1ms_us
-if (fails > 0) | (nrun < 2) | (settle_1us_us < 0) | (settle_1ms_us < 0)
+print settle_1us_us settle_1ms_us bg_1us_us bg_1ms_us
+if (fails > 0) | (nrun < 2) | (settle_1us_us < 0) | (settle_1ms_us < 0) | (bg_1us_us < 0) | (bg_1ms_us < 0)
   echo FAIL: no settle time (see above)
   quit 1
 end
-let settle_us = settle_1us_us
-if settle_1ms_us > settle_us
-  let settle_us = settle_1ms_us
+let settle_bias_us = settle_1us_us
+if settle_1ms_us > settle_bias_us
+  let settle_bias_us = settle_1ms_us
 end
+let settle_bandgap_us = bg_1us_us
+if bg_1ms_us > settle_bandgap_us
+  let settle_bandgap_us = bg_1ms_us
+end
+let settle_us = settle_bias_us
+if settle_bandgap_us > settle_us
+  let settle_us = settle_bandgap_us
+end
+print settle_bias_us settle_bandgap_us
 print settle_us
 .endc
 .end

@@ -30,8 +30,11 @@ xi1 INP INN v2p v2n v1p v1n sump sumn calh calbh vocm vcmi ib1 p1 p1d p2 p2d VDD
 xi2 v1p v1n OUTP OUTN v2p v2n vocm vcmi ib2 p1 p1d p2 p2d VDD VDDH VSS gailad_integ2
 xi3 v2p v2n OUTP OUTN vocm vcmi ib3 p1 p1d p2 p2d VDD VDDH VSS gailad_integ3
 
+* bandgap: V_ref for the trim DAC's switched-capacitor reference (R2-1)
+xbg vref VDD VSS gailad_bandgap
+
 * trim DAC into INTEG1's summing nodes
-xdac T0 T1 T2 T3 T4 T5 T6 DITHER sump sumn ibd p1 p2 VDD VDDH VSS gailad_dac
+xdac T0 T1 T2 T3 T4 T5 T6 DITHER sump sumn ibd vref p1 p2 VDD VDDH VSS gailad_dac
 
 * comparator on OUT
 xcmp OUTP OUTN connh swaph swapbh CLK CMP_EN CMP ibc VDD VDDH VSS gailad_comp
@@ -47,4 +50,5 @@ xw7 sump VSS cparasitic c=5f
 xw8 sumn VSS cparasitic c=5f
 xw9 vocm VSS cparasitic c=20f
 xw10 vcmi VSS cparasitic c=20f
+xw11 vref VSS cparasitic c=10f
 .ends gailad

@@ -6,80 +6,83 @@
 *   Code 64 with d = 0 is exact mid-scale (zero); code 127 gives the largest i_p - i_n (+126 I_u),
 *   code 0 the most negative (-128 I_u); d = 1 adds one LSB (2 I_u), so DITHER toggling every cycle
 *   gives the half code (DR-2).
-* Reference (DR-4): I_ref = V_ref * C_ref * f_s, V_ref = 0.4 VDD (rppd 2:3), C_ref = 1 cap_cmim unit,
-*   the SC resistor (HV switches on P1/P2) held at V_ref by a servo (NMOS-input OTA driving an NMOS
-*   follower M_c); I_ref flows through the PMOS diode master of 138 units; each cell is 1 unit.
-*   I_u = I_ref/138; output step (INTEG1, C_u = 5 units, R_eq/2 transresistance):
-*   LSB_out = V_ref * (C_ref/C_u) / 138 = 0.4 VDD / 690 = VDD/1725: 0.626 mV at 1.08 V, 0.765 mV at 1.32 V;
-*   span +-64 LSB_out = +-40.1 mV at 1.08 V.  i_p - i_n = +-128 I_u = +-166 nA at 1.08 V (C_ref = 41.4 fF).
-* Unit PMOS: W = 0.5 um finger, L = 4 um (2 um2: sigma ~4% per unit in weak inversion); every
+* Reference (DR-4, R2-1): I_ref = V_ref * C_ref * f_s. V_ref comes from gailad_bandgap on the VREF
+*   pin (~0.39 V, a gate: no current), so the step no longer follows VDD. C_ref = 1 cap_cmim unit of
+*   7.5 um x 7.5 um: the integrators' unit square once it is enlarged from 5.2 um (C_u = 5 units
+*   stays), so that C_ref / C_u is a ratio of equal units. The SC resistor (HV switches on P1/P2) is
+*   held at V_ref by a servo (PMOS-input OTA driving an NMOS follower M_c); I_ref flows through the
+*   PMOS diode master of 96 units; each cell is 1 unit.  I_u = I_ref / 96.
+* Output step (DR-13): INTEG1's transresistance for a constant current is (1 - C_u/(2 C1)) R_eq/2 =
+*   0.844 / (2 f_s C_u) (design/ladder.py), so one LSB (2 I_u) at OUT is
+*   LSB_out = 0.844 * V(X) * (C_ref_eff / C_u) / 96 ~ 0.844 * 0.388 V * 0.204 / 96 = 0.70 mV,
+*   reach 63 LSB_out = 44 mV toward code 127 (64 toward code 0), independent of VDD and of the
+*   capacitor corner (C_ref/C_u is a ratio; the ~2 % of switch junction and wire on the SC node is
+*   counted in the 0.204). i_p - i_n = +-128 I_u = +-0.9 uA (C_ref ~ 86 fF, I_ref ~ 0.34 uA).
+* Unit PMOS: W = 0.5 um finger, L = 12 um (6 um2: sigma ~2.5% per unit in weak inversion); every
 *   current device is made of equal 0.5 um fingers (ng = units), so narrow-width effects cancel in the ratios.
-* Current (VDD = 1.2 V): IBIAS 2 uA + servo tail 0.4 uA + mirror 0.4 uA + divider 2.4 uA
-*   + I_ref 0.2 uA + cells 0.19 uA + sink mirror 0.1 uA: 6.1 uA measured at tt.
-* I_ref runs ~4% above V_ref * 41.4 fF * f_s at tt: the switches' junctions and the wire on the SC
-*   node add to C_ref (a gain error of the step, not an offset).
+* Current (VDD = 1.2 V): IBIAS 2 uA + servo tail 0.4 uA + I_ref 0.35 uA + cells 0.45 uA
+*   + sink mirror 0.22 uA: ~3.4 uA.
 *
 * The block is two parts: gailad_dac_core (cells, sinks, master, servo; XS the follower's source, XA
 * the servo's sense input) and gailad_dac_sc (the switched-capacitor resistor). gailad_dac joins XS,
 * XA and the SC resistor on one net. The servo's loop bench breaks the loop between XS and XA and
 * loads XS with 1/(C_ref f_s); it is the same netlist.
 
-.subckt gailad_dac T0 T1 T2 T3 T4 T5 T6 DITHER IOUTP IOUTN IBIAS P1 P2 VDD VDDH VSS
-Xcore T0 T1 T2 T3 T4 T5 T6 DITHER IOUTP IOUTN IBIAS X X VDD VSS gailad_dac_core
+.subckt gailad_dac T0 T1 T2 T3 T4 T5 T6 DITHER IOUTP IOUTN IBIAS VREF P1 P2 VDD VDDH VSS
+Xcore T0 T1 T2 T3 T4 T5 T6 DITHER IOUTP IOUTN IBIAS VREF X X VDD VSS gailad_dac_core
 Xsc   X P1 P2 VSS gailad_dac_sc
 .ends gailad_dac
 
 * Switched-capacitor resistor: C_ref charged to V(X) on P1, emptied to VSS on P2: I = V(X) C_ref f_s.
-* HV NMOS switches (gates 0/VDDH): Ron ~ 8 kohm x 41 fF = 0.3 ns, settled to far below 1e-4 in a phase.
+* HV NMOS switches (gates 0/VDDH): Ron ~ 8 kohm x 85 fF = 0.7 ns, settled to far below 1e-4 in a phase.
 .subckt gailad_dac_sc X P1 P2 VSS
 * Minimum width: their junctions add to C_ref (a gain error, not an offset).
 XS1  X  P1 S   VSS sg13_hv_nmos w=0.3u l=0.45u
 XS2  S  P2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u
-* C_ref: one project unit (the integrators' C_u is 5 of these), top plate on the switched node
-XCr  S  VSS cap_cmim w=5.2u l=5.2u mm_ok=1
+* C_ref: one project unit, 7.5 um square (the integrators' C_u is 5 of these), top plate on the
+* switched node
+XCr  S  VSS cap_cmim w=7.5u l=7.5u mm_ok=1
 Xw_s S  VSS cparasitic c=1f
 .ends gailad_dac_sc
 
-.subckt gailad_dac_core T0 T1 T2 T3 T4 T5 T6 DITHER IOUTP IOUTN IBIAS XS XA VDD VSS
-* ---- V_ref = 0.4 VDD: five equal rppd units (120 kohm each, 462 squares), 2 below, 3 above ----
-Xr1  VDD r4   VSS rppd w=0.5u l=231u b=0
-Xr2  r4  r3   VSS rppd w=0.5u l=231u b=0
-Xr3  r3  VREF VSS rppd w=0.5u l=231u b=0
-Xr4  VREF r1  VSS rppd w=0.5u l=231u b=0
-Xr5  r1  VSS  VSS rppd w=0.5u l=231u b=0
+.subckt gailad_dac_core T0 T1 T2 T3 T4 T5 T6 DITHER IOUTP IOUTN IBIAS VREF XS XA VDD VSS
+* ---- V_ref: the VREF pin (gailad_bandgap), straight onto the servo's input gate ----
 
-* ---- servo bias: IBIAS (2 uA sunk by the bias block) -> 0.4 uA tail ----
+* ---- servo bias: IBIAS (2 uA sunk by the bias block) -> 0.4 uA PMOS tail ----
 XMb1 IBIAS IBIAS VDD VDD sg13_lv_pmos w=2u l=2u
-XMb2 nbs   IBIAS VDD VDD sg13_lv_pmos w=0.4u l=2u
-XMb3 nbs   nbs   VSS VSS sg13_lv_nmos w=0.5u l=4u
-XMb4 tls   nbs   VSS VSS sg13_lv_nmos w=0.5u l=4u
+XMb2 tls   IBIAS VDD VDD sg13_lv_pmos w=0.4u l=2u
 
-* ---- servo OTA: NMOS pair (inputs at 0.4 VDD), PMOS mirror load, output N ----
-* XA on the output side: XA up -> N down -> M_c current down (negative feedback).
+* ---- servo OTA: PMOS pair (inputs at V_ref ~ 0.39 V), NMOS mirror load, output N ----
+* XA on the output side: XA up -> less current in MA2 -> N down -> M_c current down (negative
+* feedback). NMOS load: the output's balance point (VGS of MA3) and the level N must reach
+* (V_ref + VGS of M_c) both sit on VSS, so a VDD step asks nothing of the gain; with a PMOS load
+* (the first cut) the balance point followed VDD and the ~40x gain left V(X) 6 mV higher at 1.32 V
+* than at 1.08 V (1.5 % of the trim step).
 * 0.2 uA a side, weak inversion: gm ~ 5.5 uS; C_c = 1.45 pF at N sets the unity gain
-* (~3.5 Mrad/s) well below the follower's pole at X (gm_c / C_X ~ 12 Mrad/s).
-XMa1 ma   VREF tls VSS sg13_lv_nmos w=4u l=1u
-XMa2 N    XA   tls VSS sg13_lv_nmos w=4u l=1u
-XMa3 ma   ma   VDD VDD sg13_lv_pmos w=1u l=2u
-XMa4 N    ma   VDD VDD sg13_lv_pmos w=1u l=2u
+* (~3.5 Mrad/s) well below the follower's pole at X (gm_c / C_X ~ 12 Mrad/s at I_ref ~ 0.35 uA).
+* Pair W/L = 8: Vsg ~ 0.45 V leaves the tail ~0.2 V at VDD = 1.08 V.
+XMa1 ma   VREF tls VDD sg13_lv_pmos w=16u l=2u ng=2
+XMa2 N    XA   tls VDD sg13_lv_pmos w=16u l=2u ng=2
+XMa3 ma   ma   VSS VSS sg13_lv_nmos w=1u l=8u
+XMa4 N    ma   VSS VSS sg13_lv_nmos w=1u l=8u
 XCc  N    VSS cap_cmim w=31u l=31u
 * ---- follower M_c: holds XS at V_ref, passes I_ref up from the master diode ----
-* N ~ V_ref + VGS ~ 0.8 V at ss_cold (VDD 1.08 V): inside the OTA's swing.
+* N ~ V_ref + VGS ~ 0.65 V: inside the OTA's swing at every supply.
 XMc  D    N    XS  VSS sg13_lv_nmos w=4u l=1u
-* C_X: charge reservoir for C_ref's share at each P1 (ripple ~ V_ref * 41 fF / 430 fF)
-XCx  XS   VSS cap_cmim w=16u l=16u
-* ---- master: PMOS diode of 138 units (I_ref) ----
-XMm  D    D    VDD VDD sg13_lv_pmos w=69u l=4u ng=138
+* C_X: charge reservoir for C_ref's share at each P1 (ripple ~ V_ref * 85 fF / 850 fF)
+XCx  XS   VSS cap_cmim w=22.6u l=22.6u
+* ---- master: PMOS diode of 96 units (I_ref): sets LSB_out = 0.844 V_ref (C_ref/C_u) / 96 ----
+XMm  D    D    VDD VDD sg13_lv_pmos w=48u l=12u ng=96
 
 * ---- binary cells (1, 2, ..., 64 units) and the DITHER cell (1 unit), gates on D ----
-XC0  c0 D VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
-XC1  c1 D VDD VDD sg13_lv_pmos w=1u   l=4u ng=2
-XC2  c2 D VDD VDD sg13_lv_pmos w=2u   l=4u ng=4
-XC3  c3 D VDD VDD sg13_lv_pmos w=4u   l=4u ng=8
-XC4  c4 D VDD VDD sg13_lv_pmos w=8u   l=4u ng=16
-XC5  c5 D VDD VDD sg13_lv_pmos w=16u  l=4u ng=32
-XC6  c6 D VDD VDD sg13_lv_pmos w=32u  l=4u ng=64
-XCd  cd D VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1
+XC0  c0 D VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1
+XC1  c1 D VDD VDD sg13_lv_pmos w=1u   l=12u ng=2
+XC2  c2 D VDD VDD sg13_lv_pmos w=2u   l=12u ng=4
+XC3  c3 D VDD VDD sg13_lv_pmos w=4u   l=12u ng=8
+XC4  c4 D VDD VDD sg13_lv_pmos w=8u   l=12u ng=16
+XC5  c5 D VDD VDD sg13_lv_pmos w=16u  l=12u ng=32
+XC6  c6 D VDD VDD sg13_lv_pmos w=32u  l=12u ng=64
+XCd  cd D VDD VDD sg13_lv_pmos w=0.5u l=12u ng=1
 * each steered by its bit: NMOS to IOUTP (gate T), NMOS to IOUTN (gate T_b from a local inverter).
 * Both switches are NMOS so the cell node sits at VCMI + ~0.1 V in either state: no charge to move
 * when a bit (or DITHER, every cycle) changes. At VCMI = VDD/4 the on switch gets ~0.8 V of drive,
@@ -123,7 +126,7 @@ XPd  IOUTP tdd cd VSS sg13_lv_nmos w=0.15u l=0.13u
 XNd  IOUTN tbd cd VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * ---- common-mode null: 64 units mirrored into an NMOS diode, one NMOS sink per side ----
-XMs1 ns   D  VDD VDD sg13_lv_pmos w=32u l=4u ng=64
+XMs1 ns   D  VDD VDD sg13_lv_pmos w=32u l=12u ng=64
 XMs2 ns   ns VSS VSS sg13_lv_nmos w=2u l=8u
 XMs3 IOUTP ns VSS VSS sg13_lv_nmos w=2u l=8u
 XMs4 IOUTN ns VSS VSS sg13_lv_nmos w=2u l=8u

@@ -19,6 +19,15 @@ where the source damping V1(src) is V1(n) (delayed) or V1(n+1) (delay-free), and
 V3(load) likewise. The drawn choice is source delayed, load delay-free (design review DR-11).
 The output is V3 sampled at the end of phi2 (it holds through phi2), so a gain is |H(e^jwT)|.
 
+The trim DAC's current flows into INTEG1's summing node in both phases (DR-13): with q = I T / C_u
+per period, half of it reaches C1 during phi1 (before INTEG2 samples V1 at the end of phi1) and half
+during phi2, after INTEG2 has sampled V1 and before INTEG1's own delayed damping branch samples it
+at the end of phi2 (V1h = V1(n) + a1 q/2). With the delayed source damping that gives
+
+  V1(n+1) = V1h + a1 [Vin - V1h - V2(n+1/2)] + a1 q/2 = V1(n) + a1 [...] + a1 (1 - a1/2) q
+
+so the DC transresistance is (1 - a1/2) R_eq/2 = (1 - C_u/(2 C1)) R_eq/2, 0.844 R_eq/2 as drawn.
+
 Run it to print the design table; `--json` prints the same as JSON for the benches.
 """
 import argparse
@@ -69,8 +78,9 @@ def drawn_units(cu_units=CU_UNITS, fs=FS, fc=FC, order=ORDER):
 def state_space(units=None, cu_units=CU_UNITS, damping=DAMPING):
     """(A, B, Bdac, C) of s(n+1) = A s(n) + B u(n+1/2) + Bdac q, y = C s.
 
-    s = [V1(n), V2(n-1/2), V3(n)]. Bdac is the response to a charge q (in units of C_u volts, i.e.
-    q = I T / C_u) put straight into INTEG1's summing node each period, as the trim DAC does.
+    s = [V1(n), V2(n-1/2), V3(n)]. Bdac is the response to a constant current into INTEG1's summing
+    node that delivers q (in units of C_u volts, q = I T / C_u) each period, half in each phase, as
+    the trim DAC does (see the module's docstring, DR-13).
     """
     if units is None:
         units = drawn_units(cu_units)
@@ -93,7 +103,15 @@ def state_space(units=None, cu_units=CU_UNITS, damping=DAMPING):
     A = np.vstack([r1, r2, r3])
     B = np.array([b1, 0.0, 0.0])
     C = np.array([0.0, 0.0, 1.0])
-    return A, B, B.copy(), C
+    # DAC: the phi2 half lands on V1 before INTEG1's phi2 sample of V1 (V1h = V1 + a1 q/2), the phi1
+    # half during INTEG1's transfer. Delayed damping takes a1 V1h back; delay-free damping sees only
+    # V1(n+1), so there both halves count in full.
+    if src == "delayed":
+        bd1 = a1 * (1.0 - a1) / 2.0 + a1 / 2.0
+    else:
+        bd1 = (a1 / 2.0 + a1 / 2.0) / k1
+    Bd = np.array([bd1, 0.0, 0.0])
+    return A, B, Bd, C
 
 
 def response(f, units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS):
@@ -123,13 +141,18 @@ def f3db(units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS):
 def dac_transresistance(cu_f, units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS):
     """DC output volts per ampere of differential current into INTEG1's summing nodes.
 
-    A current I into the summing node puts q = I T / C_u (in C_u volts) into INTEG1 each period.
-    With C_u in farads this gives R_eq times the DC gain of that path (R_eq / 2 for the drawn
-    phasing, R_eq = 1 / (f_s C_u)).
+    A current I into the summing node puts q = I T / C_u (in C_u volts) into INTEG1 each period,
+    half in each phase. With C_u in farads this gives R_eq times the DC gain of that path:
+    (1 - C_u/(2 C1)) R_eq / 2 for the drawn phasing (0.844 R_eq/2), R_eq = 1 / (f_s C_u).
     """
     A, _, Bd, C = state_space(units, cu_units, damping)
     dc = float(C @ np.linalg.solve(np.eye(3) - A, Bd))
     return dc / (fs * cu_f)
+
+
+def dac_factor(units=None, cu_units=CU_UNITS, damping=DAMPING):
+    """The DAC's transresistance over R_eq/2: 1 - C_u/(2 C1) for the drawn phasing."""
+    return 2.0 * dac_transresistance(1.0, units=units, cu_units=cu_units, damping=damping, fs=1.0)
 
 
 def step_settling(steps=(32, 16, 8, 4, 2, 1), tol_lsb=0.25, units=None, cu_units=CU_UNITS,
@@ -292,6 +315,7 @@ def design_table(cu_units=CU_UNITS, fs=FS, fc=FC):
         - gain_db(2e6, units=units, cu_units=cu_units, damping=alt, fs=fs),
         "dac_transresistance_ohm": dac_transresistance(cu_f, units=units, cu_units=cu_units, fs=fs),
         "r_eq_ohm": 1.0 / (fs * cu_f),
+        "dac_factor": dac_factor(units=units, cu_units=cu_units),
         "ktc_noise_uvrms": 1e6 * ktc_noise_vrms(cu_f=cu_f, units=units, cu_units=cu_units, fs=fs),
         "ktc_noise_mirrored_uvrms": 1e6 * ktc_noise_vrms(cu_f=cu_f, units=units, cu_units=cu_units,
                                                          damping=("delay_free", "delayed"), fs=fs),
@@ -328,7 +352,8 @@ def main(argv=None):
     print("f_-3dB         %8.1f kHz" % (t["f3db_hz"] / 1e3))
     print("atten 2 MHz    %8.2f dB below DC (both dampings delayed: %.2f dB)" % (
         t["atten_2mhz_db"], t["atten_2mhz_both_delayed_db"]))
-    print("DAC transresistance %.1f kohm (R_eq = %.1f kohm)" % (t["dac_transresistance_ohm"] / 1e3, t["r_eq_ohm"] / 1e3))
+    print("DAC transresistance %.1f kohm = %.4f R_eq/2 (R_eq = %.1f kohm)" % (
+        t["dac_transresistance_ohm"] / 1e3, t["dac_factor"], t["r_eq_ohm"] / 1e3))
     print("kT/C noise DC-1 MHz %.1f uVrms (mirrored phasing %.1f uVrms)" % (t["ktc_noise_uvrms"], t["ktc_noise_mirrored_uvrms"]))
     print("step: overshoot %.1f %% at cycle %d; settle to 0.25 LSB: %s" % (
         t["step_overshoot_pct"], t["step_peak_cycle"],

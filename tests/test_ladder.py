@@ -53,9 +53,86 @@ def test_ktc_depends_on_which_end_is_delay_free():
     assert a / b == pytest.approx(2.0, rel=1e-9)
 
 
-def test_dac_transresistance_is_half_req():
-    r = ladder.dac_transresistance(200e-15)
-    assert r == pytest.approx(250e3, rel=1e-9)
+def _charge_sim_dc(cu_f, i_dac, units, cu_units=5, damping=("delayed", "delay_free"), fs=10e6,
+                   periods=600, sub=50):
+    """Time-step the three integrators' charges with a constant current into INTEG1's summing node.
+
+    Ideal OTAs (summing nodes at virtual ground), instantaneous charge transfer at the start of
+    each transfer phase; phi1 is the first half period, phi2 the second. The current I charges C1
+    in every sub-step of both phases. Branch capacitors sample at the end of their sampling
+    phase: INTEG1's (Vin = 0, V2 and, delayed, V1) at the end of phi2; INTEG2's (V1, V3) at the
+    end of phi1; INTEG3's V2 branch at the end of phi2 and its delay-free damping branch, connected
+    between V3 and the summing node through phi1, holds C_u V3 at the end of phi1.
+    Returns V3 at the end of the last phi2 (the output sample).
+    """
+    c1, c2, c3 = (u * cu_f / cu_units for u in units)
+    cu = cu_f
+    src, load = damping
+    t_half = 0.5 / fs
+    dt = t_half / sub
+    v1 = v2 = v3 = 0.0
+    s1_v2 = s1_v1 = s3_v2 = s3_v3 = 0.0   # branch samples (INTEG1, INTEG3) from the previous period
+    for _ in range(periods):
+        # ---- phi1: INTEG1 and INTEG3 transfer
+        # INTEG1: its branches put -cu (V2 + V1damp) on its summing node (Vin = 0); delay-free
+        # damping would see V1 at the end of the transfer: v1 (c1 + cu) = c1 v1 - cu s1_v2
+        if src == "delayed":
+            v1 += (-cu * s1_v2 - cu * s1_v1) / c1
+        else:
+            v1 = (c1 * v1 - cu * s1_v2) / (c1 + cu)
+        # INTEG3: V2 branch in, damping branch between V3 and the summing node
+        if load == "delay_free":
+            v3 = (c3 * v3 + cu * s3_v2) / (c3 + cu)
+        else:
+            v3 += cu * (s3_v2 - s3_v3) / c3
+        # through phi1 a delay-free damping branch sits beside C1 (both from V1 to the summing node)
+        c1_phi1 = c1 + (cu if src == "delay_free" else 0.0)
+        for _ in range(sub):
+            v1 += i_dac * dt / c1_phi1
+        # end of phi1: INTEG2 samples V1 and V3; a delayed load damping samples V3 here too
+        s2_v1, s2_v3 = v1, v3
+        s3_v3 = v3
+        # ---- phi2: INTEG2 transfers (V1 direct, V3 crossed)
+        v2 += cu * (s2_v1 - s2_v3) / c2
+        for _ in range(sub):
+            v1 += i_dac * dt / c1
+        # end of phi2: INTEG1's and INTEG3's branches sample
+        s1_v2, s1_v1, s3_v2 = v2, v1, v2
+    return v3
+
+
+def test_dac_transresistance_against_charge_simulation():
+    """DR-13: the DAC's charge flows in both phases; ladder.py must give the factor 1 - C_u/(2 C1)."""
+    units = ladder.drawn_units()
+    cu_f = 400e-15
+    i_dac = 1e-9
+    v3 = _charge_sim_dc(cu_f, i_dac, units)
+    r_sim = v3 / i_dac
+    r = ladder.dac_transresistance(cu_f)
+    assert r == pytest.approx(r_sim, rel=2e-3)
+    req = 1.0 / (10e6 * cu_f)
+    # the factor itself, 1 - 5/32, and not the charge-all-in-phi1 figure R_eq/2
+    assert r / (req / 2) == pytest.approx(1.0 - 5.0 / 32.0, rel=2e-3)
+    assert abs(r_sim / (req / 2) - 1.0) > 0.1
+    assert ladder.dac_factor() == pytest.approx(0.84375, rel=1e-9)
+
+
+def test_dac_transresistance_sign_and_scale():
+    # twice the current gives twice the output; a negative current the opposite sign; C_u halves R
+    units = ladder.drawn_units()
+    a = _charge_sim_dc(400e-15, 1e-9, units)
+    b = _charge_sim_dc(400e-15, -2e-9, units)
+    assert b == pytest.approx(-2.0 * a, rel=1e-9)
+    assert ladder.dac_transresistance(200e-15) == pytest.approx(2.0 * ladder.dac_transresistance(400e-15), rel=1e-12)
+
+
+def test_dac_transresistance_delay_free_source_against_charge_simulation():
+    # the other source phasing: delay-free damping sees both halves in full
+    units = ladder.drawn_units()
+    damping = ("delay_free", "delay_free")
+    r_sim = _charge_sim_dc(400e-15, 1e-9, units, damping=damping) / 1e-9
+    r = ladder.dac_transresistance(400e-15, damping=damping)
+    assert r == pytest.approx(r_sim, rel=2e-3)
 
 
 def test_step_settling_table():
