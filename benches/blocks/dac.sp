@@ -10,7 +10,8 @@ gailad_dac block bench: clocked transient, span, LSB, dither, common mode, refer
 * every bit and phase edge in the window is whole).
 * Convention: i_p - i_n = (2*(code + DITHER) - 128) * I_u (code 64 is exact mid-scale).
 * I_ref: the follower M_c's drain current, averaged over whole periods; compared with
-* V_ref * C_ref * f_s using C_ref = 41.4 fF (the unit's typical value, 5.2 um square).
+* V_ref * C_ref * f_s using C_ref = 85.6 fF (the unit's typical value, 7.5 um square).
+* VREF: gailad_bandgap, as the top wires it.
 
 .param tper = 100n
 VDD  vdd  0 {vdd}
@@ -56,9 +57,12 @@ RT1 t1s t1 100
 RT0 t0s t0 100
 RDI dsum dith 100
 
-XDUT t0 t1 t2 t3 t4 t5 t6 dith iop ion ibias p1 p2 vdd vddh 0 gailad_dac
+* the bandgap on its own supply, ramped from 0 (it starts itself), so idd_ua is the DAC's alone
+VDDG vddg 0 PWL(0 0 1u {vdd})
+XBG  vref vddg 0 gailad_bandgap
+XDUT t0 t1 t2 t3 t4 t5 t6 dith iop ion ibias vref p1 p2 vdd vddh 0 gailad_dac
 
-.save v(vdd) v(xdut.xcore.vref) v(xdut.x) i(VP) i(VN) i(VDD) @n.xdut.xcore.xmc.nsg13_lv_nmos[ids]
+.save v(vdd) v(vref) v(xdut.x) i(VP) i(VN) i(VDD) @n.xdut.xcore.xmc.nsg13_lv_nmos[ids]
 .tran 0.5n 17u
 
 .control
@@ -99,8 +103,9 @@ let dither_half_na = i64t - i64
 * I_u from the whole span: 254 I_u from code 0 to 127
 let iu_na = (i127 - i0)/254
 let lsb_err_pct = 100*(lsb_na/(2*iu_na) - 1)
-* output equivalents in INTEG1 (R_eq/2 = 1/(2 C_u f_s), C_u = 5 x 41.4 fF)
-let rh = 1/(2*5*41.4e-15*1e7)
+* output equivalents in INTEG1 ((1 - C_u/(2 C1)) R_eq/2 = 0.844/(2 C_u f_s), design/ladder.py,
+* C_u = 5 x 85.6 fF)
+let rh = 0.84375/(2*5*85.6e-15*1e7)
 let span_mv = span_na*1e-9*rh*1e3
 let lsb_mv = lsb_na*1e-9*rh*1e3
 * common mode at mid-code (net into each node) and the supply
@@ -115,10 +120,10 @@ let ir = -1
 let vr = -1
 let vx = -1
 meas tran ir AVG iref FROM=12u TO=13u
-meas tran vr AVG v(xdut.xcore.vref) FROM=12u TO=13u
+meas tran vr AVG v(vref) FROM=12u TO=13u
 meas tran vx AVG v(xdut.x) FROM=12u TO=13u
 let iref_na = ir*1e9
-let iref_ideal_na = vr*41.4e-15*1e7*1e9
+let iref_ideal_na = vr*85.6e-15*1e7*1e9
 let iref_err_pct = 100*(iref_na/iref_ideal_na - 1)
 let vref_v = vr
 let vx_err_mv = (vx - vr)*1e3

@@ -27,13 +27,16 @@ RPH1 p1s p1 100
 RPH2 p2s p2 100
 
 * A: clocked
-XDA  0 0 0 0 0 0 vdd 0 vcmi vcmi iba p1 p2 vdd vddh 0 gailad_dac
+* VREF: the bandgap's design value from a bench source for both (the .op of B would not start a
+* bandgap; its own loop is in benches/loop.sp)
+VREF vref 0 0.39
+XDA  0 0 0 0 0 0 vdd 0 vcmi vcmi iba vref p1 p2 vdd vddh 0 gailad_dac
 
 * B: gailad_dac's own core (gailad_dac joins its XS, XA and the SC resistor on X), resistive load, loop broken
-XCB  0 0 0 0 0 0 vdd 0 vcmi vcmi ibb xsb xab vdd 0 gailad_dac_core
+XCB  0 0 0 0 0 0 vdd 0 vcmi vcmi ibb vref xsb xab vdd 0 gailad_dac_core
 VINJ xab xsb DC 0 AC 1
 VRL  xsb xrl 0
-RLB  xrl 0 2.4e6
+RLB  xrl 0 1.15e6
 
 .save v(xda.x) @n.xda.xcore.xmc.nsg13_lv_nmos[ids] v(xsb) v(xab) i(VRL)
 .tran 0.5n 4u
