@@ -171,10 +171,13 @@ RLB  xrl 0 2.4e6
 * ======== the bandgap's amplifier loop (gailad_bandgap): its own block, see the control part.
 * gailad_bandgap_core is gailad_bandgap with its amplifier output GA and the mirror gates G apart;
 * the probe sits between them (Middlebrook double injection, series voltage and shunt current,
-* T = -v(GA)/v(G) combined with the current ratio as for the CMFB loops). Its own supply; C_C is
-* on GA, the gates on G. The .op must find the running state (V_ref 0.39 V +- 10 %), else the deck
-* prints no figure; a nodeset near VDD - 0.4 V on G starts the search there.
-VDBG vddbg 0 {vdd}
+* T = -v(GA)/v(G) combined with the current ratio as for the CMFB loops). Its own supply VDBG,
+* held at 0 V through the integrators' transients and operating points (with it on, the loop
+* deck's transients stopped at ss_cold, 'timestep too small' at s1p) and set to VDD only in the
+* bandgap's block. C_C is on GA, the gates on G. The .op must find the running state (V_ref
+* 0.39 V +- 10 %), else the deck prints no figure; a nodeset near VDD - 0.4 V on G starts the
+* search there.
+VDBG vddbg 0 0
 XBGC vrefc gabg gbg vddbg 0 gailad_bandgap_core
 VZBG gbg gabg dc 0 ac 0
 IZBG 0 gabg dc 0 ac 0
@@ -535,6 +538,11 @@ end
 * ======== the bandgap's amplifier loop (gailad_bandgap_core, probe between GA and G)
 set okbg = 0
 set dmbg = 0
+op
+let vddbgv = v(vdd)
+set vddbgs = "$&vddbgv"
+echo "bandgap: supply switched on at $vddbgs V"
+alter vdbg dc = $vddbgs
 op
 let vrc = v(vrefc)
 let vrr = v(vrefr)

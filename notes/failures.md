@@ -103,6 +103,52 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   sources, so averages depended on the time step. Fix: 10 kohm and 1 pF at the DAC pins in the bench.
 - **A deck that instantiates only a sub-cell gets no cells.** signoff supplies a listed cell's file
   only when that cell is instantiated. Fix: the deck instantiates gailad_dac too.
+- **V_ref from VDD (R2-1).** The first cut held the SC reference at 0.4 VDD, so the step followed
+  the supply. Fix: V_ref from gailad_bandgap on a VREF pin.
+- **Span short by 16 % (DR-13).** ladder.py put all of the DAC's charge into the phi1 transfer; half
+  of it reaches C1 during phi2, so the transresistance is 0.844 R_eq/2. Fix: ladder.py models both
+  halves (tested against a charge-level time-step simulation); master cut to 96 units.
+- **Servo headroom at V_ref = 0.52 V.** With the bandgap at 0.52 V the NMOS follower had only
+  0.01-0.1 V of Vds at VDD = 1.08 V (the master diode's drain sits at VDD - Vsg). Fix: V_ref
+  0.39 V (R3 three units), master 96 units to keep the step.
+- **Supply step moved I_ref 1.7 %.** The NMOS-input servo's PMOS load put its balance point on VDD;
+  with ~40x of gain, V(X) sat 6 mV higher at 1.32 V than at 1.08 V (trim bench: 0.73 mV at OUT at
+  full code, limit 0.3). Longer cells (L = 12 um) and a longer load changed little. Fix: PMOS input
+  pair with an NMOS mirror load (balance point and the follower's gate both on VSS): 0.006 mV at
+  tt.
+- **DITHER half step.** With I_u raised from 1.5 to 3.5 nA (7.5 um C_ref, 96 master units) the
+  toggling cell adds 0.499 LSB at tt, 0.514 at ff_hot and 0.582 at ss_cold (DAC block bench,
+  2026-12-24), against 0.75 before; ss_cold is still 0.08 LSB off (open, signoff/pending).
+- **DITHER at ss_cold: equal gate loads tried.** A dummy gate load on the buffered DITHER (so both
+  steering switches see the same edges) left the half step at 0.581 LSB (was 0.582); not kept. A
+  first try with the dummy inverter's output left floating put the whole DAC at zero output at
+  ss_cold (the operating point fell into a wrong state): a floating node is never left in a cell.
+
+## gailad_bandgap
+
+- **V_ref moved 6 mV (1.2 %) over VDD 1.08-1.32 V at -40 C.** M3's drain (V_ref) and M1's (V_EB)
+  differ, so the mirror's output conductance does not cancel. Fix: mirror L = 12 um (W/L = 4 kept
+  for headroom): 2 mV. W/L = 2 lost regulation at 1.08 V, -40 C (Vsg too large).
+- **V_ref 6 % high and 2 % supply-dependent at ff_hot.** The start-up's kick device (L = 0.5 um)
+  leaked 10-20 nA from G with its gate at 30-55 mV; the amplifier needed 1-2.5 mV of offset to
+  supply it. Fix: kick device L = 8 um, weaker pull-up: 0.4-0.7 mV, 0.2 % over the supply step.
+- **False operating point in a temperature sweep.** A `dc temp` sweep of the closed bandgap from
+  -40 to 85 C in one step (ff_hot models, V_ref designed at 0.52 V then) converged at 0.35 V with
+  the amplifier unbalanced; a transient from a supply ramp at 85 C reached the design value. Sweeps of a self-biased block are not trusted; figures come
+  from ramped transients (startup, trim benches).
+- **Slow start from a 1 ms ramp at ss_cold.** The start-up released when the tail current was a
+  few nA (MSD twice the tail); the amplifier then crept the core up from ~10 % for 25 us after the
+  ramp (startup bench 25.1 us, limit 10). Fix: MSD equal to the tail, MSU 3x stronger: 2.8 us.
+- **Loop margin 64-69 deg.** The amplifier's 12u/12u mirror load put its pole near 1 MHz against a
+  0.2 MHz crossover. Fix: load 4u/4u: 79-83 deg (bandgap loop alone, tt, ss_cold, ff_hot).
+- **Loop bench stopped at ss_cold once the bandgap joined it.** With the bandgap powered through the
+  integrators' transients and operating points, the deck's transients stopped ('timestep too
+  small', node s1p) at ss_cold, with or without the nodeset; without the bandgap they ran. Fix:
+  the bandgap's supply in the loop deck stays at 0 V until its own block, which switches it to
+  VDD and finds its operating point (servo 75.3 deg, bandgap 78.4 deg at ss_cold).
+- **Temperature sweep on a ramped supply.** The first temperature sweep
+  ran on a ramped PWL supply, which .dc evaluates at t = 0 (0 V): every figure was zero. Fix: DC
+  supplies with a nodeset for the sweeps, ramps for transients.
 
 ## ngspice control language
 
