@@ -14,10 +14,12 @@ at 1.08 V is over-corrected by 25 mV x (1.32/1.08 - 1) = 5.6 mV if VDD then rise
 new reset; a 5 % supply step already moves the output by 1.25 mV. Every bench calibrates and
 measures at one fixed VDD, so no offset row sees it.
 
-Status: holds for the plan; still open and listed in ``signoff/pending`` (key
-``supply_step_offset``). The rule goes into the DAC's description: its reference must not track
-VDD (a supply-independent reference with its start-up shown, keeping the capacitor-ratio scaling),
-and the whole bench must step VDD after DONE with a mismatch offset present and measure again.
+Status: the reference is built: ``cells/gailad_bandgap.sp`` (current-mode bandgap, its own
+start-up, shown in the startup bench from 1 us and 1 ms ramps) drives the DAC's VREF pin, keeping
+the capacitor-ratio scaling. The trim bench (``benches/trim.sp``) steps VDD between 1.08 and
+1.32 V at full code: OUT moves at most 0.196 mV (ff_hot), against the 5.6 mV above
+(``notes/trim.md``). Still open and listed in ``signoff/pending`` (key ``supply_step_offset``):
+the whole bench must step VDD after DONE with a mismatch offset present and measure again.
 
 R2-2. Both searches round down
 ------------------------------

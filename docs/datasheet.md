@@ -32,7 +32,8 @@ inputs exchanged; final code (c1 + c2 + 1)/2 in half-LSB steps (DITHER toggles o
 cycle for a half code); WF = 40 cycles with CAL still 1; then CAL, CONN, CMP_EN fall and DONE rises:
 about 423 CLK cycles (logic unit bench), within the 480 of the specification.
 
-**Supply sensitivity (open).** The trim DAC's step is set by V_ref·C_ref/C_u with V_ref an rppd
-fraction of VDD, so the correction made at one VDD changes if VDD moves after DONE without a new
-reset (second review, R2-1). Until a supply-independent reference is built, recalibrate (pulse
-RST_N) after a supply change; the case is on the pending list.
+**Supply sensitivity.** The trim DAC's step is set by V_ref·C_ref/C_u with V_ref from the on-chip
+bandgap (second review, R2-1), so a correction made at one VDD holds when VDD moves after DONE: in
+the trim bench OUT moves at most 0.009 mV (tt), 0.097 mV (ss_cold) and 0.196 mV (ff_hot) at full
+code for a VDD step between 1.08 and 1.32 V (schematic, 2026-12-24, notes/trim.md). The whole
+circuit has not yet been run with a VDD step after DONE; that case is on the pending list.
