@@ -21,7 +21,13 @@ transresistance, C_u = 5 × the corner's simulated unit). About 55 s a run.
 | code-64 error, 1.32 V (LSB; leakage and injection together) | 0.001 | | 0.006 | leakage < 0.2 LSB |
 | transresistance (kΩ), C_u (fF) | 98.6, 428 | 89.8, 470 | 109.4, 386 | |
 
-ss_cold's code-64 error at 1.32 V was 0.0003 LSB. The ff_hot supply shift grew from 0.08 to 0.20 mV
+ss_cold's code-64 error at 1.32 V was 0.0003 LSB.
+
+Fixed-seed mismatch, 4 samples at tt (`signoff sim ... trim --corner tt --samples 4`, a scratch
+copy of signoff/gailad.toml; the rows have no samples key): span 44.00, 43.19, 43.92, 44.47 mV;
+LSB 0.698, 0.682, 0.697, 0.704 mV; supply shift 0.009, 0.021, 0.007, 0.006 mV; V_ref at 1.08 V
+0.391, 0.382, 0.395, 0.395 V; code-64 error up to 0.50 LSB (cell mismatch, which the calibration
+takes out). The ff_hot supply shift grew from 0.08 to 0.20 mV
 when the bandgap's start-up pull-up was made three times stronger (notes/failures.md).
 
 ## DAC block bench (benches/blocks/dac.sp, VREF from gailad_bandgap)
@@ -46,8 +52,10 @@ Servo settling 3.9 µs (tt), 4.5 µs (ss_cold); DAC supply 4.0 µA (tt) without 
   0.199 MHz, 81.4°; the DAC servo 71.9° (the lowest, dm_pm_deg = 71.9); OTAs 88.7-97.7°, CMFB
   100.9-111.2°. The bandgap loop alone (scratch deck, same probe): 79.1° at ss_cold, 83.1° at
   ff_hot.
-- V_ref over VDD 1.08 → 1.32 V after a 1 µs ramp (scratch deck): −0.79 mV (tt), −1.82 mV
-  (ss_cold), +0.76 mV (ff_hot). Supply current 4.8 µA (tt), 4.2 (ss_cold), 5.3 (ff_hot).
+- Block bench benches/blocks/bandgap.sp (three copies from 1 µs ramps; run from a scratch
+  configuration): V_ref 0.3911 V (tt), 0.3890 (ss_cold), 0.3955 (ff_hot); over VDD 1.08 → 1.32 V
+  −0.80 mV, −1.82 mV, +0.76 mV; supply current 4.78, 4.24, 5.35 µA; amplifier input difference
+  −0.07, −0.06, −0.75 mV.
 - Output noise at V_ref (.noise, tt, 10 Hz-1 MHz): 251 µVrms (173 µVrms to 100 kHz), against the
   architecture's 100 µVrms: not met. Enlarging the amplifier's pair or load changes it by under
   1 %; C_F of 5 pF brings it to 186 µVrms but the start-up to 8.5 µs at ss_cold, so it was not
