@@ -23,6 +23,7 @@ INN ─┴─[in]─┤ INTEG1  ├──> │ INTEG2  ├──> │ INTEG3  �
             │ dither  │    └──────────┘   │ + SR latch       │
             └─────────┘                   └──────────────────┘
  BIAS (constant-gm + start-up, VOCM, VCMI) ──> OTAs, comparator, DAC servo
+ BANDGAP (pnpMPA, current mode, start-up) ──> V_ref of the DAC's SC reference
  PHASES (PHI1, PHI2 in; buffered, delayed, non-overlap enforced, VDDH) ──> every switch
  LEVEL SHIFTERS (VDD → VDDH) for CAL, CONN, SWAP
 ```
@@ -88,8 +89,9 @@ OPEN` means every failure is on the pending list, `signoff/pending`, which CI pr
 | design/ladder.py | ladder synthesis: g, prewarped ratios, drawn unit counts, z-domain design values, kT/C, DAC transresistance, step settling |
 | cells/ | one block a file, hand-written SPICE (the capacitor arrays in the integrators are typed out by cells/gen_arrays.py) |
 | rtl/gailad_cal.sv | calibration logic (synthesisable SystemVerilog); rtl/gailad_cal_cosim.sv wraps it for d_cosim |
-| benches/ | spec benches (ac, whole, loop, startup, noise, logic) and block benches (benches/blocks/) |
+| benches/ | spec benches (ac, whole, loop, startup, noise, logic, trim) and block benches (benches/blocks/) |
 | benches/measure.py | the gain, offset, calibration-time and supply measurements of the ac and whole benches |
+| benches/trim.py | the trim bench's span, LSB and supply shift at OUT (through design/ladder.py's transresistance) |
 | tests/ | tests of the design script, measurements, logic benches (`make test`) |
 | signoff/ | configuration, locked limits (copy), pending list |
 | docs/ | blocks and ports, review table, datasheet |
