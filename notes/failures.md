@@ -123,6 +123,11 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   steering switches see the same edges) left the half step at 0.581 LSB (was 0.582); not kept. A
   first try with the dummy inverter's output left floating put the whole DAC at zero output at
   ss_cold (the operating point fell into a wrong state): a floating node is never left in a cell.
+- **DITHER at ss_cold: other tries.** Steering switches at W = 0.3 um: 0.634 LSB at ss_cold (the
+  error grows with the switch, so it is channel charge). tdd from a transmission gate on DITHER in
+  place of the second inverter (both switch gates moving at once): 0.406 (ss_cold), 0.328 (tt),
+  0.275 (ff_hot), worse; the order of the edges (break before make on one edge, make before break
+  on the other) sets the error. Neither kept.
 
 ## gailad_bandgap
 

@@ -57,7 +57,10 @@ Servo settling 3.9 µs (tt), 4.5 µs (ss_cold); DAC supply 4.0 µA (tt) without 
   −0.80 mV, −1.82 mV, +0.76 mV; supply current 4.78, 4.24, 5.35 µA; amplifier input difference
   −0.07, −0.06, −0.75 mV.
 - Output noise at V_ref (.noise, tt, 10 Hz-1 MHz): 251 µVrms (173 µVrms to 100 kHz), against the
-  architecture's 100 µVrms: not met. Enlarging the amplifier's pair or load changes it by under
+  architecture's 100 µVrms: not met. Spectrum: 7.3 µV/√Hz at 10 Hz, 0.90 at 1 kHz, 0.57 at
+  10 kHz, 0.46 at 100 kHz, 0.058 at 1 MHz: a white floor (the weak-inversion mirror's shot noise,
+  about 0.21 µV/√Hz from M3 alone into R3, plus M1, M2 and the resistors through the loop) up to
+  the 230 kHz output pole carries most of it; flicker from 10 Hz is about 50 µVrms. Enlarging the amplifier's pair or load changes it by under
   1 %; C_F of 5 pF brings it to 186 µVrms but the start-up to 8.5 µs at ss_cold, so it was not
   kept. At full trim it is 28 µVrms at OUT (44 mV × 251 µV / 0.39 V).
 - Planted fault tests/faults/bandgap_startup_pullup.patch (start-up pull-up gate on VDD), applied
