@@ -40,8 +40,9 @@ Xcore VREF G G VDD VSS gailad_bandgap_core
 .subckt gailad_bandgap_core VREF GA G VDD VSS
 * ---- PMOS mirror: W/L = 4 keeps the 1 uA in weak inversion, Vsg ~ 0.45 V, so that G and the
 * amplifier's output leave the NMOS pair ~0.2 V of Vds at VDD = 1.08 V, -40 C. L = 12 um: M3's
-* drain (0.39 V) and M1's (V_EB) differ, so their output conductance turns a VDD step into a
-* V_ref step: 6 mV at L = 2 um, 2 mV at L = 12 um (1.08 -> 1.32 V, -40 C). M1 = M2 = M3.
+* drain (V_ref) and M1's (V_EB) differ, so their output conductance turns a VDD step into a
+* V_ref step: with V_ref at 0.52 V, 6 mV at L = 2 um and 2 mV at L = 12 um (1.08 -> 1.32 V, -40 C);
+* now -1.8 mV at ss_cold (block bench). M1 = M2 = M3.
 XM1  A    G VDD VDD sg13_lv_pmos w=48u l=12u ng=8
 XM2  B    G VDD VDD sg13_lv_pmos w=48u l=12u ng=8
 XM3  VREF G VDD VDD sg13_lv_pmos w=48u l=12u ng=8
@@ -90,13 +91,13 @@ XR2A11 a10 VSS VSS rppd w=0.5u l=231u b=0
 XR301 VREF r1  VSS rppd w=0.5u l=231u b=0
 XR302 r1   r2  VSS rppd w=0.5u l=231u b=0
 XR303 r2   VSS VSS rppd w=0.5u l=231u b=0
-* C_F (~1.9 pF): with R3 (360 kohm) a 230 kHz filter on V_ref against the amplifier's noise; tau 0.7 us
+* C_F (~1.9 pF): with R3 (360 kohm) a 230 kHz filter on V_ref against the core's noise; tau 0.7 us
 XCF  VREF VSS cap_cmim w=36u l=36u
 
 * ---- amplifier: NMOS pair W/L = 4, L = 4 um (weak inversion, gm ~ 7 uS at 0.27 uA a side;
-* 64 um2 for about 1 mV of offset), PMOS mirror load at the same current density as M1 (so GA = G
-* at balance); the load is small (4u/4u): its gates are the mirror pole, kept above 5 MHz (at
-* 12u/12u it sat near 1 MHz and the loop's margin fell to 64 deg at ss_cold)
+* 64 um2 against offset), PMOS mirror load at the same current density as M1 (so GA = G at
+* balance); the load is small (4u/4u) because its gates make the mirror pole: at 12u/12u the
+* loop's margin was 64 deg at ss_cold, at 4u/4u 79-83 deg
 XMAB LD  B   TL  VSS sg13_lv_nmos w=16u l=4u ng=4
 XMAA GA  A   TL  VSS sg13_lv_nmos w=16u l=4u ng=4
 XMLD LD  LD  VDD VDD sg13_lv_pmos w=4u l=4u ng=1
@@ -104,8 +105,9 @@ XMLO GA  LD  VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 * tail: 0.5 uA mirrored from M4 through MND (L = 4 um: the tail's output conductance)
 XMND NB  NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 XMT  TL  NB  VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-* C_C: with the mirror gates on G (~10 pF of M1-M4) the dominant pole at GA/G: loop crossover
-* 0.16-0.25 MHz, DC loop gain ~35 dB; to VDD, so that G follows the supply as the PMOS sources do
+* C_C: with the mirror gates on G (M1-M4, ~2000 um2 of gate) the dominant pole at GA/G: loop
+* crossover 0.16-0.27 MHz, DC loop gain 31-36 dB (loop bench); to VDD, so that G follows the
+* supply as the PMOS sources do
 XCC  GA  VDD cap_cmim w=26u l=26u
 
 * ---- start-up
