@@ -66,3 +66,12 @@ Servo settling 3.9 µs (tt), 4.5 µs (ss_cold); DAC supply 4.0 µA (tt) without 
 - Planted fault tests/faults/bandgap_startup_pullup.patch (start-up pull-up gate on VDD), applied
   to a scratch copy: startup printed no settle_us at tt, ss_cold and ff_hot (V_ref 22 µV, 2 µV,
   0.85 mV from the 1 µs ramp); the clean copy gives the figures above.
+
+## Whole circuit on this branch (`signoff sim ... whole --corner tt --samples 0`, 20 min)
+
+With C_ref at 7.5 µm and the integrators still at 5.2 µm (C_u = 5 × 41.4 fF), the trim step is
+about twice its design, as expected: trim_lsb_mv 1.398 (span 89.5 mV), final code 63,
+offset_after 0.53 mV (offset_before 0.12 mV), 423 cycles, gain at 100 kHz −0.017 dB from design,
+supply 0.540 mA. The trim bench's currents referred to that C_u predict 1.440 mV: the whole bench's
+step is 2.9 % smaller (DR-13 asks for agreement within 5 %). To be run again once the integrators'
+unit is 7.5 µm.
