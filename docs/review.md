@@ -23,4 +23,4 @@ run's place is given. Where nothing has been run yet, the row says so.
 | R2-2 | final code (c1 + c2 + 1)/2 | logic unit bench, case 6.95 LSB | shown |
 | R2-3 | clocks run >= 10 us before RST_N rises; bench uses that minimum | whole bench timeline; datasheet start condition | shown |
 | R2-4 | servo loop measured with its equivalent resistor, I_ref checked against a clocked run | loop bench (2026-12-24, PMOS-input servo): servo PM 71.9 deg at tt, 75.3 at ss_cold | shown |
-| DR-13 | DAC charge over both phases in ladder.py (transresistance 0.844 R_eq/2); master cut to 96 units | tests/test_ladder.py against a charge-level time-step simulation; trim bench refers its currents through that transresistance | shown; the whole bench's agreement within 5 % has not been run |
+| DR-13 | DAC charge over both phases in ladder.py (transresistance 0.844 R_eq/2); master cut to 96 units | tests/test_ladder.py against a charge-level time-step simulation; trim bench refers its currents through that transresistance | shown; whole bench at tt on this branch (C_ref 7.5 um, integrators still 5.2 um): trim step 1.398 mV against 1.440 mV predicted from the trim bench, -2.9 % (notes/trim.md); other corners not run |
