@@ -333,7 +333,10 @@ ib ibias 0 2u
 vt6 t6 0 {vdd}
 vt0 t0 0 0
 * code 64, no dither
-xd t0 t0 t0 t0 t0 t0 t6 t0 ioutp ioutn ibias x x vdd 0 gailad_dac_core
+* VREF held at the bandgap's nominal 0.39 V: the bandgap's own noise reaches OUT only in proportion to
+* the trim in use (none at code 64) and is not part of this term (notes/trim.md)
+vr vref 0 0.39
+xd t0 t0 t0 t0 t0 t0 t6 t0 ioutp ioutn ibias vref x x vdd 0 gailad_dac_core
 * the SC reference replaced by its equivalent resistor 1/(C_ref f_s) (.noise freezes the clocks)
 rref x 0 %(req)g
 * the summing nodes, held at VCMI; the differential current read as a voltage (1 V per A)
