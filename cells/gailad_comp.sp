@@ -105,4 +105,17 @@ Xw_lxp lxp VSS cparasitic c=5f
 Xw_lxn lxn VSS cparasitic c=5f
 Xw_lop lop VSS cparasitic c=7f
 Xw_lon lon VSS cparasitic c=7f
+* the other inner nets: strobe buffer, SR latch, tail, the switch nodes between CONN and SWAP, CMP
+* (with only 1 fF here the whole bench still stopped at a CLK edge in 2 of 12 runs)
+Xw_sp  sp  VSS cparasitic c=5f
+Xw_sn  sn  VSS cparasitic c=5f
+Xw_q   q   VSS cparasitic c=5f
+Xw_qb  qb  VSS cparasitic c=5f
+Xw_ckb clkb VSS cparasitic c=5f
+Xw_cki clki VSS cparasitic c=5f
+Xw_kx  kx  VSS cparasitic c=2f
+Xw_ts  ts  VSS cparasitic c=5f
+Xw_cmp CMP VSS cparasitic c=5f
+Xw_ip  ip  VSS cparasitic c=3f
+Xw_in  in  VSS cparasitic c=3f
 .ends gailad_comp
