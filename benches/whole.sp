@@ -26,12 +26,13 @@ vclk clks 0 pulse(0 {vdd} {t_clk-0.25n} 0.5n 0.5n 49.5n 100n)
 rphi1 phi1s phi1 100
 rphi2 phi2s phi2 100
 rclk clks clk 100
-* the chip's clock routing to the macro's pins (estimated wire loads): without them each
-* 100 ohm source sees only a few fF of gate, a sub-picosecond pole on which Newton fails
-* ('timestep too small', trouble with node phi1) during the supply ramp at ss_cold
-xwphi1 phi1 0 cparasitic c=50f
-xwphi2 phi2 0 cparasitic c=50f
-xwclk clk 0 cparasitic c=20f
+* the chip's clock routing to the macro's pins (estimated wire loads, about 1 mm of route for each
+* phase): with only the few fF of gate behind each 100 ohm source, a sub-picosecond pole, the run
+* stopped during the supply ramp at ss_cold ('timestep too small', trouble with node phi1); it did
+* so with 50 fF too once the bandgap had joined (notes/run_time.md)
+xwphi1 phi1 0 cparasitic c=200f
+xwphi2 phi2 0 cparasitic c=200f
+xwclk clk 0 cparasitic c=50f
 vrst rsts 0 pwl(0 0 {t_rst-0.25n} 0 {t_rst+0.25n} {vdd})
 rrst rsts rst_n 100
 

@@ -1,59 +1,161 @@
-gailad: second review of the plan
-=================================
+gailad: design review table
+===========================
 
-Cases found by reading the plan and the specification; none had been simulated when they were
-raised. Each is entered here in the project's own words with what was done. The first review's
-findings (DR-1 to DR-12) and the run that shows each fix are in ``docs/review.md``.
+The project's one record of its design reviews: the first review of the plan (DR-1 to DR-12), the
+second reading after the first circuit (R2-1 to R2-4) and the review of revision 2 (DR-13, DR-14).
+Each case has its severity, the fix (or the reason there is none), the test or run that shows it,
+and its status. "Shown" means that the named test or run was made and passed; each run is named
+where it is given. Severity: *high*, a specification row or the calibration itself fails;
+*medium*, a budget's margin is eaten or a figure is unproven; *low*, a check is weaker than it
+should be.
 
-R2-1. The trim follows VDD, the offset it cancels does not
------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 25 25 27 10
 
-The trim DAC's reference voltage is an rppd fraction of VDD, so its output step scales with VDD,
-while the filter's own offset (device mismatch) hardly moves with VDD. An offset of 25 mV trimmed
-at 1.08 V is over-corrected by 25 mV x (1.32/1.08 - 1) = 5.6 mV if VDD then rises to 1.32 V with no
-new reset; a 5 % supply step already moves the output by 1.25 mV. Every bench calibrates and
-measures at one fixed VDD, so no offset row sees it.
-
-Status: the reference is built: ``cells/gailad_bandgap.sp`` (current-mode bandgap, its own
-start-up, shown in the startup bench from 1 us and 1 ms ramps) drives the DAC's VREF pin, keeping
-the capacitor-ratio scaling. The trim bench (``benches/trim.sp``) steps VDD between 1.08 and
-1.32 V at full code: OUT moves at most 0.196 mV (ff_hot), against the 5.6 mV above
-(``notes/trim.md``). Still open and listed in ``signoff/pending`` (key ``supply_step_offset``):
-the whole bench must step VDD after DONE with a mismatch offset present and measure again.
-
-R2-2. Both searches round down
-------------------------------
-
-A SAR search keeps a bit only while the trial code has not passed the null, so it ends on the code
-below the null; exchanging the comparator's inputs and inverting its decision keeps that direction.
-With the null at code 70.95 and no comparator offset both searches give 70, and (c1 + c2)/2 is
-0.95 LSB off: the quantisation term is up to one LSB, not half.
-
-Status: fixed in ``rtl/gailad_cal.sv``. The final code is (c1 + c2 + 1)/2 in half-LSB steps: the
-integer part is applied and DITHER toggles when the sum c1 + c2 + 1 is odd. The logic unit bench
-(``tests/logic/tb_gailad_cal_unit.sv``) runs that very case (offset 6.95 LSB: final code 70.5,
-residual +0.45 LSB) and nine others, each held to half an LSB.
-
-R2-3. The clocks need not run before reset release
---------------------------------------------------
-
-Only RST_N low for 10 us after the supplies was required. The switched-capacitor CMFB and the DAC's
-switched-capacitor reference work only with the clocks running, so a chip that starts its clock
-generator together with the reset release would begin the search with unsettled integrators.
-
-Status: fixed. The port table (README) requires PHI1, PHI2 and CLK to run for at least 10 us before
-RST_N rises, once both supplies are in range. The whole bench uses exactly that minimum (clocks from
-1 us, RST_N at 11.025 us). In reset the logic already holds CAL = 1 and code 64, so the filter
-settles into its calibration state during those 10 us and W0 only has to cover the comparator's
-connection.
-
-R2-4. The loop bench saw the DAC servo with no reference current
-----------------------------------------------------------------
-
-In an .ac run the clocks are frozen, so the servo's switched-capacitor load passes no DC current;
-the servo's output device is then nearly off and its loop gain, crossover and margin are not those
-of the working servo.
-
-Status: fixed in the DAC servo's loop deck: the switched capacitor is replaced, in that deck only,
-by its equivalent resistance 1/(C_ref f_s), and the deck fails unless the reference current in that
-operating point is within 5 % of its value in a clocked transient run in the same deck.
+   * - id
+     - severity
+     - failing case
+     - fix
+     - shown by
+     - status
+   * - DR-1
+     - high
+     - The StrongARM precharges while CLK is low and the logic read CMP at the next rising edge:
+       every bit reads alike and the code runs to 0 or 127.
+     - SR latch after the StrongARM in gailad_comp; the logic samples CMP on CLK's falling edge.
+     - Comparator block bench (CMP held through the reset phase; `make blocks`, tt); the whole
+       bench calibrates at tt, ss_cold and ff_hot (WHOLE_RUN).
+     - shown
+   * - DR-2
+     - high
+     - Both searches floor and a truncating /2 adds half an LSB: quantisation alone reaches 1.5 LSB.
+     - Exact half code: DITHER toggles one LSB-weight cell every cycle when c1 + c2 + 1 is odd.
+     - Logic unit bench, odd and even sums (tests/logic); DAC block bench (2026-12-24, VREF from
+       the bandgap): toggling gives 0.499 (tt), 0.514 (ff_hot) and 0.582 (ss_cold) of an LSB.
+     - logic shown; the DAC is 0.08 LSB off at ss_cold (pending ``dac_dither_error``)
+   * - DR-3
+     - high
+     - Sampled noise at OUT flips single decisions near the threshold; transient runs are
+       noiseless and cannot show it.
+     - Each bit by the majority of its last five strobes; a noise term in the offset budget.
+     - The logic unit bench exercises the majority on a noiseless plant only.
+     - open: the model's seeded-noise calibration sweep is not built (pending ``model``)
+   * - DR-4
+     - high
+     - A DAC fed from the constant-gm bias spans too little at ss_cold and steps too coarsely at
+       ff_hot.
+     - Reference current from a switched-capacitor resistor held by a servo,
+       I_ref = V_ref C_ref f_s, V_ref from the bandgap (R2-1).
+     - Trim bench (notes/trim.md, 2026-12-24): span 43.9, 43.5, 44.3 mV and LSB 0.697, 0.692,
+       0.707 mV at tt, ss_cold, ff_hot; the whole bench's trim span at each corner (WHOLE_RUN).
+     - shown
+   * - DR-5
+     - high
+     - DONE rose with the final code still settling at OUT.
+     - Final code applied with CAL = 1, WF = 40 cycles, then DONE.
+     - RTL; the whole bench measures the offset from DONE on (WHOLE_RUN).
+     - shown
+   * - DR-6
+     - high
+     - RST_N released at the end of the supply ramp, before the bias settled; a bias stuck off
+       passed a 2 %-of-final test.
+     - RST_N low at least 10 us after the supplies with the clocks running; the startup bench uses
+       1 us and 1 ms ramps and fails a bias or bandgap that stays off.
+     - Startup bench at the three corners; the planted start-up fault
+       (tests/faults/bandgap_startup_pullup.patch) is caught by it (CI_RUN).
+     - shown
+   * - DR-7
+     - medium
+     - An integrator frozen in its transfer phase has floating nodes: no DC solution, and a phase
+       margin read off an OTA at a rail.
+     - DC-only paths in the loop bench (inductors across the integrating capacitors, the CMFB node
+       anchored); no figure unless the outputs sit within 10 mV of VOCM.
+     - Loop bench at tt, ss_cold and ff_hot (CI_RUN).
+     - shown
+   * - DR-8
+     - medium
+     - "Model plus block runs" gives no transistor gain to compare with.
+     - The model bench also runs the transistor filter at 500 kHz.
+     - Not built (the model is a later part).
+     - open, pending (``model``)
+   * - DR-9
+     - high
+     - A level shifter sized at VDDH 3.0 V fails at ss, -40 C, VDD 1.08 V, VDDH 3.6 V; the delayed
+       phases eat a 2 ns input non-overlap at ss, 85 C, 3.0 V.
+     - Shifter sized at that crossing; PHASES enforces the non-overlap itself.
+     - ``make crossings`` (2026-12-24, notes/crossings.md): level shifter 1.34 ns at ss, -40 C,
+       1.08 V, 3.6 V (worst 1.89 ns); 1.40 ns least output non-overlap with a 2 ns input
+       non-overlap at ss, 85 C, 1.08 V, 3.0 V.
+     - shown; the crossings' other misses are listed (``crossing_*``)
+   * - DR-10
+     - medium
+     - CI's minutes did not add up.
+     - Measured minutes per bench; whole bench at most 6 minutes.
+     - .ci/run prints each bench's minutes (scripts/bench_minutes.py); notes/run_time.md.
+     - MINUTES_STATUS
+   * - DR-11
+     - medium
+     - kT/C depends on which termination is delay-free.
+     - INTEG1 delayed, INTEG3 delay-free.
+     - tests/test_ladder.py: 34.1 dB against 31.4 dB at 2 MHz; kT/C 156 against 170 uVrms at the
+       first unit, 106.8 uVrms at the 7.5 um unit.
+     - shown
+   * - DR-12
+     - medium
+     - INTEG1's feedback factor needs GBW >= 66 MHz, not 60, for 8 time constants in the phase.
+     - GBW >= 70 MHz loaded at ss_cold.
+     - OTA block bench at ss_cold with the 7.5 um unit's load (2026-12-24): 128.9 MHz.
+     - shown
+   * - DR-13
+     - high
+     - The DAC's charge flows in both phases but the design script put it all into the phi1
+       transfer: the trim step was 0.844 of its design and a part with 38 to 40 mV of offset ended
+       2 to 3 mV off with ERR.
+     - design/ladder.py models the DAC charge over both phases (factor 1 - C_u/(2 C1)); the DAC's
+       master cut to 96 units.
+     - tests/test_ladder.py against a charge-level time step of the three integrators; the trim
+       bench refers its currents through that transresistance; the whole bench's trim span at each
+       corner against the trim bench's (WHOLE_RUN).
+     - DR13_STATUS
+   * - DR-14
+     - high
+     - INTEG3's hold-phase noise was weighted as white although mostly flicker; the estimate read
+       435 uVrms against 300.
+     - The estimate splits each OTA's noise into a baseband part, through the ladder's path from
+       that OTA to OUT, and a sampled wideband part; flicker from 10 Hz. Unit capacitor enlarged
+       to 7.5 um squares, OTAs at twice the widths and currents.
+     - tests/test_noise.py (known answers); noise bench at tt (CI_RUN; 195.1 uVrms on
+       2026-12-24 by ``signoff sim``: OTA3 100.4, OTA1 and 2 123.8, kT/C 106.8, DAC 35.3).
+     - shown at tt (the specification's corner)
+   * - R2-1
+     - high
+     - The trim's reference was an rppd fraction of VDD: a correction made at one VDD is wrong at
+       another (a 25 mV offset trimmed at 1.08 V is 5.6 mV off at 1.32 V).
+     - The DAC's V_ref from gailad_bandgap.
+     - Trim bench: OUT moves 0.009, 0.097, 0.196 mV at full code for VDD 1.08 <-> 1.32 V at tt,
+       ss_cold, ff_hot (limit 0.3, notes/trim.md).
+     - shown on the trim bench; the whole bench's VDD step after DONE is not built (pending
+       ``supply_step_offset``)
+   * - R2-2
+     - high
+     - Both searches end on the code below the null, so (c1 + c2)/2 is up to one LSB off.
+     - Final code (c1 + c2 + 1)/2 in half-LSB steps.
+     - Logic unit bench (tests/logic/tb_gailad_cal_unit.sv): offset 6.95 LSB gives code 70.5,
+       residual +0.45 LSB; nine other cases within half an LSB.
+     - shown
+   * - R2-3
+     - medium
+     - Only RST_N low for 10 us was required; a chip that starts its clocks with the reset release
+       begins the search with unsettled integrators.
+     - PHI1, PHI2 and CLK run at least 10 us before RST_N rises; the whole bench uses that minimum.
+     - Whole bench timeline (clocks from 1 us, RST_N at 11.025 us); datasheet start condition.
+     - shown
+   * - R2-4
+     - medium
+     - In an .ac run the servo's switched-capacitor load passes no current: its margin was read off
+       a servo with no reference current.
+     - The loop bench loads the servo with 1/(C_ref f_s) and fails unless I_ref is within 5 % of a
+       clocked run's.
+     - Loop bench (CI_RUN).
+     - shown
