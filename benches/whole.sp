@@ -58,10 +58,12 @@ rqdd qdd 0 1e15
 * uic: the supplies start at 0 V, so the all-zero state is the true initial state; no operating
 * point is searched (at ss_cold the search fails, and a failed one silently becomes a transient one).
 .tran 1n {t_stop} 0 10n uic
-* xmu = 0.4 (0.5 is the pure trapezoidal rule): a little damping of the trapezoidal rule's
-* ringing on the stiff clock-input nodes (100 ohm into 50 fF), on which mismatch sample 2 stopped
-* at 12.9 us ('timestep too small', trouble with node phi1) with pure trapezoidal integration
-.option xmu=0.4
+* Gear integration in this bench (the others keep the configuration's trapezoidal rule): under the
+* trapezoidal rule, with or without xmu damping, runs stopped with 'timestep too small' in the
+* supply ramp or at a CLK edge once the comparator ran, a different run for each change of wire
+* load or tolerance; gear ran every such case, for about 1.45 times the iterations
+* (notes/run_time.md)
+.option method=gear
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(done) v(err) v(t0) v(t1) v(t2) v(t3)
 + v(t4) v(t5) v(t6) v(dith) v(cmp) v(xdut.calh) v(xdut.connh) v(xdut.swaph) v(qdd)
 
