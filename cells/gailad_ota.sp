@@ -6,7 +6,7 @@
 * P2: the other phase (CS in parallel with CC). An integrator that transfers on phi2 wires P1<-P2.
 * VDDH is not used inside (switch gates swing 0/VDDH from P1/P2); kept for the port contract.
 *
-* Currents (typical): tail 140 uA (120 to the pair, 20 to the boosters), each output branch 60 uA,
+* Currents (typical): tail 140 uA (~117 to the pair, ~18 to the boosters), each output branch 60 uA,
 * each bottom sink 130 uA, three bias branches of 10 uA: about 290 uA from VDD (budget 450 uA).
 * Revision 2 doubled every width and current of the first circuit's OTA (mirror ratios from the
 * same 10 uA kept): the integrators' enlarged unit (C_u 0.43 pF) doubled the load, which left
@@ -27,7 +27,7 @@ XMB0  IBIAS IBIAS VDD VDD sg13_lv_pmos w=4u l=0.5u
 * set wider than the 1/13 copy (2.5u) so that the outputs sit within ~1.5 mV of VOCM in the OTA
 * bench's clocked transient at every corner (the sinks run at lower Vds than the diode; the CMFB's
 * charge injection). The output CM moves ~0.75 mV per 1 % of this width (2.8u gave -6 mV at tt,
-* 3.4u +9 mV); its mirrors MB5, ML1, ML2 keep its width so that their currents stay 10 uA.
+* 3.4u +9 mV); its mirrors MB5, ML1, ML2 keep its width (MB5 10 uA; ML1, ML2 at L=1u, below).
 XMB1  VBN   IBIAS VDD VDD sg13_lv_pmos w=4u l=0.5u
 XMB2  VBN   VBN   VSS VSS sg13_lv_nmos w=3.0u l=0.5u
 * VCP: PMOS cascode gate; 10 uA sunk by a VBN copy (MB2's size) from a narrow PMOS diode
@@ -45,19 +45,25 @@ XM2   FP    INN   TAIL VDD sg13_lv_pmos w=128u l=0.5u ng=16
 * the fold nodes' ~0.2 V and their gate area (VCTRL's load) small against CC
 XMN1  FN    VCG   VSS VSS sg13_lv_nmos w=32u l=0.5u ng=4
 XMN2  FP    VCG   VSS VSS sg13_lv_nmos w=32u l=0.5u ng=4
-* ---- NMOS cascodes, 60 uA, weak inversion (Vgs ~ 0.33 V) so that their gates GN/GP stay
-* ~0.2 V below TAIL; gates driven by the boosters
-XMN3  OUTN  GN    FN  VSS sg13_lv_nmos w=40u l=0.3u ng=4
-XMN4  OUTP  GP    FP  VSS sg13_lv_nmos w=40u l=0.3u ng=4
+* ---- NMOS cascodes, 60 uA, weak inversion, gates driven by the boosters. L=0.5u at 80u: the halo
+* lv NMOS's threshold falls with L, so Vgs ~ 0.28 V (0.33 V at 40u/0.3u), which leaves the boosters
+* ~0.1 V above their Vdsat with the fold node raised (below), and gm/gds ~ 18 (15 at 0.3u)
+XMN3  OUTN  GN    FN  VSS sg13_lv_nmos w=80u l=0.5u ng=8
+XMN4  OUTP  GP    FP  VSS sg13_lv_nmos w=80u l=0.5u ng=8
 * ---- boosters (regulated cascode): the halo-implanted lv NMOS has gm/gds ~ 25, too little for
 * 60 dB in a plain cascode. A PMOS common-source stage, source at TAIL, gate at the fold node,
-* 10 uA into a VBN-mirror load, drives the cascode gate (gain ~ 20, unity gain ~ 300 MHz).
+* ~9 uA into a VBN-mirror load, drives the cascode gate (gain ~ 20, unity gain ~ 300 MHz).
 * Referred to TAIL (= VCMI + Vsg of the input pair), the fold node settles at
-* TAIL - Vsg(booster, ~0.9 uA/um) ~ 0.2 V at every corner, and the input pair keeps Vsd ~ Vsg.
+* TAIL - Vsg(booster) and the input pair keeps Vsd ~ Vsg. Hot at VDD 1.08 V (VCMI 0.27 V) the
+* 10 uA loads at L=0.5u left it at 0.162 V under the sinks' Vdsat of 0.173 V (58 dB at ss, 85 C).
+* The loads at L=1u (same W: ~8.5 uA hot, ~10 uA cold, and half the gds) lower Vsg(booster) and
+* raise the fold node ~30 mV (0.190 V, ss, 85 C, 1.08 V). Wider boosters would raise it further,
+* but at 14u (and at 22u) the ss_cold DC point of the OTA bench falls into a second state (booster
+* in triode, fold node near the output, tail source in triode): kept at 11u.
 XMG1  GN    FN    TAIL VDD sg13_lv_pmos w=11u l=1u ng=2
 XMG2  GP    FP    TAIL VDD sg13_lv_pmos w=11u l=1u ng=2
-XML1  GN    VBN   VSS VSS sg13_lv_nmos w=3.0u l=0.5u
-XML2  GP    VBN   VSS VSS sg13_lv_nmos w=3.0u l=0.5u
+XML1  GN    VBN   VSS VSS sg13_lv_nmos w=3.0u l=1u
+XML2  GP    VBN   VSS VSS sg13_lv_nmos w=3.0u l=1u
 * ---- PMOS cascodes (L=1u) and sources, 60 uA (6x MB0)
 XMP3  OUTN  VCP   DN  VDD sg13_lv_pmos w=48u l=1u ng=8
 XMP4  OUTP  VCP   DP  VDD sg13_lv_pmos w=48u l=1u ng=8

@@ -39,12 +39,12 @@ figures are given instead.
 
 | block | bench | crossing | figures | result |
 |---|---|---|---|---|
-| OTA | ota | tt | DC gain 63.55 dB, GBW 121.9 MHz, PM 85.0, CMFB PM 90.8 deg, slew 36.5 V/us, settle 26.2 ns, 276 uA, gain at +-0.3 V 43.0 dB | pass |
-| OTA | ota | ss_cold_hv | 63.48 dB, 128.8 MHz, 85.3 / 90.7 deg, 32.9 V/us, 24.4 ns, 266 uA, 40.2 dB | pass |
-| OTA | ota | ff_hot_lv | **58.46 dB**, 117.4 MHz, 84.3 / 92.2 deg, 37.8 V/us, 30.6 ns, 279 uA, 33.2 dB | miss: DC gain < 60 dB (listed) |
-| OTA | ota | ff_mos_wcs_passives | 63.67 dB, 100.0 MHz, 85.4 / 91.4 deg, 33.4 V/us, 30.9 ns, 285 uA, 45.9 dB | pass |
-| OTA | ota | ss_mos_bcs_passives | 63.49 dB, 157.0 MHz, 84.5 / 90.4 deg, 38.8 V/us, 20.6 ns, 266 uA, 40.3 dB | pass |
-| OTA | ota | ss_hot_lv_overlap | **57.66 dB**, 94.8 MHz, 85.3 / 92.6 deg, 31.8 V/us, 33.8 ns, 273 uA, 32.5 dB | miss: DC gain < 60 dB (listed) |
+| OTA | ota | tt | DC gain 66.51 dB, GBW 120.6 MHz, PM 82.4, CMFB PM 83.8 deg, slew 35.7 V/us, settle 25.2 ns, 276 uA, gain at +-0.3 V 43.4 dB, CM -0.9 mV (before the fix: 63.55 dB, 121.9 MHz, 85.0 / 90.8 deg, 36.5 V/us, 26.2 ns, 276 uA, 43.0 dB) | pass |
+| OTA | ota | ss_cold_hv | 65.75 dB, 126.8 MHz, 83.1 / 84.8 deg, 31.7 V/us, 23.9 ns, 266 uA, 40.5 dB, +3.0 mV (before: 63.48 dB) | pass |
+| OTA | ota | ff_hot_lv | 62.47 dB, 114.3 MHz, 81.3 / 83.9 deg, 36.7 V/us, 29.2 ns, 279 uA, 33.4 dB, +1.3 mV (before: **58.46 dB**, 117.4 MHz, 84.3 / 92.2 deg, 37.8 V/us, 30.6 ns, 279 uA, 33.2 dB) | pass after the OTA fix (below) |
+| OTA | ota | ff_mos_wcs_passives | 67.20 dB, 100.3 MHz, 82.7 / 84.3 deg, 33.0 V/us, 29.3 ns, 285 uA, 46.6 dB, -1.1 mV (before: 63.67 dB) | pass |
+| OTA | ota | ss_mos_bcs_passives | 65.77 dB, 152.4 MHz, 82.0 / 83.8 deg, 36.8 V/us, 20.2 ns, 266 uA, 40.6 dB, +3.3 mV (before: 63.49 dB) | pass |
+| OTA | ota | ss_hot_lv_overlap | 61.65 dB, 93.7 MHz, 82.6 / 85.0 deg, 30.8 V/us, 32.4 ns, 272 uA, 32.9 dB, +0.1 mV (before: **57.66 dB**, 94.8 MHz, 85.3 / 92.6 deg, 31.8 V/us, 33.8 ns, 273 uA, 32.5 dB) | pass after the OTA fix (below) |
 | integrators | integ | tt | 100 kHz -0.018 dB, 500 kHz -0.042 dB, atten 34.16 dB; a1, a2, a3 -0.19, -0.11, -0.17 %; CM 12.6 mV; 826 uA | pass |
 | integrators | integ | ss_cold_hv | -0.016, -0.042 dB, 34.15 dB; -0.34, -0.11, -0.15 %; 8.7 mV; 794 uA | pass |
 | integrators | integ | ff_hot_lv | -0.026, -0.062 dB, 34.18 dB; -0.32, -0.17, -0.25 %; 10.1 mV; 835 uA | pass |
@@ -102,13 +102,19 @@ the supply row is stated at typical only (56.5 uA here).
   "below -0.5 V" (notes/failures.md). Rerun at tt, ss_cold and ff_hot (blocks.toml) and at both
   crossings: 0 decision errors each. The block was not changed; the crossings stay in
   crossings.toml, so the case runs again with every `make crossings`.
-- **OTA DC gain at 85 C with VDD 1.08 V (listed, not mended).** 57.66 dB (ss) and 58.46 dB (ff)
-  against 60 dB; 63.5-63.7 dB at the locked corners and the other crossings. An .op of the ota
-  bench's probed copy at ss_hot_lv_overlap (the run's deck with prints of the devices'
-  operating points added; not committed) puts the folding sinks MN1/MN2 at
-  Vds 0.162 V against Vdsat 0.173 V (gm/gds 9.3): the fold node, set near TAIL - Vsg(booster),
-  falls under the sinks' Vdsat when hot at 1.08 V. cells/gailad_ota.sp is not changed here. The
-  integrator chain at both crossings still meets the rows (-0.037 and -0.026 dB at 100 kHz).
+- **OTA DC gain at 85 C with VDD 1.08 V (mended).** 57.66 dB (ss) and 58.46 dB (ff) against
+  60 dB in the first run; 63.5-63.7 dB at the locked corners and the other crossings. An .op of the
+  ota bench's probed copy at ss_hot_lv_overlap (the run's deck with prints of the devices'
+  operating points added; not committed) put the folding sinks MN1/MN2 at Vds 0.162 V against
+  Vdsat 0.173 V (gm/gds 9.3): the fold node, set near TAIL - Vsg(booster), falls under the sinks'
+  Vdsat when hot at 1.08 V. Fix in cells/gailad_ota.sp (attempts in notes/failures.md): NMOS
+  cascodes MN3/MN4 80u/0.5u (were 40u/0.3u) and the boosters' loads ML1/ML2 at L=1u (were 0.5u);
+  fold node 0.190 V there. The OTA rows above are the rerun with the fixed cell:
+  `signoff sim benches/blocks/crossings.toml ota --corner ss_cold_hv,ff_hot_lv,ff_mos_wcs_passives,ss_mos_bcs_passives,ss_hot_lv_overlap -j 2 --samples 0`
+  and `signoff sim benches/blocks/blocks.toml ota --corner tt,ss_cold,ff_hot -j 2 --samples 0`,
+  2026-12-24 16:50 UTC, schematic; ss_cold 65.79 dB and ff_hot 67.19 dB (notes/noise.md). Each
+  figure before the fix is the first run's. The integrator rows above are the first run's, with
+  the OTA before the fix (their rerun: below, if recorded).
 - **Trim DAC benches at ss, -40 C (listed, not mended; the DAC is under revision).** dac.sp stops at
   its operating point at ss_cold_hv and ss_mos_bcs_passives, and also at the locked ss_cold
   (`signoff sim benches/blocks/blocks.toml dac --corner ss_cold`, same day); dac_servo_loop.sp at

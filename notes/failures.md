@@ -81,11 +81,31 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   mirrors): -0.7, +1.2, +1.4 mV at tt, ss_cold, ff_hot. The CM moves about 0.75 mV per 1 % of that
   width (3.4u gave +8.8 mV).
 
-- **DC gain 57.7-58.5 dB at 85 C with VDD 1.08 V (open).** `make crossings`, ota bench at
+- **DC gain 57.7-58.5 dB at 85 C with VDD 1.08 V.** `make crossings`, ota bench at
   ss_hot_lv_overlap and ff_hot_lv (notes/crossings.md); 63.5-63.7 dB at the locked corners. Cause:
-  the folding sinks MN1/MN2 leave saturation there (Vds 0.162 V, Vdsat 0.173 V at ss, 85 C,
-  1.08 V): the fold node, near TAIL - Vsg(booster), falls when hot at the low supply. Not fixed
-  yet; next: a fold node higher (narrower booster MG1/MG2) or sinks with a lower Vdsat.
+  the folding sinks MN1/MN2 leave saturation there (Vds 0.162 V, Vdsat 0.173 V, gds 145 uS at ss,
+  85 C, 1.08 V): the fold node, at TAIL - Vsg(booster), falls when hot at the low supply (VCMI
+  0.27 V). A narrower booster would raise Vsg(booster) and lower the fold node further. Tried,
+  each with `signoff sim benches/blocks/crossings.toml ota` at both crossings and
+  `signoff sim benches/blocks/blocks.toml ota` at tt, ss_cold, ff_hot (2026-12-24):
+  1. Boosters MG1/MG2 11u -> 22u: fold node +53 mV, 59.6 / 60.6 dB; with their loads ML1/ML2 at
+     L=1u 60.3 / 61.6 dB but the boosters 3 mV from triode and the gain at +-0.3 V swing 26 dB
+     (32.5 before); with the cascodes at 80u/0.3u 61.8 / 62.6 dB, but at ss_cold the bench's DC
+     point failed (gmin and source stepping; the transient fallback found a second state: booster
+     in triode, fold node near the output, tail source in triode): 36.9 dB and a DC point 31 mV
+     off VOCM. The same at 22u alone and at 14u.
+  2. Sinks with a lower Vdsat: MN1/MN2 32u -> 48u (VBN diode and mirrors 3.0u -> 4.5u): Vdsat only
+     0.173 -> 0.160 V and gds unchanged at L=0.5u; 57.4 / 58.0 dB, output CM +4 to +6 mV.
+  3. Boosters at 22u/2u: slow booster (doublet), GBW 248 MHz and CMFB PM -25 deg at tt.
+  Fix: the cascodes MN3/MN4 40u/0.3u -> 80u/0.5u (the halo NMOS's threshold falls with L: Vgs
+  0.33 -> 0.28 V, which gives the boosters 0.1 V of headroom, and gm/gds 15 -> 18) and the
+  boosters' loads ML1/ML2 3u/0.5u -> 3u/1u (~8.5 uA in place of 10 hot, half the gds: a lower
+  Vsg(booster), the fold node ~30 mV higher, booster gain ~19); boosters kept at 11u. Fold node
+  0.190 V against Vdsat 0.173 V at ss_hot_lv_overlap: 61.65 dB there, 62.47 dB at ff_hot_lv,
+  65.8-67.2 dB at tt, ss_cold, ff_hot (notes/crossings.md), no operating point needing a fallback
+  in any OTA bench run, gain at +-0.3 V swing 32.9 / 33.4 dB at the crossings (32.5 / 33.2 before).
+  Open: 14u boosters already reach the second DC state at ss_cold, so the 11u boosters sit about
+  3u from it; the transient (the circuit's own start) found the right state in every run.
 
 ## The whole circuit
 

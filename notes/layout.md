@@ -32,6 +32,12 @@ corners and the fault).
 | integ1_transfer, schematic, same bench | tt -0.013 %, ss_cold -0.087 %, ff_hot +0.160 % |
 | planted fault (a C1 unit's top plate on a net of its own) | caught by LVS |
 
+After the OTA's DC gain fix (NMOS cascodes 80u/0.5u, booster loads at L=1u; notes/failures.md):
+`make layout` and `signoff run signoff/gailad_integ1.toml`, 2026-12-24 16:40 UTC, 27 s: SIGNOFF
+PASS (lock, pex, LVS, DRC, the row, the fault); 115 devices; area 60,616 um2 (147.4 x 411.3 um,
+the same as the GDS of the cell before the fix, 7.5 um unit); integ1_transfer extracted tt
+-0.002 %, ss_cold +0.036 %, ff_hot -0.149 % (met). layout/gailad_integ1.py was not changed.
+
 The schematic figures are from `signoff sim signoff/gailad_integ1.toml integ1 --corner C
 --schematic`, 2026-12-24, on cells/gailad_integ1.sp without its wire loads. a1 from the first
 step alone (a1_first, printed, not judged) is 0.3105 to 0.3115 extracted against 0.3112 to 0.3117

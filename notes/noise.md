@@ -1,16 +1,17 @@
 # Output noise (limit 300 uVrms, DC to 1 MHz, typical)
 
-Met on the schematic at tt: 195 uVrms (budget 245), from benches/noise.py run by
-`signoff sim signoff/gailad.toml noise --corner tt --samples 0`, 2026-12-24, schematic (unit
-cap_cmim 7.5 um, gailad_ota with twice the first circuit's widths and currents).
+Met on the schematic at tt: 186.7 uVrms (budget 245), from benches/noise.py run by
+`signoff sim signoff/gailad.toml noise --corner tt --samples 0`, 2026-12-24 16:43 UTC, schematic
+(unit cap_cmim 7.5 um, gailad_ota with twice the first circuit's widths and currents and the
+cascodes and booster loads of attempt 3 below).
 
 | term (at OUT, V3 sampled at the end of phi2) | budget (rev. 2) | figure, uVrms |
 |---|---|---|
 | kT/C of the seven branches (C_u = 5 x 85.6 fF measured) | <= 110 | 106.8 |
-| OTA3: baseband 49.8, wideband transfer 29.2, wideband hold 82.1 | <= 150 | 100.4 |
-| OTA1 (53.9, 74.3, 41.2) and OTA2 (40.0, 59.8, -), together | <= 150 | 123.8 (100.7, 72.0) |
+| OTA3: baseband 48.6, wideband transfer 28.1, wideband hold 73.7 | <= 150 | 92.6 |
+| OTA1 (52.6, 70.3, 35.0) and OTA2 (38.9, 56.4, -), together | <= 150 | 116.8 (94.5, 68.5) |
 | trim DAC at mid-code, C_ref 41.4 fF as drawn today | <= 50 | 35.3 |
-| total, root sum of squares | <= 245 | 195.1 |
+| total, root sum of squares | <= 245 | 186.7 |
 
 With the DAC's C_ref enlarged to the integrators' unit (85.6 fF, which the trim span needs now that
 C_u is 2.08 times larger), the same run with only that capacitor changed gives a DAC term of 50.5
@@ -55,6 +56,9 @@ garbled and missing inputs).
 2. Widths and currents of the OTA doubled (276 uA at tt): 195.1 uVrms. The baseband parts fell by
    about 1/sqrt(2) (flicker area and gm doubled); the wideband parts did not move (sampled thermal
    noise is kT/C times the noise factor, whatever the gm). OTA3 100.4, OTA1+2 123.8.
+3. NMOS cascodes 80u/0.5u and booster loads at L=1u (the DC gain fix at 85 C, VDD 1.08 V,
+   notes/failures.md): 186.7 uVrms (16:43 UTC). OTA3 92.6, OTA1+2 116.8; every OTA term fell by
+   2-11 %, most in the wideband hold parts (OTA3 82.1 -> 73.7). The cause was not analysed.
 
 Further margin, if wanted: the wideband terms (OTA1 transfer 74, OTA3 hold 82) fall only with a
 lower noise factor (folding sinks' and PMOS sources' gm against the pair's: longer L, lower gm/Id)
@@ -62,16 +66,19 @@ or with more capacitance; more current does not help them.
 
 ## The OTA after the change (benches/blocks/ota.sp, INTEG1's transfer-phase load, schematic)
 
-Run: `signoff sim` of benches/blocks/ota.sp through a local copy of signoff/gailad.toml's settings
-(same corners, trap at reltol 2e-3), 2026-12-24; the plan's bars beside them.
+Run: `signoff sim benches/blocks/blocks.toml ota --corner tt,ss_cold,ff_hot --samples 0`,
+2026-12-24 16:50 UTC, after the DC gain fix (cascodes 80u/0.5u, booster loads at L=1u); the plan's
+bars beside them. The crossings are in notes/crossings.md.
 
 | corner | DC gain dB (>= 60) | GBW MHz (>= 70 at ss_cold) | PM deg (>= 60) | CMFB PM deg (>= 45) | slew V/us (>= 20) | settle ns (0.03 %, 42 ns phase) | gain at +-0.3 V dB | idd uA (<= 450) | output CM - VOCM mV |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 63.55 | 121.9 | 85.0 | 90.8 | 36.5 | 26.2 | 43.0 | 276 | -0.7 |
-| ss_cold | 63.51 | 128.9 | 85.3 | 90.7 | 32.9 | 24.4 | 40.4 | 266 | +1.2 |
-| ff_hot | 63.69 | 121.7 | 84.6 | 91.2 | 39.4 | 26.4 | 45.7 | 285 | +1.4 |
+| tt | 66.51 | 120.6 | 82.4 | 83.8 | 35.7 | 25.2 | 43.4 | 276 | -0.9 |
+| ss_cold | 65.79 | 126.9 | 83.1 | 84.8 | 31.6 | 23.9 | 40.8 | 266 | +0.9 |
+| ff_hot | 67.19 | 119.7 | 81.5 | 83.5 | 38.4 | 24.9 | 46.3 | 285 | +1.1 |
 
 One OTA serves all three integrators (no OTA3 variant was needed). Integrators' block bench
-(benches/blocks/integ.sp, tt, same date): a1, a2, a3 within -0.19 %, -0.12 %, -0.17 % of 5/16,
-5/32, 5/16; gains within 0.05 dB of the design values; the three OTAs 826 uA; outputs' CM at the
-end of phi2 up to 12.6 mV below VOCM (15.8 mV with the first OTA on the same load).
+(`signoff sim benches/blocks/blocks.toml integ --corner tt --samples 0`, 2026-12-24 16:38 UTC,
+after the DC gain fix): a1, a2, a3 within -0.14 %, -0.07 %, -0.12 % of 5/16, 5/32, 5/16 (-0.19,
+-0.11, -0.17 % before it); gains within 0.04 dB of the design values; the three OTAs 826 uA;
+outputs' CM at the end of phi2 up to 12.7 mV below VOCM (12.6 mV before, 15.8 mV with the first
+OTA on the same load).
