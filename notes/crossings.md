@@ -114,7 +114,15 @@ the supply row is stated at typical only (56.5 uA here).
   and `signoff sim benches/blocks/blocks.toml ota --corner tt,ss_cold,ff_hot -j 2 --samples 0`,
   2026-12-24 16:50 UTC, schematic; ss_cold 65.79 dB and ff_hot 67.19 dB (notes/noise.md). Each
   figure before the fix is the first run's. The integrator rows above are the first run's, with
-  the OTA before the fix (their rerun: below, if recorded).
+  the OTA before the fix. Their rerun with the fixed cell,
+  `signoff sim benches/blocks/crossings.toml integ --corner ss_cold_hv,ff_hot_lv,ff_mos_wcs_passives,ss_mos_bcs_passives,ss_hot_lv_overlap -j 2 --samples 0`
+  (2026-12-24 16:50-16:54 UTC, exit 0), in the rows' order (100 kHz, 500 kHz dB; atten dB; a1, a2,
+  a3 %; CM mV; uA): ss_cold_hv -0.012, -0.032, 34.15; -0.21, -0.07, -0.12; 9.0; 794.
+  ff_hot_lv -0.014, -0.041, 34.17; -0.22, -0.11, -0.18; 10.6; 834. ff_mos_wcs_passives -0.007,
+  -0.025, 34.17; -0.17, -0.08, -0.11; 13.7; 853. ss_mos_bcs_passives -0.012, -0.031, 34.16; -0.34,
+  -0.09, -0.13; 8.7; 795. ss_hot_lv_overlap -0.024, -0.055, 34.20; -0.36, -0.23, -0.20; 9.3; 815.
+  At tt (`signoff sim benches/blocks/blocks.toml integ --corner tt --samples 0`, 16:38 UTC):
+  -0.010, -0.029, 34.16; -0.14, -0.07, -0.12; 12.7; 826. All pass.
 - **Trim DAC benches at ss, -40 C (listed, not mended; the DAC is under revision).** dac.sp stops at
   its operating point at ss_cold_hv and ss_mos_bcs_passives, and also at the locked ss_cold
   (`signoff sim benches/blocks/blocks.toml dac --corner ss_cold`, same day); dac_servo_loop.sp at
