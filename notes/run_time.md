@@ -50,7 +50,9 @@ each breakpoint and then doubles it), so the comparator's strobes and the logic 
 | ss_cold stopped at its operating point | a failed operating-point search (which ngspice would silently turn into a transient one) | `uic` on .tran in the whole and ac benches: the supplies start at 0 V, so the all-zero state is the true initial state |
 | with `uic`, ss_cold and mismatch sample 2 stopped during the supply ramp (0.62 to 0.72 us, "trouble with node phi1") | each 100 ohm clock source drove only a few fF of gate: a sub-picosecond pole | the chip's clock routing to the macro's pins as estimated wire loads in the benches (50 fF on PHI1 and PHI2, 20 fF on CLK); 3 us of ss_cold then ran |
 | mismatch sample 2 then stopped at 12.9 us ("trouble with node phi1"); itl4 = 40 did not help | the trapezoidal rule's undamped ringing on that stiff node | `.option xmu=0.4` (a little damping; 0.5 is pure trapezoidal): 16 us of sample 2 ran with 72,552 iterations and 18,756 timepoints; gear ran too but with 112,720 iterations and 29,671 timepoints |
-| with xmu = 0.4 the nominal tt run stopped at 45.0 us, and with reltol halved (1e-3) at 19.6 us, each at a CLK rising edge ("timestep too small", cause unrecorded: no Newton failure named a node); 8 Newton iterations a timepoint from reset release on | the logic's input bridges (adc_bridge) at their default 1 ns delay: every failure fell within 0.04 ns of CLK crossing VDD/2, with the comparator's nodes quiet (1 mV of 120 mV at its preamplifier). Estimated wire loads on the comparator's inner nodes did not help (26.6 us), nor did 0.5 ns dac_bridge edges (16.8 us) or a hysteresis band in the bridge (19.6 us) | `rise_delay` and `fall_delay` 0.1 ns on the adc_bridge (the logic's input buffers): the reltol-halved run passed the 22 us window that stopped it, at 4 iterations a timepoint (140,143 iterations, 35,327 timepoints) |
+| with xmu = 0.4 the nominal tt run stopped at 45.0 us, and with reltol halved (1e-3) at 19.6 us, each at a CLK rising edge ("timestep too small", cause unrecorded: no Newton failure named a node); 8 Newton iterations a timepoint from reset release on | every stop fell within 1 ns after CLK crossing VDD/2. Tried: 1 fF wire loads on the comparator's inner nodes (stopped at 26.6 us), 0.5 ns dac_bridge edges (16.8 us), a hysteresis band in the input bridge (19.6 us), 0.1 ns input-bridge delays (the 22 us window then ran, but ff_hot stopped at 14.15 us), the logic's clock from a digital source instead of a bridge (ff_hot stopped at 14.75 us) | see the next rows |
+| at ff_hot the comparator held off (EN low) ran the 18 us window at 3.7 iterations a timepoint (81,107), and so did the comparator cut off from OUT (CONN low, 86,230): the trouble is the running comparator's StrongARM, whose inner nodes had only their devices' fF | the StrongARM's nodes too stiff for the trapezoidal rule at these steps | 5 fF estimated wire loads on lt, lxp, lxn and 7 fF on lop, lon: 84,175 iterations, 22,022 timepoints for the same window (3.8 a timepoint); with loads on every inner net of the comparator, ff_hot and sample 1 ran their failing windows too |
+| with those loads the full batch still lost ss_cold in the supply ramp once the bandgap had joined (0.75 us, phi1), and then tt in the ramp (0.61 us, cause unrecorded) and sample 3 at 26.8 us; 200 fF on the phase pins fixed the first, not the others. xmu = 0.3 ran some of these, KLU and itl4 = 50 did not | the trapezoidal rule: each change of load or tolerance moved the stop to another run | `.option method=gear` in the whole bench: every case that stopped ran (tt ramp: 14,910 iterations and 4,150 timepoints to 3 us; ff_hot and sample 1 to 30 and 27 us: 212,602 and 195,564 iterations, about 1.45 times the trapezoidal count) |
 
 ## Full whole-bench runs
 
