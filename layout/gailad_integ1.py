@@ -52,9 +52,16 @@ PORTS = "INP INN V2P V2N OUTP OUTN SUMP SUMN CALH CALBH VOCM VCMI IBIAS P1 P1D P
 Y_SEQUENCE = [("VSS#0",), ("SUMP", "TPP", "TPN", "SUMN"), ("VSS",), ("BIP", "BFP", "BVP", "BVN", "BFN", "BIN"),
               ("VSS#3",), ("OUTP", "OUTN"), ("VSS#5",)]
 # Trunks, from the block outwards on each side (P side's at the left, N side's at the right)
+# and, beyond the outputs' trunks, a VSS trunk on each side (TRUNK_SHIELDS, no tracks) between them and
+# the OTA's inner nets: the CMFB's control node VCTRL has its trunk at the left beside OUTP's, and
+# its plates AP/BP and AN/BN at the left and right, so without them OUTP coupled 5.1 fF into VCTRL
+# and OUTN 2.3 fF (notes/failures.md, Layout).
 X_SEQUENCE = [("SUMP", "TPP", "SUMN", "TPN"), ("VSS#0", "VSS#5"), ("BIP", "BFP", "BVP", "BIN", "BFN", "BVN"),
-              ("VSS", "VSS#3"), ("OUTP", "OUTN")]
+              ("VSS", "VSS#3"), ("OUTP", "OUTN"), ("VSS#6", "VSS#7")]
 SHIELDS = ("VSS#0", "VSS", "VSS#3", "VSS#5")
+TRUNK_SHIELDS = ("VSS#6", "VSS#7")
+BOTH_SIDES = {"VCTRL", "VCS", "VCG"}
+PHASES = {"P1", "P1D", "P2", "P2D"}     # the clock phases: 0 to VDDH edges
 ARRAY_NETS = {"SUMP", "SUMN", "OUTP", "OUTN", "TPP", "TPN", "BIP", "BIN", "BFP", "BFN", "BVP", "BVN"}
 
 
@@ -64,6 +71,12 @@ def _rank(net, sequence):
         if (net in SHIELDS and net in names) or (net not in SHIELDS and base in names):
             return (k, names.index(net if net in SHIELDS else base), "")
     return (len(sequence), 0, net)
+
+
+def both_sides(net):
+    """A net that both sides reach alike (the CMFB's control node): its trunks stand at the left and
+    mirrored at the right, so that OUTP and OUTN couple into it equally (notes/failures.md, Layout)."""
+    return net.split("_")[-1] in BOTH_SIDES
 
 
 def rank(net):
@@ -76,8 +89,10 @@ def xrank(net):
     return _rank(net, X_SEQUENCE)
 
 
-P_NETS = {"SUMP", "TPP", "BIP", "BFP", "BVP", "OUTP", "INP", "V2P", "XIP", "FP", "GP", "DP", "AP", "BP", "VSS", "VSS#0"}
-N_NETS = {"SUMN", "TPN", "BIN", "BFN", "BVN", "OUTN", "INN", "V2N", "XIN", "FN", "GN", "DN", "AN", "BN", "VSS#3", "VSS#5"}
+P_NETS = {"SUMP", "TPP", "BIP", "BFP", "BVP", "OUTP", "INP", "V2P", "XIP", "FP", "GP", "DP", "AP", "BP", "VSS", "VSS#0",
+          "VSS#6"}
+N_NETS = {"SUMN", "TPN", "BIN", "BFN", "BVN", "OUTN", "INN", "V2N", "XIN", "FN", "GN", "DN", "AN", "BN", "VSS#3", "VSS#5",
+          "VSS#7"}
 
 
 def side(net):
@@ -88,13 +103,20 @@ def side(net):
     return -1 if base in P_NETS else (1 if base in N_NETS else 0)
 
 
+def where(e):
+    """-1: a device of the P side, +1: of the N side, 0: one that joins the two sides or belongs to
+    neither (a supply counts for no side here, so that the bias devices on VSS stand between the
+    sides and the P and N twins at mirror positions)."""
+    sup = lambda n: 0 if n in ("VSS", "VDD") else side(n)
+    dside, sside = sup(e[2][0]), sup(e[2][2] if len(e[2]) > 2 else e[2][1])
+    return 0 if dside * sside < 0 and e[2][0][:-1] == e[2][2][:-1] else (dside or sside)
+
+
 def mirrored(devices):
     """A row's devices with the P side's at the left, the N side's mirrored at the right, and the
     devices that join the two sides (the bottom plates' shorting switches, the tail) between: each
-    N device stands where its P twin's mirror image does, so the two sides' wires are alike."""
-    def where(e):
-        dside, sside = side(e[2][0]), side(e[2][2] if len(e[2]) > 2 else e[2][1])
-        return 0 if dside * sside < 0 and e[2][0][:-1] == e[2][2][:-1] else (dside or sside)
+    N device stands where its P twin's mirror image does, and is drawn x-mirrored, so the two
+    sides' wires are alike."""
     ps = [e for e in devices if where(e) < 0]
     ns = [e for e in devices if where(e) > 0]
     return ps + [e for e in devices if where(e) == 0] + ns[::-1]
@@ -206,8 +228,10 @@ class Drawing:
             self.variants[key] = cell
         return self.variants[key]
 
-    def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+    def place(self, cell, x, y, mirror=False):
+        """An instance at (x, y); mirror: x-mirrored (about its origin's vertical)."""
+        t = db.DTrans(db.DTrans.M90, db.DVector(x, y)) if mirror else db.DTrans(db.DVector(x, y))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), t))
 
     def shapes_of(self, cell, layer):
         """Bounding boxes (um) of the merged shapes of a layer in a cell."""
@@ -217,13 +241,17 @@ class Drawing:
 
 # ---------------------------------------------------------------- devices -> pins
 
-def mos(d, x, y, model, nets, params):
+def mos(d, x, y, model, nets, params, mirror=False):
     """A MOS PCell with its lower-left active corner at (x, y): gate bar above, S/D pads below.
+    mirror: drawn x-mirrored within the same extent (source strip and gate pin at the right), as
+    an N side's device is, so that its wires are the mirror image of its P twin's.
     Returns (pins [(x, y_via1, net, 'm2')], right edge, bottom edge, top edge)."""
     kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[model]
     w, l, ng = params["w"], params["l"], params.get("ng", "1")
     cell = d.pcell(kind, {"w": w, "l": l, "ng": ng})
-    d.place(cell, x, y)
+    bb = cell.dbbox()
+    d.place(cell, x + bb.left + bb.right if mirror else x, y, mirror)
+    fx = (lambda lx: x + bb.left + bb.right - lx) if mirror else (lambda lx: x + lx)
     act = d.shapes_of(cell, "activ")
     act = max(act, key=lambda b: b.area())
     polys = sorted((b for b in d.shapes_of(cell, "poly") if b.height() > act.height()), key=lambda b: b.left)
@@ -234,37 +262,37 @@ def mos(d, x, y, model, nets, params):
     # S/D columns alternate, source first: extend each strip down to a Via1 pad
     pad_y = bottom - 0.45
     for k, strip in enumerate(m1):
-        xc = x + strip.center().x
+        xc = fx(strip.center().x)
         d.box("m1", xc - 0.08, pad_y - 0.15, xc + 0.08, bottom + 0.1)
         d.box("m1", xc - 0.13, pad_y - VIA / 2 - ENDCAP, xc + 0.13, pad_y + VIA / 2 + ENDCAP)
         d.via("via1", xc, pad_y)
         pins.append((xc, pad_y, snet if k % 2 == 0 else dnet))
     # gate: poly bar above the fingers, one contact a finger, Metal1 bar to a Via1 left of the device
     gy0, gy1 = top + 0.18, top + 0.55
-    left = x + min(p.left for p in polys)
-    right = x + max(p.right for p in polys)
+    left = min(p.left for p in polys)
+    right = max(p.right for p in polys)
     for p in polys:
-        d.box("poly", x + p.left, y + p.top - 0.01, x + p.right, gy1)
-    d.box("poly", left, gy0, right, gy1)
+        d.box("poly", fx(p.left), y + p.top - 0.01, fx(p.right), gy1)
+    d.box("poly", fx(left), gy0, fx(right), gy1)
     cy = (gy0 + gy1) / 2 + 0.03
     for p in polys:
-        xc = x + p.center().x
+        xc = fx(p.center().x)
         d.box("cont", xc - 0.08, cy - 0.08, xc + 0.08, cy + 0.08)
-    gx = x + act.left - 0.55
-    d.box("m1", gx - VIA / 2 - ENDCAP, cy - 0.13, right + 0.0, cy + 0.13)
-    d.via("via1", gx, cy)
-    pins.append((gx, cy, gnet))
-    bb = cell.dbbox()
+    gx = act.left - 0.55
+    d.box("m1", fx(gx - VIA / 2 - ENDCAP), cy - 0.13, fx(right + 0.0), cy + 0.13)
+    d.via("via1", fx(gx), cy)
+    pins.append((fx(gx), cy, gnet))
     return [(px, py, n, "m2") for px, py, n in pins], x + bb.right, min(y + bb.bottom, pad_y - 0.3), max(y + bb.top, gy1 + 0.1)
 
 
-def cap_unit(d, x0, y0, w, l, top_net, bot_net):
-    """A cap_cmim PCell with its MIM's lower-left corner at (x0, y0); pins on Metal4 below it."""
+def cap_unit(d, x0, y0, w, l, top_net, bot_net, mirror=False):
+    """A cap_cmim PCell with its MIM's lower-left corner at (x0, y0); pins on Metal4 below it,
+    the bottom plate's at the unit's left (right if mirror: an N side's unit)."""
     cell = d.pcell("cmim", {"w": "%gu" % w, "l": "%gu" % l})
     d.place(cell, x0, y0)
     pins = []
     # bottom plate: Via4 in the plate's margin below the MIM
-    bx, by = x0 + 0.3, y0 - 0.3
+    bx, by = (x0 + w - 0.3 if mirror else x0 + 0.3), y0 - 0.3
     d.box("m4", bx - 0.1, by - VIA / 2 - ENDCAP, bx + 0.1, by + VIA / 2 + ENDCAP)
     d.via("via4", bx, by)
     pins.append((bx, by, bot_net, "m4"))
@@ -329,10 +357,12 @@ class Rows:
         self.x_left = x_left
         self.tracks = {}   # net -> [(y, x_min, x_max)]
 
-    def channel(self, pins, y_top):
-        """Tracks for the pins' nets below y_top; returns the channel's bottom."""
+    def channel(self, pins, y_top, up=False, shields=()):
+        """Tracks for the pins' nets below y_top, with the nets `shields` (pinless tracks that span
+        the channel) among them; the stubs run down from pins above the channel, or up (up=True)
+        from pins below it. Returns the channel's bottom."""
         d = self.d
-        nets = {p[2] for p in pins}
+        nets = {p[2] for p in pins} | set(shields)
         if {n.split("_")[-1] for n in nets} & ARRAY_NETS:
             nets |= set(SHIELDS)
         nets = sorted(nets, key=rank)
@@ -345,7 +375,8 @@ class Rows:
         for x, y, net, kind in pins:
             ty = ys[net]
             layer, via = ("m2", "via2") if kind == "m2" else ("m4", "via3")
-            d.box(layer, x - STUB_W / 2, ty - VIA / 2 - ENDCAP, x + STUB_W / 2, y + VIA / 2 + ENDCAP)
+            lo, hi = (y, ty) if up else (ty, y)
+            d.box(layer, x - STUB_W / 2, lo - VIA / 2 - ENDCAP, x + STUB_W / 2, hi + VIA / 2 + ENDCAP)
             d.via(via, x, ty)
         for net in nets:
             xs = [p[0] for p in pins if p[2] == net] or [p[0] for p in pins]  # a shield spans the channel
@@ -356,32 +387,38 @@ class Rows:
         """Trunks on Metal2 for nets in more than one channel, the P side's and the others at the
         left, the N side's mirrored at the right (x_right); tracks drawn; ports labelled."""
         d = self.d
-        xs = {}
+        xs, twins = {}, {}   # trunk x of each net (left or right); twins: the right trunk of a BOTH_SIDES net
         for where, x, step in ((-1, self.x_left - 1.0, -1), (1, x_right + 1.0, 1)):
-            nets = sorted((n for n, t in self.tracks.items() if len(t) > 1 and (side(n) > 0) == (where > 0)), key=xrank)
+            nets = sorted([n for n, t in self.tracks.items() if len(t) > 1
+                           and ((side(n) > 0) == (where > 0) or (where > 0 and both_sides(n)))]
+                          + [n for n in TRUNK_SHIELDS if (side(n) > 0) == (where > 0)], key=xrank)
             for k, net in enumerate(nets):
                 if k and xrank(net)[0] != xrank(nets[k - 1])[0]:
                     x += step * (GROUP_GAP - TRUNK_PITCH)
-                xs[net] = x
+                (twins if net in xs else xs)[net] = x
                 x += step * TRUNK_PITCH
         for net, tracks in self.tracks.items():
+            trunks = [t[net] for t in (xs, twins) if net in t]
             for ty, x1, x2 in tracks:
-                if net in xs:
-                    x1, x2 = min(x1, xs[net]), max(x2, xs[net])
-                    d.via("via2", xs[net], ty)
+                for tx in trunks:
+                    x1, x2 = min(x1, tx), max(x2, tx)
+                    d.via("via2", tx, ty)
                 x2 = max(x2, x1 + 0.5)  # Metal3 area
                 d.box("m3", x1 - 0.15, ty - TRACK_W / 2, x2 + 0.15, ty + TRACK_W / 2)
-            if net in xs:
+            for tx in trunks:
                 y1 = min(t[0] for t in tracks) - 0.15
                 y2 = max(t[0] for t in tracks) + 0.15
-                d.box("m2", xs[net] - 0.15, y1, xs[net] + 0.15, y2)
-        # the shields' trunks joined to VSS's by a Metal3 strap below every track
-        shields = [xs[n] for n in SHIELDS if n in xs]
+                d.box("m2", tx - 0.15, y1, tx + 0.15, y2)
+        # the shields' trunks joined to VSS's by a Metal3 strap below every track; the trunk shields
+        # run from the strap to the highest track
+        shields = [xs[n] for n in SHIELDS + TRUNK_SHIELDS if n in xs]
         if len(shields) > 1:
             ys = min(t[0] for ts in self.tracks.values() for t in ts) - 1.5
-            for n in SHIELDS:
+            y_high = max(t[0] for ts in self.tracks.values() for t in ts) + 0.15
+            for n in SHIELDS + TRUNK_SHIELDS:
                 if n in xs:
-                    d.box("m2", xs[n] - 0.15, ys - 0.15, xs[n] + 0.15, min(t[0] for t in self.tracks[n]))
+                    y2 = y_high if n in TRUNK_SHIELDS else min(t[0] for t in self.tracks[n])
+                    d.box("m2", xs[n] - 0.15, ys - 0.15, xs[n] + 0.15, y2)
                     d.via("via2", xs[n], ys)
             d.box("m3", min(shields) - 0.15, ys - TRACK_W / 2, max(shields) + 0.15, ys + TRACK_W / 2)
         labelled = set()
@@ -461,9 +498,10 @@ def draw(offsets, out=None):
     # the OTA's CMFB units
     y -= ul + 0.6
     pins = []
-    for k, (inst, _, nets, p) in enumerate(mirrored(ota_caps)):
+    for k, e in enumerate(mirrored(ota_caps)):
+        inst, _, nets, p = e
         w, l = um(p["w"]), um(p["l"])
-        pins += cap_unit(d, shift(1) + k * (w + MIM_GAP), y, w, l, nets[0], nets[1])
+        pins += cap_unit(d, shift(1) + k * (w + MIM_GAP), y, w, l, nets[0], nets[1], where(e) > 0)
     widths.append(len(ota_caps) * (w + MIM_GAP) - MIM_GAP)
     y = rows.channel(pins, y - 1.84 - 0.3) - 1.0
 
@@ -502,15 +540,23 @@ def mos_row(d, rows, row, tie, y_top, x0):
         c = d.pcell(kind, {"w": p["w"], "l": p["l"], "ng": p.get("ng", "1")})
         act = max(d.shapes_of(c, "activ"), key=lambda b: b.area())
         cells.append((act, c))
+    # the phase lines that drive gates in this row get a channel of their own above it, under a VSS
+    # shield track: their stubs run up from the gates, the drains' and sources' down, so that no
+    # phase stub runs beside a CMFB node's (notes/failures.md, Layout)
+    phases = sorted({nets[1] for _, _, nets, _ in row} & PHASES, key=rank)
+    if phases:
+        up_bottom = y_top - 0.4 - GROUP_GAP - (len(phases) - 1) * TRACK_PITCH - 0.6
+        y_top = up_bottom
     # tie strip
     tie_y = y_top - 1.2
     act_top = tie_y - 2.15 - 0.5
     x = x0 + 2.0
-    pins, bottoms, right = [], [], x
+    pins, up_pins, bottoms, right = [], [], [], x
     for (inst, model, nets, p), (act, c) in zip(row, cells):
         x += 0.8
-        ps, right, bottom, _ = mos(d, x - act.left, act_top - act.top, model, nets, p)
-        pins += ps
+        ps, right, bottom, _ = mos(d, x - act.left, act_top - act.top, model, nets, p, where((inst, model, nets, p)) > 0)
+        up_pins += [q for q in ps if q[2] in phases and q[1] > act_top - 1e-6]
+        pins += [q for q in ps if not (q[2] in phases and q[1] > act_top - 1e-6)]
         bottoms.append(bottom)
         x = right + DEVICE_GAP
     width = right - x0
@@ -528,6 +574,10 @@ def mos_row(d, rows, row, tie, y_top, x0):
         d.box("nwell", tx + tb.left - 0.1, ybot + 0.3, tx + tb.right + 0.1, ty + tb.top)
     if any(m == "sg13_hv_nmos" for _, m, _, _ in row):
         d.box("tgo", x0 + 1.0, ybot + 0.2, x0 + width + 0.6, act_top + 0.9)
+    if phases:
+        top = up_bottom + 0.6 + (len(phases) - 1) * TRACK_PITCH + GROUP_GAP + 0.4
+        if abs(rows.channel(up_pins, top, up=True, shields=("VSS",)) - up_bottom) > 1e-6:
+            raise SystemExit("the phase lines' channel is not where the row expects it")
     return rows.channel(pins, ybot - 0.2) - 0.8, width
 
 
