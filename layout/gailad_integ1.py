@@ -23,6 +23,12 @@ their P twins' mirror images do, so that both sides get the same wiring capacita
 integ1_transfer is sensitive to a difference between them (notes/failures.md, Layout). In the
 channels the summing nodes and top plates, the bottom plates and the outputs lie in groups with
 VSS shields between (Y_SEQUENCE).
+The OTA's CMFB nodes are kept from the clock phases and see both outputs alike: the phase lines
+(P1, P1D, P2, P2D) that drive the switch row's gates have a channel of their own above that row,
+under a VSS shield track, so that their stubs run up while the drains' and sources' run down;
+every N side device is drawn x-mirrored; a VSS trunk stands beyond each output's trunk; the
+control node VCTRL has a trunk at each side and its track last in each channel. Figures:
+scripts/cmfb_coupling.py on the extraction, notes/layout.md.
 Substrate ties (ptap1) above every NMOS row, NWell ties (ntap1) above the PMOS row.
 A device that the script can't draw (another model, an m= multiplier, an element that is not an
 X line) stops it with an error.
@@ -80,7 +86,9 @@ def both_sides(net):
 
 
 def rank(net):
-    """A track's place in its channel."""
+    """A track's place in its channel: the CMFB's control node last, below the OTA's other nets."""
+    if both_sides(net):
+        return (len(Y_SEQUENCE) + 1, 0, net)
     return _rank(net, Y_SEQUENCE)
 
 

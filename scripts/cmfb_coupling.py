@@ -10,7 +10,7 @@ apart, and the sensing caps' plates AP, AN, BP, BN):
 - the coupling from OUTP and from OUTN. A node that both outputs reach alike (VCTRL, VCS, VCG)
   must get the two equally; a P/N pair of nodes (AP/AN, BP/BN) must get them mirrored
   (OUTP->AP = OUTN->AN, OUTN->AP = OUTP->AN). Equal means within OUT_TOL of the larger, or
-  within OUT_FLOOR_FF where both are that small (below the extraction's rounding).
+  at most OUT_FLOOR_FF apart (0.01 fF under a 1 V output step moves VCTRL, ~0.5 pF, by 0.02 mV).
 Exits 1 on a coupling over its limit, 2 on a netlist it can't read (no file, an unparsed C
 line, no CMFB node, a missing output or phase port).
 """
@@ -22,7 +22,7 @@ SHARED = ("VCTRL", "VCS", "VCG")
 PAIRS = (("AP", "AN"), ("BP", "BN"))
 PHASE_MAX_FF = 0.2
 OUT_TOL = 0.05
-OUT_FLOOR_FF = 0.02
+OUT_FLOOR_FF = 0.01
 
 
 def read(path):
@@ -75,7 +75,7 @@ def nodes(caps, ota):
 
 
 def equal(a, b):
-    return abs(a - b) <= OUT_TOL * max(a, b) or max(a, b) <= OUT_FLOOR_FF
+    return abs(a - b) <= OUT_TOL * max(a, b) or abs(a - b) <= OUT_FLOOR_FF
 
 
 def check(caps, ports, ota="XOTA"):
