@@ -276,6 +276,7 @@ def mos(d, x, y, model, nets, params, mirror=False):
         d.via("via1", xc, pad_y)
         pins.append((xc, pad_y, snet if k % 2 == 0 else dnet))
     # gate: poly bar above the fingers, one contact a finger, Metal1 bar to a Via1 left of the device
+    # (right of it if mirrored)
     gy0, gy1 = top + 0.18, top + 0.55
     left = min(p.left for p in polys)
     right = max(p.right for p in polys)

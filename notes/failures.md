@@ -245,3 +245,22 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   outputs, with a VSS shield between the groups and at both edges; P and N wiring capacitance now
   within 2 % of each other on the summing nodes, top plates and outputs (7 % on the bottom
   plates), and the row is met (-0.19 to +0.07 %, notes/layout.md).
+- **OTA1's output common mode 41.8 mV (tt) and 54.1 mV (ff_hot) above VOCM in the loop bench**
+  (`signoff sim signoff/gailad.toml loop --corner tt --samples 0`, the drawn INTEG1's extraction in
+  place of its schematic; the deck's +-10 mV check refused the margins; the schematic OTAs 2 and 3
+  within 7 mV). Cause, in the extraction: P2 coupled 5.70 fF into the CMFB control node VCTRL, P1
+  0.68 fF into each of AP, AN, BN and P2 1.06 fF into AP; OUTP 5.06 fF into VCTRL, OUTN 2.27 fF. A
+  switch's gate stub (P2) ran down beside its source stub (VCS) to a track some 25 um below, and a
+  phase edge through 5.7 fF moves VCTRL by tens of mV a cycle, which the SC CMFB turns into an
+  offset; VCTRL's trunk stood at the left beside OUTP's, 2 um away. Fixes, each checked with
+  scripts/cmfb_coupling.py on the extraction (`signoff run signoff/gailad_integ1.toml`):
+  the phase lines' own channel above the switch row, under a VSS shield track (their stubs run up,
+  the drains' and sources' down): phase -> CMFB node at most 0.072 fF, OUTP/OUTN -> VCTRL still
+  5.12/2.28 fF; x-mirrored N side devices and CMFB units: no change (5.12/2.30); a VSS trunk beyond
+  each output's trunk: 3.04/2.30 fF, AP/AN 2.25/2.39 fF; the N side's devices placed by their
+  drain and source alone (a supply counts for no side): no change; a second VCTRL trunk at the
+  right: 3.05/2.60 fF (with its left trunk taken away instead, 2.27/2.60: the excess came with
+  the left trunk and its tracks' run to it; where in them was not found); VCTRL's track moved
+  last in each channel, away from the outputs' group: 2.42/2.46 fF, AP/AN 2.46/2.40, BP/BN 0.60/0.63 fF, phases at most 0.073 fF. The
+  loop bench then prints its margins with OTA1 within 8 mV of VOCM at tt and ff_hot
+  (notes/layout.md).

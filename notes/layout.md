@@ -18,24 +18,57 @@ wiring is mirrored and shielded).
 
 ## Results
 
-Run: `signoff run signoff/gailad_integ1.toml`, 2026-12-24, layout of commit "Planted layout
-fault ..." (unit 5.2 um), 26 s on the machine (58 s of CPU: DRC, LVS, extraction, the row at three
-corners and the fault).
+Run: `signoff run signoff/gailad_integ1.toml`, 2026-12-24, layout of commit "INTEG1 layout:
+VCTRL's track last in each channel ..." (unit 7.5 um), SIGNOFF PASS in about 35 s.
 
 | item | result |
 |---|---|
 | DRC (kit's KLayout deck; density and antenna rules not run) | no violation |
 | LVS (Magic, netgen) | 115 devices and 20 ports match |
-| area | 51,838 um2 (134.3 x 386.0 um) |
-| extracted wiring | 1,436 fF in all |
-| integ1_transfer, extracted (limit +-1 %) | tt -0.001 %, ss_cold +0.070 %, ff_hot -0.194 % (met) |
-| integ1_transfer, schematic, same bench | tt -0.013 %, ss_cold -0.087 %, ff_hot +0.160 % |
+| area | 63,561 um2 (152.7 x 416.3 um) |
+| extracted wiring | 1,698 fF in all |
+| integ1_transfer, extracted (limit +-1 %) | tt -0.014 %, ss_cold +0.020 %, ff_hot -0.173 % (met) |
+| integ1_transfer, schematic, same bench (earlier run, see below) | tt -0.013 %, ss_cold -0.087 %, ff_hot +0.160 % |
 | planted fault (a C1 unit's top plate on a net of its own) | caught by LVS |
 
+The earlier figures (commit "Planted layout fault ...", unit 5.2 um: 51,838 um2, 1,436 fF, row
+-0.001 / +0.070 / -0.194 %) predate the OTA's CMFB wiring below.
+
+### The OTA's CMFB nodes
+
+`python3 scripts/cmfb_coupling.py build/signoff/gailad_integ1/netlists/gailad_integ1.spice` after
+the run above (fF, wiring couplings of the extraction; limits: a phase at most 0.2 fF into a CMFB
+node; OUTP and OUTN equal into VCTRL, and mirrored into AP/AN and BP/BN, within 5 % or 0.01 fF):
+
+| node | P1 | P1D | P2 | P2D | OUTP | OUTN |
+|---|---|---|---|---|---|---|
+| VCTRL | 0.000 | 0.000 | 0.073 | 0.002 | 2.417 | 2.460 |
+| AP | 0.009 | 0.000 | 0.009 | 0.001 | 2.457 | 0.065 |
+| AN | 0.009 | 0.000 | 0.009 | 0.001 | 0.061 | 2.404 |
+| BP | 0.009 | 0.000 | 0.009 | 0.001 | 0.602 | 0.062 |
+| BN | 0.009 | 0.000 | 0.009 | 0.001 | 0.062 | 0.633 |
+
+Before (the extraction of the loop bench's run that refused its margins): P2 -> VCTRL 5.70 fF,
+P1 -> AP/AN/BN 0.68 fF, P2 -> AP 1.06 fF, OUTP/OUTN -> VCTRL 5.06/2.27 fF. What changed and each
+step's figures: notes/failures.md, Layout. The picture docs/img/integ1_layout.png is still the
+earlier layout's (`make layout-png` redraws it).
+
+The loop bench with this extraction in place of INTEG1's schematic (`signoff sim
+signoff/gailad.toml loop --corner tt,ff_hot --samples 0`, 2026-12-24, same layout, 5.9 min for
+both corners at once): it prints its margins at both corners.
+
+| corner | OTA1 output CM - VOCM (drawn INTEG1) | OTA3 (schematic, same phase) | dm_pm_deg | cm_pm_deg |
+|---|---|---|---|---|
+| tt | -7.19 mV | -7.29 mV | 71.91 | 80.85 |
+| ff_hot | -7.28 mV | -4.75 mV | 68.32 | 88.84 |
+
+Before the fix the same bench refused to print them: OTA1 +41.8 mV (tt) and +54.1 mV (ff_hot)
+above VOCM, against the deck's +-10 mV.
+
 The schematic figures are from `signoff sim signoff/gailad_integ1.toml integ1 --corner C
---schematic`, 2026-12-24, on cells/gailad_integ1.sp without its wire loads. a1 from the first
-step alone (a1_first, printed, not judged) is 0.3105 to 0.3115 extracted against 0.3112 to 0.3117
-schematic: it also holds the OTA's finite gain.
+--schematic`, 2026-12-24 (before the unit of revision 2; not run again), on cells/gailad_integ1.sp
+without its wire loads. a1 from the first step alone (a1_first, printed, not judged) is 0.3114 to
+0.3117 extracted in the run above, against 0.3112 to 0.3117 schematic in that earlier run: it also holds the OTA's finite gain.
 
 The filter with this extraction in place of INTEG1's schematic: signoff/gailad.toml with
 gailad_integ1 added to [library] cells and a [[cell]] entry giving its layout (a scratch copy of
@@ -47,7 +80,7 @@ The bench's operating point converges only through ngspice's transient fallback 
 the integrator has no DC solution with its switches open; the first microsecond, before the step,
 settles the CMFB.
 
-Margins (`make margins`, same GDS): LU.b 8.18 um (the farthest N+ is 11.82 um from a substrate
+Margins (`make margins`, the GDS of the run above, 2026-12-24): LU.b 8.18 um (the farthest N+ is 11.82 um from a substrate
 tie); Metal1 wide-line space 0.895 um above its 0.22 um; Metal5 0.36 um above 0.24 um (the MIM
 bottom plates, 0.6 um apart); no Metal2-4 line wider than 0.39 um has a neighbour within 5.24 um;
 no 10 um class line; no TopMetal2.
