@@ -54,6 +54,7 @@ signoff: rtl layout
 	  echo "signoff run $$c: $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
 	done; \
 	$(PYTHON) scripts/bench_minutes.py $(CONFIGS) || rc=1; \
+	$(PYTHON) scripts/cmfb_coupling.py build/signoff/gailad_integ1/netlists/gailad_integ1.spice || rc=1; \
 	exit $$rc
 
 check: deps test margins signoff
