@@ -70,10 +70,15 @@ XMl_r3 lxp clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMl_r4 lxn clki VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * ---- StrongARM output inverters: a load that does not depend on the SR latch's state ----
-XMi_p1 sp lop VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMi_n1 sp lop VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMi_p2 sn lon VDD VDD sg13_lv_pmos w=0.5u l=0.13u
-XMi_n2 sn lon VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* Low threshold (strong NMOS 1u/0.13u, weak PMOS 0.3u/0.5u): in the first part of a strobe both
+* latch outputs fall together before they split; with mid-supply inverters both set and reset of
+* the SR latch then rose at once on a slow (small-input) decision, leaving the SR latch to resolve
+* a race of its own (and the whole bench stopped there, 'timestep too small'). Only the output that
+* has clearly lost now sets or resets it.
+XMi_p1 sp lop VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMi_n1 sp lop VSS VSS sg13_lv_nmos w=1u l=0.13u
+XMi_p2 sn lon VDD VDD sg13_lv_pmos w=0.3u l=0.5u
+XMi_n2 sn lon VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * ---- SR latch (NOR, active-high set/reset): holds through the StrongARM's reset ----
 * sp rises when lop falls (INP > INN, direct): qb = nor(sp, q) falls, q = nor(sn, qb) rises.
