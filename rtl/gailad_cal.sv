@@ -11,8 +11,9 @@
 // When c1 + c2 + 1 is odd the half code is made exactly by DITHER, which toggles one extra
 // LSB-weight DAC cell every CLK cycle (5 MHz ripple, far in the stopband).
 //
-// The final code is applied with CAL still 1 and held for WF cycles before CAL, CONN and CMP_EN
-// fall and DONE rises, so the output has settled when DONE is seen. ERR rises with DONE if either
+// The final code is applied with CAL still 1 and held for WF cycles before CAL and CONN fall and
+// DONE rises, so the output has settled when DONE is seen; CMP_EN falls as the final code is
+// applied (no decision is used after it, and no strobe then kicks OUT). ERR rises with DONE if either
 // search ended at code 0 or 127 (offset outside the trim span).
 //
 // Clocking: the comparator strobes on CLK's rising edge and its SR latch holds the decision; CMP
@@ -141,6 +142,9 @@ module gailad_cal #(
               err_q   <= err_q || (decided == 7'd0) || (decided == 7'd127);
               trim    <= sum[7:1];
               dith_en <= sum[0];
+              // the comparator's decisions end here: off for the WF wait, so that no strobe
+              // kicks OUT while the final code settles and no decision sits on the null
+              cmp_en  <= 1'b0;
               state   <= S_FINAL;
             end
           end else begin

@@ -148,6 +148,12 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   drive. Fix: one header switch at VDD shared by the diode and its mirror.
 - **Kickback 0.17 mV a side.** The latch input pair was too large. Fix: 1/0.2 um, now 0.066 mV a
   side and 0.0003 mV differential.
+- **The whole bench stopped at the strobe.** The StrongARM's nodes lt, lxp, lxn had only device
+  capacitance (lop, lon 2 fF), and its mid-threshold output inverters let both SR-latch inputs rise
+  on a slow decision. Fix: estimated wire loads (5 fF on the StrongARM's nodes, 7 fF on its
+  outputs, 2 to 5 fF on the other inner nets) and low-threshold inverters (NMOS 1u/0.13u, PMOS
+  0.3u/0.5u). The comparator bench still decides all five strobes right at tt, ss_cold and ff_hot
+  (`make blocks`, 2026-12-24), in 1.85 to 1.96 ns at tt.
 
 ## gailad_dac
 
@@ -226,16 +232,29 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
 - After `noise`, the current plot is the integrated one (noise2): `setplot noise1` before reading
   `onoise_spectrum`.
 
-## Convergence under trapezoidal integration (open)
+## Convergence of the whole bench
 
 - **Timestep too small.** With trap at reltol 2e-3 (chosen for run time), the CI run of commit
   4e1ed97 lost the whole bench at ss_cold (its first operating point) and in 5 of 8 mismatch
-  samples, and the loop bench at ff_hot. Gear at reltol 1e-4 in the loop deck fixed ff_hot but
-  stopped ss_cold at 2.5 ns (node xn1.tpp), so it was not kept. The loop bench's stop had another
-  cause, found later (large inductors in the transient's matrix, under "Benches and tools"); it now
-  runs at all three corners under trap. The whole bench's stops remain open: listed in
-  signoff/pending; next, a per-deck gear setting for the whole bench once its run time allows it,
-  and a look at the nodes named (top plates floating between phases).
+  samples, and the loop bench at ff_hot. The loop bench's stop had another cause (large inductors
+  in the transient's matrix, under "Benches and tools"); it runs at all three corners.
+- **The logic made the whole bench twice as slow.** Cause: ngspice lowers trtol to 1 for the whole
+  circuit when any XSPICE device is present, unless `xtrtol` is set; no option trtol reaches it.
+  Fix: `set xtrtol=7` in the whole bench's control block (notes/run_time.md).
+- **ss_cold's operating point.** Cause: the search fails; ngspice would turn it into a transient
+  one. Fix: `uic` (the supplies start at 0 V) in the whole and ac benches.
+- **Stops in the supply ramp ("trouble with node phi1").** Cause: a 100 ohm source into a few fF of
+  gate, a sub-picosecond pole; with 50 fF it came back once the bandgap joined. Fix: the clock
+  pins' routing at 200 fF a phase, 50 fF on CLK, in the benches; and in the ac bench T6 follows
+  the VDD ramp (a fixed 1.2 V on a gate whose supply starts at 0 V stopped the ramp).
+- **Stops at CLK edges once the comparator ran (8 Newton iterations a timepoint).** Cause: the
+  StrongARM's inner nodes held only their devices' capacitance, and on a slow decision both of
+  the SR latch's inputs rose at once. Fix: estimated wire loads on every inner net of gailad_comp
+  and low-threshold inverters between the StrongARM and the SR latch (gailad_comp); 0.1 ns on the
+  logic's input bridges. Tried and not kept: xmu 0.3 and 0.4, KLU, itl4 = 50, hysteresis in the
+  bridge, the logic's clock from a digital source.
+- **The trapezoidal rule's stops moved from run to run** with every change of load or tolerance.
+  Fix: gear in the whole bench (about 1.45 times the iterations).
 
 ## Layout (the drawn INTEG1, layout/gailad_integ1.py)
 
