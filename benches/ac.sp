@@ -71,9 +71,9 @@ ccmp cmp 0 5f
 * uic: the supplies start at 0 V, so the all-zero state is the true initial state (no operating
 * point is searched, so none can silently fall back to a transient one).
 .tran 1n {t_stop} 0 10n uic
-* xmu = 0.4: a little damping of the trapezoidal rule's ringing on the stiff clock-input nodes
-* (as in the whole bench, where pure trapezoidal integration stopped a mismatch sample)
-.option xmu=0.4
+* Gear integration, as in the whole bench: under the trapezoidal rule this bench stopped in the
+* supply ramp at ss_cold ('timestep too small', trouble with node phi1; notes/run_time.md)
+.option method=gear
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn)
 
 .control

@@ -5,7 +5,7 @@ gailad_bias and gailad_bandgap start-up: supply ramps of 1 us and 1 ms from 0, s
 * settle = time from the end of the ramp to the last sample where I(IB_OTA1) lies outside +-2 % of
 * its final value; the final value is taken 40 us after the ramp and must itself be steady (within
 * 0.2 % over the last 5 us). settle_us is the worse of the two runs.
-* A bias that stays off "settles" at once, so the deck prints no settle_us and fails unless the
+* A bias that stays off "settles" at once, so the deck counts it as settled only when the
 * final current is near its design value: 10 uA within -50 % .. +70 %. The window is wider than
 * +-30 % on purpose: a constant-gm current goes as 1/(mu*R^2), 6.2 uA at ss_cold and 15.5 uA at
 * ff_hot; the off state is below 0.1 uA and a wrong state far outside either way.
@@ -13,7 +13,9 @@ gailad_bias and gailad_bandgap start-up: supply ramps of 1 us and 1 ms from 0, s
 * (a gate: no load but its wire): its V_ref settles to 2 % of its final value, the final value
 * must be steady (0.2 % over the last 5 us) and near its design value, 0.39 V within +-10 % (the
 * untrimmed spread is about +-3 %; the zero state is 0 V, a state with the diodes off below
-* 0.25 V), else no settle_us is printed. settle_us is the worst of bias and bandgap, both ramps.
+* 0.25 V). A block that misses its design value has not settled within the run: settle_us is then
+* printed as the 40 us window after the ramp, a lower bound that fails the row. settle_us is the
+* worst of bias and bandgap, both ramps.
 
 .param tramp=1u
 VS vs 0 PWL(0 0 {tramp} {vdd})
@@ -138,9 +140,17 @@ foreach tr 1e-6 1e-3
   end
 end
 print settle_1us_us settle_1ms_us bg_1us_us bg_1ms_us
-if (fails > 0) | (nrun < 2) | (settle_1us_us < 0) | (settle_1ms_us < 0) | (bg_1us_us < 0) | (bg_1ms_us < 0)
-  echo FAIL: no settle time (see above)
+if nrun < 2
+  echo FAIL: a transient did not run
   quit 1
+end
+if (fails > 0) | (settle_1us_us < 0) | (settle_1ms_us < 0) | (bg_1us_us < 0) | (bg_1ms_us < 0)
+  * a block that never reached its design value has not settled within the 40 us after the ramp:
+  * settle_us is that window, a lower bound, and fails the row (<= 10 us) as a figure
+  echo FAIL: not settled to the design value within the 40 us after the ramp (see above)
+  let settle_us = 40
+  print settle_us
+  quit 0
 end
 let settle_bias_us = settle_1us_us
 if settle_1ms_us > settle_bias_us
