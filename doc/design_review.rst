@@ -25,7 +25,8 @@ should be.
        every bit reads alike and the code runs to 0 or 127.
      - SR latch after the StrongARM in gailad_comp; the logic samples CMP on CLK's falling edge.
      - Comparator block bench (CMP held through the reset phase; `make blocks`, tt); the whole
-       bench calibrates at tt, ss_cold and ff_hot (WHOLE_RUN).
+       bench calibrates at tt, ss_cold and ff_hot (``.ci/run`` on a clean clone of commit
+       b16dae6, 2026-12-24: 0.038, 0.359, 0.243 mV after, 423 cycles).
      - shown
    * - DR-2
      - high
@@ -48,13 +49,15 @@ should be.
      - Reference current from a switched-capacitor resistor held by a servo,
        I_ref = V_ref C_ref f_s, V_ref from the bandgap (R2-1).
      - Trim bench (notes/trim.md, 2026-12-24): span 43.9, 43.5, 44.3 mV and LSB 0.697, 0.692,
-       0.707 mV at tt, ss_cold, ff_hot; the whole bench's trim span at each corner (WHOLE_RUN).
+       0.707 mV at tt, ss_cold, ff_hot; the whole bench's trim span 42.6, 41.9, 43.6 mV (CI run of
+       b16dae6).
      - shown
    * - DR-5
      - high
      - DONE rose with the final code still settling at OUT.
      - Final code applied with CAL = 1, WF = 40 cycles, then DONE.
-     - RTL; the whole bench measures the offset from DONE on (WHOLE_RUN).
+     - RTL; the whole bench measures the offset from DONE on (0.038 mV at tt, CI run of b16dae6);
+       CMP_EN now falls as the final code is applied, so no strobe kicks OUT in the WF wait.
      - shown
    * - DR-6
      - high
@@ -63,7 +66,8 @@ should be.
      - RST_N low at least 10 us after the supplies with the clocks running; the startup bench uses
        1 us and 1 ms ramps and fails a bias or bandgap that stays off.
      - Startup bench at the three corners; the planted start-up fault
-       (tests/faults/bandgap_startup_pullup.patch) is caught by it (CI_RUN).
+       (tests/faults/bandgap_startup_pullup.patch) makes it read 40 us at tt (a patched copy of
+       commit dc4eee0, by hand); startup 1.81, 2.80, 1.49 us (CI run of 547fa8b).
      - shown
    * - DR-7
      - medium
@@ -71,7 +75,8 @@ should be.
        margin read off an OTA at a rail.
      - DC-only paths in the loop bench (inductors across the integrating capacitors, the CMFB node
        anchored); no figure unless the outputs sit within 10 mV of VOCM.
-     - Loop bench at tt, ss_cold and ff_hot (CI_RUN).
+     - Loop bench at tt, ss_cold and ff_hot (CI run of 547fa8b), with the drawn INTEG1's CMFB
+       wiring mended (its output CM had sat 42 mV off VOCM).
      - shown
    * - DR-8
      - medium
@@ -93,7 +98,8 @@ should be.
      - CI's minutes did not add up.
      - Measured minutes per bench; whole bench at most 6 minutes.
      - .ci/run prints each bench's minutes (scripts/bench_minutes.py); notes/run_time.md.
-     - MINUTES_STATUS
+     - not met: whole bench up to 43 min in CI (325 core-minutes for 11 runs) under gear;
+       pending ``whole_bench_minutes``
    * - DR-11
      - medium
      - kT/C depends on which termination is delay-free.
@@ -105,7 +111,8 @@ should be.
      - medium
      - INTEG1's feedback factor needs GBW >= 66 MHz, not 60, for 8 time constants in the phase.
      - GBW >= 70 MHz loaded at ss_cold.
-     - OTA block bench at ss_cold with the 7.5 um unit's load (2026-12-24): 128.9 MHz.
+     - OTA block bench at ss_cold with the 7.5 um unit's load (``make blocks``, 2026-12-24):
+       126.9 MHz.
      - shown
    * - DR-13
      - high
@@ -116,8 +123,8 @@ should be.
        master cut to 96 units.
      - tests/test_ladder.py against a charge-level time step of the three integrators; the trim
        bench refers its currents through that transresistance; the whole bench's trim span at each
-       corner against the trim bench's (WHOLE_RUN).
-     - DR13_STATUS
+       corner 2.9, 3.7, 1.6 % below the trim bench's (CI run of b16dae6; limit 5 %).
+     - shown
    * - DR-14
      - high
      - INTEG3's hold-phase noise was weighted as white although mostly flicker; the estimate read
@@ -125,8 +132,8 @@ should be.
      - The estimate splits each OTA's noise into a baseband part, through the ladder's path from
        that OTA to OUT, and a sampled wideband part; flicker from 10 Hz. Unit capacitor enlarged
        to 7.5 um squares, OTAs at twice the widths and currents.
-     - tests/test_noise.py (known answers); noise bench at tt (CI_RUN; 195.1 uVrms on
-       2026-12-24 by ``signoff sim``: OTA3 100.4, OTA1 and 2 123.8, kT/C 106.8, DAC 35.3).
+     - tests/test_noise.py (known answers); noise bench at tt (CI run of 547fa8b): 188.4 uVrms,
+       OTA3 92.6, OTA1 and 2 116.8, kT/C 106.8, DAC 43.4.
      - shown at tt (the specification's corner)
    * - R2-1
      - high
@@ -157,5 +164,5 @@ should be.
        a servo with no reference current.
      - The loop bench loads the servo with 1/(C_ref f_s) and fails unless I_ref is within 5 % of a
        clocked run's.
-     - Loop bench (CI_RUN).
+     - Loop bench (CI run of 547fa8b): servo 71.9, 75.3, 68.3 deg at tt, ss_cold, ff_hot.
      - shown

@@ -32,11 +32,11 @@ inputs exchanged; final code (c1 + c2 + 1)/2 in half-LSB steps (DITHER toggles o
 cycle for a half code); WF = 40 cycles with CAL still 1; then CAL, CONN, CMP_EN fall and DONE rises:
 about 423 CLK cycles (logic unit bench), within the 480 of the specification.
 
-**Output noise.** DC to 1 MHz at OUT sampled at the end of φ2, typical: 195 µVrms estimated
-(specification 300): kT/C 107, the OTAs 159 (OTA3 100), the trim DAC 35 µVrms. Flicker noise is
+**Output noise.** DC to 1 MHz at OUT sampled at the end of φ2, typical: 188 µVrms estimated
+(specification 300): kT/C 107, the OTAs 149 (OTA3 93), the trim DAC 43 µVrms. Flicker noise is
 integrated from 10 Hz. The figure is an estimate from frozen-phase .noise runs and the ladder's
-z-domain paths (benches/noise.py, notes/noise.md), not a periodic noise analysis; run
-`signoff sim signoff/gailad.toml noise --corner tt --samples 0`, 2026-12-24, schematic.
+z-domain paths (benches/noise.py, notes/noise.md), not a periodic noise analysis; the noise bench
+in `.ci/run` on a clean clone of commit 547fa8b, 2026-12-24, schematic.
 
 **Supply sensitivity.** The trim DAC's step is set by V_ref·C_ref/C_u with V_ref from the on-chip
 bandgap (second review, R2-1), so a correction made at one VDD holds when VDD moves after DONE: in

@@ -56,4 +56,25 @@ each breakpoint and then doubles it), so the comparator's strobes and the logic 
 
 ## Full whole-bench runs
 
-(filled in below from the runs named)
+| run | integration | iterations | timepoints | wall |
+|---|---|---|---|---|
+| tt, first circuit's OTA, trtol forced to 1 (the first landing's CI) | trap | | | 22 min alone, 31.5 in CI |
+| tt, `xtrtol=7`, `uic` (old OTA and unit) | trap | 356,372 | 87,219 | 8.5 min beside 7 other runs |
+| tt, revision 2 circuit, drawn INTEG1 | trap | 385,241 | 96,638 | 15 min beside 6 to 9 other runs |
+| tt, same, gear | gear | 559,780 | 150,537 | 25 min beside 6 to 9 other runs |
+| tt, CI run of commit b16dae6 (final comparator and logic) | gear | 541,450 | 144,027 | 11 runs sharing 8 cores |
+| CI run of 547fa8b: all eleven whole runs | gear | | | up to 43 min each, 325 core-minutes |
+
+On an idle core the 16 us window ran at 1.4 ms an iteration; at that rate the tt run of b16dae6
+would take about 13 minutes (an estimate from counts, not a measured run). Not met: the plan's 6
+minutes (pending `whole_bench_minutes`). Attempts, each recorded above: (1) `xtrtol=7`, which
+removed the logic's 2x (149,602 to 71,341 iterations on the window); (2) KLU, 3 %, not kept;
+(3) `xtrtol=20`, 17 % fewer iterations, not kept: ss_cold then stopped in its supply ramp; (4)
+the ac bench cut from 38 to 25 us of simulated time (two segments, the DC levels under the tones).
+What is left is the PSP103 evaluation of 333 transistors (83 % of the time) at about 109 timepoints
+a cycle, set by ngspice's restart after each of the six source edges of a cycle, and gear's 1.45x.
+Next: fewer transistors where a block has more than its job needs (the DAC's 56, the level
+shifters' 30), and a comparator enabled only for the strobes whose decisions are used.
+
+Accuracy: one tt run with reltol halved (1e-3) against the CI's 2e-3, same commit: see README
+(offset_after within 0.05 mV is the check).
