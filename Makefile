@@ -8,11 +8,11 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl layout layout-png margins deps test check signoff blocks crossings clean
+.PHONY: all whole rtl layout extract layout-png margins deps test check signoff blocks crossings clean
 
 all: whole
 
-whole: rtl
+whole: rtl extract
 	signoff sim signoff/gailad.toml whole --corner tt
 
 rtl: $(VVP)
@@ -29,6 +29,15 @@ layout: $(GDS)
 $(GDS): layout/gailad_integ1.py cells/gailad_integ1.sp cells/gailad_ota.sp cells/gen_arrays.py
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/gailad_integ1.py $@
+
+# the netlist that the filter's benches simulate for the drawn INTEG1: Magic's extraction of the
+# GDS (signoff extract) with each device's gate fingers merged (scripts/merge_fingers.py)
+MERGED := $(BUILD)/extracted/gailad_integ1_merged.spice
+extract: $(MERGED)
+
+$(MERGED): $(GDS) scripts/merge_fingers.py
+	signoff extract signoff/gailad_integ1.toml gailad_integ1
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/gailad_integ1.spice $@
 
 # docs/img/integ1_layout.png from the GDS
 layout-png: $(GDS)
@@ -47,7 +56,7 @@ deps:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl layout
+signoff: rtl layout extract
 	@rc=0; for c in $(CONFIGS); do \
 	  start=$$(date +%s); \
 	  signoff run $$c || rc=1; \

@@ -74,7 +74,10 @@ set wr_vecnames
 * device is present (here d_cosim and its bridges), unless xtrtol is set: 2.4 times the
 * timepoints and 2.1 times the iterations of the same deck without the logic (notes/run_time.md).
 * None of the code models here integrates a state, so the analog blocks get the truncation-error
-* control that every other bench of the project has.
+* control that every other bench of the project has. A larger value is not accurate enough under
+* gear: at xtrtol = 20 (40 % fewer iterations) the tt run ended on code 61 and 1.52 mV after
+* calibration, and 63 and 0.33 mV with reltol halved, against code 64 and 0.04 mV at 7
+* (notes/run_time.md).
 set xtrtol=7
 run
 rusage totiter traniter tranpoints

@@ -99,17 +99,19 @@ Xw_ga  ga  VSS cparasitic c=3f
 Xw_gb  gb  VSS cparasitic c=3f
 Xw_pan pan VSS cparasitic c=3f
 Xw_pap pap VSS cparasitic c=3f
-* StrongARM: its nodes carry the wiring of a compact latch, a few fF each (the latch's outputs
-* also its cross-coupled pair's and the output inverters' gates). With 2 fF or less (device
-* capacitance alone on lt, lxp, lxn) the whole bench needed 8 Newton iterations a timepoint while
-* the comparator ran and stopped at a CLK edge in 5 of 12 runs ('timestep too small'); with these
-* loads it takes 4 and runs through (notes/run_time.md). Regeneration stays well inside the 50 ns
-* between the strobe and the logic's sampling edge.
-Xw_lt  lt  VSS cparasitic c=5f
-Xw_lxp lxp VSS cparasitic c=5f
-Xw_lxn lxn VSS cparasitic c=5f
-Xw_lop lop VSS cparasitic c=7f
-Xw_lon lon VSS cparasitic c=7f
+* StrongARM: its nodes carry the wiring of a compact latch plus a small load of their own, which
+* sets the regeneration speed (the latch's outputs also drive its cross-coupled pair's and the
+* output inverters' gates). With 2 fF or less (device capacitance alone on lt, lxp, lxn) the whole
+* bench needed 8 Newton iterations a timepoint while the comparator ran and stopped at a CLK edge
+* in 5 of 12 runs ('timestep too small'); with 5 fF and 7 fF it took 4, but a run still stopped
+* 0.1 ns after a CLK edge once the drawn INTEG1's fingers were merged (tt at 13.7 us); with 15 fF
+* and 20 fF that run went through (notes/run_time.md). Regeneration stays well inside the 50 ns
+* between the strobe and the logic's sampling edge (comp block bench).
+Xw_lt  lt  VSS cparasitic c=15f
+Xw_lxp lxp VSS cparasitic c=15f
+Xw_lxn lxn VSS cparasitic c=15f
+Xw_lop lop VSS cparasitic c=20f
+Xw_lon lon VSS cparasitic c=20f
 * the other inner nets: strobe buffer, SR latch, tail, the switch nodes between CONN and SWAP, CMP
 * (with only 1 fF here the whole bench still stopped at a CLK edge in 2 of 12 runs)
 Xw_sp  sp  VSS cparasitic c=5f
