@@ -1,0 +1,71 @@
+gailad model bench, transistor side: the whole analog filter at 500 kHz (DR-8)
+* A cut of benches/ac.sp with only its 500 kHz tone: the same sources, loads and timeline start.
+* benches/model.py writes this body after the corner's header, signoff's cell netlist (the leaf
+* blocks and the drawn INTEG1's extraction) and the top with INTEG2 and INTEG3 (cells/, as
+* schematics); it reads model_filter.data and measures the gain at 500 kHz on OUT sampled at the
+* end of phi2 (benches/model_measure.py), over t_m0..t_m1: two whole periods of the tone, from
+* 5 us after the clocks start (the filter's slowest pole, 0.64 us, has decayed by e^-7.8).
+* Trim at mid-code (64), no dither; CAL, CONN, SWAP, CMP_EN low. Input through 1 kohm per side,
+* output loaded with 1 pF per side. Supplies ramp from 0 in 1 us, clocks from 1 us.
+
+.param t_clk=1u f_b=500k a_b=0.15 t_m0=6u t_m1=10u t_stop=10u
+
+vvdd vdd 0 pwl(0 0 1u {vdd})
+vvddh vddh 0 pwl(0 0 1u {vddh})
+vvss vss 0 0
+
+* PHI1 high 2..48 ns, PHI2 52..98 ns, 0.5 ns edges, 100 ohm; CLK rises at the period's start
+vphi1 phi1s 0 pulse(0 {vddh} {t_clk+2n} 0.5n 0.5n 45.5n 100n)
+vphi2 phi2s 0 pulse(0 {vddh} {t_clk+52n} 0.5n 0.5n 45.5n 100n)
+vclk clks 0 pulse(0 {vdd} {t_clk-0.25n} 0.5n 0.5n 49.5n 100n)
+rphi1 phi1s phi1 100
+rphi2 phi2s phi2 100
+rclk clks clk 100
+* the clock routing's estimated wire loads, as in benches/ac.sp
+xwphi1 phi1 0 cparasitic c=200f
+xwphi2 phi2 0 cparasitic c=200f
+xwclk clk 0 cparasitic c=50f
+
+* differential 500 kHz tone around VDD/2 through 1 kohm per side
+bsd srcd 0 v = {a_b}*sin(2*pi*{f_b}*(time-{t_clk}))*u(time-{t_clk})
+bsp srcp 0 v = v(vdd)/2 + v(srcd)/2
+bsn srcn 0 v = v(vdd)/2 - v(srcd)/2
+rinp srcp inp 1k
+rinn srcn inn 1k
+
+* trim at mid-code: T6 follows VDD through its ramp, as in benches/ac.sp
+vt6 t6 0 pwl(0 0 1u {vdd})
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+vt4 t4 0 0
+vt5 t5 0 0
+vdi dith 0 0
+vcal cal 0 0
+vcon conn 0 0
+vswp swap 0 0
+vcen cmpen 0 0
+
+xdut inp inn outp outn phi1 phi2 clk t0 t1 t2 t3 t4 t5 t6 dith cal conn swap cmpen cmp vdd vddh vss gailad
+cloadp outp 0 1p
+cloadn outn 0 1p
+ccmp cmp 0 5f
+
+* integration as in benches/ac.sp (uic: supplies from 0; gear)
+.tran 1n {t_stop} 0 10n uic
+.option method=gear
+.save v(phi2) v(outp) v(outn) v(srcp) v(srcn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage totiter traniter tranpoints
+linearize v(phi2) v(outp) v(outn) v(srcp) v(srcn)
+let outd = v(outp) - v(outn)
+let ind = v(srcp) - v(srcn)
+let phi2 = v(phi2)
+wrdata model_filter.data phi2 outd ind
+echo "simulated: whole analog filter (transistors), trim code 64, supplies from 0, 10 us transient"
+.endc
