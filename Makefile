@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl layout layout-png margins deps test check signoff blocks crossings clean
+.PHONY: all whole rtl layout layout-png margins deps test check signoff blocks crossings sweep clean
 
 all: whole
 
@@ -79,6 +79,14 @@ crossings: rtl
 	  [ $$r -eq 0 ] || rc=1; \
 	done; done; \
 	exit $$rc
+
+# DR-3: seeded calibration sweep on the real-number model, 1,000 parts, with the decision noise of
+# the noise bench (188.4 uVrms) and of the architecture's budget (0.3 mV); outside CI, results in
+# notes/model.md (scripts/model_sweep.py; logs in build/sweep/)
+sweep:
+	@mkdir -p $(BUILD)/sweep
+	set -o pipefail; $(PYTHON) scripts/model_sweep.py --tag noise_bench --noise 188.4e-6 | tee $(BUILD)/sweep/noise_bench.log
+	set -o pipefail; $(PYTHON) scripts/model_sweep.py --tag budget --noise 0.3e-3 | tee $(BUILD)/sweep/budget.log
 
 clean:
 	rm -rf $(BUILD)

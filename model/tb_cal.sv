@@ -2,14 +2,16 @@
 // Plusargs: +params=FILE +seed=N (the model's), +rst_again=C (optional: RST_N falls again C cycles
 // after the first release, for 3 cycles: a reset in the middle of a calibration), +tone_v=A and
 // +tone_hz=F (optional: a sine of A volts peak at the input all along; CAL = 1 disconnects it in
-// the filter), +out_cycles=N (periods over which the offset after DONE is averaged, default 200).
+// the filter), +out_cycles=N (periods over which the offset after DONE is averaged, default 200),
+// +skip=N (periods after DONE before that average starts, default 0: the input's own transient,
+// when CAL falls with a tone present, decays first).
 // CLK 10 MHz from t = 0 (the clocks run before reset release); RST_N falls at 10 ns and rises
 // after the 10th CLK edge.
 // Prints one line:
 //   result done=D err=E code=C dither=X cycles=N before_mv=B after_mv=A
 // cycles: CLK rising edges from the last RST_N release to DONE (0 if DONE never rose within 1,000);
 // before_mv: OUT at the end of the first search's first wait (code 64, CAL = 1), mV;
-// after_mv: mean OUT over out_cycles periods after DONE, with the input as given, mV.
+// after_mv: mean OUT over out_cycles periods from skip periods after DONE, with the input as given, mV.
 `timescale 1ns / 1ps
 
 module tb_cal;
@@ -18,7 +20,7 @@ module tb_cal;
   real vin = 0.0, vout;
   logic cmp, dither, cal, conn, swap, cmp_en, done, err;
   logic [6:0] trim;
-  int rst_again = -1, out_cycles = 200;
+  int rst_again = -1, out_cycles = 200, skip = 0;
   real tone_v = 0.0, tone_hz = 0.0;
   int k = 0, nrel = 0, cycles = 0, n_after = 0;
   real v_before = 0.0, acc = 0.0;
@@ -32,6 +34,7 @@ module tb_cal;
   initial begin
     void'($value$plusargs("rst_again=%d", rst_again));
     void'($value$plusargs("out_cycles=%d", out_cycles));
+    void'($value$plusargs("skip=%d", skip));
     void'($value$plusargs("tone_v=%f", tone_v));
     void'($value$plusargs("tone_hz=%f", tone_hz));
     if (out_cycles < 2 || out_cycles % 2) $fatal(1, "tb_cal: out_cycles must be even and >= 2");
@@ -56,7 +59,7 @@ module tb_cal;
         have_before = 1;
       end
       if (done && cycles == 0) cycles = nrel;
-      if (done && cycles > 0 && nrel > cycles) begin
+      if (done && cycles > 0 && nrel > cycles + skip) begin
         acc += vout;
         n_after++;
       end
