@@ -35,7 +35,7 @@ comparator decides CMP = (±V3 + cmp_vos + n > 0), where n is a seeded normal dr
 Tests (tests/test_model.py) check these against independent answers:
 - With ideal parts the gain at 100 kHz, 500 kHz and 2 MHz, and the complex response at 500 kHz,
   equal ladder.response within 1e-6.
-- With A = 100 the DC gain equals the hand-derived −6.3237 dB.
+- With A = 100 the DC gain equals −6.3237 dB, derived from the steady-state charge equations in the test's comment.
 - With eps_2 = 0.5 the gain equals the LDI response with a2 halved.
 - One code moves OUT by −dac_lsb_v.
 - Compression gives a third harmonic and no second.
@@ -160,8 +160,8 @@ periods after DONE.
 ## The planted circuit fault that moves the model
 
 The fault is tests/faults/ota_cascode_gate_crossed.patch: XMN4, the P side's NMOS cascode in
-gailad_ota, takes its gate from the N side's booster (GN) instead of GP. These hand runs on a
-patched copy used `signoff sim signoff/gailad.toml model --corner C --samples 0` (2026-12-24):
+gailad_ota, takes its gate from the N side's booster (GN) instead of GP. Runs on a patched
+copy used `signoff sim signoff/gailad.toml model --corner C --samples 0` (2026-12-24):
 
 | corner | OTA DC gain (dB) | model at 500 kHz (dB) | transistors (dB) | gain_500k_delta_db |
 |---|---|---|---|---|
