@@ -1,4 +1,4 @@
-"""model/gailad_model.sv in Icarus: known answers against design/ladder.py and hand-derived values,
+"""model/gailad_model.sv in Icarus: known answers against design/ladder.py and values derived from the charge equations,
 the calibration around it, and the refusal of a bad parameter file.
 
 Case tests/cases/model/params_ideal.txt: the drawn counts, OTA gain 1e12, no errors, offsets or
