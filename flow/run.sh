@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# Runs the kit's stock OpenROAD-flow-scripts on rtl/gailad_cal.sv (flow/config.mk, flow/gailad_cal.sdc)
+# in build/flow/, through detailed route and the final report (6_finish.rpt), then one OpenROAD
+# session on the routed design that writes 6_corners.rpt: the worst setup and hold slack at each
+# corner and the power at typical. benches/flow.py reads the reports.
+# Usage: bash flow/run.sh [OUTDIR]   (default build/flow; it is emptied first)
+set -euo pipefail
+ROOT="$(cd "$(dirname "$0")/.." && pwd)"
+OUT="${1:-$ROOT/build/flow}"
+[ -n "${FLOW_HOME:-}" ] || { echo "run.sh: FLOW_HOME is not set (the kit's OpenROAD-flow-scripts)" >&2; exit 1; }
+rm -rf "$OUT"
+mkdir -p "$OUT"
+cd "$OUT"
+export GAILAD_ROOT="$ROOT" NUM_CORES="${NUM_CORES:-2}" TMPDIR=/tmp
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" finish > flow.log 2>&1 || {
+  tail -30 flow.log >&2; echo "run.sh: the flow failed (log $OUT/flow.log)" >&2; exit 1; }
+RES="$OUT/results/ihp-sg13g2/gailad_cal/base"
+REP="$OUT/reports/ihp-sg13g2/gailad_cal/base"
+# the routed design with the flow's own extraction, in one session: worst setup and hold slack
+# at each of the flow's corners (the SDC's 5 % derate in force), and power at typical (1.2 V,
+# 25 C) with the default activity (inputs 0.1 a cycle, registers propagated)
+LIB="$FLOW_HOME/platforms/ihp-sg13g2/lib"
+cat > corners.tcl <<TCL
+define_corners slow fast typ
+read_liberty -corner slow $LIB/sg13g2_stdcell_slow_1p08V_125C.lib
+read_liberty -corner fast $LIB/sg13g2_stdcell_fast_1p32V_m40C.lib
+read_liberty -corner typ  $LIB/sg13g2_stdcell_typ_1p20V_25C.lib
+read_db $RES/6_final.odb
+read_sdc $RES/6_final.sdc
+read_spef $RES/6_final.spef
+set_propagated_clock [all_clocks]
+foreach c {slow fast} {
+  foreach {d name} {max setup min hold} {
+    set p [lindex [find_timing_paths -path_delay \$d -corner \$c -sort_by_slack] 0]
+    puts "corner \$c \${name}_slack_ns [get_property \$p slack] [get_full_name [get_property \$p endpoint]]"
+  }
+}
+puts "power at typ (1.2 V, 25 C):"
+report_power -corner typ
+TCL
+openroad -exit -no_init corners.tcl > "$REP/6_corners.rpt" 2> corners.err || {
+  echo "run.sh: the corner and power report failed (log $OUT/corners.err)" >&2; exit 1; }
+echo "run.sh: reports in $REP"

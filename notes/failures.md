@@ -43,6 +43,19 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   at tt, ss_cold, ff_hot and both crossings ran with 0 decision errors (notes/crossings.md).
 - **Parallel runs of one configuration.** Two `signoff sim` runs on the same configuration at once
   overwrote each other's build folder. Fix: one configuration copy (one run folder) a worker.
+- **The flow's route count from an empty file.** The detailed router's violation list,
+  5_route_drc.rpt, is written empty when there is no violation, so a missing or cut-off run reads
+  the same as a clean one. Fix: benches/flow.py takes the count from the router's metric
+  (detailedroute__route__drc_errors in 5_2_route.json) and fails unless the list holds as many
+  entries.
+- **No typical corner in the flow's power report.** With CORNERS = slow fast the stock final
+  report gives power at 1.08 V, 125 C and 1.32 V, -40 C only, and `report_worst_slack` takes no
+  -corner. Fix: flow/run.sh opens the routed design once more with slow, fast and typical Liberty
+  and writes each corner's worst paths (find_timing_paths -corner) and the typical power.
+- **A testbench variable named `before`.** iverilog stopped with a syntax error in
+  tests/logic/tb_gailad_cal_model.sv. Cause: `before` is a SystemVerilog keyword. Fix: renamed.
+- **`$finish` printed into the bench's output.** vvp writes "$finish called at ..." on stdout, which
+  the model bench's strict parser took for a garbled line. Fix: `$finish(0)`, which prints nothing.
 
 ## gailad_ota and the integrators
 
