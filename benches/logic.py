@@ -10,6 +10,7 @@ Compiles rtl/gailad_cal.sv with three benches and runs them:
 Each case in tests/cases/logic/*.txt is a short list of 'name value' overrides of the model's
 default parameter file model/params_tt.txt, and 'expect_err 0|1', the bench's own line (not passed
 to the model). Every case is checked for
+  - no model period begun with TRIM, DITHER or CAL unknown (the model's unknown_periods);
   - DONE within 1000 cycles of reset release, and cal_cycles <= 480 (the specification's row);
   - ERR as the case expects;
   - without ERR: the final code within half an LSB plus the noise term of the null, the code at
@@ -135,7 +136,7 @@ def write_params(path, params):
 
 # ---- the model bench's output and its checks ----------------------------------------------
 
-INT_KEYS = ("done", "err", "cal_cycles", "c1", "code_x2", "dither_irregular")
+INT_KEYS = ("done", "err", "cal_cycles", "c1", "code_x2", "dither_irregular", "unknown_periods")
 REAL_KEYS = ("vout_before_v", "vout_final_v", "vout_after_v")
 
 
@@ -171,8 +172,9 @@ def parse_observations(text):
             raise LogicError("garbled value in %r" % line)
     if not ended:
         raise LogicError("the bench's output has no 'end' line")
-    if "done" not in obs or "err" not in obs:
-        raise LogicError("the bench's output has no 'done' or 'err' line")
+    for key in ("done", "err", "unknown_periods"):
+        if key not in obs:
+            raise LogicError("the bench's output has no '%s' line" % key)
     if obs["done"] == 1:
         need = ["cal_cycles", "c1", "vout_before_v", "vout_final_v", "vout_after_v"]
         missing = [k for k in need if k not in obs]
@@ -198,6 +200,8 @@ def check_case(obs, params, expect_err):
     lsb = params["dac_lsb_v"]
     tol = tolerance_lsb(params)
     s = {"tol_lsb": tol}
+    if obs["unknown_periods"] != 0:
+        misses.append("the model saw TRIM, DITHER or CAL unknown in %d periods" % obs["unknown_periods"])
     if obs["done"] != 1:
         misses.append("DONE did not rise within 1000 cycles")
     if obs["err"] != expect_err:

@@ -22,6 +22,10 @@ export DIE_AREA  = 0 0 150 150
 export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY = 0.35
 
+# tracks on the cells' grid and a lighter global-route adjustment, written by flow/run.sh
+export MAKE_TRACKS   = $(FLOW_RUN_DIR)/make_tracks.tcl
+export FASTROUTE_TCL = $(FLOW_RUN_DIR)/fastroute.tcl
+
 # Liberty's fanout limit of 8 binds the clock tree too
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100

@@ -12,6 +12,18 @@ rm -rf "$OUT"
 mkdir -p "$OUT"
 cd "$OUT"
 export GAILAD_ROOT="$ROOT" NUM_CORES="${NUM_CORES:-2}" TMPDIR=/tmp
+# routing tracks on the cells' grid (0.48 um in x, 0.42 um in y, Metal1 to Metal5; the platform's
+# miss it) and a global-route layer adjustment of 0.3: config.mk names these two files
+for m in Metal1 Metal2 Metal3 Metal4 Metal5; do
+  echo "make_tracks $m -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42"
+done > make_tracks.tcl
+echo "make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28" >> make_tracks.tcl
+echo "make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0" >> make_tracks.tcl
+cat > fastroute.tcl <<'TCL'
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
+TCL
+export FLOW_RUN_DIR="$OUT"
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" finish > flow.log 2>&1 || {
   tail -30 flow.log >&2; echo "run.sh: the flow failed (log $OUT/flow.log)" >&2; exit 1; }
 RES="$OUT/results/ihp-sg13g2/gailad_cal/base"

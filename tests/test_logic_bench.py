@@ -99,6 +99,7 @@ def test_parse_observations_known_answer():
     lambda t: t.replace("err = 0\n", "err = 0\nerr = 1\n"),        # doubled
     lambda t: t.replace("vout_final_v = 2.078000000e-04\n", ""),   # done = 1 without a line
     lambda t: t.replace("done = 1\n", ""),                         # no done
+    lambda t: t.replace("unknown_periods = 0\n", ""),              # no unknown_periods
     lambda t: t + "stray\n",                                       # a line after end
     lambda t: t.replace("vout_after_v = 2.081000000e-04", "vout_after_v = inf"),
 ])
@@ -108,7 +109,7 @@ def test_parse_observations_garbled(edit):
 
 
 def test_parse_observations_timeout_is_a_miss():
-    obs = logic.parse_observations("done = 0\nerr = 0\nend\n")
+    obs = logic.parse_observations("done = 0\nerr = 0\nunknown_periods = 0\nend\n")
     s, misses = logic.check_case(obs, {"dac_lsb_v": 7e-4, "dac_mid": 64, "cmp_noise_vrms": 0}, 0)
     assert any("DONE" in m for m in misses)
 
@@ -118,7 +119,7 @@ def _params(noise=0.0):
 
 
 def _obs(final_v, code_x2=147, c1=74, cycles=423, err=0, before_v=7.2e-3):
-    return {"done": 1, "err": err, "cal_cycles": cycles, "c1": c1, "code_x2": code_x2,
+    return {"done": 1, "err": err, "unknown_periods": 0, "cal_cycles": cycles, "c1": c1, "code_x2": code_x2,
             "vout_before_v": before_v, "vout_final_v": final_v, "vout_after_v": final_v}
 
 
@@ -171,6 +172,12 @@ def test_check_case_err_rails():
     # inside the span, ERR from one search's end: no code check
     assert not logic.check_case(_obs(code_x2=237, c1=127, before_v=40e-3, err=1, final_v=2e-3),
                                 _params(), 1)[1]
+
+
+def test_check_case_unknown_periods():
+    obs = _obs(0.0)
+    obs["unknown_periods"] = 1
+    assert logic.check_case(obs, _params(), 0)[1]
 
 
 def test_check_case_irregular_dither():

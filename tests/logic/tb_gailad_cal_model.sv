@@ -13,6 +13,7 @@
 //   vout_final_v = X      OUT with the final code and CAL = 1, the mean of the last 8 periods
 //                         before DONE (an even number, so DITHER's two states weigh alike)
 //   vout_after_v = X      OUT after DONE (CAL = 0, input at zero), the mean of 32 periods
+//   unknown_periods = N   model periods begun with TRIM, DITHER or CAL unknown (the model's count)
 // followed by "end". A time-out prints done = 0 and the lines it has.
 
 `timescale 1ns / 1ps
@@ -92,6 +93,7 @@ module tb_gailad_cal_model;
       $display("vout_final_v = %.9e", fin);
       $display("vout_after_v = %.9e", s / 32.0);
     end
+    $display("unknown_periods = %0d", plant.unknown_periods);
     $display("end");
     $finish(0);
   end
