@@ -23,9 +23,10 @@ set_load 0.01 [all_outputs]
 set_input_delay -clock clk -max 20.0 [get_ports cmp]
 set_input_delay -clock clk -min 1.0  [get_ports cmp]
 
-# RST_N: asynchronous, released a few ns after a CLK edge at the earliest (the clocks run before
-# reset release); the two-register synchroniser takes it, so its recovery and removal are timed
-# against the first register alone with the same window as CMP.
+# RST_N: asynchronous; it resets both registers of the release synchroniser at once, and their
+# recovery and removal checks are given the same window as CMP (1 to 20 ns after CLK's rising
+# edge). A release outside it only costs a cycle: the synchroniser's second register takes any
+# metastability of the first.
 set_input_delay -clock clk -max 20.0 [get_ports rst_n]
 set_input_delay -clock clk -min 1.0  [get_ports rst_n]
 

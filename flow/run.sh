@@ -8,6 +8,9 @@ set -euo pipefail
 ROOT="$(cd "$(dirname "$0")/.." && pwd)"
 OUT="${1:-$ROOT/build/flow}"
 [ -n "${FLOW_HOME:-}" ] || { echo "run.sh: FLOW_HOME is not set (the kit's OpenROAD-flow-scripts)" >&2; exit 1; }
+case "$OUT" in
+  ""|/|"$ROOT"|"$ROOT/"|"$HOME") echo "run.sh: will not empty $OUT" >&2; exit 1 ;;
+esac
 rm -rf "$OUT"
 mkdir -p "$OUT"
 cd "$OUT"
