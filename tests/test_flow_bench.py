@@ -134,3 +134,11 @@ def test_corners_disagreeing_with_stock_fail(tmp_path):
 def test_main_on_missing_folder(tmp_path, capsys):
     assert flow.main(["--reports", str(tmp_path / "none")]) == 1
     assert "setup_slack_ns" not in capsys.readouterr().out
+
+
+def test_flow_that_cannot_run_fails(tmp_path, monkeypatch, capsys):
+    # no OpenROAD-flow-scripts: flow/run.sh stops at once, and the bench prints no figure
+    monkeypatch.setenv("FLOW_HOME", "")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert flow.main([]) == 1
+    assert "slack_ns" not in capsys.readouterr().out
