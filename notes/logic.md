@@ -1,6 +1,6 @@
 # Calibration logic: flow and self-checking bench
 
-rtl/gailad_cal.sv (unchanged by this note's work) goes through the kit's stock OpenROAD flow and a
+rtl/gailad_cal.sv (as of commit 5426b9d) goes through the kit's stock OpenROAD flow and a
 self-checking bench around the real-number model. Each figure below names the command that made it.
 
 ## Flow (flow/run.sh, `flow` bench)
