@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl layout layout-png margins deps test check signoff blocks crossings clean
+.PHONY: all whole rtl layout layout-png margins deps test check signoff datasheet blocks crossings clean
 
 all: whole
 
@@ -58,6 +58,16 @@ signoff: rtl layout
 	exit $$rc
 
 check: deps test margins signoff
+
+# the datasheet's figure tables and plots from the sign-off run that `make signoff` leaves in
+# build/signoff (scripts/datasheet_tables.py, scripts/plots.py); RUN names that run, for example
+#   make datasheet RUN="CI run of commit abc1234, 2026-12-25"
+SIGNOFF_OUT := $(BUILD)/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo 'datasheet: name the run: make datasheet RUN="CI run of commit ..."'; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py $(SIGNOFF_OUT) "$(RUN)"
+	$(PYTHON) scripts/plots.py response "$(RUN), schematic with INTEG1 extracted" $(foreach c,tt ss_cold ff_hot,$(SIGNOFF_OUT)/gailad/spec/ac/$(c))
+	$(PYTHON) scripts/plots.py calibration "$(RUN), tt, schematic with INTEG1 extracted" $(SIGNOFF_OUT)/gailad/spec/whole/tt
 
 # block benches at typical (design aids, outside CI; their own configuration, benches/blocks/blocks.toml)
 BLOCK_BENCHES := ota integ comp dac dac_servo_loop lvlshift bias phases

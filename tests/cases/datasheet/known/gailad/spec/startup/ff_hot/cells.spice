@@ -1,0 +1,3 @@
+* The cells of bench startup
+.subckt gailad_ota INP INN
+.ends

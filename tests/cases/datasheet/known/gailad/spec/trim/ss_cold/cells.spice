@@ -1,0 +1,3 @@
+* The cells of bench trim
+.subckt gailad_ota INP INN
+.ends

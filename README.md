@@ -10,6 +10,12 @@ searched twice by successive approximation, the second time with the comparator'
 exchanged, and the two codes are averaged (half codes by dither) so the comparator's offset
 cancels.
 
+**Datasheet: [docs/datasheet.md](docs/datasheet.md)** (description, block diagram, ports,
+operating conditions, timing, electrical characteristics per corner, offset over the mismatch run,
+noise, supply, the drawn INTEG1, the model). Its figure tables and plots are generated from a
+sign-off run's outputs (`make datasheet RUN="..."`, scripts/datasheet_tables.py and
+scripts/plots.py) and name that run.
+
 ```
              CAL (level-shifted)                                   to monitor ADC
 INP ─┐      ┌─────────┐    ┌─────────┐    ┌─────────┐             ┌─> OUTP
@@ -77,7 +83,8 @@ logic's 2x is removed, but gear (needed for every run to complete) costs 1.45x.
 
 Plots: ![INTEG1's layout](docs/img/integ1_layout.png) (`make layout-png`, this revision);
 ![response](docs/img/response.png) ![calibration](docs/img/calibration.png) (scripts/plots.py,
-from `signoff sim` runs at tt of the first circuit, 2026-12-24, not redrawn for this revision).
+from the ac runs at tt and ff_hot and the whole run at tt of the CI run of b16dae6; the ac run at
+ss_cold of that run stopped). The datasheet holds them with the figures they show.
 
 ## Set-up
 
@@ -110,6 +117,7 @@ pending list, `signoff/pending`, which CI prints.
 | scripts/layout_margins.py | LU.b and wide-metal spacing margins on the drawn INTEG1 (`make margins`) |
 | tests/ | tests of the design script, measurements, layout margins, logic benches; tests/faults/ holds the planted faults (`make test`) |
 | signoff/ | configurations, locked limits (copies), pending list |
-| docs/ | blocks and ports, datasheet, plots |
+| docs/ | blocks and ports (blocks.md), datasheet (datasheet.md), plots (img/) |
+| scripts/datasheet_tables.py, scripts/plots.py | generators of the datasheet's figure tables (from a sign-off run's report.json, values.csv and run folders) and of its plots (`make datasheet RUN="..."`) |
 | doc/design_review.rst | the review table: DR-1 to DR-14 and R2-1 to R2-4, with what shows each fix |
 | notes/ | design failures (failures.md), run time, noise, trim, layout, crossings |
