@@ -30,14 +30,16 @@ squares), DC gain −6.02 dB. Each time it leaves reset it trims its own differe
 with its input branches on VOCM, a 7-bit current-steering DAC into the first integrator is searched
 twice by successive approximation, the second time with the comparator's inputs exchanged, and the
 two codes are averaged in half-LSB steps (half codes by dither), so that the comparator's offset
-cancels. The specification asks for 1.5 mV or less after calibration.
+cancels. The specification asks for 1.5 mV or less after calibration. Its main design figures
+are these:
 
 | figure | value | where it comes from |
 |---|---|---|
 | sampling rate f_s | 10 MHz | PHI1, PHI2 and CLK from the chip's clock generator |
 | cutoff f_c | 500 kHz | capacitor ratios, prewarped (design/ladder.py) |
-| design gain at DC, 100 kHz, 500 kHz, 2 MHz | −6.02, −6.02, −8.99, −40.1 dB | z-domain response of the drawn ratios with ideal parts (design/ladder.py) |
-| trim | 7 bits + dither, ±44 mV at OUT nominal, 0.70 mV a step | section 6 (trim rows) |
+| design gain at DC, 100 kHz, 500 kHz, 2 MHz | −6.02, −6.02, −8.99, −40.13 dB | z-domain response of the drawn ratios with ideal parts (design/ladder.py) |
+| design −3 dB frequency | 501.5 kHz | the same response (ladder.f3db) |
+| trim | 7 bits + dither, about ±44 mV at OUT, about 0.70 mV a step | section 6 (trim rows, measured) |
 | calibration | two searches, final code (c1 + c2 + 1)/2 | section 5 |
 
 ## 2. Block diagram
