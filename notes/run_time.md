@@ -54,6 +54,39 @@ each breakpoint and then doubles it), so the comparator's strobes and the logic 
 | at ff_hot the comparator held off (EN low) ran the 18 us window at 3.7 iterations a timepoint (81,107), and so did the comparator cut off from OUT (CONN low, 86,230): the trouble is the running comparator's StrongARM, whose inner nodes had only their devices' fF | the StrongARM's nodes too stiff for the trapezoidal rule at these steps | 5 fF estimated wire loads on lt, lxp, lxn and 7 fF on lop, lon: 84,175 iterations, 22,022 timepoints for the same window (3.8 a timepoint); with loads on every inner net of the comparator, ff_hot and sample 1 ran their failing windows too |
 | with those loads the full batch still lost ss_cold in the supply ramp once the bandgap had joined (0.75 us, phi1), and then tt in the ramp (0.61 us, cause unrecorded) and sample 3 at 26.8 us; 200 fF on the phase pins fixed the first, not the others. xmu = 0.3 ran some of these, KLU and itl4 = 50 did not | the trapezoidal rule: each change of load or tolerance moved the stop to another run | `.option method=gear` in the whole bench: every case that stopped ran (tt ramp: 14,910 iterations and 4,150 timepoints to 3 us; ff_hot and sample 1 to 30 and 27 us: 212,602 and 195,564 iterations, about 1.45 times the trapezoidal count) |
 
+## Attempts of 2026-12-24, second part (16 us window at tt unless said; gear, reltol 2e-3)
+
+| attempt | iterations | timepoints | result |
+|---|---|---|---|
+| the window as it stood (Magic's extraction of INTEG1: 124 finger devices) | 110,919 | 29,890 | 231 s beside 2 other runs and 3 workers |
+| INTEG1's fingers merged into multi-finger devices (scripts/merge_fingers.py; 45 devices) | 108,341 | 29,678 | 183 s in the same load: 20 % less time an iteration; kept |
+| plus PHI1, PHI2 and CLK as smooth tanh-of-cosine sources (0.5 ns edges, no breakpoints) | 13,506 to 1.5 us | 726 | stopped at 1.50 us, 'timestep too small' at the bandgap's pnp; not kept |
+| merged, `maxord=3` | 108,341 | 29,678 | no change (gear stays at order 2 here) |
+| merged, trapezoidal rule | 77,354 | 20,427 | 29 % fewer than gear |
+| merged, `xtrtol=14` | 81,753 | 21,155 | |
+| merged, `xtrtol=20` | 65,510 | 16,422 | 40 % fewer; but see the full runs below |
+| merged, `xtrtol=30` | 63,177 | 15,069 | |
+
+Where the timepoints lie (merged, xtrtol 14): 120 a cycle, about 100 of them within 2 ns after
+the six source edges (ngspice restarts at a tenth of the gap to the next breakpoint after each
+edge corner and then at most doubles its step); the 40 ns between edges take about 20.
+
+Full runs at xtrtol = 20 (merged INTEG1, 73 us): tt 334,535 iterations and 83,314 timepoints, but
+the calibration ended on code 61 and 1.52 mV after it (code 64 and 0.038 mV at xtrtol 7 in the CI
+run of b16dae6); with reltol halved it ended on 63 and 0.33 mV. The offset depends on the
+truncation-error tolerance there, so xtrtol stays 7. ff_hot gave 1.06 mV and sample 8 1.44 mV
+at 20. Mismatch samples 1 and 8, which stopped under gear at 7 with Magic's extraction, ran
+through at 20.
+
+'Timestep too small, cause unrecorded' 0.1 ns after a CLK edge (merged INTEG1, gear, xtrtol 7):
+tt stopped at 13.70 us and ss_cold (at 20) at 30.1 us. At 13.70 us the logic's outputs are
+static (the MSB's wait), so the co-simulation has nothing to post; the comparator is strobing.
+Tried on the tt case (20 us window): `itl4=40`, stopped at the same 13.7014 us; d_cosim
+`delay=3n` (outputs 3 ns after the clock), stopped at 15.50 us, also 0.07 ns after a CLK edge;
+the StrongARM's loads raised from 5 and 7 fF to 15 and 20 fF, ran through; the trapezoidal rule,
+ran through; Magic's unmerged extraction, ran through. Kept: the larger StrongARM loads (comp
+block bench at ss_cold: decision in 5.88 ns, kickback 0.009 mV differential).
+
 ## Full whole-bench runs
 
 | run | integration | iterations | timepoints | wall |
@@ -64,6 +97,19 @@ each breakpoint and then doubles it), so the comparator's strobes and the logic 
 | tt, same, gear | gear | 559,780 | 150,537 | 25 min beside 6 to 9 other runs |
 | tt, CI run of commit b16dae6 (final comparator and logic) | gear | 541,450 | 144,027 | 11 runs sharing 8 cores |
 | CI run of 547fa8b: all eleven whole runs | gear | | | up to 43 min each, 325 core-minutes |
+
+| tt, merged INTEG1 fingers, StrongARM loads 15/20 fF (7 runs beside each other and 3 workers) | gear | 546,882 | 146,041 | 18.9 min |
+| same, trapezoidal rule | trap | 382,958 | 100,646 | 12.1 min |
+
+Those runs (73 us each, 2026-12-24, decks as `signoff sim` writes them): tt under gear ended on code
+63 with 0.329 mV after calibration, under trap on 63 with 0.235 mV; ss_cold 63, 0.315 mV; ff_hot
+64, 0.469 mV; samples 1 and 8 (which had stopped before) ran through: 65, 0.152 mV and 62,
+0.056 mV. The tt run with reltol halved (1e-3) ended on code 64 with 0.037 mV: 0.29 mV from the
+run at 2e-3, not within the 0.05 mV asked. At tt the null lies 0.04 mV (0.06 LSB) from a code
+edge (OUT at code 64 is -0.04 mV), so each search's last decision is within the solver's own
+error of its threshold and the result moves by half an LSB, the quantisation that the offset
+budget already carries (0.39 mV). In the CI run of b16dae6 both tolerances ended on code 64
+(0.038 and 0.036 mV).
 
 On an idle core the 16 us window ran at 1.4 ms an iteration; at that rate the tt run of b16dae6
 would take about 13 minutes (an estimate from counts, not a measured run). Not met: the plan's 6
