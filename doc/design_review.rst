@@ -40,8 +40,12 @@ should be.
      - Sampled noise at OUT flips single decisions near the threshold; transient runs are
        noiseless and cannot show it.
      - Each bit by the majority of its last five strobes; a noise term in the offset budget.
-     - The logic unit bench exercises the majority on a noiseless plant only.
-     - open: the model's seeded-noise calibration sweep is not built (pending ``model``)
+     - DR-3 sweep on the real-number model (``make sweep``, outside CI; notes/model.md): 1,000
+       seeded parts with the logic around the model, OTA offsets from 40 kit mismatch runs
+       (sigma 2.15 mV), comparator offset sigma 3.33 mV, decision noise 188.4 uVrms a strobe (the
+       noise bench's figure): 1,000 of 1,000 within 1.5 mV, worst 0.728 mV; with the budget's
+       0.3 mV noise, worst 0.767 mV. The logic bench's 16 cases around the model (0 failures).
+     - shown on the model (the sweep is recorded, not run in CI)
    * - DR-4
      - high
      - A DAC fed from the constant-gm bias spans too little at ss_cold and steps too coarsely at
@@ -82,8 +86,10 @@ should be.
      - medium
      - "Model plus block runs" gives no transistor gain to compare with.
      - The model bench also runs the transistor filter at 500 kHz.
-     - Not built (the model is a later part).
-     - open, pending (``model``)
+     - Model bench (benches/model.py, benches/model_filter.sp), signoff sim at each corner
+       (2026-12-24): |model - transistors| at 500 kHz 0.023, 0.062, 0.008 dB at tt, ss_cold,
+       ff_hot (limit 0.3).
+     - shown
    * - DR-9
      - high
      - A level shifter sized at VDDH 3.0 V fails at ss, -40 C, VDD 1.08 V, VDDH 3.6 V; the delayed

@@ -112,12 +112,15 @@ pending list, `signoff/pending`, which CI prints.
 | cells/ | one block a file, hand-written SPICE (the capacitor arrays in the integrators are typed out by cells/gen_arrays.py); gailad_bandgap is the trim DAC's reference |
 | layout/gailad_integ1.py | the drawn INTEG1 (klayout.db script, `make layout`; GDS in build/, never committed) |
 | rtl/gailad_cal.sv | calibration logic (synthesisable SystemVerilog); rtl/gailad_cal_cosim.sv wraps it for d_cosim |
-| benches/ | spec benches (ac, whole, loop, startup, noise, trim, integ1, logic) and block benches (benches/blocks/, run by `make blocks`; the crossings by `make crossings`, outside CI) |
+| benches/ | spec benches (ac, whole, loop, startup, noise, trim, integ1, model, sfdr, logic, flow) and block benches (benches/blocks/, run by `make blocks`; the crossings by `make crossings`, outside CI) |
+| model/ | the real-number SystemVerilog model (gailad_model.sv, its parameters in model/README.md; params_tt.txt is written by benches/model.py); `make sweep` runs the DR-3 calibration sweep on it (scripts/model_sweep.py, outside CI) |
+| flow/ | the calibration logic through the kit's stock OpenROAD flow (run.sh, config.mk, the SDC; slow and fast corners, 5 % derate), read by benches/flow.py |
+| scripts/merge_fingers.py | merges the drawn INTEG1's extracted gate fingers into multi-finger devices for the filter's benches (`make extract`) |
 | benches/measure.py, trim.py, integ1_measure.py, noise.py | the measurements (gains, offsets, calibration time, supply; trim span, LSB and supply shift at OUT; INTEG1's transfer coefficient; the noise estimate) |
 | scripts/layout_margins.py | LU.b and wide-metal spacing margins on the drawn INTEG1 (`make margins`) |
-| tests/ | tests of the design script, measurements, layout margins, logic benches; tests/faults/ holds the planted faults (`make test`) |
+| tests/ | tests of the design script, measurements, model, layout margins, logic and flow benches; tests/faults/ holds the planted faults (`make test`) |
 | signoff/ | configurations, locked limits (copies), pending list |
 | docs/ | blocks and ports (blocks.md), datasheet (datasheet.md), plots (img/) |
 | scripts/datasheet_tables.py, scripts/plots.py | generators of the datasheet's figure tables (from a sign-off run's report.json, values.csv and run folders) and of its plots (`make datasheet RUN="..."`) |
 | doc/design_review.rst | the review table: DR-1 to DR-14 and R2-1 to R2-4, with what shows each fix |
-| notes/ | design failures (failures.md), run time, noise, trim, layout, crossings |
+| notes/ | design failures (failures.md), run time, noise, trim, layout, crossings, model, logic |
