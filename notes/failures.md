@@ -316,3 +316,17 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   last in each channel, away from the outputs' group: 2.42/2.46 fF, AP/AN 2.46/2.40, BP/BN 0.60/0.63 fF, phases at most 0.073 fF. The
   loop bench then prints its margins with OTA1 within 8 mV of VOCM at tt and ff_hot
   (notes/layout.md).
+- **Whole bench: a looser truncation-error tolerance moved the calibration by 3 LSB** (full runs
+  of 2026-12-24 at tt with the drawn INTEG1's fingers merged, gear, `xtrtol=20` for 40 % fewer
+  iterations): the searches ended on code 61 and OUT sat 1.52 mV off after calibration (limit
+  1.5), against code 64 and 0.04 mV at `xtrtol=7`; with reltol halved at 20, code 63 and
+  0.33 mV. In calibration mode the integrators' switched-capacitor charge was off by the looser
+  steps, which read as an offset of about 1.6 mV that normal operation does not have. Fix: none in
+  the circuit; the bench stays at 7 (notes/run_time.md).
+- **Whole bench stopped 0.1 ns after a CLK edge once INTEG1's fingers were merged** (tt at
+  13.70 us, 'timestep too small', cause unrecorded; the logic's outputs were static then, the
+  comparator strobing; `itl4=40` and a 3 ns co-simulation output delay did not help). Cause: the
+  StrongARM's regeneration on nodes of 5 to 7 fF, stiff at the steps the solver takes there (the
+  same failure that the 5 and 7 fF loads had cured in 10 of 12 runs). Fix: 15 fF on its tail and
+  input-pair drains and 20 fF on its outputs; the run went through, and the comparator's block
+  bench at ss_cold still decides in 5.9 ns with 0.009 mV of differential kickback.
