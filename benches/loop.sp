@@ -23,6 +23,10 @@ gailad loop bench: loop gain of each integrator's OTA in its transfer-phase feed
 * Bias: ideal 10 uA sinks at each IBIAS (gailad_bias is not in this bench yet).
 * Prints: dm_pm_deg, cm_pm_deg (the lowest of the three loops), and dm_pm_i1..3, cm_pm_i1..3,
 * with each loop's crossover frequency echoed.
+* The OTAs' loops are swept from 1 MHz (20 points a decade, the same grid as from 1 kHz): their
+* crossovers lie at 47 to 366 MHz over the corners (CI run of b16dae6) and the phase is
+* referenced at a tenth of the crossover, so nothing below 4.7 MHz is read; 80 points a sweep
+* instead of 140.
 *
 * The trim DAC's reference servo (gailad_dac) is the fourth feedback loop: its margin enters the
 * minimum that dm_pm_deg prints. In .ac the clocks are frozen and its switched-capacitor load would
@@ -299,7 +303,7 @@ set okopa = "$&okop"
 alter @vz1p[acmag] = 1
 alter @vz1n[acmag] = 1
 alter @vz1n[acphase] = 180
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 set pv = $curplot
 let tv = -(v(a1p) - v(a1n))/(v(o1p) - v(o1n))
 alter @vz1p[acmag] = 0
@@ -307,7 +311,7 @@ alter @vz1n[acmag] = 0
 alter @iz1p[acmag] = 1
 alter @iz1n[acmag] = 1
 alter @iz1n[acphase] = 180
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 let i1 = -i(vz1p) + i(vz1n)
 let ti = (2 - i1)/i1
 let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
@@ -326,12 +330,12 @@ alter @iz1p[acmag] = 0
 alter @iz1n[acmag] = 0
 * ---- OTA1, common-mode (CMFB) loop
 alter @vzc1[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 set pv = $curplot
 let tv = -v(vcs1)/v(vcg1)
 alter @vzc1[acmag] = 0
 alter @izc1[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 let i1 = -i(vzc1)
 let ti = (1 - i1)/i1
 let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
@@ -351,7 +355,7 @@ alter @izc1[acmag] = 0
 alter @vz3p[acmag] = 1
 alter @vz3n[acmag] = 1
 alter @vz3n[acphase] = 180
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 set pv = $curplot
 let tv = -(v(a3p) - v(a3n))/(v(o3p) - v(o3n))
 alter @vz3p[acmag] = 0
@@ -359,7 +363,7 @@ alter @vz3n[acmag] = 0
 alter @iz3p[acmag] = 1
 alter @iz3n[acmag] = 1
 alter @iz3n[acphase] = 180
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 let i1 = -i(vz3p) + i(vz3n)
 let ti = (2 - i1)/i1
 let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
@@ -378,12 +382,12 @@ alter @iz3p[acmag] = 0
 alter @iz3n[acmag] = 0
 * ---- OTA3, common-mode (CMFB) loop
 alter @vzc3[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 set pv = $curplot
 let tv = -v(vcs3)/v(vcg3)
 alter @vzc3[acmag] = 0
 alter @izc3[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 let i1 = -i(vzc3)
 let ti = (1 - i1)/i1
 let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
@@ -452,7 +456,7 @@ set okopb = "$&okop"
 alter @vz2p[acmag] = 1
 alter @vz2n[acmag] = 1
 alter @vz2n[acphase] = 180
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 set pv = $curplot
 let tv = -(v(a2p) - v(a2n))/(v(o2p) - v(o2n))
 alter @vz2p[acmag] = 0
@@ -460,7 +464,7 @@ alter @vz2n[acmag] = 0
 alter @iz2p[acmag] = 1
 alter @iz2n[acmag] = 1
 alter @iz2n[acphase] = 180
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 let i1 = -i(vz2p) + i(vz2n)
 let ti = (2 - i1)/i1
 let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)
@@ -479,12 +483,12 @@ alter @iz2p[acmag] = 0
 alter @iz2n[acmag] = 0
 * ---- OTA2, common-mode (CMFB) loop
 alter @vzc2[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 set pv = $curplot
 let tv = -v(vcs2)/v(vcg2)
 alter @vzc2[acmag] = 0
 alter @izc2[acmag] = 1
-ac dec 20 1k 10g
+ac dec 20 1meg 10g
 let i1 = -i(vzc2)
 let ti = (1 - i1)/i1
 let t = ({$pv}.tv*ti - 1)/({$pv}.tv + ti + 2)

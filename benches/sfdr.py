@@ -8,7 +8,8 @@ the run). The input is a 0.3 V peak differential sine at 100 kHz, trim at mid-co
 500 periods to settle, 4,000 periods of OUT are recorded (40 whole periods of the tone: coherent,
 every harmonic on a bin of its own). SFDR is the tone's bin over the largest other bin, DC excluded
 (benches/model_measure.py). Prints sfdr_db, the spur's frequency (sfdr_spur_hz), the third
-harmonic relative to the tone (hd3_dbc) and the tone's gain (gain_100k_model_db). Exits 1 with no
+harmonic relative to the tone (hd3_dbc) and the tone's gain (gain_100k_model_db), and writes the
+spectrum (sfdr_spectrum.txt: Hz, dB relative to the tone) for the datasheet's plot. Exits 1 with no
 figure when a run or a reading fails.
 
 The model's nonlinearity is the OTAs' gain compression (g(v) in the model); the input switches'
@@ -45,6 +46,11 @@ def main():
         k0 = int(round(F_TONE * NSAMP / ladder.FS))
         hd3 = s[3 * k0] - s[k0]
         g = mm.model_gain_db(rec, F_TONE, ladder.FS)
+        # the spectrum for the datasheet's plot (scripts/plots.py sfdr): Hz, dB relative to the tone
+        with open(os.path.join(workdir, "sfdr_spectrum.txt"), "w") as f:
+            f.write("# sfdr bench: spectrum of OUT on the model, Hz and dB relative to the tone's bin\n")
+            for k in range(1, NSAMP // 2 + 1):
+                f.write("%.6g %.4f\n" % (k * ladder.FS / NSAMP, s[k] - s[k0]))
         print("gain_100k_model_db = %.6f" % g)
         print("hd3_dbc = %.2f" % hd3)
         print("sfdr_spur_hz = %.6g" % (spur * ladder.FS / NSAMP))

@@ -58,12 +58,16 @@ rqdd qdd 0 1e15
 * uic: the supplies start at 0 V, so the all-zero state is the true initial state; no operating
 * point is searched (at ss_cold the search fails, and a failed one silently becomes a transient one).
 .tran 1n {t_stop} 0 10n uic
-* Gear integration in this bench (the others keep the configuration's trapezoidal rule): under the
-* trapezoidal rule, with or without xmu damping, runs stopped with 'timestep too small' in the
-* supply ramp or at a CLK edge once the comparator ran, a different run for each change of wire
-* load or tolerance; gear ran every such case, for about 1.45 times the iterations
-* (notes/run_time.md)
-.option method=gear
+* The trapezoidal rule (the configuration's method). Gear ran here before, but when the StrongARM
+* regenerates from a near-zero input (a trial code at the null), its outputs alternated between
+* accepted timepoints with a growing difference, and the run stopped with 'timestep too small'
+* about 1 ns after the CLK edge (a tt run stopped at 13.70 us, its node voltages read at the stop;
+* in the CI run of 788165a mismatch sample 6 stopped at 28.8 us, 1.1 ns after an edge). At steps
+* longer than the regeneration's time constant gear turns a growing mode into a decaying
+* alternating one, which its error estimate lets through; the trapezoidal rule's turns into a
+* growing alternating one, which its estimate rejects. All eleven runs of that commit's decks
+* completed under the trapezoidal rule, with 30 % fewer iterations (notes/run_time.md).
+.option method=trap
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(done) v(err) v(t0) v(t1) v(t2) v(t3)
 + v(t4) v(t5) v(t6) v(dith) v(cmp) v(xdut.calh) v(xdut.connh) v(xdut.swaph) v(qdd)
 

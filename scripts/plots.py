@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """The datasheet's plots: this script is the generator of docs/img/response.png,
-docs/img/calibration.png and (once the model exists) docs/img/sfdr.png.
+docs/img/calibration.png and docs/img/sfdr.png.
 
-    python3 scripts/plots.py response LABEL AC_RUN_DIR [AC_RUN_DIR ...] [--model MODEL_RUN_DIR]
+    python3 scripts/plots.py response LABEL AC_RUN_DIR [AC_RUN_DIR ...] [--model MODEL_DIR SFDR_DIR]
     python3 scripts/plots.py calibration LABEL WHOLE_RUN_DIR
     python3 scripts/plots.py sfdr LABEL SFDR_RUN_DIR
 
@@ -12,14 +12,14 @@ holds the deck that ran (run.sp) and its data file; its corner is the folder's n
 
 response.png: the design response of design/ladder.py (z-domain, drawn ratios, ideal parts) as a
 line, and the gains that benches/measure.py measures from each ac run's data (DC drawn at 10 kHz) as
-points, one marker a corner. The model's points join it with --model, the model bench's run
-folder: MODEL_POINTS names the figures it must print ("name = number" in its command.log or
-post.log). The model is not built yet, so --model fails until it is.
+points, one marker a corner. The model's points join it with --model, the model bench's run folder
+at tt (gain at 500 kHz) and the sfdr bench's (gain at 100 kHz): MODEL_POINTS names the figures
+they must print ("name = number" in a command.log or post.log).
 calibration.png: OUT sampled at the end of phi2 and the trim code from RST_N rising to the tone,
 from a whole-bench run folder (run.sp, whole.data).
 sfdr.png: the output spectrum of the sfdr bench on the model (its run folder's spectrum file,
-SFDR_SPECTRUM: two columns, frequency in Hz and level in dB relative to the tone). The model and its
-sfdr bench are not built yet, so this fails until they are.
+SFDR_SPECTRUM: two columns, frequency in Hz and level in dB relative to the tone; benches/sfdr.py
+writes it).
 docs/img/integ1_layout.png is not made here: `make layout-png` (scripts/layout_png.py).
 
 Every missing folder, file, column or figure stops the script with exit 1; a plot is written only
@@ -47,7 +47,7 @@ IMG = os.path.join(ROOT, "docs", "img")
 SIZE = (6.0, 3.6)  # inches at 100 dpi: 600 x 360 px
 DPI = 100
 MARKERS = {"tt": "o", "ss_cold": "v", "ff_hot": "^"}
-# the model bench's printed gains (dB) at the ac bench's frequencies; the hook for the model's points
+# the model's printed gains (dB) at the ac bench's frequencies: the model bench's at 500 kHz, the sfdr bench's at 100 kHz
 MODEL_POINTS = {1e5: "gain_100k_model_db", 5e5: "gain_500k_model_db"}
 SFDR_SPECTRUM = "sfdr_spectrum.txt"
 
@@ -76,12 +76,18 @@ def printed(run_dir):
     return out
 
 
-def model_points(run_dir):
-    """[(f, gain_db)] from the model bench's run folder (hook: the model is not built yet)."""
-    got = printed(folder(run_dir))
+def model_points(run_dirs):
+    """[(f, gain_db)] of the model from its benches' run folders: the model bench prints the gain at
+    500 kHz and the sfdr bench the gain at 100 kHz, so both folders are given."""
+    if isinstance(run_dirs, str):
+        run_dirs = [run_dirs]
+    got = {}
+    for d in run_dirs:
+        for k, v in printed(folder(d)).items():
+            got.setdefault(k, v)
     missing = [n for n in MODEL_POINTS.values() if n not in got]
     if missing:
-        raise PlotError("%s: the model bench printed no %s" % (run_dir, ", ".join(missing)))
+        raise PlotError("%s: the model's benches printed no %s" % (", ".join(run_dirs), ", ".join(missing)))
     return [(f, got[n]) for f, n in sorted(MODEL_POINTS.items())]
 
 
@@ -166,7 +172,7 @@ def _calibration(label, d, out):
 
 
 def sfdr(label, sfdr_dir, out):
-    """Hook: the model's sfdr bench is not built yet; this reads its spectrum once it exists."""
+    """The sfdr bench's spectrum of OUT on the model (its run folder's sfdr_spectrum.txt)."""
     path = os.path.join(folder(sfdr_dir), SFDR_SPECTRUM)
     if not os.path.isfile(path):
         raise PlotError("%s: missing (the sfdr bench writes it)" % path)
@@ -195,7 +201,7 @@ def main(argv):
     r = sub.add_parser("response")
     r.add_argument("label")
     r.add_argument("ac_dirs", nargs="+")
-    r.add_argument("--model")
+    r.add_argument("--model", nargs="+", help="the model bench's and the sfdr bench's run folders")
     c = sub.add_parser("calibration")
     c.add_argument("label")
     c.add_argument("whole_dir")

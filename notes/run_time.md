@@ -87,6 +87,44 @@ the StrongARM's loads raised from 5 and 7 fF to 15 and 20 fF, ran through; the t
 ran through; Magic's unmerged extraction, ran through. Kept: the larger StrongARM loads (comp
 block bench at ss_cold: decision in 5.88 ns, kickback 0.009 mV differential).
 
+## The CI run of 788165a and the move to the trapezoidal rule
+
+`bash .ci/run` on a clean clone of 788165a (gear, merged fingers, StrongARM loads 15/20 fF):
+signoff run 32.5 minutes; whole bench longest 32.8 minutes, 242.9 core-minutes for 11 runs
+(417.4 in the CI run of b16dae6); ac 16.1, loop 7.9, model 6.7, trim 2.9, flow 1.4 core-minutes.
+Ten of eleven whole runs completed (546,882 iterations at tt); mismatch sample 6 stopped at
+28.8011 us, 1.1 ns after a CLK edge, 'timestep too small, cause unrecorded'.
+
+The stop, read in a tt run that stopped the same way at 13.7014 us (every node voltage written at
+the last accepted timepoints): at 1.0 to 1.4 ns after the CLK edge the StrongARM's outputs lop and
+lon fell together and then alternated between timepoints (lop - lon = -0.03, +0.07, -0.13,
++0.24 V) while the preamplifier's outputs differed by under 3 mV: a decision from a near-zero
+input, integrated with steps (0.2 to 0.26 ns) longer than the latch's regeneration time. The
+comparator alone at the same settings (a block deck with inputs of 0, +-0.1, +-1, +-3, +-10 and
++-20 uV, gear) ran through: 3,594 iterations, 1,148 timepoints.
+
+Trapezoidal rule on the eleven decks of that CI run (only `.option method` changed; 11 runs beside
+each other on 8 cores, 2026-12-24): every run completed.
+
+| run | iterations | timepoints | min | final code | after (mV) | gear's code and after (CI) |
+|---|---|---|---|---|---|---|
+| tt | 382,958 | 100,646 | 15.5 | 63 | 0.235 | 63, 0.329 |
+| ss_cold | 407,203 | 104,469 | 15.9 | 63 | 0.262 | 63, 0.315 |
+| ff_hot | 394,010 | 101,321 | 15.7 | 63 | 0.187 | 64, 0.469 |
+| sample 1 | 369,366 | 99,751 | 15.0 | 65 | 0.125 | 65, 0.152 |
+| sample 2 | 383,795 | 102,190 | 15.2 | 66 | 0.102 | 66, 0.093 |
+| sample 3 | 395,097 | 102,861 | 16.0 | 72 | 0.292 | 72, 0.242 |
+| sample 4 | 380,261 | 101,853 | 15.9 | 49 | 0.421 | 49, 0.435 |
+| sample 5 | 371,213 | 99,657 | 15.0 | 51 | 0.123 | 51, 0.341 |
+| sample 6 | 381,126 | 100,571 | 15.4 | 65 | 0.158 | stopped |
+| sample 7 | 369,938 | 99,665 | 15.0 | 62 | 0.035 | 62, 0.020 |
+| sample 8 | 372,469 | 99,218 | 15.0 | 63 | 0.285 | 62, 0.056 |
+
+The whole bench now uses the trapezoidal rule (benches/whole.sp). Where the two methods end on
+other codes they differ by one LSB with the null near a code edge, the half-LSB quantisation that
+the budget carries. The 6-minute target is still not met: about 7 minutes on an idle thread is
+estimated from the counts.
+
 ## Full whole-bench runs
 
 | run | integration | iterations | timepoints | wall |
