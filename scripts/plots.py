@@ -189,6 +189,8 @@ def sfdr(label, sfdr_dir, out):
     ax.plot(spec[:, 0] / 1e3, spec[:, 1], lw=0.7)
     ax.set_xlabel("frequency (kHz)")
     ax.set_ylabel("level (dB below the tone)")
+    # the model is noiseless: its floor is the arithmetic's (about -300 dB); show the spurs' range
+    ax.set_ylim(-160, 10)
     ax.grid(True, alpha=0.3)
     ax.set_title("gailad SFDR on the model, 0.6 Vpp 100 kHz: %.1f dB, %s" % (got["sfdr_db"], label), fontsize=8)
     fig.tight_layout()

@@ -36,55 +36,60 @@ INN ─┴─[in]─┤ INTEG1  ├──> │ INTEG2  ├──> │ INTEG3  �
 
 ## Results
 
-Every figure below names the run that made it; "schematic" means transistor-level schematics with
-estimated wire loads, "extracted" that the drawn INTEG1's extraction stands in its place (every
-bench of the filter since this revision), "model" would mean the real-number model (not built
-yet). A row not met is listed in `signoff/pending` with its reason.
+Every figure below comes from one run, **R** = `bash .ci/run` on a clean clone of commit 3949a25
+(2026-12-24, 8 cores; both configurations ended `SIGNOFF PASS`). "Schematic" means the
+transistor-level schematics with estimated wire loads; in every bench of the filter the drawn
+INTEG1's extraction stands in for its schematic (Magic's extraction with each device's gate fingers
+merged, scripts/merge_fingers.py); "model" is the real-number model. The datasheet
+(docs/datasheet.md) holds the same run's tables in full.
 
-Runs: **W** = the whole bench in `bash .ci/run` on a clean clone of commit b16dae6 (2026-12-24,
-8 cores); **C** = `bash .ci/run` on a clean clone of commit 547fa8b (same day; its loop, trim,
-startup, noise and integ1 decks are unchanged since); **A** = `signoff sim signoff/gailad.toml ac
---corner tt,ss_cold,ff_hot` on commit dc4eee0 (gear), same day. All figures: schematic with the
-extracted INTEG1.
-
-| row | limit | tt | ss_cold | ff_hot | run | status |
+| row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| gain at 100 kHz, error (ac) | ±0.3 dB | −0.012 dB | +0.000 dB | −0.022 dB | A | met |
-| gain at 500 kHz, error (ac) | ±0.5 dB | −0.006 dB | +0.029 dB | −0.035 dB | A | met |
-| attenuation at 2 MHz below DC (ac) | ≥ 30 dB | 34.00 dB | 33.92 dB | 34.06 dB | A | met |
-| offset after calibration (whole) | ≤ 1.5 mV | 0.038 mV | 0.359 mV | 0.243 mV | W | met |
-| offset after, fixed-seed mismatch, 8 samples (whole) | ≤ 1.5 mV | 0.136, 0.333, 0.057, 0.715, 0.102, 0.673 mV (samples 2 to 7; 6 of 8 ran) | | | W | pending: samples 1 and 8 stop ("timestep too small") |
-| offset before calibration (stretch, printed) | ≤ 40 mV | 0.041 mV nominal; 0.49–4.35 mV in the samples that ran | 0.036 mV | 0.044 mV | W | printed |
-| calibration time (whole) | ≤ 480 cycles | 423 | 423 | 423 | W | met |
-| supply current, both rails (whole, tt) | ≤ 2.6 mA | 0.907 mA calibrating, 0.880 mA running (logic not included) | | | W | met |
-| function: gain at 100 kHz after calibration (whole) | ±0.3 dB | −0.012 dB | +0.001 dB | −0.022 dB | W | met |
-| noise DC–1 MHz, estimate (noise, tt), flicker from 10 Hz | ≤ 300 µVrms | 188.4 µVrms (kT/C 106.8, OTA3 92.6, OTA1+2 116.8, DAC 43.4) | | | C | met |
-| DM phase margin, lowest of 3 OTAs, the DAC servo and the bandgap (loop) | ≥ 60° | 71.9° (servo) | 75.3° (servo) | 68.3° (servo) | C | met |
-| CM phase margin, lowest of 3 CMFB loops (loop) | ≥ 45° | 98.0° | 95.4° | 98.9° | C | met |
-| bias and bandgap start-up, 1 µs and 1 ms ramps (startup) | ≤ 10 µs | 1.81 µs | 2.80 µs | 1.49 µs | C | met |
-| trim span, LSB, supply shift at OUT (trim; the project's own rows) | ≥ 40 mV, ≤ 0.77 mV, ≤ 0.3 mV | 43.9, 0.697, 0.009 | 43.5, 0.692, 0.097 | 44.3, 0.707, 0.196 | C | met |
-| INTEG1's transfer coefficient less 5/16, extracted (gailad_integ1.toml) | ±1 % | −0.014 % | +0.020 % | −0.173 % | C | met; DRC 0, LVS match, 63,561 µm² |
-| logic reset test in Icarus (logic) | 0 unknown | 0 | | | C | met |
-| logic self-checking bench around the model | 0 failures | not built | | | | pending |
-| model agreement at 500 kHz; SFDR (stretch) | 0.3 dB; 60 dB | not built | | | | pending |
-| flow: setup, hold slack, route violations | ≥ 0, ≥ 0, 0 | not built | | | | pending |
+| gain at 100 kHz, error (ac) | ±0.3 dB | −0.012 dB | +0.002 dB | −0.022 dB | schematic, INTEG1 extracted | met |
+| gain at 500 kHz, error (ac) | ±0.5 dB | −0.005 dB | +0.029 dB | −0.035 dB | same | met |
+| attenuation at 2 MHz below DC (ac) | ≥ 30 dB | 34.00 dB | 33.92 dB | 34.07 dB | same | met |
+| offset after calibration (whole) | ≤ 1.5 mV | 0.235 mV | 0.262 mV | 0.187 mV | same | met |
+| offset after, fixed-seed mismatch, 8 samples at tt (whole) | ≤ 1.5 mV | 0.125, 0.102, 0.292, 0.421, 0.123, 0.158, 0.035, 0.285 mV | | | same | met |
+| offset before calibration (stretch, printed) | ≤ 40 mV | 0.74 to 10.44 mV over the samples; 0.048 mV nominal | 0.038 mV | 0.041 mV | same | met |
+| calibration time (whole) | ≤ 480 cycles | 423 | 423 | 423 | same | met |
+| supply current, both rails (whole, tt) | ≤ 2.6 mA | 0.908 mA calibrating, 0.880 mA running; logic 26.6 µA beside it (flow's power report) | | | same; logic: flow | met |
+| function: gain at 100 kHz after calibration (whole) | ±0.3 dB | −0.021 dB | −0.019 dB | −0.027 dB | same | met |
+| noise DC–1 MHz, estimate (noise, tt), flicker from 10 Hz | ≤ 300 µVrms | 188.4 µVrms (kT/C 106.8, OTA3 92.6, OTA1+2 116.8, DAC 43.4) | | | schematic | met |
+| DM phase margin, lowest of 3 OTAs, the DAC servo and the bandgap (loop) | ≥ 60° | 71.9° (servo) | 75.3° (servo) | 68.3° (servo) | schematic, INTEG1 extracted | met |
+| CM phase margin, lowest of 3 CMFB loops (loop) | ≥ 45° | 98.0° | 95.4° | 98.9° | same | met |
+| bias and bandgap start-up, 1 µs and 1 ms ramps (startup) | ≤ 10 µs | 1.81 µs | 2.80 µs | 1.49 µs | schematic | met |
+| model less transistors at 500 kHz (model) | ≤ 0.3 dB | 0.023 dB | 0.062 dB | 0.008 dB | model; transistors | met |
+| SFDR, 0.6 Vpp 100 kHz (sfdr, stretch) | ≥ 60 dB | 77.2 dB | | | model | met |
+| OTA DC gain in the model's parameters (model; the project's own row) | ≥ 60 dB | 66.5 dB | 65.8 dB | 67.2 dB | schematic | met |
+| logic self-checking bench around the model (logic) | 0 failures | 0 of 16 cases | | | RTL, model | met |
+| logic reset test in Icarus (logic) | 0 unknown | 0 | | | RTL | met |
+| flow: setup, hold slack, route violations (flow; slow and fast corners, 5 % derate) | ≥ 0, ≥ 0, 0 | +29.84 ns, +0.101 ns, 0 | | | routed logic | met |
+| trim span, LSB, supply shift at OUT (trim; the project's own rows) | ≥ 40 mV, ≤ 0.77 mV, ≤ 0.3 mV | 43.9, 0.697, 0.009 | 43.5, 0.692, 0.097 | 44.3, 0.707, 0.196 | schematic | met |
+| INTEG1's transfer coefficient less 5/16 (gailad_integ1.toml) | ±1 % | −0.014 % | +0.016 % | −0.183 % | extracted | met; DRC 0, LVS match, 63,561 µm² |
 
-Other figures of run W: the whole bench's trim span is 42.6, 41.9 and 43.6 mV at tt, ss_cold and
-ff_hot, 2.9, 3.7 and 1.6 % below the trim bench's (DR-13 asks for 5 %); the CAL, CONN and SWAP
-switch gates reach VDDH and 0 at every corner that ran. One tt run with reltol halved (1e-3, same
-commit, outside CI) gives offset_after 0.036 mV against 0.038 mV (within the 0.05 mV asked; the same final code, 64; 689,951 iterations against 541,450). Planted faults
-caught: the bandgap's start-up tied wrong (startup row, 40 µs at tt in a patched copy, run by hand
-on commit dc4eee0) and a C1 unit's top plate left open in the drawn INTEG1 (LVS, run C).
+Other figures of run R: the whole bench's trim span is 42.9, 42.2 and 43.8 mV at tt, ss_cold and
+ff_hot, 2.3, 3.0 and 1.2 % below the trim bench's (DR-13 asks for 5 %); the CAL, CONN and SWAP
+switch gates reach VDDH and 0 at every corner. Planted faults, all caught in run R: the bandgap's
+start-up tied wrong (startup row), an OTA cascode's gate crossed (the model bench's OTA gain row),
+the second search's decision left uninverted (logic bench), and a C1 unit's top plate left open
+in the drawn INTEG1 (LVS). The DR-3 calibration sweep on the model (`make sweep`, outside CI,
+seed 2026): 1,000 of 1,000 parts within 1.5 mV, worst 0.728 mV (notes/model.md).
 
-Bench minutes of run C (one thread a run, eleven whole runs sharing 8 cores): whole up to 43 min,
-325 core-minutes for 11 runs; ac 5.0, loop 5.1, trim 1.1, startup 0.2, integ1 0.3. The plan's
-6-minute whole bench and 150 core-minutes for all of CI are not met (notes/run_time.md): the
-logic's 2x is removed, but gear (needed for every run to complete) costs 1.45x.
+Integration settings: a tt run of the whole bench with reltol halved (1e-3, the same decks,
+outside CI) ends on code 64 with 0.037 mV against 63 and 0.235 mV at 2e-3: 0.20 mV apart, not the
+0.05 mV asked. The null at tt lies 0.06 LSB from a code edge, so the searches' last decision moves
+with the solver's error and the result by half an LSB, inside the offset budget's quantisation
+(notes/run_time.md).
 
-Plots: ![INTEG1's layout](docs/img/integ1_layout.png) (`make layout-png`, this revision);
-![response](docs/img/response.png) ![calibration](docs/img/calibration.png) (scripts/plots.py,
-from the ac runs at tt and ff_hot and the whole run at tt of the CI run of b16dae6; the ac run at
-ss_cold of that run stopped). The datasheet holds them with the figures they show.
+Bench minutes of run R (one thread a run, eleven whole runs sharing 8 cores): whole up to 24.1
+min, 195.2 core-minutes for 11 runs; ac 14.0, loop 7.5, model 6.6, trim 2.8, flow 1.5, startup
+0.5, integ1 0.9 core-minutes; `make check` 28 minutes in all. The plan's 6-minute whole bench and
+150 core-minutes are not met (pending `whole_bench_minutes`): the tt run takes 382,958
+iterations, about 7 minutes on an idle thread by its counts.
+
+Plots (scripts/plots.py from run R; `make layout-png`):
+![response](docs/img/response.png) ![SFDR on the model](docs/img/sfdr.png)
+![calibration](docs/img/calibration.png) ![INTEG1's layout](docs/img/integ1_layout.png)
 
 ## Set-up
 

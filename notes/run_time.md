@@ -120,6 +120,15 @@ each other on 8 cores, 2026-12-24): every run completed.
 | sample 7 | 369,938 | 99,665 | 15.0 | 62 | 0.035 | 62, 0.020 |
 | sample 8 | 372,469 | 99,218 | 15.0 | 63 | 0.285 | 62, 0.056 |
 
+Reltol halved under the trapezoidal rule (the tt deck above with reltol 1e-3, run beside the CI
+run of 3949a25): 456,461 iterations, 126,353 timepoints; code 64 and 0.037 mV after calibration,
+against code 63 and 0.235 mV at 2e-3: 0.198 mV apart, not within the 0.05 mV asked. Gear gave the
+same pair (64, 0.037 at 1e-3; 63, 0.329 at 2e-3). At tt the null lies 0.06 LSB from a code edge,
+and at reltol 2e-3 the integration error in calibration mode is enough to move the searches' last
+decision: the result moves by half an LSB (0.33 mV at most, inside the 0.39 mV of quantisation in
+the offset budget). A tighter reltol costs 19 % more iterations; the bench stays at 2e-3 and the
+check is recorded as not met.
+
 The whole bench now uses the trapezoidal rule (benches/whole.sp). Where the two methods end on
 other codes they differ by one LSB with the null near a code edge, the half-LSB quantisation that
 the budget carries. The 6-minute target is still not met: about 7 minutes on an idle thread is
