@@ -42,7 +42,7 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   -24 nV and -33 nV there. Fix: only a level below -0.5 V counts as a failed measure; comp reruns
   at tt, ss_cold, ff_hot and both crossings ran with 0 decision errors (notes/crossings.md).
 - **Parallel runs of one configuration.** Two `signoff sim` runs on the same configuration at once
-  overwrote each other's build folder. Fix: one configuration copy (one run folder) a worker.
+  overwrote each other's build folder. Fix: one configuration copy (one run folder) for each simulation that runs at the same time.
 - **The flow's route count from an empty file.** The detailed router's violation list,
   5_route_drc.rpt, is written empty when there is no violation, so a missing or cut-off run reads
   the same as a clean one. Fix: benches/flow.py takes the count from the router's metric
