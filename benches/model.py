@@ -46,8 +46,8 @@ sys.path.insert(0, os.path.join(ROOT, "design"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ladder  # noqa: E402
 import model_measure as mm  # noqa: E402
+import spice_env  # noqa: E402
 
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 T_TR = 45.5e-9            # transfer phase (P1 high 2.5..48 ns in the benches' phasing)
 SETTLE_LN = math.log(1.0 / 3e-4)
 VSW = 0.6                 # the OTA bench's swing point: VOCM +- 0.3 V a side, differential
@@ -72,21 +72,11 @@ class ModelBenchError(Exception):
 
 
 def env(name):
-    v = os.environ.get(name, "")
-    if not v:
-        raise ModelBenchError("$%s is not set (run through signoff)" % name)
-    return v
+    return spice_env.env(name, ModelBenchError)
 
 
 def spiceinit(workdir):
-    pdk = os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for o in OSDI:
-        path = os.path.join(pdk, o)
-        if not os.path.isfile(path):
-            raise ModelBenchError("missing %s" % path)
-        lines.append("osdi %s" % path)
-    open(os.path.join(workdir, ".spiceinit"), "w").write("\n".join(lines) + "\n")
+    spice_env.spiceinit(workdir, ModelBenchError)
 
 
 def deck_body(path):

@@ -45,10 +45,11 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "design"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ladder  # noqa: E402
+import spice_env  # noqa: E402
 
 KB = 1.380649e-23
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 
 class NoiseError(Exception):
@@ -56,21 +57,11 @@ class NoiseError(Exception):
 
 
 def env(name):
-    v = os.environ.get(name, "")
-    if not v:
-        raise NoiseError("$%s is not set (run through signoff)" % name)
-    return v
+    return spice_env.env(name, NoiseError)
 
 
 def spiceinit(workdir):
-    pdk = os.path.join(env("PDK_ROOT"), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for o in OSDI:
-        path = os.path.join(pdk, o)
-        if not os.path.isfile(path):
-            raise NoiseError("missing %s" % path)
-        lines.append("osdi %s" % path)
-    open(os.path.join(workdir, ".spiceinit"), "w").write("\n".join(lines) + "\n")
+    spice_env.spiceinit(workdir, NoiseError)
 
 
 def run_deck(workdir, name, body, timeout=600):
