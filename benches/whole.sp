@@ -12,9 +12,13 @@ gailad whole bench: supplies from 0, reset, start-up calibration with the logic,
 .include benches/cal_logic.inc
 
 .param t_clk=1u t_rst=11.025u
+* The calibration always takes 423 cycles, so DONE rises at 53.3 us; offset_after is the mean of OUT
+* over the 3 us after DONE, and the tone starts just after that window (56.5 us). It is measured over
+* one period once the filter's start transient has decayed: the slowest pole pair (zeta 0.5 at
+* 500 kHz) falls by e^-7.9 in 5 us, under 0.01 dB of gain error (DFT of 61.5 to 71.5 us).
 .param t_offset_win=3u
-.param t_tone=58u f_tone=100k a_tone=0.15 t_tone_m0=63u t_tone_m1=73u
-.param t_stop=73u
+.param t_tone=56.5u f_tone=100k a_tone=0.15 t_tone_m0=61.5u t_tone_m1=71.5u
+.param t_stop=71.5u
 
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvddh vddh 0 pwl(0 0 1u {vddh})
@@ -67,7 +71,12 @@ rqdd qdd 0 1e15
 * alternating one, which its error estimate lets through; the trapezoidal rule's turns into a
 * growing alternating one, which its estimate rejects. All eleven runs of that commit's decks
 * completed under the trapezoidal rule, with 30 % fewer iterations (notes/run_time.md).
-.option method=trap
+* reltol 1e-3, half the configuration's 2e-3: at 2e-3 the tt run ended on code 63 and 0.235 mV
+* after calibration, at 1e-3 on code 64 and -0.037 mV, at 5e-4 on code 64 and -0.038 mV. At tt the
+* null lies within 0.06 LSB of a code edge, and at 2e-3 the solver's own error on OUT (7 uV in the
+* offset before calibration) was enough to move the last decision of a search; from 1e-3 on, halving
+* reltol moves the result by 0.4 uV. It costs 19 % more iterations (notes/run_time.md).
+.option method=trap reltol=1e-3
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(done) v(err) v(t0) v(t1) v(t2) v(t3)
 + v(t4) v(t5) v(t6) v(dith) v(cmp) v(xdut.calh) v(xdut.connh) v(xdut.swaph) v(qdd)
 
@@ -98,6 +107,6 @@ let connh = v(xdut.connh)
 let swaph = v(xdut.swaph)
 let qdd = v(qdd)
 wrdata whole.data phi2 outd ind clk rst_n done err t0 t1 t2 t3 t4 t5 t6 calh connh swaph qdd
-echo "simulated: whole circuit (analog blocks as transistors, logic in d_cosim), supplies from 0, 73 us"
+echo "simulated: whole circuit (analog blocks as transistors, logic in d_cosim), supplies from 0, 71.5 us"
 .endc
 .end

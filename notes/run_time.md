@@ -134,6 +134,69 @@ other codes they differ by one LSB with the null near a code edge, the half-LSB 
 the budget carries. The 6-minute target is still not met: about 7 minutes on an idle thread is
 estimated from the counts.
 
+## Attempts of 2026-12-25 (trapezoidal rule, decks of 3949a25)
+
+**Measured on an idle machine.** The tt whole run alone (nothing else running, one thread): 382,958
+iterations, 100,646 timepoints, 9 min 19 s wall and 547 s of user time, 1.43 ms an iteration. The
+earlier estimate of about 7 minutes was wrong: it took 1.1 ms an iteration from a window run on an
+earlier circuit.
+
+**Where the time goes** (`perf record` on a 3 us window at tt): the PSP103 model's evaluation 54 %
+(its `eval_0` alone 49 %), the maths library 15 % (pow, log and exp, called from that model),
+ngspice's own code 24 % (load and matrix), the rppd resistor model 1.3 %, Icarus and d_cosim 0.2 %.
+The run's cost is the number of transistor evaluations: 333 devices at each of 3.8 Newton
+iterations a timepoint.
+
+20 us window at tt (supplies 0 to 1 us, 100 cycles before reset release, 90 cycles of
+calibration), each run beside 1 to 3 others:
+
+| attempt | iterations | timepoints (rejected) | result |
+|---|---|---|---|
+| the window as it stood | 98,077 | 26,028 (2,873) | |
+| `abstol=1e-10 vntol=1e-5` | 95,682 | 26,028 (2,880) | 2.4 % fewer iterations; not kept (a 100 times looser current tolerance for 2 %) |
+| `xtrtol=10` | 96,718 | 24,303 (3,084) | 1.4 % fewer; not kept (xtrtol 20 had moved the code by 3 LSB) |
+| `.option klu` | stopped | | 'timestep too small' at 13.50 us, cause unrecorded |
+| tmax 20 ns | 97,864 | 25,597 (2,885) | 0.2 % fewer: between edges the steps are already few |
+| tmax 40 ns | 98,246 | 25,601 (2,891) | no change |
+| CMP_EN held low (no strobe at all) | 92,841 | 25,331 (2,618) | 5.3 % fewer over 90 cycles of calibration: the upper bound for a comparator that strobes only for the five decisions used a bit, about 4 % of a whole run, for a change to the logic and to the comparator's start from EN; not made |
+| PHI1, PHI2, CLK as tanh-shaped functions of time (no source breakpoints) | stopped | | 'timestep too small' at 1.043 us |
+| PHI1, PHI2 only as those functions | stopped | | at 1.499 us, trouble with node phi2 |
+| PHI1, PHI2, CLK as tanh of SIN sources (no time function) | stopped | | at 1.092 us, trouble with the source's node, and the same with the logic replaced by constant sources: a 10 ns step took PHI2's whole edge (0 to 3.3 V) at once and was accepted, because the truncation-error tolerance of the pin's capacitor grows with the current that the jump itself drives through it; ngspice relies on the sources' breakpoints to find their edges |
+
+Where the timepoints of one calibration cycle lie (12.0 to 12.1 us, 113 points): after each of the
+twelve corners of the three PULSE sources the step restarts at a tenth of the last step or of the
+gap to the next corner and then at most doubles; about two points a corner lie below the step that
+the truncation error allows next (0.03 to 0.1 ns for about a nanosecond after each phase edge, while
+the phases block's delayed copies switch and the OTAs take the charge), so about 25 points a cycle
+are owed to the source corners and the rest to the circuit's own activity; between edges the steps
+reach the 10 ns limit in five to eight points.
+
+Kept: the bench's tail is 1.5 us shorter. The tone starts at 56.5 us, just after the 3 us offset
+window that follows DONE (53.3 us), and is measured over 61.5 to 71.5 us: 71.5 us in all. The tt
+run (`signoff sim ... whole --corner tt --samples 0`, 2026-12-25, beside one other run): 374,770
+iterations and 98,521 timepoints (2.1 % fewer), 10 min 6 s; offset_after 0.2354 mV on code 63,
+gain_100k_err -0.0211 dB, supply 0.908 mA, the same figures as before to the digits printed.
+
+**Reltol.** The tt deck of 3949a25 at three tolerances (trapezoidal rule, one thread each):
+
+| reltol | iterations | timepoints | final code | offset before (mV) | offset after (mV) | gain_100k_err (dB) |
+|---|---|---|---|---|---|---|
+| 2e-3 | 382,958 | 100,646 | 63 | -0.0475 | +0.2354 | -0.0208 |
+| 1e-3 | 456,461 | 126,353 | 64 | -0.0425 | -0.0371 | -0.0213 |
+| 5e-4 | 659,027 | 179,802 | 64 | -0.0409 | -0.0375 | -0.0234 |
+
+At 2e-3 the solver's error on OUT (7 uV in the offset before calibration, against 5e-4) was enough
+to move the last decision of a search, since the null at tt lies 0.06 LSB from a code edge. From
+1e-3 on, halving reltol moves offset_after by 0.4 uV, well within the 0.05 mV asked. The whole bench
+now runs at reltol 1e-3 (its own `.option` line, after the configuration's 2e-3), for 19 % more
+iterations than at 2e-3: accuracy first, so the run-time row moves further from its target.
+
+Conclusion: no simulator option, step limit or source shape tried here comes near the 6 minutes
+(at reltol 2e-3, 36 % fewer evaluations would have been needed; at 1e-3 about half). What is left is structural: fewer transistors (each of the
+333 costs 0.3 % of the run), fewer strobes (4 %), or fewer simulated cycles, which the datasheet's
+10 us before reset release and the logic's 423 cycles of calibration set. The row stays pending
+(`whole_bench_minutes`) with the idle figure above.
+
 ## Full whole-bench runs
 
 | run | integration | iterations | timepoints | wall |
