@@ -35,4 +35,10 @@ xbe CMP_EN a_cmp_en VDD VSS sg13g2_inv_1
 * at a CLK edge ("timestep too small", cause unrecorded) in some runs (notes/run_time.md).
 .model gailad_adcb adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n
 .model gailad_dacb dac_bridge out_low=0 out_high={vdd} t_rise=0.1n t_fall=0.1n
-.model gailad_cal_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gailad_cal_cosim.vvp"]
+* delay 2 ns: the logic's outputs (the trim code above all) change 2 ns after CLK's edge, once the
+* comparator's StrongARM has regenerated (about 1 ns). With the code switching in the DAC during
+* that regeneration, mismatch sample 3 of the whole bench at reltol 1e-3 stopped 0.8 ns after a CLK
+* edge ('timestep too small', cause unrecorded; the CI run of 007f437); with the outputs 2 ns after
+* the edge it ran through (notes/failures.md). The chip's own clock-to-output path (flip-flop and
+* buffer) is shorter; the filter samples OUT 98 ns after the edge, so the 2 ns change nothing there.
+.model gailad_cal_dut d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/gailad_cal_cosim.vvp"] delay=2n

@@ -330,3 +330,17 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   same failure that the 5 and 7 fF loads had cured in 10 of 12 runs). Fix: 15 fF on its tail and
   input-pair drains and 20 fF on its outputs; the run went through, and the comparator's block
   bench at ss_cold still decides in 5.9 ns with 0.009 mV of differential kickback.
+- **Whole bench: the offset after calibration depended on reltol** (tt decks of 3949a25,
+  trapezoidal rule): code 63 and +0.235 mV at reltol 2e-3, code 64 and -0.037 mV at 1e-3, code 64
+  and -0.038 mV at 5e-4. Cause: at tt the null lies 0.06 LSB from a code edge, and at 2e-3 the
+  solver's error on OUT (7 uV in the offset before calibration, against 5e-4) moved a search's last
+  decision. Fix: the whole bench runs at reltol 1e-3 (19 % more iterations), where halving it moves
+  the result by 0.4 uV (notes/run_time.md).
+- **Whole bench at reltol 1e-3: mismatch sample 3 stopped 0.8 ns after a CLK edge** (23.10 us,
+  'timestep too small', cause unrecorded; the CI run of 007f437, the other ten runs went through).
+  Read at the stop: the StrongARM regenerating from 9 mV of preamplifier output (a normal decision)
+  while the trim code changed from 72 at that edge, the logic's outputs reaching the DAC through
+  the bridges and kit inverters within the same nanosecond. Tried on that run to 26 us: `xmu=0.45`,
+  0.5 ns dac-bridge edges, and the logic's outputs 2 ns after the edge (d_cosim `delay=2n`); each
+  ran through. Fix: `delay=2n` (benches/cal_logic.inc), which keeps the code's change out of the
+  comparator's regeneration rather than damping the integration.
