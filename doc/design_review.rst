@@ -26,8 +26,8 @@ should be.
      - SR latch after the StrongARM in gailad_comp; the logic samples CMP on CLK's falling edge.
      - Comparator block bench (CMP held through the reset phase; `make blocks`, tt); the whole
        bench calibrates at tt, ss_cold and ff_hot (``.ci/run`` on a clean clone of commit
-       3949a25, 2026-12-24: 0.235, 0.262, 0.187 mV after, 423 cycles; all 8 mismatch samples
-       at most 0.421 mV).
+       62c38d4, 2026-12-25: 0.037, 0.182, 0.042 mV after, 423 cycles; all 8 mismatch samples
+       at most 0.391 mV).
      - shown
    * - DR-2
      - high
@@ -55,13 +55,13 @@ should be.
        I_ref = V_ref C_ref f_s, V_ref from the bandgap (R2-1).
      - Trim bench (notes/trim.md, 2026-12-24): span 43.9, 43.5, 44.3 mV and LSB 0.697, 0.692,
        0.707 mV at tt, ss_cold, ff_hot; the whole bench's trim span 42.9, 42.2, 43.8 mV (CI run of
-       3949a25).
+       62c38d4).
      - shown
    * - DR-5
      - high
      - DONE rose with the final code still settling at OUT.
      - Final code applied with CAL = 1, WF = 40 cycles, then DONE.
-     - RTL; the whole bench measures the offset from DONE on (0.235 mV at tt, CI run of 3949a25);
+     - RTL; the whole bench measures the offset from DONE on (0.037 mV at tt, CI run of 62c38d4);
        CMP_EN now falls as the final code is applied, so no strobe kicks OUT in the WF wait.
      - shown
    * - DR-6
@@ -72,7 +72,7 @@ should be.
        1 us and 1 ms ramps and fails a bias or bandgap that stays off.
      - Startup bench at the three corners; the planted start-up fault
        (tests/faults/bandgap_startup_pullup.patch) makes it read 40 us at tt (a patched copy of
-       commit dc4eee0, by hand; caught by signoff's faults check in the CI run of 3949a25);
+       commit dc4eee0, by hand; caught by signoff's faults check in the CI run of 62c38d4);
        startup 1.81, 2.80, 1.49 us (same run).
      - shown
    * - DR-7
@@ -81,7 +81,7 @@ should be.
        margin read off an OTA at a rail.
      - DC-only paths in the loop bench (inductors across the integrating capacitors, the CMFB node
        anchored); no figure unless the outputs sit within 10 mV of VOCM.
-     - Loop bench at tt, ss_cold and ff_hot (CI run of 3949a25), with the drawn INTEG1's CMFB
+     - Loop bench at tt, ss_cold and ff_hot (CI run of 62c38d4), with the drawn INTEG1's CMFB
        wiring mended (its output CM had sat 42 mV off VOCM).
      - shown
    * - DR-8
@@ -106,9 +106,10 @@ should be.
      - CI's minutes did not add up.
      - Measured minutes per bench; whole bench at most 6 minutes.
      - .ci/run prints each bench's minutes (scripts/bench_minutes.py); notes/run_time.md.
-     - not met: whole bench up to 24.1 min in CI (195.2 core-minutes for 11 runs; CI run of
-       3949a25, trapezoidal rule, 382,958 iterations at tt, about 7 minutes on an idle thread by
-       its counts); pending ``whole_bench_minutes``
+     - not met: whole bench up to 13.0 min a run and 137.8 core-minutes for 11 runs in the CI run
+       of 62c38d4 (reltol 1e-3, 447,624 iterations at tt); the same commit's CI on 2 cores took
+       87 minutes, inside CI's 120; alone on an idle machine a tt run took 9 min 19 s at reltol
+       2e-3; pending ``whole_bench_minutes``
    * - DR-11
      - medium
      - kT/C depends on which termination is delay-free.
@@ -132,7 +133,7 @@ should be.
        master cut to 96 units.
      - tests/test_ladder.py against a charge-level time step of the three integrators; the trim
        bench refers its currents through that transresistance; the whole bench's trim span at each
-       corner 2.3, 3.0, 1.2 % below the trim bench's (CI run of 3949a25; limit 5 %).
+       corner 2.3, 3.0, 1.3 % below the trim bench's (CI run of 62c38d4; limit 5 %).
      - shown
    * - DR-14
      - high
@@ -141,7 +142,7 @@ should be.
      - The estimate splits each OTA's noise into a baseband part, through the ladder's path from
        that OTA to OUT, and a sampled wideband part; flicker from 10 Hz. Unit capacitor enlarged
        to 7.5 um squares, OTAs at twice the widths and currents.
-     - tests/test_noise.py (known answers); noise bench at tt (CI run of 3949a25): 188.4 uVrms,
+     - tests/test_noise.py (known answers); noise bench at tt (CI run of 62c38d4): 188.4 uVrms,
        OTA3 92.6, OTA1 and 2 116.8, kT/C 106.8, DAC 43.4.
      - shown at tt (the specification's corner)
    * - R2-1
@@ -173,5 +174,5 @@ should be.
        a servo with no reference current.
      - The loop bench loads the servo with 1/(C_ref f_s) and fails unless I_ref is within 5 % of a
        clocked run's.
-     - Loop bench (CI run of 3949a25): servo 71.9, 75.3, 68.3 deg at tt, ss_cold, ff_hot.
+     - Loop bench (CI run of 62c38d4): servo 71.9, 75.3, 68.3 deg at tt, ss_cold, ff_hot.
      - shown

@@ -4,7 +4,8 @@
     python3 scripts/bench_minutes.py signoff/gailad.toml [...]
 
 signoff leaves one folder a run: build/signoff/NAME/spec/BENCH/RUN/. A run's time is read from its
-files: from the first written (its deck or command line) to the last (its log). Prints, for each
+own files: from the first written (its deck or command line) to the last (its log); symbolic links
+in the folder are not the run's files and are left out. Prints, for each
 bench, the number of runs, the longest and the sum (core-minutes). Exits 1 when a configuration
 has no run folders (no run to report is not a report of zero minutes).
 """
@@ -13,8 +14,10 @@ import sys
 
 
 def run_minutes(run_dir):
-    times = [os.path.getmtime(os.path.join(run_dir, f)) for f in os.listdir(run_dir)
-             if os.path.isfile(os.path.join(run_dir, f))]
+    # the run's own files only: a symbolic link's target (the whole bench links the logic's
+    # compiled image, built when the CI run began) carries its own time, not the run's
+    paths = [os.path.join(run_dir, f) for f in os.listdir(run_dir)]
+    times = [os.lstat(p).st_mtime for p in paths if os.path.isfile(p) and not os.path.islink(p)]
     if len(times) < 2:
         raise ValueError("run folder %s holds fewer than two files" % run_dir)
     return (max(times) - min(times)) / 60.0

@@ -38,6 +38,17 @@ def test_longest_in_either_order(tmp_path):
     assert max(bench_minutes.bench_minutes(str(spec2))["b"]) == pytest.approx(3.0)
 
 
+def test_link_to_an_older_file_is_not_the_run(tmp_path):
+    # the whole bench's folder links the logic's image, built long before the run began
+    old = tmp_path / "image.vvp"
+    old.write_text("x")
+    os.utime(old, (10.0, 10.0))
+    spec = tmp_path / "spec"
+    make_run(str(spec / "whole" / "tt"), 4000.0, 4000.0 + 720.0)
+    os.symlink(str(old), str(spec / "whole" / "tt" / "cosim1"))
+    assert bench_minutes.bench_minutes(str(spec))["whole"] == pytest.approx([12.0])
+
+
 def test_missing_or_empty_fails(tmp_path):
     with pytest.raises(ValueError):
         bench_minutes.bench_minutes(str(tmp_path / "nothing"))

@@ -36,8 +36,8 @@ INN ─┴─[in]─┤ INTEG1  ├──> │ INTEG2  ├──> │ INTEG3  �
 
 ## Results
 
-Every figure below comes from one run, **R** = `bash .ci/run` on a clean clone of commit 3949a25
-(2026-12-24, 8 cores; both configurations ended `SIGNOFF PASS`). "Schematic" means the
+Every figure below comes from one run, **R** = `bash .ci/run` on a clean clone of commit 62c38d4
+(2026-12-25, 8 cores; both configurations ended `SIGNOFF PASS`). "Schematic" means the
 transistor-level schematics with estimated wire loads; in every bench of the filter the drawn
 INTEG1's extraction stands in for its schematic (Magic's extraction with each device's gate fingers
 merged, scripts/merge_fingers.py); "model" is the real-number model. The datasheet
@@ -48,12 +48,12 @@ merged, scripts/merge_fingers.py); "model" is the real-number model. The datashe
 | gain at 100 kHz, error (ac) | ±0.3 dB | −0.012 dB | +0.002 dB | −0.022 dB | schematic, INTEG1 extracted | met |
 | gain at 500 kHz, error (ac) | ±0.5 dB | −0.005 dB | +0.029 dB | −0.035 dB | same | met |
 | attenuation at 2 MHz below DC (ac) | ≥ 30 dB | 34.00 dB | 33.92 dB | 34.07 dB | same | met |
-| offset after calibration (whole) | ≤ 1.5 mV | 0.235 mV | 0.262 mV | 0.187 mV | same | met |
-| offset after, fixed-seed mismatch, 8 samples at tt (whole) | ≤ 1.5 mV | 0.125, 0.102, 0.292, 0.421, 0.123, 0.158, 0.035, 0.285 mV | | | same | met |
-| offset before calibration (stretch, printed) | ≤ 40 mV | 0.74 to 10.44 mV over the samples; 0.048 mV nominal | 0.038 mV | 0.041 mV | same | met |
+| offset after calibration (whole) | ≤ 1.5 mV | 0.037 mV | 0.182 mV | 0.042 mV | same | met |
+| offset after, fixed-seed mismatch, 8 samples at tt (whole) | ≤ 1.5 mV | 0.057, 0.100, 0.284, 0.391, 0.213, 0.070, 0.025, 0.259 mV | | | same | met |
+| offset before calibration (stretch, printed) | ≤ 40 mV | 0.71 to 10.42 mV over the samples; 0.043 mV nominal | 0.035 mV | 0.044 mV | same | met |
 | calibration time (whole) | ≤ 480 cycles | 423 | 423 | 423 | same | met |
-| supply current, both rails (whole, tt) | ≤ 2.6 mA | 0.908 mA calibrating, 0.880 mA running; logic 26.6 µA beside it (flow's power report) | | | same; logic: flow | met |
-| function: gain at 100 kHz after calibration (whole) | ±0.3 dB | −0.021 dB | −0.019 dB | −0.027 dB | same | met |
+| supply current, both rails (whole, tt) | ≤ 2.6 mA | 0.907 mA calibrating, 0.879 mA running; logic 26.6 µA beside it (flow's power report) | | | same; logic: flow | met |
+| function: gain at 100 kHz after calibration (whole) | ±0.3 dB | −0.021 dB | −0.017 dB | −0.028 dB | same | met |
 | noise DC–1 MHz, estimate (noise, tt), flicker from 10 Hz | ≤ 300 µVrms | 188.4 µVrms (kT/C 106.8, OTA3 92.6, OTA1+2 116.8, DAC 43.4) | | | schematic | met |
 | DM phase margin, lowest of 3 OTAs, the DAC servo and the bandgap (loop) | ≥ 60° | 71.9° (servo) | 75.3° (servo) | 68.3° (servo) | schematic, INTEG1 extracted | met |
 | CM phase margin, lowest of 3 CMFB loops (loop) | ≥ 45° | 98.0° | 95.4° | 98.9° | same | met |
@@ -68,24 +68,29 @@ merged, scripts/merge_fingers.py); "model" is the real-number model. The datashe
 | INTEG1's transfer coefficient less 5/16 (gailad_integ1.toml) | ±1 % | −0.014 % | +0.016 % | −0.183 % | extracted | met; DRC 0, LVS match, 63,561 µm² |
 
 Other figures of run R: the whole bench's trim span is 42.9, 42.2 and 43.8 mV at tt, ss_cold and
-ff_hot, 2.3, 3.0 and 1.2 % below the trim bench's (DR-13 asks for 5 %); the CAL, CONN and SWAP
+ff_hot, 2.3, 3.0 and 1.3 % below the trim bench's (DR-13 asks for 5 %); the CAL, CONN and SWAP
 switch gates reach VDDH and 0 at every corner. Planted faults, all caught in run R: the bandgap's
 start-up tied wrong (startup row), an OTA cascode's gate crossed (the model bench's OTA gain row),
 the second search's decision left uninverted (logic bench), and a C1 unit's top plate left open
 in the drawn INTEG1 (LVS). The DR-3 calibration sweep on the model (`make sweep`, outside CI,
 seed 2026): 1,000 of 1,000 parts within 1.5 mV, worst 0.728 mV (notes/model.md).
 
-Integration settings: a tt run of the whole bench with reltol halved (1e-3, the same decks,
-outside CI) ends on code 64 with 0.037 mV against 63 and 0.235 mV at 2e-3: 0.20 mV apart, not the
-0.05 mV asked. The null at tt lies 0.06 LSB from a code edge, so the searches' last decision moves
-with the solver's error and the result by half an LSB, inside the offset budget's quantisation
-(notes/run_time.md).
+Integration settings: the whole bench runs at reltol 1e-3 (the other benches at 2e-3). Its tt
+deck from run R with reltol halved again (5e-4, outside CI, 2026-12-25) ends on the same code (64);
+offset_after -0.0375 mV against -0.0369 mV in run R, 0.0006 mV apart (0.05 mV asked: met). At 2e-3 the tt
+run had ended half an LSB away (code 63, 0.235 mV), since the null at tt lies 0.06 LSB from a code
+edge (notes/run_time.md).
 
-Bench minutes of run R (one thread a run, eleven whole runs sharing 8 cores): whole up to 24.1
-min, 195.2 core-minutes for 11 runs; ac 14.0, loop 7.5, model 6.6, trim 2.8, flow 1.5, startup
-0.5, integ1 0.9 core-minutes; `make check` 28 minutes in all. The plan's 6-minute whole bench and
-150 core-minutes are not met (pending `whole_bench_minutes`): the tt run takes 382,958
-iterations, about 7 minutes on an idle thread by its counts.
+Bench minutes of run R (one thread a run, at most 8 at once; read from the runs' own files by
+scripts/bench_minutes.py as fixed after run R, which had counted the whole bench from the start of
+CI through a linked file): whole up to 13.0 min, 137.8 core-minutes for 11 runs; ac 12.2, loop 7.6,
+model 6.5, trim 2.7, flow 1.5, startup 0.5, integ1 0.9 core-minutes; `.ci/run` 29 minutes in all.
+The same commit on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone, 2026-12-25): both
+configurations `SIGNOFF PASS`, 87 minutes in all, inside CI's 120; whole up to 12.3 min, 128.8
+core-minutes, all benches 159.5 core-minutes. Alone on an idle machine a tt whole run took 9 min
+19 s at reltol 2e-3 (382,958 iterations); at the bench's 1e-3 it takes 447,624 iterations, 11 min 54 s
+beside three other runs. The plan's 6-minute whole bench and 150 core-minutes are not met (pending
+`whole_bench_minutes`; attempts in notes/run_time.md).
 
 Plots (scripts/plots.py from run R; `make layout-png`):
 ![response](docs/img/response.png) ![SFDR on the model](docs/img/sfdr.png)

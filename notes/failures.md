@@ -344,3 +344,10 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   0.5 ns dac-bridge edges, and the logic's outputs 2 ns after the edge (d_cosim `delay=2n`); each
   ran through. Fix: `delay=2n` (benches/cal_logic.inc), which keeps the code's change out of the
   comparator's regeneration rather than damping the integration.
+- **The bench minutes counted the whole bench from the start of CI.** scripts/bench_minutes.py took
+  a run's time from the first file written in its folder to the last, following symbolic links; the
+  whole bench's folder links the logic's compiled image, built when the CI run began, so each whole
+  run counted from then (CI run of 62c38d4 on 8 cores: "longest 25.5 min, 193.3 core-minutes";
+  on 2 cores "75.0 min, 498.0"; the figures of earlier CI runs were read the same way). From the
+  runs' own files the same runs took at most 13.0 min and 137.8 core-minutes on 8 cores, 12.3 and
+  128.8 on 2. Fix: links are left out (a test with a link to an older file).

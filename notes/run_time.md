@@ -197,6 +197,45 @@ Conclusion: no simulator option, step limit or source shape tried here comes nea
 10 us before reset release and the logic's 423 cycles of calibration set. The row stays pending
 (`whole_bench_minutes`) with the idle figure above.
 
+## The CI runs of 007f437 and 62c38d4 (reltol 1e-3, 71.5 us)
+
+`bash .ci/run` on a clean clone of 007f437 (2026-12-25, 8 cores): ten whole runs went through and
+mismatch sample 3 stopped at 23.10 us, 0.8 ns after a CLK edge ('timestep too small', cause
+unrecorded): the trim code changed in the DAC while the StrongARM regenerated (notes/failures.md).
+Each of `xmu=0.45`, 0.5 ns dac-bridge edges, and the logic's outputs 2 ns after the clock
+(d_cosim `delay=2n`) ran that sample to 26 us (164,150, 161,263 and 160,800 iterations); the last
+was kept.
+
+`bash .ci/run` on a clean clone of 62c38d4 (2026-12-25, 8 cores): both configurations SIGNOFF PASS,
+29 minutes in all; all eleven whole runs completed.
+
+| run | iterations | final code | offset after (mV) |
+|---|---|---|---|
+| tt | 447,624 | 64 | -0.037 |
+| ss_cold | 480,271 | 63 | +0.182 |
+| ff_hot | 465,259 | 64 | -0.042 |
+| samples 1 to 8 | 445,819 to 465,221 | 65, 66, 72, 49, 51, 65, 62, 63 | +0.057, -0.100, -0.284, -0.391, -0.213, +0.070, -0.025, -0.259 |
+
+Bench minutes printed by that run (wall time, at most eight runs at once): whole up to 25.5 min,
+193.3 core-minutes for 11 runs; ac 12.2, loop 7.6, model 6.5, trim 2.7, flow 1.5, startup 0.5,
+integ1 0.9. The whole bench's figures were wrong: scripts/bench_minutes.py followed the run
+folder's link to the logic's image, built when CI began (notes/failures.md). Read again from the
+runs' own files (the fixed script on the same folders): whole up to 13.0 min, 137.8 core-minutes;
+the other benches as printed.
+
+Outside CI, the tt deck of that run (2026-12-25): at its own reltol 1e-3 beside three other runs,
+447,624 iterations, 123,838 timepoints, 11 min 54 s (704.5 s of user time), code 64 and
+-0.0369 mV, as in CI; with reltol halved (5e-4), 645,606 iterations, 176,120 timepoints, code 64
+and -0.0375 mV: 0.0006 mV apart, within the 0.05 mV asked.
+
+The same commit on 2 cores: `taskset -c 0,1 bash .ci/run` on a clean clone with an empty HOME
+(2026-12-25; up to two other runs on other cores during its first 22 minutes): both configurations
+SIGNOFF PASS, 87 minutes in all (signoff run of gailad.toml 85 min 38 s). Read with the fixed
+script: whole up to 12.3 min a run, 128.8 core-minutes for 11 runs; ac 11.9, loop 6.6, model 6.1,
+trim 2.6, flow 2.1, startup 0.5, integ1 0.9; all benches 159.5 core-minutes, against the plan's 150
+(which also holds the faults and the drawn INTEG1's checks). A 2-core CI machine lands this CI in
+about 90 minutes, inside its 120.
+
 ## Full whole-bench runs
 
 | run | integration | iterations | timepoints | wall |
