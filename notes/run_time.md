@@ -4,6 +4,12 @@ Counts are ngspice's own (`rusage`: transient iterations and timepoints), one th
 ngspice 45, schematic netlists as `signoff sim` writes them. Seconds are given only beside counts;
 they move with what else the machine runs.
 
+CI bench minutes quoted here for runs before 0dd5e28 (the CI runs of b16dae6, 547fa8b, 788165a,
+3949a25 and 62c38d4's first reading) were read by scripts/bench_minutes.py while it followed the
+whole bench's link to the logic's image, built when CI began: each whole run was counted from the
+start of CI, so those whole-bench minutes are too high (notes/failures.md). Counts of iterations and
+timepoints are not affected.
+
 ## Why the logic doubled the work (found)
 
 The first circuit's note blamed "the XSPICE event machinery". Measured on a small deck (four kit
