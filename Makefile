@@ -1,4 +1,5 @@
-# gailad: build, benches and checks. `make` runs the main job (the whole bench at typical);
+# gailad: build, benches and checks. `make` runs the main job (the nominal whole run at typical, no
+# mismatch samples);
 # `make check` installs what it uses, runs the tests and `signoff run` on each configuration.
 
 SHELL := /bin/bash
@@ -12,8 +13,9 @@ RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
 all: whole
 
+# the nominal tt whole run alone: --samples 0 leaves out the 8 mismatch samples that `signoff run` adds
 whole: rtl extract
-	signoff sim signoff/gailad.toml whole --corner tt
+	signoff sim signoff/gailad.toml whole --corner tt --samples 0
 
 rtl: $(VVP)
 

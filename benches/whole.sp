@@ -4,21 +4,21 @@ gailad whole bench: supplies from 0, reset, start-up calibration with the logic,
 * deck and prints offset_before_mv, offset_after_mv, cal_cycles, gain_100k_err_db, idd_ma,
 * trim_lsb_mv, trim_span_mv and the CAL, CONN and SWAP gate levels.
 * Start condition (datasheet): both supplies in range, then PHI1, PHI2 and CLK run for at least
-* 10 us before RST_N rises. This bench uses exactly that minimum: supplies ramp 0..1 us, clocks
-* start at 1 us, RST_N rises at 11.025 us (mid-way between CLK edges). Input held at VDD/2 (zero differential) until t_tone.
+* 5 us before RST_N rises. This bench uses exactly that minimum: supplies ramp 0..1 us, clocks
+* start at 1 us, RST_N rises at 6.025 us (mid-way between CLK edges). Input held at VDD/2 (zero differential) until t_tone.
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include cells/gailad.sp
 .include benches/cal_logic.inc
 
-.param t_clk=1u t_rst=11.025u
-* The calibration always takes 423 cycles, so DONE rises at 53.3 us; offset_after is the mean of OUT
-* over the 3 us after DONE, and the tone starts just after that window (56.5 us). It is measured over
+.param t_clk=1u t_rst=6.025u
+* The calibration always takes 423 cycles, so DONE rises at 48.3 us; offset_after is the mean of OUT
+* over the 3 us after DONE, and the tone starts just after that window (51.5 us). It is measured over
 * one period once the filter's start transient has decayed: the slowest pole pair (zeta 0.5 at
-* 500 kHz) falls by e^-7.9 in 5 us, under 0.01 dB of gain error (DFT of 61.5 to 71.5 us).
+* 500 kHz) falls by e^-7.9 in 5 us, under 0.01 dB of gain error (DFT of 56.5 to 66.5 us).
 .param t_offset_win=3u
-.param t_tone=56.5u f_tone=100k a_tone=0.15 t_tone_m0=61.5u t_tone_m1=71.5u
-.param t_stop=71.5u
+.param t_tone=51.5u f_tone=100k a_tone=0.15 t_tone_m0=56.5u t_tone_m1=66.5u
+.param t_stop=66.5u
 
 vvdd vdd 0 pwl(0 0 1u {vdd})
 vvddh vddh 0 pwl(0 0 1u {vddh})
@@ -107,6 +107,6 @@ let connh = v(xdut.connh)
 let swaph = v(xdut.swaph)
 let qdd = v(qdd)
 wrdata whole.data phi2 outd ind clk rst_n done err t0 t1 t2 t3 t4 t5 t6 calh connh swaph qdd
-echo "simulated: whole circuit (analog blocks as transistors, logic in d_cosim), supplies from 0, 71.5 us"
+echo "simulated: whole circuit (analog blocks as transistors, logic in d_cosim), supplies from 0, 66.5 us"
 .endc
 .end
