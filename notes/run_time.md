@@ -279,3 +279,22 @@ shifters' 30), and a comparator enabled only for the strobes whose decisions are
 
 Accuracy: one tt run with reltol halved (1e-3) against the CI's 2e-3, same commit: see README
 (offset_after within 0.05 mV is the check).
+
+## Revision 3: clocks 5 us before RST_N (2026-12-25)
+
+The datasheet's start-up time (clocks running before RST_N rises) was 10 us, and the whole bench
+used exactly that. The startup bench shows the bias and bandgap settled to 2 % at most 2.80 us
+after a 1 us or 1 ms supply ramp (ss_cold, CI run of 62c38d4), and the logic's first wait W0 (40
+cycles, 4 us) runs before its first decision. The minimum is now 5 us: RST_N at 6.025 us, DONE at
+48.3 us, the tone from 51.5 us, 66.5 us in all (was 71.5 us).
+
+`signoff sim signoff/gailad.toml whole --corner tt,ss_cold --samples 0` on commit e4cff4c,
+2026-12-25, beside 3 to 5 other runs:
+
+| corner | iterations | timepoints | final code | offset after | before (71.5 us deck, CI run of 62c38d4) |
+|---|---|---|---|---|---|
+| tt | 417,600 | 115,369 | 64 | 0.0368 mV | 447,624 iterations, code 64, 0.0369 mV |
+| ss_cold | 448,158 | 116,815 | 63 | 0.180 mV | code 63, 0.182 mV |
+
+6.7 % fewer iterations at tt; gains, supply and cycles as before to the digits printed
+(function -0.021 and -0.019 dB, 423 cycles, 0.906 mA).
