@@ -294,7 +294,7 @@ cycles, 4 us) runs before its first decision. The minimum is now 5 us: RST_N at 
 | corner | iterations | timepoints | final code | offset after | before (71.5 us deck, CI run of 62c38d4) |
 |---|---|---|---|---|---|
 | tt | 417,600 | 115,369 | 64 | 0.0368 mV | 447,624 iterations, code 64, 0.0369 mV |
-| ss_cold | 448,158 | 116,815 | 63 | 0.180 mV | code 63, 0.182 mV |
+| ss_cold | 448,158 | 116,815 | 63 | 0.180 mV | 0.182 mV |
 
 6.7 % fewer iterations at tt; gains, supply and cycles as before to the digits printed
 (function -0.021 and -0.019 dB, 423 cycles, 0.906 mA).
