@@ -113,12 +113,13 @@ low supplies): notes/crossings.md.
 ## 5. Timing
 
 **Clocks before reset.** After both supplies are in range, PHI1, PHI2 and CLK must run for at
-least 10 µs before RST_N rises: the switched-capacitor CMFB, the DAC's switched-capacitor reference
-and the integrators need the clocks to settle, and the bias and bandgap need up to 10 µs from their
-supply ramp (section 6, start-up row). RST_N may rise at any time after that; it is synchronised
-inside. While RST_N is low the logic holds CAL = 1 and the trim code at 64, so the filter settles
-in its calibration state. The whole bench uses exactly this minimum (supplies ramp over 1 µs,
-clocks from 1 µs, RST_N at 11.025 µs).
+least 5 µs before RST_N rises: the switched-capacitor CMFB, the DAC's switched-capacitor reference
+and the integrators need the clocks to settle, and the bias and bandgap settle within 2.80 µs of
+their supply ramp at the slowest corner (section 6, start-up row, which holds them to 10 µs). RST_N
+may rise at any time after that; it is synchronised inside. While RST_N is low the logic holds
+CAL = 1 and the trim code at 64, so the filter settles in its calibration state, and the first
+decision comes 40 cycles after RST_N rises. The whole bench uses exactly this minimum (supplies
+ramp over 1 µs, clocks from 1 µs, RST_N at 6.025 µs).
 
 **Calibration.** From RST_N rising: CAL = 1 (both input branches on VOCM), CONN = 1, code 64, then
 two 7-bit searches, MSB first (waits W0 = 40, then 36, 27, 26, 24, 16 and 14 cycles a bit, each bit
