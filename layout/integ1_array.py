@@ -64,10 +64,10 @@ DDDDDDDDDDD
 
 UNIT = 7.5            # cap_cmim w = l (cells/gen_arrays.py's UNIT, checked below)
 PX = 9.3              # x pitch: MIM space 1.8 (TopMetal1 1.74 apart, Metal5 plates 0.6)
-PY = 11.0             # y pitch: the gap below a row holds its top-plate line (Metal5 0.62 at 0.24 from
-                      # the plate) and the tabs down to it; the next row's TopMetal1 stays 1.64 below a tab
+PY = 11.1             # y pitch: the gap below a row holds its top-plate line (Metal5 0.62, 0.34 from the
+                      # plate) and the tabs down to it; the next row's TopMetal1 stays 1.64 below a tab
 PLATE = 0.6           # Metal5 beyond the MIM (the PCell's)
-LINE_DY = 1.15        # top-plate line's centre below its row's MIM
+LINE_DY = 1.25        # top-plate line's centre below its row's MIM (0.1 over the wide-metal space)
 LINE_W = 0.62         # TopVia1 0.42 + 2 x 0.1
 TAB_W = 1.64          # TopMetal1 least width; 0.42 around the TopVia1
 TV1 = 0.42
@@ -85,8 +85,8 @@ BTRACK = {"I": 1.25, "F": 3.0, "V": 4.75, "C": 6.5}
 
 # trunks: (net, half of the units it serves) -> x. Centre column (under dummies), inside out; the
 # N side's at the mirror of the P side's.
-TRUNK_X = {("SUMP", -1): -1.35, ("SUMN", -1): -1.85, ("TPP", -1): -2.35, ("TPN", -1): -2.85,
-           ("OUTP", -1): -3.35, ("OUTN", -1): -3.85}
+TRUNK_X = {("SUMP", -1): -1.45, ("SUMN", -1): -1.95, ("TPP", -1): -2.45, ("TPN", -1): -2.95,
+           ("OUTP", -1): -3.45, ("OUTN", -1): -3.95}
 EDGE_X = {("BIP", -1): -43.0, ("BFP", -1): -43.7, ("BVP", -1): -44.4,
           ("BIN", -1): -45.1, ("BFN", -1): -45.8, ("BVN", -1): -46.5}
 
