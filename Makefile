@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl layout extract layout-png margins deps test check signoff datasheet blocks crossings sweep clean
+.PHONY: all whole rtl layout ota-layout extract layout-png margins deps test check signoff datasheet blocks crossings sweep clean
 
 all: whole
 
@@ -23,8 +23,17 @@ $(VVP): $(RTL)
 
 # the drawn INTEG1 (klayout.db script; the GDS is built, never committed)
 PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(BUILD)/gds/gailad_integ1.gds
-layout: $(GDS)
+OTA_GDS := $(BUILD)/gds/gailad_ota.gds
+layout: $(GDS) $(OTA_GDS)
+
+# the drawn OTA, a leaf cell (layout/gailad_ota.py on layout/kit.py; configuration signoff/gailad_ota.toml)
+ota-layout: $(OTA_GDS)
+
+$(OTA_GDS): layout/gailad_ota.py layout/kit.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/gailad_ota.py $@
 
 $(GDS): layout/gailad_integ1.py cells/gailad_integ1.sp cells/gailad_ota.sp cells/gen_arrays.py
 	@mkdir -p $(dir $@)

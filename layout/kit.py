@@ -5,8 +5,9 @@
     k.box("Metal2", x1, y1, x2, y2)             # a rectangle on a layer named in LAYERS
     c = k.pcell("nmos", w="8u", l="0.5u", ng="2")   # a SG13_dev PCell variant, made once a Kit
     k.place(c, x, y, mirror=False)              # an instance, origin at (x, y); mirror: flipped in x
-    k.via(x, y, 1, 3, w=0, h=0)                 # cuts and pads from Metal1 up to Metal3 centred at (x, y):
-                                                # one cut, or as many as fit in w x h; 6 is TopMetal1
+    k.via(x, y, 1, 3, w=0, h=0)                 # cuts and pads from Metal1 up to Metal3 centred at (x, y),
+                                                # joining wires there: one cut, or as many as fit in w x h;
+                                                # 6 is TopMetal1
     k.label("VDD", x1, y1, x2, y2, "Metal2")    # a port: pin shape and text on that metal
     k.ring("ptap1", x1, y1, x2, y2, width=1.0)  # a tie ring inside that box: substrate (ptap1) or
                                                 # NWell (ntap1, with its well; 1 um wide for NBL.a)
@@ -55,9 +56,10 @@ class Kit:
         self.cell.insert(db.DCellInstArray(made.cell_index(), t))
 
     def via(self, x, y, bottom, top, w=0.0, h=0.0):
-        """Cuts from METALS[bottom] to METALS[top] in a w x h area centred at (x, y) (at least one),
-        each metal with a pad over them: 0.05 um beyond the cuts (at least 0.38 um square), Metal5
-        0.1 um beyond TopVia1 and TopMetal1 0.42 um beyond it (at least 1.64 um square)."""
+        """Cuts from METALS[bottom] to METALS[top] in a w x h area centred at (x, y) (at least one cut),
+        with pads that enclose them by 0.05 um (Metal5 0.1 um under TopVia1, TopMetal1 0.42 um and
+        1.64 um wide at least); the metals between also at least 0.38 um square (least area). The
+        bottom and top pads are no larger: the stack joins wires drawn there."""
         for n in range(bottom, top):
             size, space = (TOP_CUT, TOP_SPACE) if n == 5 else (CUT, CUT_SPACE)
             margin = TOP_ENCLOSE if n == 5 else ENCLOSE
@@ -68,7 +70,8 @@ class Kit:
                 for j in range(ny):
                     cx, cy = x - ax / 2 + i * (size + space), y - ay / 2 + j * (size + space)
                     self.box(CUTS[n], cx, cy, cx + size, cy + size)
-            for m, extra, least in ((n, margin, PAD), (n + 1, 0.42 if n == 5 else ENCLOSE, 1.64 if n == 5 else PAD)):
+            for m, extra in ((n, margin), (n + 1, 0.42 if n == 5 else ENCLOSE)):
+                least = 1.64 if m == 6 else PAD if bottom < m < top else 0.0
                 px, py = max(ax / 2 + extra, least / 2, w / 2), max(ay / 2 + extra, least / 2, h / 2)
                 self.box(METALS[m], x - px, y - py, x + px, y + py)
 
