@@ -21,11 +21,15 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s gailad_cal_cosim $(RTL)
 
-# the drawn INTEG1 (klayout.db script; the GDS is built, never committed)
+# the drawn INTEG1 (klayout.db scripts; the GDS is built, never committed): the top places the OTA
+# cell, the switch row and the capacitor array, then prints its own check and exits 1 on a budget
+# missed; the GDS is kept only when the check passes (a failed one is left as gailad_integ1.failed.gds)
 PYTHON_EXE ?= /opt/eda/bin/python3
 KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(BUILD)/gds/gailad_integ1.gds
 OTA_GDS := $(BUILD)/gds/gailad_ota.gds
+INTEG1_LAYOUT := layout/gailad_integ1.py layout/integ1_array.py layout/integ1_switches.py layout/integ1_check.py \
+                 layout/gailad_ota.py layout/kit.py cells/gen_arrays.py
 layout: $(GDS) $(OTA_GDS)
 
 # the drawn OTA, a leaf cell (layout/gailad_ota.py on layout/kit.py; configuration signoff/gailad_ota.toml)
@@ -35,9 +39,11 @@ $(OTA_GDS): layout/gailad_ota.py layout/kit.py
 	@mkdir -p $(dir $@)
 	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/gailad_ota.py $@
 
-$(GDS): layout/gailad_integ1.py cells/gailad_integ1.sp cells/gailad_ota.sp cells/gen_arrays.py
+$(GDS): $(INTEG1_LAYOUT)
 	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/gailad_integ1.py $@
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/gailad_integ1.py $(@:.gds=.new.gds) \
+	  || { mv -f $(@:.gds=.new.gds) $(@:.gds=.failed.gds) 2>/dev/null; exit 1; }
+	mv -f $(@:.gds=.new.gds) $@
 
 # the netlist that the filter's benches simulate for the drawn INTEG1: Magic's extraction of the
 # GDS (signoff extract) with each device's gate fingers merged (scripts/merge_fingers.py)
