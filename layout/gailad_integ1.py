@@ -19,7 +19,8 @@ rail down each side of the block (VSS Metal2, VDD Metal3, 2.4 um), joined by a b
 where each is labelled, so both ends of the OTA's rails are fed alike; VSS also takes the switch
 row's tie, the band's and channel's shield lines and the array's dummy frame.
 Channel tracks, top to bottom: VSS; the summing nodes and top plates; VSS; the outputs and VCMI;
-VSS; the bottom plates; VSS; the input switches' nets. Couplings from a bottom plate or an output
+VSS; the bottom plates; VSS; the input switches' nets; in each group the P net and its N twin
+have like neighbours. Couplings from a bottom plate or an output
 into a summing node or top plate add to a capacitor's value; the VSS tracks stand between those
 groups.
 
@@ -49,7 +50,9 @@ JOG = 0.8                      # their y above that edge
 SUM_X = 5.6                    # the summing nodes' descents (the shorting switches on the axis)
 TRACK_PITCH, TRACK_W = 0.8, 0.3
 # channel tracks, top to bottom; "A|B" is a P net at the left and its twin at the right on one track
-TRACKS = ["VSS", "SUMP", "SUMN", "TPP", "TPN", "VSS", "OUTP", "OUTN", "VCMI", "VSS",
+# (each P net's neighbours are its N twin's, mirrored: SUMP and SUMN each beside a shield and its
+# own top plate, OUTP and OUTN each beside a shield and VCMI)
+TRACKS = ["VSS", "SUMP", "TPP", "TPN", "SUMN", "VSS", "OUTP", "VCMI", "OUTN", "VSS",
           "BIP", "BFP", "BVP", "BVN", "BFN", "BIN", "VSS", "XIP|XIN", "INP|INN", "V2N|V2P", "VOCM", "VSS"]
 CHANNEL_GAP = 1.0              # between the channel's top and the array
 RAIL_W = 2.4
