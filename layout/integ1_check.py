@@ -7,9 +7,11 @@ checks the arithmetic on known answers.
 - Wiring of a net: each metal layer's merged shapes of that net, area A (um2) and perimeter P (um),
   give A * area + P * perimeter with the kit's coefficients to substrate, typical section of
   $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech ('defaultareacap' and
-  'defaultperimeter', aF/um2 and aF/um). Couplings to other nets' metal (overlap, sidewall) are not
-  in it: it is the part of the wiring that the drawing alone decides, and a lower bound on what
-  Magic extracts. Via cuts are left out, their pads are in.
+  'defaultperimeter', aF/um2 and aF/um): every wire as if it stood alone over the substrate. Magic
+  also counts overlaps and sidewalls to other nets, but takes a wire's fringe to its neighbours
+  and to the plates above it instead of the substrate; on this layout its total for a net's share
+  drawn here came out lower than this estimate (notes/layout.md). The OTA cell's own wiring of a net
+  is not in it. Via cuts are left out, their pads are in.
 - Centroid of a group of units: the mean of the units' MIM centres less the array's centre (um).
 - Budgets: area <= AREA_MAX_UM2; each summing node's wiring <= SUM_MAX_FF; P and N of the summing
   nodes and of the outputs within PN_MAX_PCT of the larger; every supply rail at least RAIL_MIN_UM
