@@ -54,9 +54,11 @@ $(MERGED): $(GDS) scripts/merge_fingers.py
 	signoff extract signoff/gailad_integ1.toml gailad_integ1
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/gailad_integ1.spice $@
 
-# docs/img/integ1_layout.png from the GDS
-layout-png: $(GDS)
+# docs/img/integ1_layout.png from the GDS, and the OTA cell that it places at a larger scale
+# (docs/img/integ1_ota.png, shown beside it in notes/layout.md)
+layout-png: $(GDS) $(OTA_GDS)
 	klayout -zz -rd gds=$(GDS) -rd png=docs/img/integ1_layout.png -rd width=360 -r scripts/layout_png.py
+	klayout -zz -rd gds=$(OTA_GDS) -rd png=docs/img/integ1_ota.png -rd width=360 -r scripts/layout_png.py
 
 # LU.b and wide-metal spacing margins of the drawn INTEG1 (exits 1 on a negative margin)
 margins: $(GDS)
