@@ -316,6 +316,29 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   last in each channel, away from the outputs' group: 2.42/2.46 fF, AP/AN 2.46/2.40, BP/BN 0.60/0.63 fF, phases at most 0.073 fF. The
   loop bench then prints its margins with OTA1 within 8 mV of VOCM at tt and ff_hot
   (notes/layout.md).
+- **Revision 3, the hand-placed INTEG1 (layout/gailad_integ1.py, integ1_array.py,
+  integ1_switches.py): a first array map had no solution.** With every row's P units on one side
+  of the axis (so that a row's P and N lines share one track as mirror images) and the three
+  branches filling three rows of an 11-column grid, the branches' x sums could not all be zero:
+  each such row's |x| sum, 1+2+3+4+5, is odd. Fix: a 9 x 9 inner grid, C1 in the odd rows, the
+  branches one unit each in the even rows, and each even row's spare cell a dummy (notes/layout.md).
+- **M3.b at the channel's upper edge** (first `signoff run ... --only drc,lvs`, 24 markers): the
+  array's trunks changed from Metal3 to Metal2 0.4 um above the top VSS track, their Metal3 ending
+  0.105 um from it. Fix: the change 0.6 um above that track.
+- **Metal5 margin 0.000 um** (`make margins`): the top-plate lines in the gaps stood exactly the
+  wide-metal space (0.24 um) from the plates. Fix: lines 0.1 um further down, y pitch 11.0 to
+  11.1 um.
+- **LVS: the OTA's summing-node, output and VOCM pins on nets of their own** (both summing nodes,
+  both outputs and VOCM lacked the OTA's devices). The descents to the OTA had a Via2 at their
+  lower end but none where they leave their channel track; the array and switch row alone had
+  passed LVS against gailad_integ1_net because nothing there uses a descent. Found by tracing the
+  INN pin's net in signoff's flattened GDS with klayout's LayoutToNetlist (it stopped at the track).
+  Fix: a Via2 at each descent's track.
+- **Extracted TPP 3.7 % below TPN, SUMP 2.8 % above SUMN** (first full `signoff run`): the
+  channel held SUMP, SUMN, TPP, TPN in that order, so each P net had other neighbours than its N
+  twin. Fix: SUMP, TPP, TPN, SUMN (and OUTP, VCMI, OUTN): TPP/TPN 0.1 %, SUMP/SUMN 1.9 % apart,
+  most of what is left being the OTA cell's own INN and INP wiring (3.5 % apart in its own
+  extraction).
 - **Whole bench: a looser truncation-error tolerance moved the calibration by 3 LSB** (full runs
   of 2026-12-24 at tt with the drawn INTEG1's fingers merged, gear, `xtrtol=20` for 40 % fewer
   iterations): the searches ended on code 61 and OUT sat 1.52 mV off after calibration (limit

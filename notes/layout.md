@@ -1,100 +1,156 @@
 # The drawn INTEG1
 
-`layout/gailad_integ1.py` (klayout.db, the kit's PCells) draws gailad_integ1: its OTA, its HV
-switches and its capacitor arrays; `make layout` writes build/gds/gailad_integ1.gds (not
-committed), `make layout-png` the picture below, `make margins` the two rule margins.
-Every size comes from the netlists (cells/gailad_integ1.sp, cells/gailad_ota.sp, and the unit of
-cells/gen_arrays.py). Configuration: signoff/gailad_integ1.toml (kind analog), which includes the
-locked signoff/gailad_integ1.limits.toml.
+INTEG1 is drawn as a hierarchy of hand-placed cells on one symmetry axis (architecture.md,
+Layout; design review R3-3 to R3-5), each a short klayout.db script:
 
-![INTEG1 layout](../docs/img/integ1_layout.png)
+| cell | script | what |
+|---|---|---|
+| gailad_integ1 | layout/gailad_integ1.py | places the three cells below and joins them with explicit straps; labels the ports; prints its own check |
+| gailad_ota | layout/gailad_ota.py | the OTA, a leaf drawn on its own (its configuration signoff/gailad_ota.toml) |
+| gailad_integ1_switches | layout/integ1_switches.py | the 17 HV switches, their phase lines, the row's substrate tie |
+| gailad_integ1_array | layout/integ1_array.py | the 62 capacitor units and 59 dummies from a literal map |
 
-Floorplan, top to bottom: the capacitor array (10 x 10 units: 62 units of C1 and the three branch
-capacitors common-centroid per side, P and N interleaved, the two spare inner cells and a ring of
-dummy units on VSS), the OTA's eight CMFB units, the 25 HV switches, the OTA's NMOS, its PMOS in
-one NWell. Each row has a channel of Metal3 tracks below it and the tracks join on Metal2 trunks,
-the P side's at the left and the N side's at the right (see notes/failures.md, Layout, for why the
-wiring is mirrored and shielded).
+layout/kit.py places the kit's PCells, via stacks and labels; nothing reads a netlist or decides a
+route, and LVS is what shows that the drawing is cells/gailad_integ1.sp. `make layout` writes
+build/gds/gailad_integ1.gds (kept only when the check below passes), `make layout-png` the two
+pictures, `make margins` the rule margins, `make extract` the extraction that every bench of the
+filter simulates (fingers merged, scripts/merge_fingers.py). Configuration:
+signoff/gailad_integ1.toml (kind analog, the locked signoff/gailad_integ1.limits.toml included).
+
+| INTEG1 | the OTA cell it places |
+|---|---|
+| ![INTEG1 layout](../docs/img/integ1_layout.png) | ![OTA cell](../docs/img/integ1_ota.png) |
+
+## Floorplan
+
+112.8 x 246.9 um = 27,850 um2 (budget 35,000), bottom to top:
+- the VDD and VSS buses under the OTA (2.4 um, Metal3 and Metal2), labelled at the middle, and a
+  VDD and a VSS rail up each side: both ends of the OTA's rails are fed alike;
+- the OTA, 100 x 84 um, its pins on its upper edge;
+- the switch row's band of phase lines (Metal4: P1, P2 lowest, then P1D, P2D, CALH, CALBH, a VSS
+  line at each edge), the row's substrate tie, the 17 switches (P side at the left, each N twin at
+  its mirror image and drawn mirrored, the three P-N shorting switches on and beside the axis);
+- a channel of Metal3 tracks in groups with VSS tracks between: summing nodes and top plates
+  (SUMP, TPP, TPN, SUMN), outputs (OUTP, VCMI, OUTN), bottom plates, the input switches' nets;
+  each P net's track has the same kind of neighbours as its N twin's;
+- the array, 101.7 x 119.7 um: 11 x 11 units of 7.5 um at a pitch of 9.3 um in x and 11.1 um in y
+  (one pitch in each direction throughout), a 9 x 9 inner grid inside a ring of dummies.
+
+The summing nodes, outputs and VOCM go down across the row and the band to the OTA's pins
+(Metal2, under a VSS Metal3 plate where they pass the phase lines); P1 and P2 go down from the band.
+
+The array's map and why (layout/integ1_array.py; capitals P, small letters N, D a dummy):
+
+```
+DDDDDDDDDDD      C/c  C1 (16 units a side)
+DvfiDDDIFVD      I/i  Vin branch (5)
+DccccDCCCCD      F/f  V1 feedback branch (5)
+DifvDDDVFID      V/v  V2 branch (5)
+DCCCCDccccD
+DDVFIDifvDD
+DCCCCDccccD
+DDIVFDfviDD
+DccccDCCCCD
+DDFIVDvifDD
+DDDDDDDDDDD
+```
+
+Each N unit is its P twin mirrored about the axis. In every row the P units stand on one side, so
+the row's top-plate line (Metal5, in the gap below the row) and its bottom-plate lines (Metal4,
+under the row's own plates, reached by a Via4 straight down) hold a P net in one half and its N
+twin in the other, as mirror images. The top plates reach their line by a TopMetal1 tab and a
+TopVia1; the lines end on trunks (Metal3) under the centre column of dummies (summing nodes, top
+plates, outputs) or under the ring's columns (the branches' bottom plates), shielded from above by
+the dummies' VSS plates. The kit's fill-exclusion layers (datatype 23 of Activ, GatPoly,
+Metal1-5, TopMetal1, TopMetal2, as the kit's filler macros read them) cover the whole array.
 
 ## Results
 
-Run: `signoff run signoff/gailad_integ1.toml`, 2026-12-24, layout of commit "INTEG1 layout:
-VCTRL's track last in each channel ..." (unit 7.5 um), SIGNOFF PASS in about 35 s.
+Runs of 2026-12-25 on the commit "INTEG1 channel: each P net's track has the neighbours ..."
+(with r3-ota's OTA cell of 88dd701): `make layout` (its check), `signoff run
+signoff/gailad_integ1.toml` (SIGNOFF PASS in 39 s: lock, DRC, LVS, extraction, the row at three
+corners, the planted fault), `make extract`, `make margins`, `python3 scripts/cmfb_coupling.py
+build/signoff/gailad_integ1/netlists/gailad_integ1.spice`, and the ac bench below. The figures of
+the old drawing are those of design review R3-3 and notes of 2026-12-24 (old script, main at
+737ef74), and of an extraction of that script's 63,561 um2 GDS (`signoff extract`, 2026-12-25),
+recounted here as the sum of the extracted capacitors at each net.
 
-| item | result |
-|---|---|
-| DRC (kit's KLayout deck; density and antenna rules not run) | no violation |
-| LVS (Magic, netgen) | 115 devices and 20 ports match |
-| area | 63,561 um2 (152.7 x 416.3 um) |
-| extracted wiring | 1,698 fF in all |
-| integ1_transfer, extracted (limit +-1 %) | tt -0.014 %, ss_cold +0.020 %, ff_hot -0.173 % (met) |
-| integ1_transfer, schematic, same bench (earlier run, see below) | tt -0.013 %, ss_cold -0.087 %, ff_hot +0.160 % |
-| planted fault (a C1 unit's top plate on a net of its own) | caught by LVS |
+| figure | old (placer-router script) | new (hand-placed hierarchy) |
+|---|---|---|
+| area | 63,561 um2 (152.7 x 416.3 um), 85 % wiring | 27,850 um2 (112.8 x 246.9 um) |
+| extracted wiring, all nets | 1,698 fF (notes of 2026-12-24) | 660.2 fF |
+| SUMP / SUMN, extracted | 149.4 / 149.2 fF | 30.96 / 30.39 fF (1.9 % apart) |
+| TPP / TPN, extracted | 132.7 / 134.0 fF | 11.25 / 11.26 fF |
+| OUTP / OUTN, extracted | 191.4 / 196.4 fF (2.5 %) | 55.95 / 56.21 fF (0.5 %) |
+| BIP / BIN, extracted | 87.0 / 92.1 fF (BIN 5.6 % above) | 29.30 / 29.85 fF (1.8 %) |
+| BFP / BFN, BVP / BVN, extracted | 91.1 / 94.7, 90.0 / 93.1 fF | 30.64 / 31.15, 30.16 / 30.30 fF |
+| branch groups' centroids | up to 3 um off C1's in y (odd groups on an even grid, row pitches 28.24 and 30.24 um) | every group of each side on the centre (0.000 um in x and y) |
+| N side | drawn unmirrored | the exact mirror of P |
+| input pair | 91.5 um apart at the ends of a row | cross-quad in the OTA cell, both centroids at (0, 70) um |
+| supply rails | one 0.3 um track a net | 2.4 um: VDD and VSS rails and buses, the OTA's rails |
+| integ1_transfer, extracted (limit +-1 %) | tt -0.014, ss_cold +0.020, ff_hot -0.173 % | tt +0.030, ss_cold -0.021, ff_hot +0.039 % |
+| a1_first (printed, not judged) | 0.3114 to 0.3117 | 0.31192 to 0.31223 |
 
-After the OTA's DC gain fix (NMOS cascodes 80u/0.5u, booster loads at L=1u; notes/failures.md):
-`make layout` and `signoff run signoff/gailad_integ1.toml`, 2026-12-24 16:40 UTC, 27 s: SIGNOFF
-PASS (lock, pex, LVS, DRC, the row, the fault); 115 devices; area 60,616 um2 (147.4 x 411.3 um,
-the same as the GDS of the cell before the fix, 7.5 um unit); integ1_transfer extracted tt
--0.002 %, ss_cold +0.036 %, ff_hot -0.149 % (met). layout/gailad_integ1.py was not changed.
+The script's own check (`make layout`; layout/integ1_check.py, tests/test_integ1_check.py):
 
-The earlier figures (commit "Planted layout fault ...", unit 5.2 um: 51,838 um2, 1,436 fF, row
--0.001 / +0.070 / -0.194 %) predate the OTA's CMFB wiring below.
+```
+centroids (um from the array's centre, from the placed units):
+  C1, Vin, V1 feedback, V2, P side and N side: dx = +0.000, dy = +0.000 each (16, 5, 5, 5 units)
+wiring drawn in this script's cells (fF, to substrate, integ1_check.py's coefficients):
+  SUMP   28.67   SUMN   28.67   apart 0.00 %
+  TPP    27.63   TPN    27.63   apart 0.00 %
+  OUTP   25.71   OUTN   25.71   apart 0.00 %
+  BIP    26.18   BIN    26.18   apart 0.00 %
+  BFP    26.71   BFN    26.71   apart 0.00 %
+  BVP    27.25   BVN    27.25   apart 0.00 %
+rails (um wide): VSS rails and bus (Metal2) 2.40, VDD rails and bus (Metal3) 2.40,
+  OTA's VDD rail (drawn) 2.40, OTA's VSS rail (drawn) 2.40
+area: 112.8 x 246.9 um = 27850 um2
+budgets met: area <= 35000 um2, summing nodes <= 60 fF a side, P and N within 2 %, rails >= 2.0 um
+```
 
-### The OTA's CMFB nodes
+Estimate against extraction. The check counts the wires drawn in INTEG1's own cells, each as if it
+stood alone over the substrate (the kit's Magic coefficients); the OTA cell's wiring is not in it.
+The OTA cell extracted alone (`signoff extract signoff/gailad_ota.toml gailad_ota`, same day)
+gives INN 19.28, INP 18.60, OUTP 31.27, OUTN 31.45 fF. The extraction of INTEG1 less those leaves
+about 11.7 fF (SUMP), 11.8 fF (SUMN), 24.7 fF (OUTP) and 24.8 fF (OUTN) to INTEG1's own wiring,
+against the estimate's 28.67 and 25.71 fF: close for the outputs, whose lines run in the open,
+2.4 times too high for the summing nodes, whose trunks run 0.5 um apart under the dummies' plates,
+where Magic takes their fringe to the neighbours and plates rather than the substrate. The P/N
+difference left in the extraction (SUMP 0.57 fF above SUMN) is mostly the OTA cell's own (INN
+0.68 fF above INP).
 
-`python3 scripts/cmfb_coupling.py build/signoff/gailad_integ1/netlists/gailad_integ1.spice` after
-the run above (fF, wiring couplings of the extraction; limits: a phase at most 0.2 fF into a CMFB
-node; OUTP and OUTN equal into VCTRL, and mirrored into AP/AN and BP/BN, within 5 % or 0.01 fF):
+Planted fault (tests/faults/array_map_dummy_as_vin.patch, the centre dummy of row 4 typed 'I'):
+caught by LVS, "XN/XCIP01 is cap_cmim area=281.25 in the schematic and area=337.5 in the layout".
+The check still passes on it (it prints the P side's Vin group as 6 units, 7.333 um off in y), so
+the drawing is written and LVS is what refuses it.
 
-| node | P1 | P1D | P2 | P2D | OUTP | OUTN |
-|---|---|---|---|---|---|---|
-| VCTRL | 0.000 | 0.000 | 0.073 | 0.002 | 2.417 | 2.460 |
-| AP | 0.009 | 0.000 | 0.009 | 0.001 | 2.457 | 0.065 |
-| AN | 0.009 | 0.000 | 0.009 | 0.001 | 0.061 | 2.404 |
-| BP | 0.009 | 0.000 | 0.009 | 0.001 | 0.602 | 0.062 |
-| BN | 0.009 | 0.000 | 0.009 | 0.001 | 0.062 | 0.633 |
+Margins (`make margins`): LU.b 8.60 um (farthest N+ 11.40 um from a tie, in the OTA cell); Metal1
+wide-line space 0.09 um (in the OTA cell); Metal2 0.26 um (VDD's exit from the OTA's rail beside
+the VSS rail); Metal3 2.01 um; Metal5 0.10 um (the top-plate lines beside the plates); no Metal4
+line wider than 0.39 um with a neighbour within 5.24 um; no 10 um class line; no TopMetal2.
 
-Before (the extraction of the loop bench's run that refused its margins): P2 -> VCTRL 5.70 fF,
-P1 -> AP/AN/BN 0.68 fF, P2 -> AP 1.06 fF, OUTP/OUTN -> VCTRL 5.06/2.27 fF. What changed and each
-step's figures: notes/failures.md, Layout. The picture docs/img/integ1_layout.png is still the
-earlier layout's (`make layout-png` redraws it).
-
-The loop bench with this extraction in place of INTEG1's schematic (`signoff sim
-signoff/gailad.toml loop --corner tt,ff_hot --samples 0`, 2026-12-24, same layout, 5.9 min for
-both corners at once): it prints its margins at both corners.
-
-| corner | OTA1 output CM - VOCM (drawn INTEG1) | OTA3 (schematic, same phase) | dm_pm_deg | cm_pm_deg |
-|---|---|---|---|---|
-| tt | -7.19 mV | -7.29 mV | 71.91 | 80.85 |
-| ff_hot | -7.28 mV | -4.75 mV | 68.32 | 88.84 |
-
-Before the fix the same bench refused to print them: OTA1 +41.8 mV (tt) and +54.1 mV (ff_hot)
-above VOCM, against the deck's +-10 mV.
-
-The schematic figures are from `signoff sim signoff/gailad_integ1.toml integ1 --corner C
---schematic`, 2026-12-24 (before the unit of revision 2; not run again), on cells/gailad_integ1.sp
-without its wire loads. a1 from the first step alone (a1_first, printed, not judged) is 0.3114 to
-0.3117 extracted in the run above, against 0.3112 to 0.3117 schematic in that earlier run: it also holds the OTA's finite gain.
-
-The filter with this extraction in place of INTEG1's schematic: signoff/gailad.toml with
-gailad_integ1 added to [library] cells and a [[cell]] entry giving its layout (a scratch copy of
-the configuration, not committed), `signoff sim ... ac --corner tt --samples 0`, 2026-12-24, 3.9
-min: gain_100k_err -0.030 dB, gain_500k_err -0.049 dB, atten_2mhz 34.11 dB (the schematic's in
-the README: -0.013, -0.040, 34.14).
+CMFB couplings (scripts/cmfb_coupling.py on build/signoff/gailad_integ1/netlists/gailad_integ1.spice):
+it fails, P1 -> VCTRL 0.328 fF, P2 -> VCTRL 0.243 fF, P1 -> AP and AN 0.308 fF each (limit 0.2 fF);
+OUTP and OUTN into VCTRL 2.477 fF each, mirrored into AP/AN (1.927) and BP/BN (0.688). The OTA
+cell extracted alone gives the same figures to the third decimal: they are the OTA cell's, and
+INTEG1's straps add nothing measurable.
 
 The bench's operating point converges only through ngspice's transient fallback (signoff's note):
 the integrator has no DC solution with its switches open; the first microsecond, before the step,
 settles the CMFB.
 
-Margins (`make margins`, the GDS of the run above, 2026-12-24): LU.b 8.18 um (the farthest N+ is 11.82 um from a substrate
-tie); Metal1 wide-line space 0.895 um above its 0.22 um; Metal5 0.36 um above 0.24 um (the MIM
-bottom plates, 0.6 um apart); no Metal2-4 line wider than 0.39 um has a neighbour within 5.24 um;
-no 10 um class line; no TopMetal2.
+## The filter on this extraction
 
-With the unit of revision 2 (cap_cmim 7.5 x 7.5 um, written into a scratch copy of gen_arrays.py
-and the OTA's CMFB units; not committed), the same script gave DRC clean, LVS match and the row
-met at the three corners (55,236 um2).
+`signoff sim signoff/gailad.toml ac --corner tt --samples 0` on `make extract`'s netlist (138 MOS
+fingers as 49 devices; the other blocks schematic), 2026-12-25, 6.5 min on a machine running three
+other simulations: gain_100k_err -0.0033 dB, gain_500k_err -0.0008 dB, atten_2mhz 34.01 dB (rows
+gain_100k, gain_500k, atten_2mhz met), gain_dc -6.021 dB, out_cm 0.586 V; 176,753 transient
+iterations and 48,909 timepoints (ngspice's rusage). With the old drawing (notes of 2026-12-24,
+3.9 min): -0.030 dB, -0.049 dB, 34.11 dB.
 
-Not done yet: interdigitation or common centroid of the OTA's input pair and mirrors (each device
-is one PCell in a row), guard rings, the supply rails' width (every net, supplies too, is a 0.3 um
-track), a LEF.
+## History
+
+The first drawn INTEG1 (commits up to 737ef74) was made by a script that read and flattened the
+netlist, placed rows and channel-routed every net; its CMFB coupling fixes and loop-bench figures
+are in notes/failures.md (Layout) and in this file's history.
