@@ -136,6 +136,10 @@ OUTP and OUTN into VCTRL 2.477 fF each, mirrored into AP/AN (1.927) and BP/BN (0
 cell extracted alone gives the same figures to the third decimal: they are the OTA cell's, and
 INTEG1's straps add nothing measurable.
 
+After the merge of r3-ota's 3b9b86f (the OTA netlist of r3-bias, not yet drawn), LVS fails both
+here and in signoff/gailad_ota.toml (`signoff run ... --only drc,lvs`, 2026-12-25; DRC still
+clean): the OTA cell lags its netlist until layout/gailad_ota.py follows it.
+
 The bench's operating point converges only through ngspice's transient fallback (signoff's note):
 the integrator has no DC solution with its switches open; the first microsecond, before the step,
 settles the CMFB.
