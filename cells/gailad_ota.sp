@@ -101,8 +101,8 @@ XML2  GP    VBN   VSS VSS sg13_lv_nmos w=3.0u l=1u
 * sinks carried only ~121 uA against the pair's ~122 uA)
 XMP3  OUTN  VCP   DN  VDD sg13_lv_pmos w=72u l=1u ng=12
 XMP4  OUTP  VCP   DP  VDD sg13_lv_pmos w=72u l=1u ng=12
-XMP1  DN    IBIAS VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6
-XMP2  DP    IBIAS VDD VDD sg13_lv_pmos w=36u l=0.5u ng=6
+XMP1  DN    IBIAS VDD VDD sg13_lv_pmos w=36u l=0.5u ng=8
+XMP2  DP    IBIAS VDD VDD sg13_lv_pmos w=36u l=0.5u ng=8
 
 * ---- switched-capacitor CMFB: CC senses the output CM onto VCTRL; CS (refreshed to VOCM - VBR
 * in P1) sets VCTRL's DC level in P2. CC and CS two cap_cmim units (7.5 um, the integrators' unit)
