@@ -52,34 +52,42 @@ PIN_W, PIN_L = 0.6, 1.0   # a pin's shape: PIN_W across, PIN_L into the cell (ra
 
 # ---------------------------------------------------------------- sizes (cells/gailad_ota.sp)
 # finger width wf and length l (um) of each device as drawn; fingers = the netlist's ng.
-SINK = (8.0, 0.5)     # MN1, MN2: w=32u l=0.5u ng=4 each: one 8-finger device, drains ABBA
-CASN = (10.0, 0.5)    # MN3, MN4: w=80u l=0.5u ng=8 each: four 2-finger units each
+SINK = (2.5, 0.5)     # MN1, MN2: w=40u l=0.5u ng=16 each: rows N1a, N1b of 16 fingers, drains ABBAABBA / BAABBAAB
+CASN = (10.0, 0.5)    # MN3, MN4: w=120u l=0.5u ng=12 each: six 2-finger units each, ABBAABBAABBA
 LOAD = (3.0, 1.0)     # ML1, ML2: w=3u l=1u
 MBN = (3.0, 0.5)      # MB2, MB5: w=3u l=0.5u
-CASP = (6.0, 1.0)     # MP3, MP4: w=48u l=1u ng=8 each: four 2-finger units each
-SRCP = (6.0, 0.5)     # MP1, MP2: w=24u l=0.5u ng=4 each: one 8-finger device, drains ABBA
+CASP = (6.0, 1.0)     # MP3, MP4: w=72u l=1u ng=12 each: rows P1a, P1b of six units, ABBAAB / BAABBA
+SRCP = (4.5, 0.5)     # MP1, MP2: w=36u l=0.5u ng=8 each: one 16-finger device, drains ABBAABBA
 MBP = (4.0, 0.5)      # MB0, MB1: w=4u l=0.5u
+MB3 = (2.25, 0.5)     # MB3 (the replica's PMOS source, 1/16 of MP1): w=2.25u l=0.5u
+MB4 = (4.5, 1.0)      # MB4 (its cascode, 1/16 of MP3): w=4.5u l=1u
 MB6 = (0.6, 0.5)      # MB6: w=0.6u l=0.5u
 TAIL = (7.0, 0.5)     # M0: w=56u l=0.5u ng=8: one 8-finger device
 PAIR = (8.0, 0.5)     # M1, M2: w=128u l=0.5u ng=16 each: eight 2-finger units each, four a row
 BOOST = (5.5, 1.0)    # MG1, MG2: w=11u l=1u ng=2
+MR3 = (3.6, 1.0)      # MR3 (the replica booster): w=3.6u l=1u
+MR56 = (4.0, 0.5)     # MR5, MR6 (the replica's pair halves): w=4u l=0.5u
+MR1 = (2.5, 0.5)      # MR1 (one sink finger): w=2.5u l=0.5u
+MR2 = (6.65, 0.5)     # MR2 (the replica's NMOS cascode): w=13.3u l=0.5u ng=2
+MR4 = (1.0, 1.0)      # MR4 (the replica booster's load): w=1u l=1u
 SWITCH = (0.3, 0.45)  # S1-S8: sg13_hv_nmos w=0.3u l=0.45u
+DUMMY_SW = (0.5, 0.45)  # S9, the dummy switch on VCS: w=0.5u l=0.45u
 CAP = 7.5             # CC1-CC4, CS1-CS4: cap_cmim w=7.5u l=7.5u
-# room kept for the sinks' and the PMOS sources' widths to grow (the outline stays)
-SINK_MAX, SRCP_MAX = 12.0, 9.0
 
 # ---------------------------------------------------------------- the floorplan (um)
 RAIL = 2.4                     # VSS at y 0..RAIL, VDD at VDD_Y..VDD_Y + RAIL
 VDD_Y = 49.6
-Y_N1 = 3.2                     # active bottoms (N1, N2, P1, P3, P4, P5) and top (P2)
-Y_N2 = Y_N1 + SINK_MAX + 2.0
-Y_TIE = 28.6                   # substrate tie strip between the NMOS and the NWell
-Y_P1 = 32.6
+Y_N1A, Y_N1B = 3.2, 7.0        # active bottoms of the rows (P2: all its devices' bottoms)
+Y_TIE1 = 10.2                  # substrate tie over N1b (its sources run up to it)
+Y_N2 = 12.4
+Y_TIE = 23.8                   # substrate tie strip between the NMOS and the NWell
+Y_P1A, Y_P1B = 27.5, 34.7
 P2_TOP = VDD_Y - 0.9
 Y_P3 = VDD_Y + RAIL + 0.9
 Y_P4 = 61.3
 Y_P5 = 70.7
-WELL = (18.5, 30.64, 80.9)     # NWell tie ring: half width, bottom, top (outer edges of its ties)
+X_REP = 22.0                   # the NMOS replica devices MR1, MR4, MR2, right of the rows
+WELL = (18.5, 25.6, 80.9)      # NWell tie ring: half width, bottom, top (outer edges of its ties)
 RING = (0.7, HEIGHT - 1.0)     # substrate tie ring around the cell: bottom and top
 GAP = 0.6                      # between the PCells of a row of units
 BAR = 0.36                     # a gate bar's centre from its active edge
@@ -88,7 +96,10 @@ CAP_Y = (59.0, 70.4)           # the CMFB's cap rows (MIM bottoms)
 Y_SW = 54.6                    # the CMFB switches' active bottom
 TOP_LINES = {"P1": 81.4, "P2": 82.1, "VOCM": 82.8}   # Metal4 lines across the top edge
 # trunks (Metal3, x of the P half; the N half's at -x) and their nets
-X_IN, X_DRN, X_TAIL, X_F, X_G, X_OUT, X_VCP, X_VBN, X_CTRL = 2.5, 3.5, 6.0, 10.0, 12.5, 14.0, 15.3, 17.0, 20.0
+X_IN, X_DRN, X_TAIL, X_F, X_G, X_OUT, X_CTRL = 2.5, 3.5, 6.0, 10.0, 12.5, 14.0, 20.8
+X_VCP, X_VBN, X_VBR, X_GR, X_XR = 15.3, 16.3, 17.2, 18.1, 19.0   # VCP, GR, XR: right only
+# Metal4 lines across the NMOS rows: VBN (left to right), VCTRL, VBR (left to right)
+Y4_VBN, Y4_CTRL, Y4_VBR = 1.2, 8.25, 9.0
 
 
 # ---------------------------------------------------------------- devices
@@ -118,17 +129,18 @@ class Row:
     along the row where no other net's bar lies between them on that side, nor an active.
     finish(rails, straps): a strip whose net is in rails {net: y} runs on Metal1 to y (a rail or a
     tie); one beside a finger whose bar is on its own net runs to that bar (a diode, a dummy);
-    straps {net: (y, [x...])}: that net's other strips join on a Metal2 strap at y, drawn out to
-    the x given (trunks). A Metal1 run that would cross another net's bar stops the script."""
+    straps {net: (y, [x...])}: that net's other strips that span y join on a Metal2 strap at y,
+    drawn out to the x given (trunks). A Metal1 run that would cross another net's bar stops the script."""
 
     def __init__(self, k):
-        self.k, self.strips, self.fingers, self.bars, self.straps = k, [], [], [], {}
+        self.k, self.strips, self.fingers, self.bars, self.straps, self.boxes = k, [], [], [], {}, []
 
     def part(self, kind, x0, y0, wf, l, strips, gates, tops):
         if len(strips) != len(gates) + 1 or len(tops) != len(gates):
             raise SystemExit("a part needs one strip more than fingers: %s %s" % (strips, gates))
         made = self.k.pcell(kind, w=size(wf * len(gates)), l=size(l), ng=str(len(gates)))
         self.k.place(made, x0, y0)
+        self.boxes.append((x0, y0, x0 + act(len(gates), l), y0 + wf))
         sx, gx = geometry(self.k, made)
         if len(sx) != len(strips) or len(gx) != len(gates):
             raise SystemExit("%s: %d strips and %d fingers drawn, %d and %d wanted" % (kind, len(sx), len(gx), len(strips), len(gates)))
@@ -187,10 +199,13 @@ class Row:
                     raise SystemExit("the %s strip at x %.2f would cross the %s bar" % (s["net"], s["x"], bar["net"]))
             k.box("Metal1", s["x"] - 0.08, lo - (0.0 if up else 0.1), s["x"] + 0.08, hi + (0.1 if up else 0.0))
         for bar in self.bars:
+            if bar["x2"] - bar["x1"] < 0.36:   # a single finger's: widened to Metal1's least area
+                c = (bar["x1"] + bar["x2"]) / 2
+                bar["x1"], bar["x2"] = min(bar["x1"], c - 0.18), max(bar["x2"], c + 0.18)
             k.box("Metal1", bar["x1"], bar["y"] - 0.13, bar["x2"], bar["y"] + 0.13)
         # Metal2 straps
         for net, (y, extra) in straps.items():
-            xs = [s["x"] for s in self.strips if s["net"] == net]
+            xs = [s["x"] for s in self.strips if s["net"] == net and s["y0"] + 0.2 <= y <= s["y1"] - 0.2]
             if not xs:
                 raise SystemExit("no %s strip for its strap" % net)
             for x in xs:
@@ -201,6 +216,13 @@ class Row:
             self.straps[net] = (x1, x2, y)
         return self
 
+    def implant(self):
+        """pSD over the whole row (its PCells' own implants stand 0.24 um apart where they are 0.6
+        um apart, under pSD.b's 0.31)."""
+        x1, y1 = min(b[0] for b in self.boxes), min(b[1] for b in self.boxes)
+        x2, y2 = max(b[2] for b in self.boxes), max(b[3] for b in self.boxes)
+        self.k.box("pSD", x1 - 0.18, y1 - 0.3, x2 + 0.18, y2 + 0.3)
+
     def bar(self, net, top=None, x=None):
         """The Metal1 bar of net (on that side; the one that spans x)."""
         found = [b for b in self.bars if b["net"] == net and top in (None, b["top"])
@@ -208,18 +230,6 @@ class Row:
         if len(found) != 1:
             raise SystemExit("%d bars of %s (top %s, x %s)" % (len(found), net, top, x))
         return found[0]
-
-
-def units(pattern, a, b, dummy, width, dummy_width):
-    """x0 of each PCell of a centred row: a dummy, the units of pattern ('ABBAABBA'), a dummy.
-    Returns [(x0, 'D' or 'A' or 'B')]."""
-    widths = [dummy_width] + [width] * len(pattern) + [dummy_width]
-    x = -(sum(widths) + GAP * (len(widths) - 1)) / 2
-    out = []
-    for w, kind in zip(widths, "D" + pattern + "D"):
-        out.append((x, kind))
-        x += w + GAP
-    return out
 
 
 def act(ng, l):
@@ -258,10 +268,33 @@ def cap(k, x0, y0, outer):
 PAIR_GATES = []   # (net, x, y) of each input-pair finger's centre, for the centroid check
 
 
+def row_of_units(pattern, a, b, dummy, width, dummy_width, gap):
+    """The PCells of a centred row: a dummy, the units of pattern ('ABBAAB'), a dummy, gap apart.
+    Returns [(x0, part)] with part one of a, b, dummy."""
+    parts = [dummy] + [a if c == "A" else b for c in pattern] + [dummy]
+    widths = [dummy_width] + [width] * len(pattern) + [dummy_width]
+    x = -(sum(widths) + gap * (len(widths) - 1)) / 2
+    out = []
+    for w, part in zip(widths, parts):
+        out.append((x, part))
+        x += w + gap
+    return out
+
+
+def shared_row(order, source, drain_a, drain_b, gate_a, gate_b, dummy_gate):
+    """Strips and gates of a multi-finger device of 2-finger units sharing their sources: a
+    dummy finger at each end, units in order ('ABBAABBA'). Returns (strips, gates)."""
+    strips, gates = [source, source], [dummy_gate]
+    for letter in order:
+        strips += [drain_a if letter == "A" else drain_b, source]
+        gates += [gate_a if letter == "A" else gate_b] * 2
+    return strips + [source], gates + [dummy_gate]
+
+
 def rows(k):
     """The MOS rows, their straps and the trunks' vias. Returns {(net, x): [y ...]}, where each
     Metal3 trunk meets what it joins."""
-    trunks = {}   # (net, x) -> [y ...] where the trunk meets a strap or a bar
+    trunks = {}
 
     def meet(net, x, y, strap=False):
         """The trunk of net at x reaches y; strap: it meets a Metal2 strap there (Via2)."""
@@ -269,43 +302,100 @@ def rows(k):
         if strap:
             k.via(x, y, 2, 3)
 
-    # ---- N1: sinks (ABBA drains, dummies), loads ML2/ML1 and MB2/MB5 mirrored; sources to VSS
+    # ---- N1a, N1b: the folding sinks, MN1 (A: drain FN) and MN2 (B: drain FP), 2-finger units,
+    # N1a ABBAABBA and N1b BAABBAAB (cross-coupled rows), a dummy finger at each end; the gate bars
+    # (VCTRL) face each other and are one Metal1 plate; N1a's sources run down to the VSS rail,
+    # N1b's up to a substrate tie whose Metal1 runs down to the rail at both ends
     wf, l = SINK
-    n1 = Row(k)
-    n1.part("nmos", -act(10, l) / 2, Y_N1, wf, l,
-            ["VSS", "VSS", "FN", "VSS", "FP", "VSS", "FP", "VSS", "FN", "VSS", "VSS"],
-            ["VSS"] + ["VCTRL"] * 8 + ["VSS"], [False] + [True] * 8 + [False])
-    n1.part("nmos", -X_G - 0.15, Y_N1, LOAD[0], LOAD[1], ["GP", "VSS"], ["VBN"], [True])
-    n1.part("nmos", X_G + 0.15 - act(1, LOAD[1]), Y_N1, LOAD[0], LOAD[1], ["VSS", "GN"], ["VBN"], [True])
-    n1.part("nmos", -X_VCP - 0.15, Y_N1, MBN[0], MBN[1], ["VBN", "VSS"], ["VBN"], [True])
-    n1.part("nmos", X_VCP + 0.15 - act(1, MBN[1]), Y_N1, MBN[0], MBN[1], ["VSS", "VCP"], ["VBN"], [True])
-    n1.finish(rails={"VSS": RAIL}, straps={"FN": (Y_N1 + 1.2, [-X_F, X_F]), "FP": (Y_N1 + 2.4, [-X_F, X_F])})
-    meet("FN", X_F, Y_N1 + 1.2, True)
-    meet("FP", -X_F, Y_N1 + 2.4, True)
-    y_small = Y_N1 + LOAD[0] / 2
+    for y0, order, up in ((Y_N1A, "ABBAABBA", False), (Y_N1B, "BAABBAAB", True)):
+        strips, gates = shared_row(order, "VSS", "FN", "FP", "VCTRL", "VCTRL", "VSS")
+        r = Row(k)
+        r.part("nmos", -act(18, l) / 2, y0, wf, l, strips, gates, [up] + [not up] * 16 + [up])
+        ys = {"FN": y0 + 0.7, "FP": y0 + 1.7} if not up else {"FN": y0 + 0.8, "FP": y0 + 1.7}
+        r.finish(rails={"VSS": Y_TIE1 if up else RAIL}, straps={n: (y, [-X_F, X_F]) for n, y in ys.items()})
+        meet("FN", X_F, ys["FN"], True)
+        meet("FP", -X_F, ys["FP"], True)
+        if not up:
+            ctrl = r.bar("VCTRL", True)
+        else:
+            top = r.bar("VCTRL", False)
+            k.box("Metal1", ctrl["x1"], ctrl["y"], ctrl["x2"], top["y"])   # the two bars as one plate
+    y_ctrl = (ctrl["y"] + top["y"]) / 2
+    half = act(18, l) / 2 + 1.5
+    k.place(k.pcell("ptap1", w=size(2 * half), l="1u"), -half, Y_TIE1)
+    for s in (-1, 1):
+        k.box("Metal1", s * (half - 0.45), RAIL - 0.1, s * (half - 0.15), Y_TIE1 + 0.5)
+    for s in (-1, 1):   # VCTRL: the plate to Metal4, across to its trunks
+        k.via(s * 2.2, y_ctrl, 1, 4)
+        wire(k, "Metal4", s * 2.2, y_ctrl, s * 2.2, Y4_CTRL)
+        k.via(s * X_CTRL, Y4_CTRL, 3, 4)
+        meet("VCTRL", s * X_CTRL, Y4_CTRL)
+    wire(k, "Metal4", -X_CTRL, Y4_CTRL, X_CTRL, Y4_CTRL)
+
+    # ---- beside N1a: the booster loads ML2/ML1 and MB2/MB5 mirrored, gates VBN, sources to VSS
+    n1 = {-1: Row(k), 1: Row(k)}   # one a side: their VBN bars are joined on Metal4, not across the sinks
+    n1[-1].part("nmos", -X_VCP - 0.15, Y_N1A, MBN[0], MBN[1], ["VBN", "VSS"], ["VBN"], [True])
+    n1[-1].part("nmos", -X_G - 0.15, Y_N1A, LOAD[0], LOAD[1], ["GP", "VSS"], ["VBN"], [True])
+    n1[1].part("nmos", X_G + 0.15 - act(1, LOAD[1]), Y_N1A, LOAD[0], LOAD[1], ["VSS", "GN"], ["VBN"], [True])
+    n1[1].part("nmos", X_VCP + 0.15 - act(1, MBN[1]), Y_N1A, MBN[0], MBN[1], ["VSS", "VCP"], ["VBN"], [True])
+    for side in n1.values():
+        side.finish(rails={"VSS": RAIL})
+    y_small = Y_N1A + LOAD[0] / 2
     for net, x in (("GP", -X_G), ("GN", X_G), ("VCP", X_VCP)):
         k.via(x, y_small, 1, 3)
         meet(net, x, y_small)
-    for s in (-1, 1):   # VBN: the loads' and MB2/MB5's bar out to the trunks, joined across on Metal4
-        bar = n1.bar("VBN", True, s * X_G)
+    for s in (-1, 1):   # VBN: each side's bar to its trunk stub, joined across on Metal4 over the rail
+        bar = n1[s].bar("VBN", True, s * X_G)
         extend(k, bar, s * X_VBN)
-        k.via(s * X_VBN, bar["y"], 1, 4)
+        k.via(s * X_VBN, bar["y"], 1, 3)
         meet("VBN", s * X_VBN, bar["y"])
-    wire(k, "Metal4", -X_VBN, bar["y"], X_VBN, bar["y"])
-    ctrl = n1.bar("VCTRL", True)   # VCTRL: the sinks' gate bar to Metal4, across to its trunks
-    for s in (-1, 1):
-        k.via(s * 2.2, ctrl["y"], 1, 4)
-        k.via(s * X_CTRL, ctrl["y"], 3, 4)
-        meet("VCTRL", s * X_CTRL, ctrl["y"])
-    wire(k, "Metal4", -X_CTRL, ctrl["y"], X_CTRL, ctrl["y"])
+        k.via(s * X_VBN, Y4_VBN, 3, 4)
+        meet("VBN", s * X_VBN, Y4_VBN)
 
-    # ---- N2: cascodes MN3 (A) / MN4 (B) in units ABBAABBA, dummies; GN bars above, GP below
+    # ---- the NMOS replica devices of the CMFB reference (MR1: one sink finger; MR4; MR2 above)
+    rep = Row(k)
+    rep.part("nmos", X_REP, Y_N1A, MR1[0], MR1[1], ["VSS", "XR"], ["VBR"], [True])
+    rep.part("nmos", X_REP + 2.0, Y_N1A, MR4[0], MR4[1], ["VSS", "GR"], ["VBN"], [True])
+    rep.part("nmos", X_REP, Y_N1B + 1.0, MR2[0], MR2[1], ["XR", "VBR", "XR"], ["GR", "GR"], [True, True])
+    y_xr, y_vbr = Y_N1B + 2.0, Y_N1B + 3.5
+    rep.finish(rails={"VSS": RAIL}, straps={"XR": (y_xr, [X_XR]), "VBR": (y_vbr, [X_VBR])})
+    meet("XR", X_XR, y_xr, True)
+    meet("VBR", X_VBR, y_vbr, True)
+    xr1 = [st["x"] for st in rep.strips if st["net"] == "XR"][0]   # MR1's drain
+    k.via(xr1, Y_N1A + 0.6, 1, 2)
+    wire(k, "Metal2", xr1, Y_N1A + 0.6, X_XR, Y_N1A + 0.6)
+    meet("XR", X_XR, Y_N1A + 0.6, True)
+    bar = rep.bar("VBR", True)   # MR1's gate
+    k.via(bar["x1"] + 0.13, bar["y"], 1, 2)
+    wire(k, "Metal2", bar["x1"] + 0.13, bar["y"], X_VBR, bar["y"])
+    meet("VBR", X_VBR, bar["y"], True)
+    gr = [st["x"] for st in rep.strips if st["net"] == "GR"][0]   # MR4's drain, up and over to GR
+    y_gr = Y_N1B + 0.3
+    k.via(gr, Y_N1A + MR4[0] / 2, 1, 2)
+    wire(k, "Metal2", gr, Y_N1A + MR4[0] / 2, gr, y_gr)
+    wire(k, "Metal2", gr, y_gr, X_GR, y_gr)
+    meet("GR", X_GR, y_gr, True)
+    bar = rep.bar("GR", True)   # MR2's gates
+    k.via(bar["x1"] + 0.13, bar["y"], 1, 2)
+    wire(k, "Metal2", bar["x1"] + 0.13, bar["y"], X_GR, bar["y"])
+    meet("GR", X_GR, bar["y"], True)
+    bar = rep.bar("VBN", True)   # MR4's gate, down to the VBN line
+    xg = bar["x1"] + 0.13
+    k.via(xg, bar["y"], 1, 4)
+    wire(k, "Metal4", xg, bar["y"], xg, Y4_VBN)
+    wire(k, "Metal4", -X_VBN, Y4_VBN, xg, Y4_VBN)
+    for s in (-1, 1):   # VBR across, left trunk to right
+        k.via(s * X_VBR, Y4_VBR, 3, 4)
+        meet("VBR", s * X_VBR, Y4_VBR)
+    wire(k, "Metal4", -X_VBR, Y4_VBR, X_VBR, Y4_VBR)
+
+    # ---- N2: cascodes MN3 (A) / MN4 (B) in units ABBAABBAABBA, dummies; GN bars above, GP below
     wf, l = CASN
     n2 = Row(k)
-    for x0, kind in units("ABBAABBA", "A", "B", "D", act(2, l), act(1, l)):
-        if kind == "D":
+    for x0, part in row_of_units("ABBAABBAABBA", "A", "B", "D", act(2, l), act(1, l), 0.4):
+        if part == "D":
             n2.part("nmos", x0, Y_N2, wf, l, ["VSS", "VSS"], ["VSS"], [True])
-        elif kind == "A":
+        elif part == "A":
             n2.part("nmos", x0, Y_N2, wf, l, ["FN", "OUTN", "FN"], ["GN", "GN"], [True, True])
         else:
             n2.part("nmos", x0, Y_N2, wf, l, ["FP", "OUTP", "FP"], ["GP", "GP"], [False, False])
@@ -314,50 +404,66 @@ def rows(k):
                                            "OUTN": (ys["OUTN"], [-X_OUT, X_OUT]), "OUTP": (ys["OUTP"], [-X_OUT, X_OUT])})
     for net, x in (("FN", X_F), ("FP", -X_F), ("OUTN", X_OUT), ("OUTP", -X_OUT)):
         meet(net, x, ys[net], True)
-    for net, top, xv, xt in (("GN", True, 9.6, X_G), ("GP", False, -7.0, -X_G)):
+    for net, top, x in (("GN", True, X_G), ("GP", False, -X_G)):
         bar = n2.bar(net, top)
-        k.via(xv, bar["y"], 1, 2)
-        wire(k, "Metal2", xv, bar["y"], xt, bar["y"])
-        k.via(xt, bar["y"], 2, 3)
-        meet(net, xt, bar["y"])
+        extend(k, bar, x)
+        k.via(x, bar["y"], 1, 3)
+        meet(net, x, bar["y"])
 
-    # ---- P1: PMOS cascodes MP3 (A) / MP4 (B) in units ABBAABBA, dummies; VCP bars above
+    # ---- P1a, P1b: PMOS cascodes MP3 (A) / MP4 (B), six units a row, P1a ABBAAB, P1b BAABBA
+    # (cross-coupled rows), dummies; VCP bars above. P1a's dummies run down to the NWell ties,
+    # P1b's join a VDD strap to the tie ring's sides. MB4 (the replica's cascode) left of P1b.
     wf, l = CASP
-    p1 = Row(k)
-    for x0, kind in units("ABBAABBA", "A", "B", "D", act(2, l), act(1, l)):
-        if kind == "D":
-            p1.part("pmos", x0, Y_P1, wf, l, ["VDD", "VDD"], ["VDD"], [False])
-        elif kind == "A":
-            p1.part("pmos", x0, Y_P1, wf, l, ["DN", "OUTN", "DN"], ["VCP", "VCP"], [True, True])
-        else:
-            p1.part("pmos", x0, Y_P1, wf, l, ["DP", "OUTP", "DP"], ["VCP", "VCP"], [True, True])
-    ys = {"DN": Y_P1 + 1.0, "DP": Y_P1 + 1.8, "OUTN": Y_P1 + wf - 1.8, "OUTP": Y_P1 + wf - 1.0}
-    p1.finish(rails={"VDD": WELL[1] + 1.0}, straps={"DN": (ys["DN"], []), "DP": (ys["DP"], []),
-                                                    "OUTN": (ys["OUTN"], [-X_OUT, X_OUT]), "OUTP": (ys["OUTP"], [-X_OUT, X_OUT])})
-    for net, x in (("DN", X_DRN), ("DP", -X_DRN), ("OUTN", X_OUT), ("OUTP", -X_OUT)):
-        meet(net, x, ys[net], True)
-    edge = units("ABBAABBA", "A", "B", "D", act(2, l), act(1, l))[0][0]
-    k.box("pSD", edge - 0.18, Y_P1 - 0.3, -edge + 0.18, Y_P1 + wf + 0.3)   # one implant (units 0.6 um apart)
-    vcp = p1.bar("VCP", True)
-    extend(k, vcp, X_VCP)
-    k.via(X_VCP, vcp["y"], 1, 3)
-    meet("VCP", X_VCP, vcp["y"])
+    for y0, order in ((Y_P1A, "ABBAAB"), (Y_P1B, "BAABBA")):
+        r = Row(k)
+        placed = row_of_units(order, "A", "B", "D", act(2, l), act(1, l), GAP)
+        if y0 == Y_P1B:
+            r.part("pmos", placed[0][0] - GAP - act(1, MB4[1]), y0 + wf - MB4[0], MB4[0], MB4[1], ["VBR", "DR"], ["VCP"], [True])
+        for x0, part in placed:
+            if part == "D":
+                r.part("pmos", x0, y0, wf, l, ["VDD", "VDD"], ["VDD"], [False])
+            elif part == "A":
+                r.part("pmos", x0, y0, wf, l, ["DN", "OUTN", "DN"], ["VCP", "VCP"], [True, True])
+            else:
+                r.part("pmos", x0, y0, wf, l, ["DP", "OUTP", "DP"], ["VCP", "VCP"], [True, True])
+        ys = {"DN": y0 + 1.4, "DP": y0 + 2.2, "OUTN": y0 + wf - 1.8, "OUTP": y0 + wf - 1.0}
+        straps = {"DN": (ys["DN"], []), "DP": (ys["DP"], []), "OUTN": (ys["OUTN"], [-X_OUT, X_OUT]),
+                  "OUTP": (ys["OUTP"], [-X_OUT, X_OUT])}
+        if y0 == Y_P1B:
+            straps["VDD"] = (y0 + 0.6, [-(WELL[0] - 0.5), WELL[0] - 0.5])
+            for s in (-1, 1):
+                k.via(s * (WELL[0] - 0.5), y0 + 0.6, 1, 2)
+        r.finish(rails={"VDD": WELL[1] + 1.0} if y0 == Y_P1A else {}, straps=straps)
+        for net, x in (("DN", X_DRN), ("DP", -X_DRN), ("OUTN", X_OUT), ("OUTP", -X_OUT)):
+            meet(net, x, ys[net], True)
+        r.implant()
+        vcp = r.bar("VCP", True, 0.0 if y0 == Y_P1A else placed[1][0] + 0.84)
+        extend(k, vcp, X_VCP)
+        k.via(X_VCP, vcp["y"], 1, 3)
+        meet("VCP", X_VCP, vcp["y"])
+    mb4 = {st["net"]: st["x"] for st in r.strips[:2]}   # MB4's drain (VBR) to the left VBR trunk
+    k.via(mb4["VBR"], Y_P1B + 2.3, 1, 2)
+    wire(k, "Metal2", mb4["VBR"], Y_P1B + 2.3, -X_VBR, Y_P1B + 2.3)
+    meet("VBR", -X_VBR, Y_P1B + 2.3, True)
 
-    # ---- P2: PMOS sources MP1/MP2 (ABBA drains, dummies), MB0/MB1 mirrored, MB6; sources to VDD
+    # ---- P2: PMOS sources MP1/MP2 (ABBAABBA drains, dummies), MB3 and MB0 left, MB1, MB6 right;
+    # sources up to the VDD rail
     wf, l = SRCP
     y2 = P2_TOP - wf
     p2 = Row(k)
-    p2.part("pmos", -act(10, l) / 2, y2, wf, l,
-            ["VDD", "VDD", "DN", "VDD", "DP", "VDD", "DP", "VDD", "DN", "VDD", "VDD"],
-            ["VDD"] + ["IBIAS"] * 8 + ["VDD"], [True] + [False] * 8 + [True])
-    p2.part("pmos", -6.82 - act(1, MBP[1]), y2, MBP[0], MBP[1], ["IBIAS", "VDD"], ["IBIAS"], [False])
-    p2.part("pmos", 6.82, y2, MBP[0], MBP[1], ["VDD", "VBN"], ["IBIAS"], [False])
-    p2.part("pmos", 11.4, y2, MB6[0], MB6[1], ["VDD", "VCP"], ["VCP"], [False])
-    ys = {"DN": y2 + 1.0, "DP": y2 + 1.8, "VBN": y2 + 2.8}
+    strips, gates = shared_row("ABBAABBA", "VDD", "DN", "DP", "IBIAS", "IBIAS", "VDD")
+    x_mb0 = -act(18, l) / 2 - GAP - act(1, MBP[1])
+    p2.part("pmos", mb4["DR"] - 0.15, y2, MB3[0], MB3[1], ["DR", "VDD"], ["IBIAS"], [False])
+    p2.part("pmos", x_mb0, y2, MBP[0], MBP[1], ["IBIAS", "VDD"], ["IBIAS"], [False])
+    p2.part("pmos", -act(18, l) / 2, y2, wf, l, strips, gates, [True] + [False] * 16 + [True])
+    p2.part("pmos", -x_mb0 - act(1, MBP[1]), y2, MBP[0], MBP[1], ["VDD", "VBN"], ["IBIAS"], [False])
+    p2.part("pmos", -x_mb0 + 1.05, y2, MB6[0], MB6[1], ["VDD", "VCP"], ["VCP"], [False])
+    ys = {"DN": y2 + 0.8, "DP": y2 + 1.6, "VBN": y2 + 2.6}
     p2.finish(rails={"VDD": VDD_Y}, straps={"DN": (ys["DN"], [-X_DRN, X_DRN]), "DP": (ys["DP"], [-X_DRN, X_DRN]),
                                             "VBN": (ys["VBN"], [X_VBN])})
     for net, x in (("DN", X_DRN), ("DP", -X_DRN), ("VBN", X_VBN)):
         meet(net, x, ys[net], True)
+    p2.implant()
     ib = p2.bar("IBIAS", False)
     k.via(0.0, ib["y"], 1, 3)
     meet("IBIAS", 0.0, ib["y"])
@@ -366,20 +472,29 @@ def rows(k):
     k.via(xj, mb6["y"], 1, 2)
     k.via(xj, vcp["y"], 1, 2)
     wire(k, "Metal2", xj, vcp["y"], xj, mb6["y"])
+    k.via(mb4["DR"], y2 + 1.0, 1, 2)   # DR: MB3's drain down to MB4's source
+    k.via(mb4["DR"], Y_P1B + CASP[0] - 0.4, 1, 2)   # above P1b's straps, which pass over MB4
+    wire(k, "Metal2", mb4["DR"], Y_P1B + CASP[0] - 0.4, mb4["DR"], y2 + 1.0)
 
-    # ---- P3: tail M0 (dummies), boosters MG2/MG1 mirrored; M0's sources to VDD
+    # ---- P3: tail M0 (dummies), boosters MG2/MG1 mirrored, the replica's pair halves MR6/MR5
+    # mirrored outside them, the replica booster MR3 at the right; M0's sources to VDD
     wf, l = TAIL
     p3 = Row(k)
+    p3.part("pmos", -12.2, Y_P3, MR56[0], MR56[1], ["XR", "TAIL"], ["INN"], [True])
+    p3.part("pmos", -9.5, Y_P3, BOOST[0], BOOST[1], ["TAIL", "GP", "TAIL"], ["FP", "FP"], [True, True])
     p3.part("pmos", -act(10, l) / 2, Y_P3, wf, l,
             ["VDD", "VDD", "TAIL", "VDD", "TAIL", "VDD", "TAIL", "VDD", "TAIL", "VDD", "VDD"],
             ["VDD"] + ["IBIAS"] * 8 + ["VDD"], [False] + [True] * 8 + [False])
-    p3.part("pmos", -9.5, Y_P3, BOOST[0], BOOST[1], ["TAIL", "GP", "TAIL"], ["FP", "FP"], [True, True])
     p3.part("pmos", 9.5 - act(2, BOOST[1]), Y_P3, BOOST[0], BOOST[1], ["TAIL", "GN", "TAIL"], ["FN", "FN"], [True, True])
-    ys = {"TAIL": Y_P3 + 1.0, "G": Y_P3 + 2.2}
-    p3.finish(rails={"VDD": VDD_Y + RAIL}, straps={"TAIL": (ys["TAIL"], [-X_TAIL, X_TAIL]),
-                                                   "GP": (ys["G"], [-X_G]), "GN": (ys["G"], [X_G])})
-    for net, x, y in (("TAIL", -X_TAIL, ys["TAIL"]), ("TAIL", X_TAIL, ys["TAIL"]), ("GP", -X_G, ys["G"]), ("GN", X_G, ys["G"])):
+    p3.part("pmos", 12.2 - act(1, MR56[1]), Y_P3, MR56[0], MR56[1], ["TAIL", "XR"], ["INP"], [True])
+    p3.part("pmos", 12.8, Y_P3, MR3[0], MR3[1], ["TAIL", "GR"], ["XR"], [True])
+    ys = {"TAIL": Y_P3 + 1.0, "G": Y_P3 + 2.2, "XR": Y_P3 + 3.0}
+    p3.finish(rails={"VDD": VDD_Y + RAIL}, straps={"TAIL": (ys["TAIL"], [-X_TAIL, X_TAIL]), "XR": (ys["XR"], [X_XR]),
+                                                   "GP": (ys["G"], [-X_G]), "GN": (ys["G"], [X_G]), "GR": (ys["G"], [X_GR])})
+    for net, x, y in (("TAIL", -X_TAIL, ys["TAIL"]), ("TAIL", X_TAIL, ys["TAIL"]), ("GP", -X_G, ys["G"]),
+                      ("GN", X_G, ys["G"]), ("GR", X_GR, ys["G"]), ("XR", X_XR, ys["XR"])):
         meet(net, x, y, True)
+    p3.implant()
     ib = p3.bar("IBIAS", True)
     k.via(0.0, ib["y"], 1, 3)
     meet("IBIAS", 0.0, ib["y"])
@@ -388,20 +503,22 @@ def rows(k):
         extend(k, bar, s * X_F)
         k.via(s * X_F, bar["y"], 1, 3)
         meet(net, s * X_F, bar["y"])
+    for net, s in (("INN", -1), ("INP", 1)):   # the replica's pair halves' gates to the inputs' trunks
+        bar = p3.bar(net, True)
+        xg = bar["x1"] + 0.13 if s > 0 else bar["x2"] - 0.13
+        k.via(xg, bar["y"], 1, 2)
+        wire(k, "Metal2", xg, bar["y"], s * X_IN, bar["y"])
+        meet(net, s * X_IN, bar["y"], True)
+    bar = p3.bar("XR", True)   # MR3's gate down to the XR strap
+    k.via(bar["x1"] + 0.13, bar["y"], 1, 2)
+    wire(k, "Metal2", bar["x1"] + 0.13, bar["y"], bar["x1"] + 0.13, ys["XR"])
 
     # ---- P4, P5: the input pair, cross-quad (P4: A B B A, P5: B A A B; a letter = two 2-finger
     # units; A = M1: gate INP, drain FN; B = M2: gate INN, drain FP), a dummy finger at each end
     wf, l = PAIR
     for y0, order in ((Y_P4, "ABBA"), (Y_P5, "BAAB")):
-        strips, gates, tops = ["TAIL", "TAIL"], ["TAIL"], [True]
-        for letter in order:
-            drain, gate = ("FN", "INP") if letter == "A" else ("FP", "INN")
-            strips += [drain, "TAIL", drain, "TAIL"]
-            gates += [gate] * 4
-            tops += [gate == "INP"] * 4
-        strips += ["TAIL"]
-        gates += ["TAIL"]
-        tops += [True]
+        strips, gates = shared_row("".join(c * 2 for c in order), "TAIL", "FN", "FP", "INP", "INN", "TAIL")
+        tops = [True] + [g == "INP" for g in gates[1:-1]] + [True]
         pr = Row(k)
         pr.part("pmos", -act(18, l) / 2, y0, wf, l, strips, gates, tops)
         PAIR_GATES.extend((f["net"], f["x"], y0 + wf / 2) for f in pr.fingers if f["net"] in ("INP", "INN"))
@@ -420,8 +537,9 @@ def rows(k):
 def cmfb(k, s, meet):
     """One side's CMFB, s = -1: the P side (left), +1: the N side, mirrored. u is the distance from
     the axis. Caps: the CC pair (OUT / VCTRL) below, the CS pair (A / B) above, columns from u 23.7
-    and 33.0; the switches S6/S8, S2/S4, S1/S3, S5/S7 in a row under them (u 22 to 30), their
-    gates on the phase lines along the row's foot, a substrate tie under those."""
+    and 33.0; the switches S6/S8, S2/S4, S1/S3, S5/S7 in a row under them (u 22 to 30), and S9 at
+    the N side's end, their gates on the phase lines along the row's foot, a substrate tie under
+    those."""
     a, b, out = ("AP", "BP", "OUTP") if s < 0 else ("AN", "BN", "OUTN")
     pins = {}
     for y0, top_net, bottom_net in ((CAP_Y[0], out, "VCTRL"), (CAP_Y[1], a, b)):
@@ -432,13 +550,15 @@ def cmfb(k, s, meet):
             pins.setdefault(top_net, []).append(top)
     # the switches: (u0, gate, inner strip's net, outer strip's net)
     sw = Row(k)
-    for u0, gate, inner, outer in ((22.0, "P2", b, "VCTRL"), (24.4, "P1", "VBN", b), (26.8, "P1", "VOCM", a), (29.2, "P2", a, out)):
+    for u0, gate, inner, outer in ((22.0, "P2", b, "VCTRL"), (24.4, "P1", "VBR", b), (26.8, "P1", "VOCM", a), (29.2, "P2", a, out)):
         x0 = u0 if s > 0 else -(u0 + act(1, SWITCH[1]))
         sw.part("nmosHV", x0, Y_SW, SWITCH[0], SWITCH[1], [inner, outer] if s > 0 else [outer, inner], [gate], [False])
+    if s > 0:   # S9, the dummy switch on VCS (one device, on the N side)
+        sw.part("nmosHV", 31.6, Y_SW, DUMMY_SW[0], DUMMY_SW[1], ["VCTRL", "VCTRL"], ["P1"], [False])
     sw.finish()
-    k.box("ThickGateOx", s * 21.6, Y_SW - 1.05, s * 31.4, Y_SW + 0.95)
+    k.box("ThickGateOx", s * 21.6, Y_SW - 1.05, s * 33.1, Y_SW + 1.15)
     # Metal4 lines: (net, y, u from, u to); the switch strips rise on Metal3 to their net's line
-    lines = {"VBN": (57.5, X_VBN), "VCTRL": (CAP_Y[0] - 0.3, X_CTRL), out: (pins[out][0][1], X_OUT),
+    lines = {"VBR": (57.5, X_VBR), "VCTRL": (CAP_Y[0] - 0.3, X_CTRL), out: (pins[out][0][1], X_OUT),
              b: (CAP_Y[1] - 0.3, None), a: (pins[a][0][1], None), "VOCM": (TOP_LINES["VOCM"], None)}
     ends = {net: [abs(p[0]) for p in pins.get(net, [])] for net in lines}
     for st in sw.strips:
@@ -458,9 +578,9 @@ def cmfb(k, s, meet):
             k.via(s * trunk, y, 3, 4)
             meet(net, s * trunk, y)
     # phases: drops from the bars to the lines along the foot, up the outer edge to the top lines
-    for gate, u_drops, y_line, u_up in (("P1", [26.165], Y_SW - 1.3, 47.6), ("P2", [21.5, 31.0], Y_SW - 2.0, 47.0)):
+    for gate, u_drops, y_line, u_up in (("P1", [26.165] + [33.3] * (s > 0), Y_SW - 1.3, 47.6), ("P2", [21.5, 31.0], Y_SW - 2.0, 47.0)):
         for u in u_drops:
-            bar = sw.bar(gate, False, None if gate == "P1" else s * (22.565 if u < 25 else 29.765))
+            bar = sw.bar(gate, False, s * (min(u, 32.165) if gate == "P1" else 22.565 if u < 25 else 29.765))
             extend(k, bar, s * u)
             k.via(s * u, bar["y"], 1, 3)
             wire(k, "Metal3", s * u, bar["y"], s * u, y_line)
