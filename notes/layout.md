@@ -136,9 +136,16 @@ OUTP and OUTN into VCTRL 2.477 fF each, mirrored into AP/AN (1.927) and BP/BN (0
 cell extracted alone gives the same figures to the third decimal: they are the OTA cell's, and
 INTEG1's straps add nothing measurable.
 
-After the merge of r3-ota's 3b9b86f (the OTA netlist of r3-bias, not yet drawn), LVS fails both
-here and in signoff/gailad_ota.toml (`signoff run ... --only drc,lvs`, 2026-12-25; DRC still
-clean): the OTA cell lags its netlist until layout/gailad_ota.py follows it.
+With the OTA cell redrawn for r3-bias's netlist (r3-ota at aaddbe3, merged; INTEG1's scripts
+unchanged), the same day: `signoff run signoff/gailad_integ1.toml` SIGNOFF PASS (124 devices and
+20 ports match, 761.5 fF of wiring), integ1_transfer tt +0.013 %, ss_cold -0.006 %, ff_hot
++0.046 % (a1_first 0.31175 to 0.31207), the fault caught as above; extracted SUMP / SUMN 32.92 /
+32.91 fF (0.02 % apart; the OTA cell alone INN 21.23, INP 21.12 fF), OUTP / OUTN 66.10 / 66.37 fF,
+TPP, TPN and the bottom plates as in the table; margins LU.b 8.95 um, Metal1 0.02 um (in the OTA
+cell), Metal2 0.26, Metal3 2.01, Metal5 0.10 um; scripts/cmfb_coupling.py fails on P1 -> VCTRL
+0.438 fF, P2 -> VCTRL 0.533 fF, P1 -> AP and AN 0.308 fF and OUTP/OUTN -> VCTRL 2.472/2.621 fF
+(not equal), the OTA cell's own figures again. The pictures above are of this drawing. The ac
+bench was not run again on it.
 
 The bench's operating point converges only through ngspice's transient fallback (signoff's note):
 the integrator has no DC solution with its switches open; the first microsecond, before the step,
