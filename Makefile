@@ -9,7 +9,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl layout extract layout-png margins deps test check signoff datasheet blocks crossings sweep clean
+.PHONY: all whole rtl layout ota-layout extract layout-png margins deps test check signoff datasheet blocks crossings sweep clean
 
 all: whole
 
@@ -23,14 +23,29 @@ $(VVP): $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s gailad_cal_cosim $(RTL)
 
-# the drawn INTEG1 (klayout.db script; the GDS is built, never committed)
+# the drawn INTEG1 (klayout.db scripts; the GDS is built, never committed): the top places the OTA
+# cell, the switch row and the capacitor array, then prints its own check and exits 1 on a budget
+# missed; the GDS is kept only when the check passes (a failed one is left as gailad_integ1.failed.gds)
 PYTHON_EXE ?= /opt/eda/bin/python3
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 GDS := $(BUILD)/gds/gailad_integ1.gds
-layout: $(GDS)
+OTA_GDS := $(BUILD)/gds/gailad_ota.gds
+INTEG1_LAYOUT := layout/gailad_integ1.py layout/integ1_array.py layout/integ1_switches.py layout/integ1_check.py \
+                 layout/gailad_ota.py layout/kit.py cells/gen_arrays.py
+layout: $(GDS) $(OTA_GDS)
 
-$(GDS): layout/gailad_integ1.py cells/gailad_integ1.sp cells/gailad_ota.sp cells/gen_arrays.py
+# the drawn OTA, a leaf cell (layout/gailad_ota.py on layout/kit.py; configuration signoff/gailad_ota.toml)
+ota-layout: $(OTA_GDS)
+
+$(OTA_GDS): layout/gailad_ota.py layout/kit.py
 	@mkdir -p $(dir $@)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/gailad_integ1.py $@
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/gailad_ota.py $@
+
+$(GDS): $(INTEG1_LAYOUT)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/gailad_integ1.py $(@:.gds=.new.gds) \
+	  || { mv -f $(@:.gds=.new.gds) $(@:.gds=.failed.gds) 2>/dev/null; exit 1; }
+	mv -f $(@:.gds=.new.gds) $@
 
 # the netlist that the filter's benches simulate for the drawn INTEG1: Magic's extraction of the
 # GDS (signoff extract) with each device's gate fingers merged (scripts/merge_fingers.py)
@@ -41,9 +56,11 @@ $(MERGED): $(GDS) scripts/merge_fingers.py
 	signoff extract signoff/gailad_integ1.toml gailad_integ1
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/gailad_integ1.spice $@
 
-# docs/img/integ1_layout.png from the GDS
-layout-png: $(GDS)
+# docs/img/integ1_layout.png from the GDS, and the OTA cell that it places at a larger scale
+# (docs/img/integ1_ota.png, shown beside it in notes/layout.md)
+layout-png: $(GDS) $(OTA_GDS)
 	klayout -zz -rd gds=$(GDS) -rd png=docs/img/integ1_layout.png -rd width=360 -r scripts/layout_png.py
+	klayout -zz -rd gds=$(OTA_GDS) -rd png=docs/img/integ1_ota.png -rd width=360 -r scripts/layout_png.py
 
 # LU.b and wide-metal spacing margins of the drawn INTEG1 (exits 1 on a negative margin)
 margins: $(GDS)
