@@ -8,7 +8,7 @@ BUILD := build
 VVP := $(BUILD)/rtl/gailad_cal_cosim.vvp
 RTL := rtl/gailad_cal.sv rtl/gailad_cal_cosim.sv
 
-.PHONY: all whole rtl layout ota-layout extract layout-png margins deps test check signoff datasheet blocks crossings sweep clean
+.PHONY: all whole rtl layout ota-layout extract layout-png ota-layout-png margins deps test check signoff datasheet blocks crossings sweep clean
 
 all: whole
 
@@ -39,18 +39,28 @@ $(GDS): layout/gailad_integ1.py cells/gailad_integ1.sp cells/gailad_ota.sp cells
 	@mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/gailad_integ1.py $@
 
-# the netlist that the filter's benches simulate for the drawn INTEG1: Magic's extraction of the
-# GDS (signoff extract) with each device's gate fingers merged (scripts/merge_fingers.py)
+# the netlists that the filter's benches simulate for the drawn INTEG1 and the drawn OTA (in
+# INTEG2 and INTEG3): Magic's extraction of each GDS (signoff extract, which matches it against
+# its schematic) with each device's gate fingers merged (scripts/merge_fingers.py)
 MERGED := $(BUILD)/extracted/gailad_integ1_merged.spice
-extract: $(MERGED)
+OTA_MERGED := $(BUILD)/extracted/gailad_ota_merged.spice
+extract: $(MERGED) $(OTA_MERGED)
 
 $(MERGED): $(GDS) scripts/merge_fingers.py
 	signoff extract signoff/gailad_integ1.toml gailad_integ1
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/gailad_integ1.spice $@
 
+$(OTA_MERGED): $(OTA_GDS) cells/gailad_ota.sp scripts/merge_fingers.py
+	signoff extract signoff/gailad_ota.toml gailad_ota
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/gailad_ota.spice $@
+
 # docs/img/integ1_layout.png from the GDS
 layout-png: $(GDS)
 	klayout -zz -rd gds=$(GDS) -rd png=docs/img/integ1_layout.png -rd width=360 -r scripts/layout_png.py
+
+# docs/img/ota_layout.png from the drawn OTA's GDS
+ota-layout-png: $(OTA_GDS)
+	klayout -zz -rd gds=$(OTA_GDS) -rd png=docs/img/ota_layout.png -rd width=600 -r scripts/layout_png.py
 
 # LU.b and wide-metal spacing margins of the drawn INTEG1 (exits 1 on a negative margin)
 margins: $(GDS)

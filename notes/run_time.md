@@ -279,3 +279,22 @@ shifters' 30), and a comparator enabled only for the strobes whose decisions are
 
 Accuracy: one tt run with reltol halved (1e-3) against the CI's 2e-3, same commit: see README
 (offset_after within 0.05 mV is the check).
+
+## The drawn OTA's extraction in INTEG2 and INTEG3 (2026-12-25)
+
+`signoff sim signoff/gailad.toml ac --corner tt --samples 0` after `make rtl extract`, on the
+netlist of r3-bias (6420779, MP1/MP2 as 8 fingers); INTEG1 is its drawn extraction in both runs
+(layout/gailad_integ1.py, which draws the same OTA netlist inside it). Before: INTEG2's and
+INTEG3's OTAs from cells/gailad_ota.sp (28 MOS and 9 HV switches each). After: the drawn OTA's
+extraction with its fingers merged (`make extract`: 183 MOS fingers as 41 devices, dummies
+included, and 455.9 fF of wiring capacitors), signoff/gailad.toml's [[cell]] gailad_ota.
+
+| run | iterations | timepoints | s (user) | gain_100k_err | gain_500k_err | atten_2mhz |
+|---|---|---|---|---|---|---|
+| before (10:36 UTC, alone on the machine) | 170,729 | 47,074 | 453 | -0.0172 dB | -0.0093 dB | 33.949 dB |
+| after (10:44 UTC, beside two other runs) | 173,610 | 48,637 | 437 | -0.0161 dB | -0.0099 dB | 33.956 dB |
+
+The drawn OTAs cost 1.7 % more iterations and 3.3 % more timepoints; the seconds moved with the
+machine's load (the after run shared it with the loop and model benches), so they say nothing
+here. For reference, the same bench on the first OTA netlist (before r3-bias, schematic OTAs,
+09:09 UTC): 169,931 iterations, 46,587 timepoints.
