@@ -62,9 +62,10 @@ layout-png: $(GDS)
 ota-layout-png: $(OTA_GDS)
 	klayout -zz -rd gds=$(OTA_GDS) -rd png=docs/img/ota_layout.png -rd width=600 -r scripts/layout_png.py
 
-# LU.b and wide-metal spacing margins of the drawn INTEG1 (exits 1 on a negative margin)
-margins: $(GDS)
+# LU.b and wide-metal spacing margins of the drawn INTEG1 and OTA (exits 1 on a negative margin)
+margins: $(GDS) $(OTA_GDS)
 	$(PYTHON_EXE) scripts/layout_margins.py $(GDS) gailad_integ1
+	$(PYTHON_EXE) scripts/layout_margins.py $(OTA_GDS) gailad_ota
 
 # what CI installs: Debian and PyPI packages the project uses
 deps:

@@ -9,23 +9,29 @@ proves that the drawing is the circuit). The sizes below are that file's, as lit
 
 Outline: the symmetry axis at x = 0, the bottom edge at y = 0; WIDTH x HEIGHT um. The P half of the
 circuit (INN, FP, GP, DP, OUTP, AP, BP) lies at the left, the N half mirrored at the right.
-Rows, bottom to top, each centred on the axis:
+Rows, bottom to top, each centred on the axis; a unit is two fingers around one drain:
 - VSS rail (Metal1 and Metal2, RAIL um wide, labelled at both ends) on the substrate ring's bottom side;
-- N1: the folding sinks MN1/MN2 as one multi-finger device, drains interdigitated ABBA, a
-  dummy finger at each end; the booster loads ML2/ML1 and the VBN devices MB2/MB5 mirrored
-  about the axis; every source on Metal1 straight down to the VSS rail;
-- N2: the NMOS cascodes MN3/MN4 in eight two-finger units ABBAABBA, dummies at the ends;
+- N1a, N1b: the folding sinks MN1 (A) and MN2 (B), eight units a row, N1a ABBAABBA and N1b
+  BAABBAAB, each row one shared-source device with a dummy finger at each end; their gate bars
+  (VCTRL) face each other as one Metal1 plate; N1a's sources run down to the VSS rail, N1b's up
+  to a substrate tie; beside N1a the booster loads ML2/ML1 and MB2/MB5, mirrored about the axis;
+- right of the NMOS rows, the VBR replica's NMOS devices: MR1 (one sink finger), MR4, MR2;
+- N2: the NMOS cascodes MN3 (A) / MN4 (B) in twelve units ABBAABBAABBA, dummies at the ends;
 - a substrate tie strip, then the NWell with its tie ring:
-- P1: the PMOS cascodes MP3/MP4 in eight units ABBAABBA, dummies at the ends;
-- P2: the PMOS sources MP1/MP2 as one device, drains ABBA, dummy fingers; MB0/MB1 mirrored, MB6;
+- P1a, P1b: the PMOS cascodes MP3 (A) / MP4 (B), six units a row, P1a ABBAAB and P1b BAABBA;
+  MB4 (the replica's cascode) left of P1b;
+- P2: the PMOS sources MP1/MP2 as one device, drains ABBAABBA, dummy fingers; MB3 and MB0 left,
+  MB1 and MB6 right;
 - VDD rail (Metal2 across the cell, Metal1 over an NWell tie inside the well, labelled at both
   ends), between P2 and P3 so that the tail and the sources draw from it alike on both sides;
-- P3: the tail M0 (one device, drains TAIL, dummy fingers), the boosters MG2/MG1 mirrored;
+- P3: the tail M0 (one device, drains TAIL, dummy fingers), the boosters MG2/MG1 and the
+  replica's pair halves MR6/MR5 mirrored, the replica booster MR3 at the right;
 - P4, P5: the input pair as a cross-quad: P4 is A B B A, P5 is B A A B (A = M1, B = M2, a letter
-  two 2-finger units), a dummy finger at each row end; both devices' centroids on the axis,
-  between the two rows;
+  two units), a dummy finger at each row end; both devices' centroids on the axis, between the
+  two rows;
 - the CMFB at the upper left and right, mirrored: the two CC and two CS units of a side (cap_cmim
-  7.5 um) and its four switches, the phase and VOCM lines along the top edge.
+  7.5 um) and its four switches (S9, the dummy switch on VCS, at the right), the phase and VOCM
+  lines along the top edge.
 Wiring: Metal1 in the devices and gate bars (a gate's bar above its fingers or below them), Metal2
 straps over the devices (one a net), Metal3 trunks up and down (the P half's at -x, the N half's
 at +x), Metal4 across. Substrate tie ring around the cell, NWell tie ring around the PMOS rows.

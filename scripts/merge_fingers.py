@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the drawn INTEG1's extracted MOS fingers into multi-finger devices for simulation.
+"""Merge a drawn cell's extracted MOS fingers into multi-finger devices for simulation.
 
     python3 scripts/merge_fingers.py IN.spice OUT.spice
 

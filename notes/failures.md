@@ -351,3 +351,38 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   on 2 cores "75.0 min, 498.0"; the figures of earlier CI runs were read the same way). From the
   runs' own files the same runs took at most 13.0 min and 137.8 core-minutes on 8 cores, 12.3 and
   128.8 on 2. Fix: links are left out (a test with a link to an older file).
+
+## Layout (the drawn OTA, layout/gailad_ota.py)
+
+- **pSD.b between the units of a PMOS row.** First DRC of the hand-drawn cell: the kit's PMOS
+  PCells carry their own pSD 0.18 um beyond their active, so units 0.6 um apart left 0.24 um of
+  pSD space (rule 0.31). Fix: one pSD rectangle over each PMOS row of separate PCells
+  (`Row.implant`).
+- **Metal1 least area (M1.d) on one-finger gate bars and on the HV switches' strips, Metal2
+  spacing at the dummy switch S9.** A bar over one contact (0.26 x 0.26 um) and a 0.3 um strip
+  with its via pad are under 0.09 um2. Fix: one-finger bars drawn 0.36 um long, a 0.3 x 0.36 um
+  Metal1 pad at each switch strip; S9's gate taken to the phase line beyond its strips, not
+  between them.
+- **LVS: the drains of MP1/MP2 open.** Their Metal2 straps spanned only their own strips (x within
+  2.64 um) and the trunks that join them to the cascodes' sources stand at 3.5 um. Fix: every
+  strap is drawn out to the trunks it meets (the `straps` entries list those x).
+- **LVS: VBN, VCTRL and VSS one net.** The Metal1 gate bars of one row were merged along the row
+  wherever no strip of that row lay between: the VBN bars of the loads left and right of the
+  sinks (another row object) became one bar across the sinks' gate plate and the tie's Metal1
+  legs. Fix: the loads of each side are a row of their own, joined on Metal4 over the VSS rail.
+- **LVS: OUTP and OUTN shorted.** The Metal2 jog from MB4's source up to MB3's drain (DR) crossed
+  the Metal2 straps of OUTN and OUTP, which are drawn out over MB4 to their trunks. Fix: the jog
+  leaves MB4's strip above those straps.
+- **The gain bench: no operating point with gailad_bias and the OTA in one deck.** ss_cold first
+  (gmin and source stepping fail with NaN from the first step, then ngspice's transient fallback
+  fails too; each block alone converges; it stayed so with the bias block's outputs fed to the OTA
+  through ideal sources in the same deck, and with the extraction's shorted dummies), then, with
+  the VBR replica of r3-bias's netlist, tt as well. Tried: nodesets of the bias core, of every OTA
+  net (from a transient operating point, through alterparam and reset: with the same values
+  printed, Newton converged from literal nodesets and not from the parameters), 1 Tohm shunts,
+  klu, pivrel, gmin, abstol, itl1, 1 nH or 1 GH DC paths. Worse, an .ac computes its own
+  operating point, and one found by the transient fallback read 0.8 to 1.1 dB below the same
+  operating point found by Newton (tt, first netlist: 65.75 against 66.52 dB, 66.51 in
+  benches/blocks/ota.sp's loop-gain run). Fix: benches/ota_gain.py runs the bias block alone,
+  then the OTA's deck on its IB_OTA1 current, VOCM and VCMI (the same circuit at DC), with the
+  transient fallback off (a failed search stops the run) and 1 Tohm shunts.

@@ -98,3 +98,67 @@ met at the three corners (55,236 um2).
 Not done yet: interdigitation or common centroid of the OTA's input pair and mirrors (each device
 is one PCell in a row), guard rings, the supply rails' width (every net, supplies too, is a 0.3 um
 track), a LEF.
+
+# The drawn OTA (gailad_ota, a leaf cell)
+
+`layout/gailad_ota.py` draws gailad_ota by hand on `layout/kit.py` (the kit's PCells, via stacks,
+labels, tie rings): every coordinate is in the script, no netlist is read, and LVS against
+cells/gailad_ota.sp is what proves the match. `make ota-layout` writes build/gds/gailad_ota.gds
+(not committed), `make ota-layout-png` the picture below; an integrator's script imports `draw`,
+`WIDTH`, `HEIGHT` and `PINS` from it. Configuration: signoff/gailad_ota.toml (kind analog).
+
+![OTA layout](../docs/img/ota_layout.png)
+
+Outline 100 x 84 um (8,400 um2), the symmetry axis at x = 0, the bottom edge at y = 0; the P half
+(INN, FP, GP, DP, OUTP, AP, BP) at the left, the N half mirrored at the right. Pins (PINS): INN and
+INP at x -2.5 and +2.5, OUTP and OUTN at -14 and +14, P1 and P2 at -22.5 and +22.5, VOCM at -25.5
+and VDDH (no connection inside) at +25.5, all on Metal3 at the top edge; IBIAS on Metal3 at the
+bottom edge on the axis; VSS and VDD on Metal2 at both side edges. Rows, bottom to top: the VSS
+rail, the folding sinks in two cross-coupled rows (ABBAABBA over BAABBAAB, 2.5 um fingers), the
+NMOS cascodes (twelve units ABBAABBAABBA), a substrate tie, then in the NWell the PMOS cascodes
+(two rows, ABBAAB over BAABBA), the PMOS sources (ABBAABBA), the VDD rail, the tail and boosters,
+and the input pair as a cross-quad (ABBA over BAAB, dummy fingers at each row end). The CMFB's
+capacitors and switches sit at the upper left and right, mirrored; the phase and VOCM lines run
+along the top edge. The script's docstring has the rest.
+
+Figures of the drawing (`make ota-layout`, `$PYTHON_EXE scripts/layout_margins.py
+build/gds/gailad_ota.gds gailad_ota`, and the extraction of the run below, 2026-12-25):
+
+| item | value |
+|---|---|
+| area | 8,400 um2 (100.0 x 84.0 um) |
+| rails | VSS 2.4 um (Metal1 and Metal2, over the substrate ring's bottom side), VDD 2.4 um (Metal2 across; Metal1 over an NWell tie inside the well), each labelled at both ends |
+| input pair centroids (finger centres, equal fingers) | INP (0.0000, 70.0000) um, INN (0.0000, 70.0000) um: offset 0 in x and y (printed by the script) |
+| LU.b margin | 8.95 um (farthest N+ 11.05 um from a substrate tie) |
+| Metal1 wide-line space margin | 0.02 um; Metal2 1.01 um; Metal5 0.36 um |
+| wiring capacitance (extraction, each net to all others) | INP 21.12 fF, INN 21.23 fF; OUTP 41.43, OUTN 41.61; FP 49.45, FN 51.80; VCTRL 43.95 fF; 455.9 fF in all |
+
+Run: `signoff run signoff/gailad_ota.toml`, 2026-12-25 10:35 UTC, on the netlist of r3-bias
+(6420779) with MP1/MP2 as 8 fingers: SIGNOFF PASS (lock, DRC, LVS, extraction, the row).
+
+| item | result |
+|---|---|
+| DRC (kit's KLayout deck; density and antenna rules not run) | no violation |
+| LVS (Magic, netgen) | 45 devices and 11 ports match |
+| ota_dc_gain, extracted (limit >= 60 dB) | tt 63.40, ss_cold 64.52, ff_hot 61.04 dB (met) |
+| IBIAS from gailad_bias at that corner | 9.994, 6.217, 15.51 uA |
+
+The gain bench (benches/ota_gain.py) runs gailad_bias alone, then the OTA on its IB_OTA1 current,
+VOCM and VCMI (notes/failures.md, Layout of the OTA, says why not in one deck). The schematic
+gives the same gains (`signoff sim signoff/gailad_ota.toml ota_gain --corner C --schematic`: 63.40,
+64.52, 61.04 dB): the wiring does not move a DC figure. With the first netlist (before r3-bias's
+sinks, output branches and VBR replica) the same bench read 66.52, 67.76, 64.23 dB.
+
+In the filter (signoff/gailad.toml gives gailad_ota its layout key; INTEG2's and INTEG3's OTAs
+are then the drawn cell's merged extraction, INTEG1's the OTA inside its own drawing): the loop
+bench at tt (`signoff sim signoff/gailad.toml loop --corner tt --samples 0`, 2026-12-25 10:45 UTC,
+5.2 min) prints its margins; the clocked transient of the integrators puts the output CM of OTA1
+at 597.12 mV, OTA2 (drawn) 598.38 mV and OTA3 (drawn) 601.04 mV against VOCM 600 mV (-2.9, -1.6,
++1.0 mV); dm_pm_deg 71.9 (the DAC servo's; the OTAs' 106.0, 101.2, 89.9), cm_pm_deg 98.9. Its
+probed copies are gailad_ota_core, a schematic. The ac bench: notes/run_time.md.
+
+Known limits of this first cut: the VBR replica's NMOS devices (MR1, one sink finger; MR4, MR2)
+stand right of the NMOS rows, 13 to 15 um from the sinks, not among them; the extraction drops
+mm_ok=1 from the cap_cmim units (as INTEG1's does), so a mismatch run sees perfect CMFB
+capacitors; FN and FP differ by 4.7 % in wiring; the CMFB nodes' couplings were not measured
+(scripts/cmfb_coupling.py reads INTEG1's extraction); no LEF.
