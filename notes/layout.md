@@ -133,8 +133,9 @@ build/gds/gailad_ota.gds gailad_ota`, and the extraction of the run below, 2026-
 | Metal1 wide-line space margin | 0.02 um; Metal2 1.01 um; Metal5 0.36 um |
 | wiring capacitance (extraction, each net to all others) | INP 21.12 fF, INN 21.23 fF; OUTP 41.43, OUTN 41.61; FP 49.45, FN 51.80; VCTRL 43.95 fF; 455.9 fF in all |
 
-Run: `signoff run signoff/gailad_ota.toml`, 2026-12-25 10:35 UTC, on the netlist of r3-bias
-(6420779) with MP1/MP2 as 8 fingers: SIGNOFF PASS (lock, DRC, LVS, extraction, the row).
+Run: `signoff run signoff/gailad_ota.toml`, 2026-12-25 10:56 UTC, on the netlist of r3-bias
+(6420779) with MP1/MP2 as 8 fingers: SIGNOFF PASS (lock, DRC, LVS, extraction, the row, the
+fault), 14 s.
 
 | item | result |
 |---|---|
@@ -142,6 +143,7 @@ Run: `signoff run signoff/gailad_ota.toml`, 2026-12-25 10:35 UTC, on the netlist
 | LVS (Magic, netgen) | 45 devices and 11 ports match |
 | ota_dc_gain, extracted (limit >= 60 dB) | tt 63.40, ss_cold 64.52, ff_hot 61.04 dB (met) |
 | IBIAS from gailad_bias at that corner | 9.994, 6.217, 15.51 uA |
+| planted fault (tests/faults/ota_cascode_gate_crossed.patch, schematic and strap alike) | caught by ota_dc_gain (45.32, 47.23, 43.98 dB on the patched copy) |
 
 The gain bench (benches/ota_gain.py) runs gailad_bias alone, then the OTA on its IB_OTA1 current,
 VOCM and VCMI (notes/failures.md, Layout of the OTA, says why not in one deck). The schematic
