@@ -298,3 +298,8 @@ The drawn OTAs cost 1.7 % more iterations and 3.3 % more timepoints; the seconds
 machine's load (the after run shared it with the loop and model benches), so they say nothing
 here. For reference, the same bench on the first OTA netlist (before r3-bias, schematic OTAs,
 09:09 UTC): 169,931 iterations, 46,587 timepoints.
+
+The same bench with the drawn OTAs at the other corners (`--corner ss_cold` and `--corner ff_hot`,
+2026-12-25 10:56 and 10:58 UTC, side by side): both ran through; gain_100k_err -0.0016 and
+-0.0290 dB, gain_500k_err +0.0303 and -0.0497 dB, atten_2mhz 33.88 and 34.05 dB; 371 and 375 s.
+The whole bench, the mismatch samples and the remaining benches with the drawn OTAs were not run.
