@@ -47,24 +47,31 @@ $(GDS): $(INTEG1_LAYOUT)
 	  || { mv -f $(@:.gds=.new.gds) $(@:.gds=.failed.gds) 2>/dev/null; exit 1; }
 	mv -f $(@:.gds=.new.gds) $@
 
-# the netlist that the filter's benches simulate for the drawn INTEG1: Magic's extraction of the
-# GDS (signoff extract) with each device's gate fingers merged (scripts/merge_fingers.py)
+# the netlists that the filter's benches simulate for the drawn INTEG1 and the drawn OTA (in
+# INTEG2 and INTEG3): Magic's extraction of each GDS (signoff extract, which matches it against
+# its schematic) with each device's gate fingers merged (scripts/merge_fingers.py)
 MERGED := $(BUILD)/extracted/gailad_integ1_merged.spice
-extract: $(MERGED)
+OTA_MERGED := $(BUILD)/extracted/gailad_ota_merged.spice
+extract: $(MERGED) $(OTA_MERGED)
 
 $(MERGED): $(GDS) scripts/merge_fingers.py
 	signoff extract signoff/gailad_integ1.toml gailad_integ1
 	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/gailad_integ1.spice $@
 
+$(OTA_MERGED): $(OTA_GDS) cells/gailad_ota.sp scripts/merge_fingers.py
+	signoff extract signoff/gailad_ota.toml gailad_ota
+	$(PYTHON) scripts/merge_fingers.py $(BUILD)/extracted/gailad_ota.spice $@
+
 # docs/img/integ1_layout.png from the GDS, and the OTA cell that it places at a larger scale
-# (docs/img/integ1_ota.png, shown beside it in notes/layout.md)
+# (docs/img/ota_layout.png, shown beside it in notes/layout.md and the README)
 layout-png: $(GDS) $(OTA_GDS)
 	klayout -zz -rd gds=$(GDS) -rd png=docs/img/integ1_layout.png -rd width=360 -r scripts/layout_png.py
-	klayout -zz -rd gds=$(OTA_GDS) -rd png=docs/img/integ1_ota.png -rd width=360 -r scripts/layout_png.py
+	klayout -zz -rd gds=$(OTA_GDS) -rd png=docs/img/ota_layout.png -rd width=600 -r scripts/layout_png.py
 
-# LU.b and wide-metal spacing margins of the drawn INTEG1 (exits 1 on a negative margin)
-margins: $(GDS)
+# LU.b and wide-metal spacing margins of the drawn INTEG1 and OTA (exits 1 on a negative margin)
+margins: $(GDS) $(OTA_GDS)
 	$(PYTHON_EXE) scripts/layout_margins.py $(GDS) gailad_integ1
+	$(PYTHON_EXE) scripts/layout_margins.py $(OTA_GDS) gailad_ota
 
 # what CI installs: Debian and PyPI packages the project uses
 deps:

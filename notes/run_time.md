@@ -298,3 +298,27 @@ cycles, 4 us) runs before its first decision. The minimum is now 5 us: RST_N at 
 
 6.7 % fewer iterations at tt; gains, supply and cycles as before to the digits printed
 (function -0.021 and -0.019 dB, 423 cycles, 0.906 mA).
+
+## The drawn OTA's extraction in INTEG2 and INTEG3 (2026-12-25)
+
+`signoff sim signoff/gailad.toml ac --corner tt --samples 0` after `make rtl extract`, on the
+netlist of r3-bias (6420779, MP1/MP2 as 8 fingers); INTEG1 is its drawn extraction in both runs
+(layout/gailad_integ1.py, which draws the same OTA netlist inside it). Before: INTEG2's and
+INTEG3's OTAs from cells/gailad_ota.sp (28 MOS and 9 HV switches each). After: the drawn OTA's
+extraction with its fingers merged (`make extract`: 183 MOS fingers as 41 devices, dummies
+included, and 455.9 fF of wiring capacitors), signoff/gailad.toml's [[cell]] gailad_ota.
+
+| run | iterations | timepoints | s (user) | gain_100k_err | gain_500k_err | atten_2mhz |
+|---|---|---|---|---|---|---|
+| before (10:36 UTC, alone on the machine) | 170,729 | 47,074 | 453 | -0.0172 dB | -0.0093 dB | 33.949 dB |
+| after (10:44 UTC, beside two other runs) | 173,610 | 48,637 | 437 | -0.0161 dB | -0.0099 dB | 33.956 dB |
+
+The drawn OTAs cost 1.7 % more iterations and 3.3 % more timepoints; the seconds moved with the
+machine's load (the after run shared it with the loop and model benches), so they say nothing
+here. For reference, the same bench on the first OTA netlist (before r3-bias, schematic OTAs,
+09:09 UTC): 169,931 iterations, 46,587 timepoints.
+
+The same bench with the drawn OTAs at the other corners (`--corner ss_cold` and `--corner ff_hot`,
+2026-12-25 10:56 and 10:58 UTC, side by side): both ran through; gain_100k_err -0.0016 and
+-0.0290 dB, gain_500k_err +0.0303 and -0.0497 dB, atten_2mhz 33.88 and 34.05 dB; 371 and 375 s.
+The whole bench, the mismatch samples and the remaining benches with the drawn OTAs were not run.
