@@ -179,6 +179,82 @@ def step_settling(steps=(32, 16, 8, 4, 2, 1), tol_lsb=0.25, units=None, cu_units
     return out, float(y[peak] / final - 1.0), peak + 1
 
 
+# ---- overload (R3-2, DR-18): a tone at about V1's peak gain, twice beyond its linear swing, then zero
+OVERLOAD_F = 550e3          # Hz, near V1's peak gain (547 kHz)
+OVERLOAD_AMP = 1.0          # V peak, differential (2 Vpp)
+OVERLOAD_T_ON = 5e-6        # s of tone; the input is zero after it
+OVERLOAD_TOL = 1e-3         # V: OUT within this of its settled value
+SAMPLE_U = 0.995            # the input is sampled at the end of phi2 (P2D falls ~99.5 ns into a period)
+SAMPLE_Y = 0.98             # OUT is read at the end of phi2 (PHI2 falls 98 ns into a period)
+
+
+def node_gain(f, node, units=None, cu_units=CU_UNITS, damping=DAMPING, fs=FS):
+    """|V_node / Vin| at f for node 0, 1, 2 (V1, V2, V3), from the same state-space."""
+    if node not in (0, 1, 2):
+        raise ValueError("node must be 0, 1 or 2 (V1, V2, V3)")
+    A, B, _, _ = state_space(units, cu_units, damping)
+    z = np.exp(2j * math.pi * f / fs)
+    return float(abs(np.linalg.solve(z * np.eye(3) - A, B)[node]))
+
+
+def node_peak(node, f_lo=10e3, f_hi=2e6, n=2000, **kw):
+    """(frequency, gain) of the largest |V_node / Vin| on a grid from f_lo to f_hi."""
+    if not 0 < f_lo < f_hi:
+        raise ValueError("need 0 < f_lo < f_hi")
+    fr = np.linspace(f_lo, f_hi, n)
+    g = np.array([node_gain(f, node, **kw) for f in fr])
+    i = int(np.argmax(g))
+    return float(fr[i]), float(g[i])
+
+
+def overload_response(f=OVERLOAD_F, amp=OVERLOAD_AMP, t_on=OVERLOAD_T_ON, t_after=10e-6, units=None,
+                      cu_units=CU_UNITS, damping=DAMPING, fs=FS):
+    """The ideal (linear) ladder from rest with the overload stimulus: amp*sin(2 pi f t) from t = 0
+    (a period boundary) to t_on, then zero. Returns (t_y, states): OUT and V1, V2 at the end of phi2
+    of each period, t_y from the tone's start; states[k] = [V1, V2, V3]."""
+    if f <= 0 or t_on <= 0 or t_after <= 0:
+        raise ValueError("f, t_on and t_after must be positive")
+    A, B, _, _ = state_space(units, cu_units, damping)
+    T = 1.0 / fs
+    n = int(math.ceil((t_on + t_after) / T))
+    s = np.zeros(3)
+    t_y, out = [], []
+    for m in range(n):
+        t_u = (m + SAMPLE_U) * T
+        u = amp * math.sin(2 * math.pi * f * t_u) if t_u < t_on else 0.0
+        s = A @ s + B * u
+        t_y.append((m + 1 + SAMPLE_Y) * T)
+        out.append(s.copy())
+    return np.array(t_y), np.array(out)
+
+
+def settle_time(t, y, t_from, tol, final=0.0):
+    """Time from t_from to the first sample from which every later sample lies within tol of final.
+    Raises if the last sample is not within tol (not settled in the record)."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.shape != y.shape or len(t) < 2 or not np.all(np.diff(t) > 0):
+        raise ValueError("need matching, increasing sample times")
+    after = t >= t_from
+    if not np.any(after):
+        raise ValueError("no sample after t_from")
+    ta, ya = t[after], y[after]
+    bad = np.nonzero(np.abs(ya - final) > tol)[0]
+    if len(bad) and bad[-1] == len(ya) - 1:
+        raise ValueError("not settled within the record")
+    k0 = bad[-1] + 1 if len(bad) else 0
+    return float(ta[k0] - t_from)
+
+
+def overload_settling(f=OVERLOAD_F, amp=OVERLOAD_AMP, t_on=OVERLOAD_T_ON, tol=OVERLOAD_TOL, **kw):
+    """The ideal ladder's linear settling of OUT to tol after the overload stimulus (seconds from
+    the input's return to zero), and the peaks of |V1|, |V2|, |V3| (differential) during it."""
+    t, st = overload_response(f, amp, t_on, **kw)
+    settle = settle_time(t, st[:, 2], t_on, tol)
+    peaks = [float(np.max(np.abs(st[:, k]))) for k in range(3)]
+    return settle, peaks
+
+
 def branch_noise_paths(units=None, cu_units=CU_UNITS, damping=DAMPING):
     """Per switched branch: (name, integrator index, vector that maps its injected noise voltage).
 
@@ -370,6 +446,18 @@ def design_table(cu_units=CU_UNITS, fs=FS, fc=FC):
         "step_peak_cycle": peak,
         "settle_cycles_quarter_lsb": {str(k): v for k, v in settle.items()},
     }
+    f1, g1 = node_peak(0, units=units, cu_units=cu_units, fs=fs)
+    ovl, peaks = overload_settling(units=units, cu_units=cu_units, fs=fs)
+    t.update({
+        "v1_peak_hz": f1,
+        "v1_peak_gain": g1,
+        "overload_f_hz": OVERLOAD_F,
+        "overload_amp_v": OVERLOAD_AMP,
+        "overload_t_on_us": OVERLOAD_T_ON * 1e6,
+        "overload_peaks_v": peaks,
+        "overload_settle_us": ovl * 1e6,
+        "overload_recover_limit_us": ovl * 1e6 + 1.0,
+    })
     return t
 
 
@@ -405,6 +493,12 @@ def main(argv=None):
     print("step: overshoot %.1f %% at cycle %d; settle to 0.25 LSB: %s" % (
         t["step_overshoot_pct"], t["step_peak_cycle"],
         ", ".join("%s LSB %d" % (k, v) for k, v in t["settle_cycles_quarter_lsb"].items())))
+    print("V1's peak gain %.3f at %.1f kHz" % (t["v1_peak_gain"], t["v1_peak_hz"] / 1e3))
+    print("overload: %.2f V peak differential at %.0f kHz for %.1f us, then zero: peaks V1 %.3f, V2 %.3f, "
+          "V3 %.3f V differential (linear); OUT within %.1f mV %.2f us after the input's return "
+          "(recover_us limit %.2f us)" % (
+              t["overload_amp_v"], t["overload_f_hz"] / 1e3, t["overload_t_on_us"], *t["overload_peaks_v"],
+              OVERLOAD_TOL * 1e3, t["overload_settle_us"], t["overload_recover_limit_us"]))
     return 0
 
 

@@ -4,6 +4,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -160,3 +161,56 @@ def test_bad_damping_and_units_fail():
         ladder.state_space(units=[16, 32])
     with pytest.raises(ValueError):
         ladder.butterworth_g(0)
+
+
+# ---- overload (R3-2, DR-18)
+
+def test_v1_peak_gain_is_the_reviews():
+    f, g = ladder.node_peak(0)
+    assert g == pytest.approx(0.855, abs=0.002)
+    assert f == pytest.approx(547e3, abs=3e3)
+    # V3's gain at DC is the filter's 0.5, V1's too (equally terminated ladder)
+    assert ladder.node_gain(1.0, 2) == pytest.approx(0.5, abs=1e-6)
+    assert ladder.node_gain(1.0, 0) == pytest.approx(0.5, abs=1e-6)
+
+
+def test_overload_settling_known_answer():
+    settle, peaks = ladder.overload_settling()
+    assert settle * 1e6 == pytest.approx(3.80, abs=0.005)
+    # 2 Vpp at about V1's peak: V1 reaches 0.85 V differential, 0.43 V a side, beyond +-0.3 V
+    assert peaks[0] == pytest.approx(0.853, abs=0.005)
+    assert peaks[0] / 2 > 0.3
+    t = ladder.design_table()
+    assert t["overload_settle_us"] == pytest.approx(3.80, abs=0.005)
+    assert t["overload_recover_limit_us"] == pytest.approx(t["overload_settle_us"] + 1.0, abs=1e-12)
+
+
+def test_overload_settling_scales_as_a_linear_system():
+    # twice the tone takes as long to reach 2 mV as the tone takes to reach 1 mV; and longer to 1 mV
+    s1, p1 = ladder.overload_settling(amp=1.0, tol=1e-3)
+    s2, p2 = ladder.overload_settling(amp=2.0, tol=2e-3)
+    assert s2 == pytest.approx(s1, abs=1e-12)
+    assert p2 == pytest.approx([2 * x for x in p1], rel=1e-12)
+    assert ladder.overload_settling(amp=2.0, tol=1e-3)[0] > s1
+
+
+def test_settle_time_known_answers_and_bad_input():
+    t = np.arange(20) * 1e-7
+    y = np.zeros(20)
+    y[7] = 5e-3          # last excursion at sample 7: settled from sample 8
+    assert ladder.settle_time(t, y, 2e-7, 1e-3) == pytest.approx(6e-7, abs=1e-15)
+    assert ladder.settle_time(t, -y, 2e-7, 1e-3) == pytest.approx(6e-7, abs=1e-15)
+    # around a settled value other than zero
+    assert ladder.settle_time(t, y + 0.3, 2e-7, 1e-3, final=0.3) == pytest.approx(6e-7, abs=1e-15)
+    # an excursion before t_from does not count
+    assert ladder.settle_time(t, y, 9e-7, 1e-3) == pytest.approx(0.0, abs=1e-15)
+    y2 = y.copy()
+    y2[-1] = 5e-3
+    with pytest.raises(ValueError):
+        ladder.settle_time(t, y2, 2e-7, 1e-3)         # not settled in the record
+    with pytest.raises(ValueError):
+        ladder.settle_time(t[:-1], y, 2e-7, 1e-3)     # mismatched lengths
+    with pytest.raises(ValueError):
+        ladder.settle_time(t[::-1], y, 2e-7, 1e-3)    # time not increasing
+    with pytest.raises(ValueError):
+        ladder.settle_time(t, y, 5e-6, 1e-3)          # nothing after t_from
