@@ -3,7 +3,11 @@ gailad_ota block bench: the OTA in INTEG1's transfer-phase feedback and load
 * sits in the feedback of INTEG1's transfer phase: C1 = 16 units from each output to its summing
 * node, 3 x 5 = 15 units of sampling capacitors from each summing node to driven bottom plates,
 * the next stage's sampling capacitor (5 units) and wire loads on each output.
-* Bias: an ideal 10 uA sink at IBIAS (gailad_bias's job in the chip); VOCM = VDD/2, VCMI = VDD/4.
+* Bias (R3-1): gailad_bias at the run's corner sinks each IBIAS (IB_OTA1 for the probed copy, IB_OTA2
+* for the transient copy: 10 uA at tt, about 6.2 uA at ss_cold and 15.5 uA at ff_hot) and gives
+* VOCM (VDD/2 from its divider); the summing nodes' DC level VDD/4 (= VCMI) comes from the DC paths.
+* The operating point must find the bias running: each IBIAS current is checked against the bias
+* block's design range (10 uA -50 % .. +70 %, as the startup bench), else no figure.
 * Phases: 0/VDDH, 0.5 ns edges, 100 ohm, P1 high 2.5-48 ns (and from t = 0), P2 52.5-98 ns (CMFB
 * clock).
 * DC paths for .op/.ac (DR-7): 1 MH across each integrating capacitor in series with a VDD/4
@@ -19,9 +23,16 @@ gailad_ota block bench: the OTA in INTEG1's transfer-phase feedback and load
 
 VDD  vdd  0 {vdd}
 VDDH vddh 0 {vddh}
-VOC  vocm 0 {vocm}
-IB   ibias 0 10u
-IBT  ibiast 0 10u
+* the bias block (its IB_OTA3, IB_COMP and IB_DAC outputs unloaded); ammeters in the IBIAS lines
+XBIAS ibm ibtm ib3 ibc ibd vocm vcmi vdd 0 gailad_bias
+VMIB  ibias  ibm  0
+VMIBT ibiast ibtm 0
+* start the operating-point search on the running state (VGN, VGP near their values at tt)
+.nodeset v(xbias.vgn)=0.45 v(xbias.vgp)={vdd-0.6}
+* 1 Tohm from every node to ground: the transient copy's floating summing nodes and the CMFB plates
+* get a DC level in its operating point (without it, at ss_cold the search failed and its transient
+* fallback lost their .ic levels: the summing nodes sat at 0.55 V, not VCMI)
+.option rshunt=1e12
 
 * phases through 100 ohm
 * P1 starts high so that the CMFB's capacitor plates have a DC path at t = 0
@@ -89,17 +100,25 @@ VDDT vddt 0 {vdd}
 * (in the integrator the sampling phase takes them there; here C1 keeps that charge), CMFB node
 * near VBN (the SC CMFB converges from there within a few cycles)
 .ic v(xotat.vctrl)=0.36 v(toutp)={vocm} v(toutn)={vocm} v(tsump)={vcmi} v(tsumn)={vcmi}
-.save v(vctl) v(tsump) v(tsumn) v(outp) v(outn) v(oap) v(oan) v(sump) v(sumn) v(vcs) v(vcg) i(vddt) v(p1) v(vocm) v(xota.vbn) v(toutp) v(toutn) v(xotat.vctrl) v(vddt) i(vzp) i(vzn) i(vzc)
+.save i(vmib) i(vmibt) v(vcmi) v(vctl) v(tsump) v(tsumn) v(outp) v(outn) v(oap) v(oan) v(sump) v(sumn) v(vcs) v(vcg) i(vddt) v(p1) v(vocm) v(xota.vbn) v(toutp) v(toutn) v(xotat.vctrl) v(vddt) i(vzp) i(vzn) i(vzc)
 
 .control
 * ---- 1. clocked transient: CMFB converges, then a 0.3 V differential step at 1003 ns
 tran 0.1n 1100n
 let vocmv = v(vocm)[0]
 set vocmv = "$&vocmv"
+let ibp = i(vmib)[0]*1e6
+let ibt = i(vmibt)[0]*1e6
+echo "bias: IBIAS $&ibp uA (probed copy), $&ibt uA (transient copy), VOCM $vocmv V"
+let ok_b = 1
+if (ibp lt 5) or (ibp gt 17) or (ibt lt 5) or (ibt gt 17)
+  let ok_b = 0
+end
+set ok_b = "$&ok_b"
 let vddv = v(vddt)[0]
 set vddv = "$&vddv"
 let vd = v(toutp) - v(toutn)
-let vc = (v(toutp) + v(toutn))/2 - $vocmv
+let vc = (v(toutp) + v(toutn))/2 - v(vocm)
 meas tran vctl_t find v(xotat.vctrl) at=947n
 meas tran cm_t find vc at=947n
 set cmtv = "$&cm_t"
@@ -237,7 +256,7 @@ foreach sg 1 -1
   set asw$sg = "$&asw"
 end
 echo "loop crossover: dm $fdm Hz, cm $fcm MHz"
-let okall = $ok_t * $ok_dc
+let okall = $ok_t * $ok_dc * $ok_b
 if okall = 1
   echo "dc_gain_db = $dcg"
   echo "gbw_mhz = $gbw"
@@ -250,7 +269,7 @@ if okall = 1
   let gsw = min($asw1, $asw-1)
   echo "gain_swing_db = $&gsw"
 else
-  echo "FAIL: transient step or DC point out of range (ok_t $ok_t, ok_dc $ok_dc)"
+  echo "FAIL: transient step, DC point or bias out of range (ok_t $ok_t, ok_dc $ok_dc, bias $ok_b)"
 end
 .endc
 .end
