@@ -20,7 +20,14 @@ gailad loop bench: loop gain of each integrator's OTA in its transfer-phase feed
 * vl3n#branch'). At DC an inductor is a short whatever its value, and in .ac it is 1 H.
 * The deck prints no figure unless every output of the probed chain sits at VOCM +- 10 mV in both
 * operating points.
-* Bias: ideal 10 uA sinks at each IBIAS (gailad_bias is not in this bench yet).
+* Bias (R3-1): every IBIAS, VOCM and VCMI from gailad_bias at the run's corner (10 uA at tt, about
+* 6.2 uA at ss_cold and 15.5 uA at ff_hot for the OTAs; the servo's 2 uA as 1.24 and 3.1 uA): XB
+* feeds the probed chain's three OTAs, the clocked servo and VOCM/VCMI of both chains (one divider,
+* as in the chip); XBT feeds the clocked integrators' OTAs and the servo's core. Output CMs are
+* compared with the VOCM node itself.
+* Output CM (DR-17): each OTA's output CM less VOCM at the end of its transfer phase in the clocked
+* transient (the state that the operating points are anchored to) is printed as cm_err_i1_mv ..
+* cm_err_i3_mv, and the worst magnitude as cm_err_mv (the project's row: 3 mV).
 * Prints: dm_pm_deg, cm_pm_deg (the lowest of the three loops), and dm_pm_i1..3, cm_pm_i1..3,
 * with each loop's crossover frequency echoed.
 * The OTAs' loops are swept from 1 MHz (20 points a decade, the same grid as from 1 kHz): their
@@ -45,8 +52,16 @@ gailad loop bench: loop gain of each integrator's OTA in its transfer-phase feed
 
 VDD  vdd  0 {vdd}
 VDDH vddh 0 {vddh}
-VOC  vocm 0 {vocm}
-VCM  vcmi 0 {vcmi}
+* the bias blocks (see the header); an ammeter in each OTA's IBIAS line of the probed chain
+XB  ib1m ib2m ib3m ibcx ibsam vocm vcmi vdd 0 gailad_bias
+XBT ibt1 ibt2 ibt3 ibcy ibsbm vocmy vcmiy vdd 0 gailad_bias
+VMB1 ib1 ib1m 0
+VMB2 ib2 ib2m 0
+VMB3 ib3 ib3m 0
+VMSA ibsa ibsam 0
+VMSB ibsb ibsbm 0
+* operating-point search started on the bias blocks' running state
+.nodeset v(xb.vgn)=0.46 v(xbt.vgn)=0.46 v(xb.vgp)={vdd-0.6} v(xbt.vgp)={vdd-0.6}
 
 * ======== phases for the transient: 0/VDDH, 0.5 ns edges, 100 ohm, P1 high 2.5-48 ns,
 * P2 52.5-98 ns, P1D/P2D falling 1 ns later
@@ -64,15 +79,15 @@ VQ2D q2d 0 0
 * each CMFB node's level; own supply and bias, switched off after the transient so that the
 * .op/.ac see only the probed chain
 VDDT vddt 0 {vdd}
-IBT1 ibt1 0 10u
-IBT2 ibt2 0 10u
-IBT3 ibt3 0 10u
 RP1  p1s  p1  100
 RP1D p1ds p1d 100
 RP2  p2s  p2  100
 RP2D p2ds p2d 100
-RTIP vocm tip 1k
-RTIN vocm tin 1k
+* the filter's input at its CM, VDD/2, from the driver (as in the ac bench), not from the bias
+* block's VOCM: the input branch's sampling is no load of the VOCM divider in the chip
+VINCM vincm 0 {vdd/2}
+RTIP vincm tip 1k
+RTIN vincm tin 1k
 XT1 tip tin t2p t2n t1p t1n ts1p ts1n 0 vddh vocm vcmi ibt1 p1 p1d p2 p2d vddt vddh 0 gailad_integ1
 XT2 t1p t1n t3p t3n t2p t2n vocm vcmi ibt2 p1 p1d p2 p2d vddt vddh 0 gailad_integ2
 XT3 t2p t2n t3p t3n vocm vcmi ibt3 p1 p1d p2 p2d vddt vddh 0 gailad_integ3
@@ -83,14 +98,26 @@ XWTN t3n 0 cparasitic c=10f
 .ic v(t1p)={vocm} v(t1n)={vocm} v(t2p)={vocm} v(t2n)={vocm} v(t3p)={vocm} v(t3n)={vocm}
 .ic v(ts1p)={vcmi} v(ts1n)={vcmi} v(xt2.sump)={vcmi} v(xt2.sumn)={vcmi} v(xt3.sump)={vcmi} v(xt3.sumn)={vcmi}
 .ic v(xt1.xn.tpp)={vcmi} v(xt1.xn.tpn)={vcmi} v(xt2.xn.tpp)={vcmi} v(xt2.xn.tpn)={vcmi} v(xt3.xn.tpp)={vcmi} v(xt3.xn.tpn)={vcmi}
-.ic v(xt1.xota.vctrl)=0.32 v(xt2.xota.vctrl)=0.32 v(xt3.xota.vctrl)=0.32
+* the sampling capacitors' bottom plates at the outputs' CM: at 0 V (where the operating point leaves
+* these floating plates) their first connection kicked the bias block's VCMI divider by 90 mV and
+* VOCM by 50 mV, which took microseconds to settle (with ideal VOCM and VCMI sources it did not
+* show)
+.ic v(xt1.xn.bip)={vocm} v(xt1.xn.bin)={vocm} v(xt1.xn.bfp)={vocm} v(xt1.xn.bfn)={vocm} v(xt1.xn.bvp)={vocm} v(xt1.xn.bvn)={vocm}
+.ic v(xt2.xn.bap)={vocm} v(xt2.xn.ban)={vocm} v(xt2.xn.bbp)={vocm} v(xt2.xn.bbn)={vocm}
+.ic v(xt3.xn.bap)={vocm} v(xt3.xn.ban)={vocm} v(xt3.xn.bdp)={vocm} v(xt3.xn.bdn)={vocm}
+* and the OTAs' CMFB plates (CS) at their refresh levels, VOCM and about the CMFB node's
+.ic v(xt1.xota.x0.ap)={vocm} v(xt1.xota.x0.an)={vocm} v(xt1.xota.x0.bp)={vct0} v(xt1.xota.x0.bn)={vct0}
+.ic v(xt2.xota.x0.ap)={vocm} v(xt2.xota.x0.an)={vocm} v(xt2.xota.x0.bp)={vct0} v(xt2.xota.x0.bn)={vct0}
+.ic v(xt3.xota.x0.ap)={vocm} v(xt3.xota.x0.an)={vocm} v(xt3.xota.x0.bp)={vct0} v(xt3.xota.x0.bn)={vct0}
+* CMFB nodes near their running level (about 0.38, 0.43 and 0.34 V at tt, ss_cold and ff_hot: a
+* start value only, from which the SC CMFB converges; 0.32 V at every corner left the outputs' CM
+* and the bias block's VOCM still moving 1.5 mV a cycle after 1.5 us)
+.param vct0={0.376 - 0.39*(vdd - 1.2)}
+.ic v(xt1.xota.vctrl)={vct0} v(xt2.xota.vctrl)={vct0} v(xt3.xota.vctrl)={vct0}
 
 * ======== the probed chain: integrator networks and OTA cores (gailad_ota less its VCS-VCG tie)
-RIP vocm inp 1k
-RIN vocm inn 1k
-IB1 ib1 0 10u
-IB2 ib2 0 10u
-IB3 ib3 0 10u
+RIP vincm inp 1k
+RIN vincm inn 1k
 XN1 inp inn o2p o2n o1p o1n s1p s1n 0 vddh vocm vcmi q1 q1d q2 q2d 0 gailad_integ1_net
 XO1 s1n s1p a1p a1n ib1 vocm q1 q2 vdd vddh 0 vcs1 vcg1 gailad_ota_core
 XN2 o1p o1n o3p o3n o2p o2n s2p s2n vcmi q1 q1d q2 q2d 0 gailad_integ2_net
@@ -153,13 +180,7 @@ VANC3 anc3 0 0
 VCMT3 cmt3 0 {vocm}
 EVC3 vct3 0 vol='v(anc3) + (v(o3p) + v(o3n))/2 - v(cmt3)'
 * ======== trim DAC reference servo (see the header): A clocked, B its core with the equivalent load
-VDDB vddb 0 {vdd}
-IBSA vddb nbsa 2u
-XMBSA nbsa nbsa 0 0 sg13_lv_nmos w=2u l=1u
-XMOSA ibsa nbsa 0 0 sg13_lv_nmos w=2u l=1u
-IBSB vddb nbsb 2u
-XMBSB nbsb nbsb 0 0 sg13_lv_nmos w=2u l=1u
-XMOSB ibsb nbsb 0 0 sg13_lv_nmos w=2u l=1u
+* servo bias: IB_DAC of XB (clocked copy) and of XBT (core), see the bias blocks above
 * V_ref of the servo: the bandgap's design value from a bench source (the bandgap's own loop is
 * measured below)
 VRFD vrefd 0 0.39
@@ -169,7 +190,7 @@ VINJ xab xsb dc 0 ac 0
 VRL  xsb xrl 0
 RLB  xrl 0 2.4e6
 
-.save v(vdd) v(xt1.xota.vctrl) v(xt2.xota.vctrl) v(xt3.xota.vctrl) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n)
+.save v(vocm) v(vcmi) i(vmb1) i(vmb2) i(vmb3) i(vmsa) i(vmsb) v(vdd) v(xt1.xota.vctrl) v(xt2.xota.vctrl) v(xt3.xota.vctrl) v(t1p) v(t1n) v(t2p) v(t2n) v(t3p) v(t3n)
 .save v(o1p) v(o1n) v(a1p) v(a1n) v(vcs1) v(vcg1) v(vct1) i(vz1p) i(vz1n) i(vzc1)
 .save v(o2p) v(o2n) v(a2p) v(a2n) v(vcs2) v(vcg2) v(vct2) i(vz2p) i(vz2n) i(vzc2)
 .save v(o3p) v(o3n) v(a3p) v(a3n) v(vcs3) v(vcg3) v(vct3) i(vz3p) i(vz3n) i(vzc3) v(vddh)
@@ -182,22 +203,34 @@ RLB  xrl 0 2.4e6
 * held at 0 V through the integrators' transients and operating points (with it on, the loop
 * deck's transients stopped at ss_cold, 'timestep too small' at s1p) and set to VDD only in the
 * bandgap's block. C_C is on GA, the gates on G. The .op must find the running state (V_ref
-* 0.39 V +- 10 %), else the deck prints no figure; a nodeset near VDD - 0.4 V on G starts the
-* search there.
+* 0.39 V +- 10 %), else the deck prints no figure.
+* Operating points (R3-7): at ss_cold ngspice finds the bandgap's operating point (and each .ac's
+* of this block) only by its transient op, after gmin and source stepping fail at -40 C. That is
+* the right state, not a fallback to be avoided: the transient op ramps the supply from 0 as the
+* chip's power-up does, the bandgap's own start-up (startup bench) takes it to its running state
+* from there, and the V_ref check above rejects any other. A nodeset near VDD - 0.4 V on G once
+* started the search; as a nodeset acts on every operating point, it also held G there while this
+* block's supply was 0 V, and the integrators' first operating point at ss_cold then fell back to
+* a transient op as well. Without it every operating point before this block converges at the
+* three corners (gmin or source stepping).
 VDBG vddbg 0 0
 XBGC vrefc gabg gbg vddbg 0 gailad_bandgap_core
 VZBG gbg gabg dc 0 ac 0
 IZBG 0 gabg dc 0 ac 0
 XBGR vrefr vddbg 0 gailad_bandgap
-.nodeset v(gbg)={vdd-0.4} v(gabg)={vdd-0.4} v(xbgr.g)={vdd-0.4}
 .save v(vrefc) v(gbg) v(gabg) i(vzbg) v(vrefr)
 
 .control
 * ---- short clocked transient of gailad_integ1/2/3: CMFB nodes and output CMs at the end of each
 * OTA's transfer phase (INTEG1, INTEG3: phi1 ends at 1448 ns; INTEG2: phi2 ends at 1398 ns)
 tran 0.5n 1500n
-let vocmv = v(vdd)[0]/2
+meas tran vocm_t find v(vocm) at=1447n
+meas tran vocm_t2 find v(vocm) at=1397n
+let vocmv = vocm_t
 set vocmv = "$&vocmv"
+let ibo = i(vmb1)[0]*1e6
+let ibs = i(vmsa)[0]*1e6
+echo "bias: OTA IBIAS $&ibo uA, servo IBIAS $&ibs uA (operating point before the transient), VOCM $&vocm_t V"
 meas tran vct1_t find v(xt1.xota.vctrl) at=1447n
 meas tran vct2_t find v(xt2.xota.vctrl) at=1397n
 meas tran vct3_t find v(xt3.xota.vctrl) at=1447n
@@ -215,8 +248,9 @@ let vddhv = v(vddh)[0]
 set vddhv = "$&vddhv"
 set anc1 = "$&vct1_t"
 set cmt1 = "$&cm1_t"
-let cmerr1 = (cm1_t - $vocmv)*1000
+let cmerr1 = (cm1_t - vocm_t)*1000
 echo "transient: OTA1 vctrl $&vct1_t V, output CM - VOCM $&cmerr1 mV (one cycle earlier $&cm1_p)"
+set cme1 = "$&cmerr1"
 if abs(cm1_t - cm1_p) > 1m
   let ok = 0
   echo "OTA1: output CM not settled in the transient"
@@ -225,8 +259,9 @@ alter vanc1 dc = $anc1
 alter vcmt1 dc = $cmt1
 set anc2 = "$&vct2_t"
 set cmt2 = "$&cm2_t"
-let cmerr2 = (cm2_t - $vocmv)*1000
+let cmerr2 = (cm2_t - vocm_t2)*1000
 echo "transient: OTA2 vctrl $&vct2_t V, output CM - VOCM $&cmerr2 mV (one cycle earlier $&cm2_p)"
+set cme2 = "$&cmerr2"
 if abs(cm2_t - cm2_p) > 1m
   let ok = 0
   echo "OTA2: output CM not settled in the transient"
@@ -235,19 +270,21 @@ alter vanc2 dc = $anc2
 alter vcmt2 dc = $cmt2
 set anc3 = "$&vct3_t"
 set cmt3 = "$&cm3_t"
-let cmerr3 = (cm3_t - $vocmv)*1000
+let cmerr3 = (cm3_t - vocm_t)*1000
 echo "transient: OTA3 vctrl $&vct3_t V, output CM - VOCM $&cmerr3 mV (one cycle earlier $&cm3_p)"
+set cme3 = "$&cmerr3"
 if abs(cm3_t - cm3_p) > 1m
   let ok = 0
   echo "OTA3: output CM not settled in the transient"
 end
 alter vanc3 dc = $anc3
 alter vcmt3 dc = $cmt3
+if (ibo lt 5) or (ibo gt 17) or (ibs lt 1) or (ibs gt 3.4)
+  let ok = 0
+  echo "bias: a current outside the bias block's design range (OTA 10 uA, servo 2 uA, -50 % .. +70 %)"
+end
 set ok = "$&ok"
 alter vddt dc = 0
-alter ibt1 dc = 0
-alter ibt2 dc = 0
-alter ibt3 dc = 0
 * the DC paths' inductors to their .ac value (see the header)
 alter lf1p = 1
 alter lf1n = 1
@@ -271,8 +308,9 @@ alter vanc2 dc = $a2a
 alter vanc3 dc = $a3a
 op
 let okop = 1
-let ep = (v(o1p) - $vocmv)*1000
-let en = (v(o1n) - $vocmv)*1000
+let vocmo = v(vocm)
+let ep = (v(o1p) - vocmo)*1000
+let en = (v(o1n) - vocmo)*1000
 echo "state a: OTA1 outputs - VOCM $&ep $&en mV"
 if abs(ep) > 10
   let okop = 0
@@ -280,8 +318,8 @@ end
 if abs(en) > 10
   let okop = 0
 end
-let ep = (v(o2p) - $vocmv)*1000
-let en = (v(o2n) - $vocmv)*1000
+let ep = (v(o2p) - vocmo)*1000
+let en = (v(o2n) - vocmo)*1000
 echo "state a: OTA2 outputs - VOCM $&ep $&en mV"
 if abs(ep) > 10
   let okop = 0
@@ -289,8 +327,8 @@ end
 if abs(en) > 10
   let okop = 0
 end
-let ep = (v(o3p) - $vocmv)*1000
-let en = (v(o3n) - $vocmv)*1000
+let ep = (v(o3p) - vocmo)*1000
+let en = (v(o3n) - vocmo)*1000
 echo "state a: OTA3 outputs - VOCM $&ep $&en mV"
 if abs(ep) > 10
   let okop = 0
@@ -424,8 +462,9 @@ alter vanc2 dc = $a2b
 alter vanc3 dc = $a3b
 op
 let okop = 1
-let ep = (v(o1p) - $vocmv)*1000
-let en = (v(o1n) - $vocmv)*1000
+let vocmo = v(vocm)
+let ep = (v(o1p) - vocmo)*1000
+let en = (v(o1n) - vocmo)*1000
 echo "state b: OTA1 outputs - VOCM $&ep $&en mV"
 if abs(ep) > 10
   let okop = 0
@@ -433,8 +472,8 @@ end
 if abs(en) > 10
   let okop = 0
 end
-let ep = (v(o2p) - $vocmv)*1000
-let en = (v(o2n) - $vocmv)*1000
+let ep = (v(o2p) - vocmo)*1000
+let en = (v(o2n) - vocmo)*1000
 echo "state b: OTA2 outputs - VOCM $&ep $&en mV"
 if abs(ep) > 10
   let okop = 0
@@ -442,8 +481,8 @@ end
 if abs(en) > 10
   let okop = 0
 end
-let ep = (v(o3p) - $vocmv)*1000
-let en = (v(o3n) - $vocmv)*1000
+let ep = (v(o3p) - vocmo)*1000
+let en = (v(o3n) - vocmo)*1000
 echo "state b: OTA3 outputs - VOCM $&ep $&en mV"
 if abs(ep) > 10
   let okop = 0
@@ -614,6 +653,11 @@ if okall = 1
   echo "dm_pm_bandgap = $dmbg"
   echo "dm_pm_deg = $&min_dm"
   echo "cm_pm_deg = $&min_cm"
+  echo "cm_err_i1_mv = $cme1"
+  echo "cm_err_i2_mv = $cme2"
+  echo "cm_err_i3_mv = $cme3"
+  let cmw = max(abs($cme1), max(abs($cme2), abs($cme3)))
+  echo "cm_err_mv = $&cmw"
 else
   echo "FAIL: transient not settled, an output off VOCM +- 10 mV, or the servo or bandgap unmeasured (ok $ok, state A $okopa, state B $okopb, servo $oks, bandgap $okbg)"
 end
