@@ -1,6 +1,7 @@
 gailad ac bench: the whole analog filter, trim held at mid-code; DC gain and three tones
 * Prints the gains measured on OUT sampled at the end of phi2 (benches/measure.py ac runs after
-* the deck): gain_100k_err_db, gain_500k_err_db, atten_2mhz_db against design/ladder.py.
+* the deck): gain_100k_err_db, gain_500k_err_db, atten_2mhz_db against design/ladder.py; and the
+* overload segment's figures (below).
 * Timeline: supplies ramp 0..1 us, clocks from 1 us. Segment A: +50 mV differential DC with a
 * 500 kHz tone; segment B from t_c: -50 mV DC with 100 kHz and 2 MHz together (2 MHz is the 20th
 * harmonic of 100 kHz: nothing falls on either bin). Each segment settles 5 us (50 cycles) before
@@ -8,6 +9,14 @@ gailad ac bench: the whole analog filter, trim held at mid-code; DC gain and thr
 * DC response and each single-bin DFT rejects DC and the other tone. DC gain = difference of the
 * two means over the difference of the two input means. Peak input 0.3 V differential (full
 * scale). Input through 1 kohm per side, output loaded with 1 pF per side.
+* Overload (R3-2, DR-18), a tail segment (no second start-up; costed in notes/run_time.md): from
+* t_o0 a tone of a_o = 1 V peak differential (2 Vpp, 3.3 times full scale) at f_o = 550 kHz, near
+* V1's peak gain (0.855 at 547 kHz: 0.43 V a side, beyond every OTA's +-0.3 V linear swing), for
+* 5 us to t_o1, then zero input to t_stop. benches/measure.py prints each OTA's peak output swing
+* per side about VOCM (swing_ota1_v .. swing_ota3_v) over the segment, and recover_us, the time
+* from t_o1 to the sample of OUT (end of phi2) from which it stays within 1 mV of its settled
+* value (the mean of its last microsecond); no recover_us unless some OTA left its linear range.
+* design/ladder.py gives the ideal ladder's linear settling for the same stimulus (3.80 us).
 
 .include cells/gailad.sp
 
@@ -15,7 +24,8 @@ gailad ac bench: the whole analog filter, trim held at mid-code; DC gain and thr
 .param a_dc1=0.05 a_dc2=-0.05
 .param f_b=500k a_b=0.15 t_a_m0=6u t_a_m1=10u
 .param t_c=10u f_c1=100k a_c1=0.1 f_c2=2Meg a_c2=0.15 t_c_m0=15u t_c_m1=25u
-.param t_stop=25u
+.param t_o0=25u f_o=550k a_o=1.0 t_o1=30u
+.param t_stop=37u
 
 * supplies from zero
 vvdd vdd 0 pwl(0 0 1u {vdd})
@@ -39,7 +49,8 @@ xwclk clk 0 cparasitic c=50f
 
 * differential input around VDD/2 through 1 kohm per side
 bsd srcd 0 v = ({a_dc1} + {a_b}*sin(2*pi*{f_b}*(time-{t_clk})))*(1-u(time-{t_c}))
-+ + ({a_dc2} + {a_c1}*sin(2*pi*{f_c1}*(time-{t_c})) + {a_c2}*sin(2*pi*{f_c2}*(time-{t_c})))*u(time-{t_c})
++ + ({a_dc2} + {a_c1}*sin(2*pi*{f_c1}*(time-{t_c})) + {a_c2}*sin(2*pi*{f_c2}*(time-{t_c})))*u(time-{t_c})*(1-u(time-{t_o0}))
++ + {a_o}*sin(2*pi*{f_o}*(time-{t_o0}))*u(time-{t_o0})*(1-u(time-{t_o1}))
 bsp srcp 0 v = v(vdd)/2 + v(srcd)/2
 bsn srcn 0 v = v(vdd)/2 - v(srcd)/2
 rinp srcp inp 1k
@@ -74,19 +85,26 @@ ccmp cmp 0 5f
 * Gear integration, as in the whole bench: under the trapezoidal rule this bench stopped in the
 * supply ramp at ss_cold ('timestep too small', trouble with node phi1; notes/run_time.md)
 .option method=gear
-.save v(phi2) v(outp) v(outn) v(srcp) v(srcn)
+.save v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vocm)
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 rusage totiter traniter tranpoints
-linearize v(phi2) v(outp) v(outn) v(srcp) v(srcn)
+linearize v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vocm)
 let outd = v(outp) - v(outn)
 let ind = v(srcp) - v(srcn)
 let outcm = (v(outp) + v(outn))/2
 let phi2 = v(phi2)
-wrdata ac.data phi2 outd ind outcm
-echo "simulated: whole analog filter (transistors), trim code 64, supplies from 0, 25 us transient"
+let v1p = v(xdut.v1p)
+let v1n = v(xdut.v1n)
+let v2p = v(xdut.v2p)
+let v2n = v(xdut.v2n)
+let v3p = v(outp)
+let v3n = v(outn)
+let vocm = v(xdut.vocm)
+wrdata ac.data phi2 outd ind outcm v1p v1n v2p v2n v3p v3n vocm
+echo "simulated: whole analog filter (transistors), trim code 64, supplies from 0, 37 us transient (overload tail from 25 us)"
 .endc
 .end

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """gailad bench measurements: reads a deck's sampled data and prints figures as "name = number".
 
-    python3 benches/measure.py ac    [RUN_DIR]   gains of the ac bench
+    python3 benches/measure.py ac    [RUN_DIR]   gains of the ac bench, and its overload segment
     python3 benches/measure.py whole [RUN_DIR]   offset, calibration time, gain and supply of the whole bench
 
 RUN_DIR defaults to $SIGNOFF_DIR. The deck that ran (RUN_DIR/run.sp) gives the timeline: every
@@ -11,7 +11,15 @@ ngspice `wrdata` output with one time column and a header of vector names.
 OUT is read as the filter drives it to the next stage: sampled 1 ns before each falling edge of
 PHI2 (the end of phi2, when INTEG3 holds), so the samples compare with the z-domain design values of
 design/ladder.py. A gain is a single-bin DFT over whole periods of the tone, output over input,
-both sampled at those instants. Any missing file, column or parameter, a window without whole
+both sampled at those instants.
+
+The ac bench's overload segment (t_o0 to t_o1 a tone beyond every OTA's linear swing, then zero
+input to t_stop): each OTA's peak output swing per side about VOCM over the segment
+(swing_ota1_v .. swing_ota3_v, from the data's v1p/v1n, v2p/v2n, v3p/v3n and vocm), and
+recover_us, the time from t_o1 to the sample of OUT from which every later sample lies within
+RECOVER_TOL_V of the settled value (the mean of the last microsecond's samples). recover_us is not
+printed unless some OTA left its linear range (LINEAR_SWING_V a side): an overload bench that
+overloads nothing proves nothing (DR-18). Any missing file, column or parameter, a window without whole
 periods, or a failed consistency check stops with an error and exit status 1: nothing is printed as
 a figure then.
 """
@@ -29,6 +37,11 @@ import ladder  # noqa: E402
 
 class MeasureError(Exception):
     pass
+
+
+LINEAR_SWING_V = 0.3      # each OTA's linear output swing a side about VOCM (architecture, Budgets: OTA)
+RECOVER_TOL_V = 1e-3      # OUT within 1 mV of its settled value
+SETTLED_WINDOW_S = 1e-6   # the settled value: the mean of the last microsecond
 
 
 # ---------------------------------------------------------------- reading
@@ -217,6 +230,57 @@ def measure_ac(run_dir):
         "atten_2mhz_db": gain_dc_db - g2m,
         "out_cm_v": window_mean(t_s, sample(t, col(data, "outcm"), t_s), *wa),
     }
+    fig.update(measure_overload(p, data, t, t_s, out))
+    return fig
+
+
+def peak_swings(data, t, t0, t1):
+    """Each OTA's largest |side - VOCM| over [t0, t1]: [OTA1, OTA2, OTA3] in volts."""
+    sel = (t >= t0) & (t <= t1)
+    if np.count_nonzero(sel) < 10:
+        raise MeasureError("fewer than 10 points in the overload segment %.3g..%.3g s" % (t0, t1))
+    vocm = col(data, "vocm")[sel]
+    out = []
+    for k in (1, 2, 3):
+        p = col(data, "v%dp" % k)[sel] - vocm
+        n = col(data, "v%dn" % k)[sel] - vocm
+        out.append(float(max(np.max(np.abs(p)), np.max(np.abs(n)))))
+    return out
+
+
+def recover_time(t_s, out, t_from, t_end, tol=RECOVER_TOL_V, window=SETTLED_WINDOW_S):
+    """(recover time in s from t_from, settled value): OUT samples t_s/out, settled value the mean
+    of the samples in [t_end - window, t_end). Fails if OUT is not within tol at the record's end."""
+    if t_end - t_from < 2 * window:
+        raise MeasureError("the record after the input's return (%.3g s) is shorter than %.3g s"
+                           % (t_end - t_from, 2 * window))
+    settled = window_mean(t_s, out, t_end - window, t_end)
+    sel = (t_s >= t_from) & (t_s < t_end)
+    ts, ys = t_s[sel], out[sel]
+    if len(ts) < 4:
+        raise MeasureError("fewer than 4 samples of OUT after the input's return")
+    bad = np.nonzero(np.abs(ys - settled) > tol)[0]
+    if len(bad) and bad[-1] >= len(ys) - 2:
+        raise MeasureError("OUT did not settle within %.3g mV by the end of the record" % (tol * 1e3))
+    k0 = bad[-1] + 1 if len(bad) else 0
+    return float(ts[k0] - t_from), settled
+
+
+def measure_overload(p, data, t, t_s, out):
+    t_o0, t_o1, t_stop = need(p, "t_o0", "t_o1", "t_stop")
+    if not t_o0 < t_o1 < t_stop:
+        raise MeasureError("overload segment out of order: t_o0 %.3g, t_o1 %.3g, t_stop %.3g" % (t_o0, t_o1, t_stop))
+    sw = peak_swings(data, t, t_o0, t_stop)
+    fig = {"swing_ota%d_v" % (k + 1): v for k, v in enumerate(sw)}
+    left = max(sw) > LINEAR_SWING_V
+    fig["overload_left_range"] = int(left)
+    rec, settled = recover_time(t_s, out, t_o1, t_stop)
+    fig["overload_settled_mv"] = settled * 1e3
+    if left:
+        fig["recover_us"] = rec * 1e6
+    else:
+        print("measure.py ac: no OTA left its +-%.2f V linear range in the overload segment (largest "
+              "swing %.3f V a side): no recover_us" % (LINEAR_SWING_V, max(sw)), file=sys.stderr)
     return fig
 
 

@@ -43,13 +43,20 @@ def write(path, cols):
 AC_GAINS = {"dc": 0.5, "b": 10 ** (-9.0 / 20), "c1": 10 ** (-6.2 / 20), "c2": 10 ** (-40.0 / 20)}
 
 
-def make_ac(tmp, gains=AC_GAINS, phase=0.7):
+OVL_SWING = (0.43, 0.25, 0.16)     # each OTA's peak swing a side in the overload segment
+OVL_SETTLED = 0.8e-3               # OUT's settled value after the overload
+OVL_RECOVER = 2.0e-6               # OUT is off its settled value until t_o1 + this
+
+
+def make_ac(tmp, gains=AC_GAINS, phase=0.7, swing=OVL_SWING, recover=OVL_RECOVER, excursion=5e-3,
+            flip=(False, False, False)):
     p = measure.read_params_text(deck("ac"))
     t = np.arange(0.0, p["t_stop"], 1e-9)
     phi2, _, valid = clocks(t, p["t_clk"])
     u = lambda x: (t >= x).astype(float)  # noqa: E731
     a = 1 - u(p["t_c"])
-    c = u(p["t_c"])
+    c = u(p["t_c"]) * (1 - u(p["t_o0"]))
+    o = u(p["t_o0"]) * (1 - u(p["t_o1"]))
     ind = ((p["a_dc1"] + p["a_b"] * np.sin(2 * math.pi * p["f_b"] * (t - p["t_clk"]))) * a
            + (p["a_dc2"] + p["a_c1"] * np.sin(2 * math.pi * p["f_c1"] * (t - p["t_c"]))
               + p["a_c2"] * np.sin(2 * math.pi * p["f_c2"] * (t - p["t_c"]))) * c)
@@ -59,11 +66,24 @@ def make_ac(tmp, gains=AC_GAINS, phase=0.7):
            + (gains["dc"] * p["a_dc2"]
               + gains["c1"] * p["a_c1"] * np.sin(2 * math.pi * p["f_c1"] * (t - p["t_c"]) - phase)
               + gains["c2"] * p["a_c2"] * np.sin(2 * math.pi * p["f_c2"] * (t - p["t_c"]) - 2 * phase)) * c)
+    # overload segment: a tone, then OUT off its settled value by `excursion` until t_o1 + recover
+    w = np.sin(2 * math.pi * p["f_o"] * (t - p["t_o0"]))
+    ind = ind + p["a_o"] * w * o
+    after = u(p["t_o0"])
+    out = out * (1 - after) + after * (OVL_SETTLED + 0.3 * w * o
+                                       + excursion * (t >= p["t_o1"]) * (t < p["t_o1"] + recover))
     out = np.where(valid, out, 0.4)
+    vocm = np.full_like(t, 0.6)
+    cols = {"time": t, "v(phi2)": phi2, "outd": out, "ind": ind, "outcm": vocm, "vocm": vocm}
+    for k in range(3):
+        # each side swings by its OTA's peak in the segment; `flip` puts the larger on the N side
+        big, small = swing[k] * w * o, 0.9 * swing[k] * w * o
+        sp, sn = (small, -big) if flip[k] else (big, -small)
+        cols["v%dp" % (k + 1)] = 0.6 + sp
+        cols["v%dn" % (k + 1)] = 0.6 + sn
     os.makedirs(tmp, exist_ok=True)
     open(os.path.join(tmp, "run.sp"), "w").write(deck("ac"))
-    write(os.path.join(tmp, "ac.data"), {"time": t, "v(phi2)": phi2, "outd": out, "ind": ind,
-                                         "outcm": np.full_like(t, 0.6)})
+    write(os.path.join(tmp, "ac.data"), cols)
     return tmp
 
 
@@ -78,6 +98,61 @@ def test_ac_known_answer(tmp_path):
     assert fig["atten_2mhz_db"] == pytest.approx(40.0 - 6.0206, abs=0.01)
     assert fig["gain_100k_err_db"] == pytest.approx(-6.2 - d["gain_100k_db"], abs=0.01)
     assert fig["gain_500k_err_db"] == pytest.approx(-9.0 - d["gain_500k_db"], abs=0.01)
+
+
+def test_ac_overload_known_answer(tmp_path):
+    fig = measure.measure_ac(make_ac(str(tmp_path)))
+    assert [fig["swing_ota%d_v" % k] for k in (1, 2, 3)] == pytest.approx(list(OVL_SWING), abs=1e-4)
+    assert fig["overload_left_range"] == 1
+    assert fig["overload_settled_mv"] == pytest.approx(OVL_SETTLED * 1e3, abs=1e-6)
+    # OUT samples lie 97 ns into each period: the first one at or after t_o1 + 2 us is 97 ns later
+    assert fig["recover_us"] == pytest.approx(2.097, abs=1e-3)
+
+
+def test_ac_overload_recovery_factor_of_two_and_sign(tmp_path):
+    fig = measure.measure_ac(make_ac(str(tmp_path / "a"), recover=4.0e-6))
+    assert fig["recover_us"] == pytest.approx(4.097, abs=1e-3)
+    # an excursion below the settled value counts the same as one above
+    fig = measure.measure_ac(make_ac(str(tmp_path / "b"), excursion=-5e-3))
+    assert fig["recover_us"] == pytest.approx(2.097, abs=1e-3)
+    # within 1 mV all along: recovered at the first sample
+    fig = measure.measure_ac(make_ac(str(tmp_path / "c"), excursion=0.9e-3))
+    assert fig["recover_us"] == pytest.approx(0.097, abs=1e-3)
+
+
+def test_ac_overload_swing_either_side_and_any_ota(tmp_path):
+    # the larger excursion on the N side (going down) is the one counted
+    fig = measure.measure_ac(make_ac(str(tmp_path / "a"), flip=(True, False, True)))
+    assert [fig["swing_ota%d_v" % k] for k in (1, 2, 3)] == pytest.approx(list(OVL_SWING), abs=1e-4)
+    # only OTA3 leaves its range: that is enough for a recover figure; only OTA1 likewise
+    for name, sw in (("b", (0.2, 0.25, 0.31)), ("c", (0.31, 0.2, 0.25))):
+        fig = measure.measure_ac(make_ac(str(tmp_path / name), swing=sw))
+        assert fig["overload_left_range"] == 1 and "recover_us" in fig
+
+
+def test_ac_overload_that_overloads_nothing_gives_no_recover(tmp_path):
+    fig = measure.measure_ac(make_ac(str(tmp_path), swing=(0.29, 0.25, 0.16)))
+    assert fig["overload_left_range"] == 0
+    assert "recover_us" not in fig
+    assert "gain_500k_db" in fig
+
+
+def test_ac_overload_not_settled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.measure_ac(make_ac(str(tmp_path), recover=6.95e-6))
+
+
+def test_ac_overload_missing_swing_column_fails(tmp_path):
+    run = make_ac(str(tmp_path))
+    lines = open(os.path.join(run, "ac.data")).read().splitlines()
+    k = lines[0].split().index("v2n")
+    with open(os.path.join(run, "ac.data"), "w") as f:
+        for line in lines:
+            parts = line.split()
+            f.write(" ".join(parts[:k] + parts[k + 1:]) + "\n")
+    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "measure.py"), "ac", run],
+                       capture_output=True, text=True)
+    assert r.returncode == 1 and "v2n" in r.stderr and r.stdout == ""
 
 
 def test_ac_factor_of_two_is_seen(tmp_path):
