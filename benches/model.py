@@ -135,13 +135,14 @@ def run_ota(workdir):
 
 OFFSET_BODY = """* the OTA (core; its CMFB node held by an ideal common-mode loop, a fixture of this deck) in unity
 * DC feedback: each output VDD/4 above its summing node (the integrator's DC levels). Its input
-* offset (OUT = A (INP - INN + vos)) is then v(sump) - v(sumn) (1 + 1/A).
+* offset (OUT = A (INP - INN + vos)) is then v(sump) - v(sumn) (1 + 1/A). IBIAS and VOCM from
+* gailad_bias at this corner (R3-1).
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
-vocm vocm 0 {vdd/2}
-ib ibias 0 10u
+xb ibias ib2 ib3 ibc ibd vocm vcmi vdd 0 gailad_bias
+.nodeset v(xb.vgn)=0.46 v(xb.vgp)={vdd-0.6}
 xo sumn sump outp outn ibias vocm vddh 0 vdd vddh 0 vcs vcg gailad_ota_core
-bcm vcg 0 v = v(xo.vbn) + 5*((v(outp)+v(outn))/2 - {vdd/2})
+bcm vcg 0 v = v(xo.vbr) + 5*((v(outp)+v(outn))/2 - v(vocm))
 rcs vcs 0 1G
 vfp outp sump {vdd/4}
 vfn outn sumn {vdd/4}

@@ -27,8 +27,8 @@ from there) or DC to 1 MHz.
         the DAC's switched-capacitor reference is replaced by its equivalent resistor
         1/(C_ref f_s) in this deck only, C_ref read from gailad_dac's netlist and measured.
 
-Fixtures of this bench only (not in the IP): an ideal 10 uA bias sink (its noise is common mode to
-the OTA's halves), an ideal common-mode loop holding the OTA's CMFB node (differential noise does
+Bias: gailad_bias at the run's corner gives each OTA run its IBIAS and VOCM, and the DAC run its
+IBIAS (R3-1). Fixtures of this bench only (not in the IP): an ideal common-mode loop holding the OTA's CMFB node (differential noise does
 not pass through it), 1 MH inductors giving the summing nodes a DC path. A poly-resistor check runs
 first: an rppd must show 4kTR in .noise, or the figure is not trusted.
 
@@ -217,13 +217,14 @@ def ota_noise(workdir, k, cu1, phase):
     name = "ota%d_%s" % (k, phase)
     body = """vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
-vocm vocm 0 {vdd/2}
-ib ibias 0 10u
+* IBIAS and VOCM from gailad_bias at this corner (R3-1); its noise reaches the OTA as common mode
+xb ibias ib2 ib3 ibc ibd vocm vcmi vdd 0 gailad_bias
+.nodeset v(xb.vgn)=0.46 v(xb.vgp)={vdd-0.6}
 * the OTA with its P1 pin high in both phases' runs (the CMFB switches load the outputs' common
 * mode, which the differential noise does not see): INP = SUMN, INN = SUMP
 xo sumn sump outp outn ibias vocm vddh 0 vdd vddh 0 vcs vcg %(core)s
 * ideal common-mode loop on the CMFB node (fixture)
-bcm vcg 0 v = v(xo.vbn) + 5*((v(outp)+v(outn))/2 - {vdd/2})
+bcm vcg 0 v = v(xo.vbr) + 5*((v(outp)+v(outn))/2 - v(vocm))
 rcs vcs 0 1G
 * feedback and loads of the integrator in this phase
 cfp outp sump %(cf)g
@@ -320,7 +321,9 @@ def dac_noise(workdir, cref):
     req = 1.0 / (ladder.FS * cref)
     body = """.include %(dac)s
 vdd vdd 0 {vdd}
-ib ibias 0 2u
+* IBIAS from gailad_bias's IB_DAC at this corner (R3-1)
+xb ib1 ib2 ib3 ibc ibias vocm vcmib vdd 0 gailad_bias
+.nodeset v(xb.vgn)=0.46 v(xb.vgp)={vdd-0.6}
 vt6 t6 0 {vdd}
 vt0 t0 0 0
 * code 64, no dither

@@ -3,7 +3,9 @@ gailad trim bench: bandgap, trim DAC and its SC reference into INTEG1's summing 
 * them. The bench side: INTEG1's summing nodes are sources at VCMI = VDD/4 (INTEG1's OTA holds them
 * there), each behind 10 kohm with 1 pF at the DAC's pins (the integrator's charge reservoir, so
 * the averages are not spike samples); the DAC's net current into each node is read through them
-* (positive = into the node). IBIAS: a 2 uA NMOS-mirror sink, as gailad_bias's IB_DAC. P1/P2:
+* (positive = into the node). IBIAS: gailad_bias's IB_DAC on the same VDD, at the run's corner
+* (R3-1: 2 uA at tt, about 1.24 uA at ss_cold and 3.1 uA at ff_hot); the summing nodes' VCMI
+* stands for INTEG1's OTA, which holds them there, not for the bias block's divider. P1/P2:
 * 0/VDDH, 10 MHz, 0.5 ns edges, 100 ohm, P1 high 2-48 ns, P2 high 52-98 ns. Bits change on the
 * 100 ns grid, 0.5 ns edges through 100 ohm.
 *
@@ -42,10 +44,8 @@ RSP  iops iop 10k
 RSN  ions ion 10k
 CSP  iop 0 1p
 CSN  ion 0 1p
-* IB_DAC: 2 uA sunk from the DAC's IBIAS pin
-IBR  vddb nbr 2u
-XMBR nbr nbr 0 0 sg13_lv_nmos w=2u l=1u
-XMBO ibias nbr 0 0 sg13_lv_nmos w=2u l=1u
+* IB_DAC from the bias block (its other outputs unloaded), on VDD as in the chip
+XB   ib1 ib2 ib3 ibc ibias vocmb vcmib vdd 0 gailad_bias
 * phases
 VPH1 p1s 0 PULSE(0 {vddh} 2n 0.5n 0.5n 45.5n 100n)
 VPH2 p2s 0 PULSE(0 {vddh} 52n 0.5n 0.5n 45.5n 100n)

@@ -1,7 +1,7 @@
 gailad_comp block bench: decisions, timing, hold, kickback, current
 * Filter outputs modelled as an OTA output: VDD/2 +- vd/2 through 3 kohm with 1 pF per side.
-* CONN and SWAP reach the comparator through gailad_lvlshift (0/VDDH). IBIAS is sunk by an NMOS
-* mirror (5 uA) as in gailad_bias. CLK 10 MHz, 0/VDD, 0.5 ns edges through 100 ohm; rises at
+* CONN and SWAP reach the comparator through gailad_lvlshift (0/VDDH). IBIAS is sunk by
+* gailad_bias's IB_COMP at the run's corner (R3-1: 5 uA at tt). CLK 10 MHz, 0/VDD, 0.5 ns edges through 100 ohm; rises at
 * 100, 200, ... ns. Strobes and expected CMP:
 *   1 (100 ns)  vd = -10 mV  SWAP 0  -> 0   (sets a known state)
 *   2 (200 ns)  vd = +0.3 mV SWAP 0  -> 1
@@ -38,10 +38,9 @@ RCN  cns conn 100
 XLC  conn connh connbh vddb vddh 0 gailad_lvlshift
 XLS  swap swaph swapbh vddb vddh 0 gailad_lvlshift
 
-* bias sink (as gailad_bias's IB_COMP): 5 uA NMOS mirror
-IBR  vddb nbr 5u
-XMBR nbr nbr 0 0 sg13_lv_nmos w=2u l=1u
-XMBO ibias nbr 0 0 sg13_lv_nmos w=2u l=1u
+* bias sink: IB_COMP of the bias block (its other outputs unloaded)
+XB   ib1 ib2 ib3 ibias ibd vocmb vcmib vddb 0 gailad_bias
+.nodeset v(xb.vgn)=0.46 v(xb.vgp)={vdd-0.6}
 
 XDUT fp fn connh swaph swapbh clk en cmp ibias vdd vddh 0 gailad_comp
 CCMP cmp 0 5f

@@ -1,7 +1,8 @@
 gailad_dac block bench: clocked transient, span, LSB, dither, common mode, reference, settling
 * INTEG1's summing nodes are sources at VCMI = VDD/4; the DAC's net current into each is read
 * through them (positive = into the node). P1/P2: 0/VDDH, 10 MHz, 0.5 ns edges, 100 ohm,
-* P1 high 2-48 ns, P2 high 52-98 ns. IBIAS: 2 uA NMOS-mirror sink, as gailad_bias's IB_DAC.
+* P1 high 2-48 ns, P2 high 52-98 ns. IBIAS: gailad_bias's IB_DAC at the run's corner (R3-1).
+* The summing nodes' VCMI sources stand for INTEG1's OTA, which holds them there.
 * Bits change on the 100 ns grid (as the logic's CLK), 0.5 ns edges through 100 ohm.
 * Segments (1 us each after 10 us of settling at code 64):
 *   10-11 code 0 | 11-12 63 | 12-13 64 | 13-14 65 | 14-15 127 | 15-16 64, DITHER = 1
@@ -27,9 +28,9 @@ RSN  ion ions 10k
 CSP  iop 0 1p
 CSN  ion 0 1p
 
-IBR  vddb nbr 2u
-XMBR nbr nbr 0 0 sg13_lv_nmos w=2u l=1u
-XMBO ibias nbr 0 0 sg13_lv_nmos w=2u l=1u
+* IB_DAC from the bias block (its other outputs unloaded)
+XB   ib1 ib2 ib3 ibc ibias vocmb vcmib vddb 0 gailad_bias
+.nodeset v(xb.vgn)=0.46 v(xb.vgp)={vdd-0.6}
 
 VPH1 p1s 0 PULSE(0 {vddh} 2n 0.5n 0.5n 45.5n 100n)
 VPH2 p2s 0 PULSE(0 {vddh} 52n 0.5n 0.5n 45.5n 100n)

@@ -8,18 +8,16 @@ gailad_dac reference servo: loop gain (.ac, Middlebrook voltage injection) and i
 *     impedance, so voltage injection alone is exact). T = -v(XS)/v(XA).
 * The deck fails (prints no loop figure) unless B's I_ref (read through an ammeter in series with R)
 * is within 5% of A's.
-* Code 64 (T6 = 1) on both; summing nodes at VDD/4.
+* Code 64 (T6 = 1) on both; summing nodes at VDD/4 (INTEG1's OTA holds them there). IBIAS of each
+* from gailad_bias's IB_DAC at the run's corner (R3-1), one bias block for A, one for B.
 
 VDD  vdd  0 {vdd}
 VDDB vddb 0 {vdd}
 VDDH vddh 0 {vddh}
 VCM  vcmi 0 {vdd/4}
-IBA  vddb nba 2u
-XMBA nba nba 0 0 sg13_lv_nmos w=2u l=1u
-XMOA iba nba 0 0 sg13_lv_nmos w=2u l=1u
-IBB  vddb nbb 2u
-XMBB nbb nbb 0 0 sg13_lv_nmos w=2u l=1u
-XMOB ibb nbb 0 0 sg13_lv_nmos w=2u l=1u
+XBA  ia1 ia2 ia3 iac iba vocma vcmia vddb 0 gailad_bias
+XBB  ib1 ib2 ib3 ibc ibb vocmb vcmib vddb 0 gailad_bias
+.nodeset v(xba.vgn)=0.46 v(xba.vgp)={vdd-0.6} v(xbb.vgn)=0.46 v(xbb.vgp)={vdd-0.6}
 
 VPH1 p1s 0 PULSE(0 {vddh} 2n 0.5n 0.5n 45.5n 100n)
 VPH2 p2s 0 PULSE(0 {vddh} 52n 0.5n 0.5n 45.5n 100n)

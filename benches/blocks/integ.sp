@@ -2,7 +2,10 @@ gailad integrators bench: the three-integrator chain clocked, charge-transfer st
 * INTEG1 -> INTEG2 -> INTEG3 with the ladder's feedback, as in the filter; OUT (INTEG3) drives
 * 1 pF per side and the comparator's input (10 fF). Phases: 0/VDDH, 0.5 ns edges, 100 ohm,
 * P1 high 2.5-48 ns, P2 52.5-98 ns, P1D/P2D fall 1 ns after P1/P2. Input: 1 kohm per side, CM VDD/2.
-* Bias: ideal 10 uA sinks at each IBIAS; VOCM = VDD/2 and VCMI = VDD/4 ideal (gailad_bias's job).
+* Bias (R3-1): gailad_bias at the run's corner sinks each IBIAS (10 uA at tt, about 6.2 uA at
+* ss_cold and 15.5 uA at ff_hot) and gives VOCM and VCMI, as in the chip; the input's CM (VDD/2)
+* comes from the driver. The deck prints no figure unless the bias currents sit in the bias
+* block's design range (10 uA -50 % .. +70 %).
 * Sequence:
 *   0-1 us      input 0: the CMFBs settle from their start values
 *   1.01 us     input steps to vin = 0.1 V differential. The first transfers give the ratios:
@@ -21,7 +24,7 @@ gailad integrators bench: the three-integrator chain clocked, charge-transfer st
 * 5/16), dc_gain_db, dc_gain_err_db, v1_ratio, v2_ratio (V1/vin, V2/vin: 0.5 each),
 * cal_out_mv (OUT after 30 cycles of CAL), gain_100k_db, gain_500k_db, gain_2m_db and their
 * errors against the design value (..._err_db), atten_2mhz_db (DC gain - gain at 2 MHz),
-* cm_err_mv (the three outputs' worst CM - VOCM), idd_ua (the three OTAs).
+* cm_err_mv (the three outputs' worst CM - VOCM), idd_ua (the three OTAs and the bias block).
 
 .include cells/gailad_integ1.sp
 .include cells/gailad_integ2.sp
@@ -30,11 +33,12 @@ gailad integrators bench: the three-integrator chain clocked, charge-transfer st
 
 VDD  vdd  0 {vdd}
 VDDH vddh 0 {vddh}
-VOC  vocm 0 {vocm}
-VCM  vcmi 0 {vcmi}
-IB1  ib1 0 10u
-IB2  ib2 0 10u
-IB3  ib3 0 10u
+* the bias block: three OTA sinks (ammeters in their lines), VOCM, VCMI; IB_COMP, IB_DAC unloaded
+XB   ib1m ib2m ib3m ibc ibd vocm vcmi vdd 0 gailad_bias
+VMB1 ib1 ib1m 0
+VMB2 ib2 ib2m 0
+VMB3 ib3 ib3m 0
+.nodeset v(xb.vgn)=0.46 v(xb.vgp)={vdd-0.6}
 
 * phases through 100 ohm
 VP1  p1s  0 pulse(0 {vddh} 2n  0.5n 0.5n 45.5n 100n)
@@ -52,8 +56,8 @@ RCAL  calhs  calh  100
 RCALB calbhs calbh 100
 
 * input: DC step of vin at tstep, then three tones from ttone; 1 kohm per side
-VINP ip0 0 pwl(0 {vocm} {tstep} {vocm} {tstep+0.5n} {vocm+vin/2})
-VINN in0 0 pwl(0 {vocm} {tstep} {vocm} {tstep+0.5n} {vocm-vin/2})
+VINP ip0 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+0.5n} {vdd/2+vin/2})
+VINN in0 0 pwl(0 {vdd/2} {tstep} {vdd/2} {tstep+0.5n} {vdd/2-vin/2})
 VTP1 ip1 ip0 sin(0 {va} 100k {ttone})
 VTP2 ip2 ip1 sin(0 {va} 500k {ttone})
 VTP3 inps ip2 sin(0 {va} 2meg {ttone})
@@ -78,9 +82,19 @@ XWCN outn 0 cparasitic c=10f
 .ic v(v1p)={vocm} v(v1n)={vocm} v(v2p)={vocm} v(v2n)={vocm} v(outp)={vocm} v(outn)={vocm}
 .ic v(sump)={vcmi} v(sumn)={vcmi} v(xi2.sump)={vcmi} v(xi2.sumn)={vcmi} v(xi3.sump)={vcmi} v(xi3.sumn)={vcmi}
 .ic v(xi1.xn.tpp)={vcmi} v(xi1.xn.tpn)={vcmi} v(xi2.xn.tpp)={vcmi} v(xi2.xn.tpn)={vcmi} v(xi3.xn.tpp)={vcmi} v(xi3.xn.tpn)={vcmi}
-.ic v(xi1.xota.vctrl)=0.32 v(xi2.xota.vctrl)=0.32 v(xi3.xota.vctrl)=0.32
+.param vct0={0.376 - 0.39*(vdd - 1.2)}
+.ic v(xi1.xota.vctrl)={vct0} v(xi2.xota.vctrl)={vct0} v(xi3.xota.vctrl)={vct0}
+* the sampling capacitors' bottom plates and the CMFB plates at their running levels: left at 0 V
+* by the operating point, their first connection kicks the bias block's VCMI and VOCM dividers
+* (notes/failures.md)
+.ic v(xi1.xn.bip)={vocm} v(xi1.xn.bin)={vocm} v(xi1.xn.bfp)={vocm} v(xi1.xn.bfn)={vocm} v(xi1.xn.bvp)={vocm} v(xi1.xn.bvn)={vocm}
+.ic v(xi2.xn.bap)={vocm} v(xi2.xn.ban)={vocm} v(xi2.xn.bbp)={vocm} v(xi2.xn.bbn)={vocm}
+.ic v(xi3.xn.bap)={vocm} v(xi3.xn.ban)={vocm} v(xi3.xn.bdp)={vocm} v(xi3.xn.bdn)={vocm}
+.ic v(xi1.xota.x0.ap)={vocm} v(xi1.xota.x0.an)={vocm} v(xi1.xota.x0.bp)={vct0} v(xi1.xota.x0.bn)={vct0}
+.ic v(xi2.xota.x0.ap)={vocm} v(xi2.xota.x0.an)={vocm} v(xi2.xota.x0.bp)={vct0} v(xi2.xota.x0.bn)={vct0}
+.ic v(xi3.xota.x0.ap)={vocm} v(xi3.xota.x0.an)={vocm} v(xi3.xota.x0.bp)={vct0} v(xi3.xota.x0.bn)={vct0}
 
-.save v(v1p) v(v1n) v(v2p) v(v2n) v(outp) v(outn) v(inp) v(inn) i(vdd) v(vocm)
+.save v(v1p) v(v1n) v(v2p) v(v2n) v(outp) v(outn) v(inp) v(inn) i(vdd) v(vocm) i(vmb1) i(vmb2) i(vmb3)
 
 .control
 tran 0.5n 22000n
@@ -195,6 +209,11 @@ let gerr1 = ge[0]
 let gerr2 = ge[1]
 let gerr3 = ge[2]
 let ok = 1
+let ibo = i(vmb1)[0]*1e6
+echo "bias: OTA IBIAS $&ibo uA at the operating point"
+if (ibo lt 5) or (ibo gt 17)
+  let ok = 0
+end
 if abs(ib - 0.1) > 5m
   let ok = 0
 end
@@ -224,7 +243,7 @@ if ok = 1
   echo "cm_err_mv = $cme"
   echo "idd_ua = $idd"
 else
-  echo "FAIL: input or the state before the step out of range"
+  echo "FAIL: bias, input or the state before the step out of range"
 end
 .endc
 .end
