@@ -52,9 +52,11 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 ccmp cmp 0 5f
 
-* integration as in benches/ac.sp (uic: supplies from 0; gear)
+* integration as in benches/ac.sp (uic: supplies from 0; gear), at reltol 1e-3 as the whole bench:
+* at 2e-3 the ss_cold run on revision 3's OTA stopped in the supply ramp (0.71 us, 'timestep too
+* small', trouble with node phi1; notes/failures.md); at 1e-3 it ran its 10 us in 80,660 iterations
 .tran 1n {t_stop} 0 10n uic
-.option method=gear
+.option method=gear reltol=1e-3
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn)
 
 .control
