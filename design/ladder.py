@@ -28,6 +28,11 @@ at the end of phi2 (V1h = V1(n) + a1 q/2). With the delayed source damping that 
 
 so the DC transresistance is (1 - a1/2) R_eq/2 = (1 - C_u/(2 C1)) R_eq/2, 0.844 R_eq/2 as drawn.
 
+Overload (R3-2, DR-18): the ideal ladder from rest, driven by OVERLOAD_AMP (1 V peak differential,
+2 Vpp) at OVERLOAD_F (550 kHz, near V1's peak gain) for OVERLOAD_T_ON (5 us), then by zero; the time
+from the input's return until OUT stays within 1 mV is its linear settling (overload_settling), and
+the ac bench's overload row allows that plus 1 us.
+
 Run it to print the design table; `--json` prints the same as JSON for the benches.
 """
 import argparse

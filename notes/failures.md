@@ -41,6 +41,16 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   CMP level below zero at strobe + 45 ns for its -1 sentinel of a failed measure; a low CMP read
   -24 nV and -33 nV there. Fix: only a level below -0.5 V counts as a failed measure; comp reruns
   at tt, ss_cold, ff_hot and both crossings ran with 0 decision errors (notes/crossings.md).
+- **The bias block's dividers kicked at the first clock edge (loop bench).** With gailad_bias's
+  VOCM and VCMI in place of ideal sources, the sampling capacitors' bottom plates and the CMFB
+  plates, which the operating point leaves at 0 V, took 90 mV off VCMI and 50 mV off VOCM at the
+  first phases; the outputs' CM still moved 1.5 mV a cycle after 1.5 us. Fix: `.ic` of those
+  plates at their running levels (also in the integrator benches), and the filter's input CM from
+  its own source (it had been tied to VOCM, which made the input branch a load on the divider).
+- **Loop bench: the first operating point at ss_cold fell back to a transient op (R3-7).** Cause:
+  the bandgap block's nodeset (G near VDD - 0.4 V) acts on every operating point, also while that
+  block's supply is 0 V. Fix: no nodeset; the bandgap's own operating points at ss_cold come from
+  ngspice's transient op, which ramps the supply as the chip does (the reason is in the deck).
 - **Parallel runs of one configuration.** Two `signoff sim` runs on the same configuration at once
   overwrote each other's build folder. Fix: one configuration copy (one run folder) for each simulation that runs at the same time.
 - **The flow's route count from an empty file.** The detailed router's violation list,
@@ -120,6 +130,45 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   Open: 14u boosters already reach the second DC state at ss_cold, so the 11u boosters sit about
   3u from it; the transient (the circuit's own start) found the right state in every run.
 
+- **Revision 3, the sinks at 1.2 times the pair (R3-2).** The PMOS sources went from 6x to 9x MB0
+  (sizes and currents in cells/gailad_ota.sp); by KCL each sink now carries 138 uA against the
+  pair's 110 uA at tt. The output branches' current cost DC gain: 63.5 dB at tt, 64.6 at ss_cold,
+  61.1 at ff_hot (66.5, 65.8, 67.2 before), still over 60 dB (notes/ota.md).
+- **Output CM 3 to 10.5 mV low, by corner, with the real bias (DR-17).** Cause: the CMFB's reference
+  VBN came from a diode at Vds = Vgs (0.33 to 0.42 V) while the sinks sit at the fold nodes' 0.19 to
+  0.25 V; the gap and its corner spread set the CM (about 52 mV of CM per volt of that gap). Tries,
+  each in the OTA bench and a 4 us run of the loop bench's clocked transient at tt, ss_cold, ff_hot
+  (build/scratch, 2026-12-25):
+  1. A replica of the sink at the fold node's Vds (a regulated-cascode replica from TAIL) fed from
+     an uncascoded 10 uA: corner spread 20 mV (-17.4 to +2.6 mV on OTA1). The sink's current is its
+     pair half plus its output branch, and the PMOS sources (Vsd 0.17 V at ss_cold, 0.33 V at
+     ff_hot) and the pair's share (tail Vsd, booster loads) move against a plain 10 uA by +-5 %.
+  2. A replica of the whole folded half at 1/18 (PMOS source and cascode, two pair halves on
+     INP/INN from TAIL, sink, cascode, booster): the sink/replica ratio held within +-0.7 %, but
+     VBR sat 33.5 mV above the sinks' gate at every corner: a single 2.2 um device against the
+     sinks' 10 um fingers (narrow-width threshold). Widening it to 3.35 um (1.5 times the density)
+     moved VBR by -27 to -42 mV, by corner: a density mismatch does not track.
+  3. The sinks as 16 fingers of 2.5 um and the replica one such finger (1/16): VBR within 1.0 to
+     4.4 mV of the sinks' gate at the three corners. Kept.
+  With the reference right, the transfer phase's CM still sat 4.5 to 8 mV above the hold phase's:
+  the CMFB switches XS6/XS8 leave part of their channel charge on VCS when P2 falls. Fix: a dummy
+  switch on VCS gated by P1 (0.5u: 0.3u left a 3.6 mV step, 0.6u -1.4 mV). Not kept: 3 CC units a
+  side (OTA1 offset 13 % smaller, slew at ss_cold 20.2 V/us), a MOS capacitor on VBR (every OTA
+  moved 2 to 3 mV, OTA1's offset stayed).
+- **OTA1 in the scripted drawing of INTEG1 sits 2 to 5 mV below the schematic OTAs (open).** Loop
+  bench, transfer phase: OTA1 -3.9, -1.7, -6.4 mV at tt, ss_cold, ff_hot, OTA2 and OTA3 within
+  1.2 mV. Cause, found by deleting extracted capacitors by net in copies of the tt run: the CS
+  plates' wiring (12 to 13 fF each to VSS, 9.4 fF AP-BP, 7.4 fF BP-VBR) changes how XS6's charge
+  splits between VCS and BP, so the dummy over-compensates (without the plates' couplings OTA1
+  reads -0.5 mV); the replica nodes' couplings add -1.7 mV. The drawn OTA replaces this drawing
+  (R3-3); the dummy's width is to be set on its extraction. The scripted drawing also fails
+  scripts/cmfb_coupling.py now: OUTP -> AP 2.574 fF against OUTN -> AN 2.404 fF (7 %).
+- **OTA bench at ss_cold on the real bias: operating point lost, summing nodes at 0.55 V.** gmin and
+  source stepping failed with the bias block in the deck, and the transient-op fallback dropped the
+  .ic levels of the transient copy's floating summing nodes (0.55 V in place of VCMI): output CM
+  -26.7 mV and a smaller step. Fix: `.option rshunt=1e12` in the bench; every operating point
+  then converges (source stepping at worst).
+
 ## The whole circuit
 
 - **Run time.** The ac bench (38 us) did not finish in 10 minutes and the whole bench (73 us) ran
@@ -137,6 +186,11 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   takes the charge difference over each window.
 - **`signoff sim whole --corner tt` ran nine simulations.** The mismatch row adds eight samples at tt.
   Fix: `--samples 0` while designing.
+
+- **Model bench's transistor filter stopped at ss_cold in the supply ramp** (0.71 us, 'timestep too
+  small', trouble with node phi1) on revision 3's OTA at reltol 2e-3 under gear; the ac bench's
+  same ramp went through. Fix: reltol 1e-3 in benches/model_filter.sp (as the whole bench); the
+  whole bench's first 4 us at ss_cold went through on the new OTA (19,684 iterations).
 
 ## gailad_bias
 

@@ -279,3 +279,56 @@ shifters' 30), and a comparator enabled only for the strobes whose decisions are
 
 Accuracy: one tt run with reltol halved (1e-3) against the CI's 2e-3, same commit: see README
 (offset_after within 0.05 mV is the check).
+
+## Revision 3: the benches on gailad_bias and the overload segment (2026-12-25)
+
+Runs of `signoff sim signoff/gailad.toml BENCH --corner C --samples 0` on the r3-bias working tree
+(revision 3's OTA, commit 6420779, with its bench changes), one thread each, up to three at once
+beside the other designers' runs on the same 8-core machine, so seconds are given only beside counts.
+
+**Overload: tail segment or deck of its own (DR-15).** Costed first from the measured rate: the
+segment needs 5 us of tone and about 7 us after it (the limit is 4.8 us; the settled value is the
+mean of the last microsecond), 12 us in all. As a tail of the ac bench it adds those 12 us; a deck
+of its own adds a supply ramp and the settling that the ac bench's segments allow themselves
+(1 + 4 us) before them, 17 us. At about 10 s of CPU per us that is 120 s against 170 s a run, or
+6 against 8.5 core-minutes for the three corners: the tail was chosen. Measured at tt (the ac deck
+with t_stop at 25 us, in build/scratch, against the bench as committed, t_stop 37 us):
+
+| ac bench at tt | transient iterations | timepoints | s (beside other runs) |
+|---|---|---|---|
+| 25 us (revision 2's timeline, revision 3's OTA and bench) | 171,043 | 47,145 | 403 |
+| 37 us (with the overload tail) | 256,018 | 70,829 | 570 |
+| the tail alone (difference) | 84,975 (7,081 a us) | 23,684 | 167 |
+
+A deck of its own at the first 25 us's rate (6,842 iterations a us) would take about 116,000
+iterations for its 17 us: the tail is 27 % cheaper. At ss_cold and ff_hot the 37 us runs took
+246,055 and 247,131 iterations (66,799 and 68,862 timepoints). Against the CI run of 62c38d4 (ac
+12.2 core-minutes for three runs) the ac bench grows by 50 % in iterations: about 18 core-minutes,
+6 more.
+
+**Loop bench.** Its clocked transient stays 1.5 us: with the bias block's VOCM and VCMI dividers in
+place of ideal sources, the sampling capacitors' bottom plates and the CMFB plates, left at 0 V by
+the operating point, kicked VCMI by 90 mV and VOCM by 50 mV at the first phase, and the outputs'
+CM still moved 1.5 mV a cycle at 1.5 us (the deck's 1 mV settling check failed); a 4 us transient
+(+~45 s a run) was tried and not kept: `.ic` on those plates (at VOCM and at the CMFB node's level)
+settles VOCM within 0.5 mV by 0.2 us, and the 1.5 us transient passes the check at every corner.
+Whole runs: 410, 551 and 265 s of user time at tt, ss_cold and ff_hot, beside one or two other runs;
+the bench as it stood before revision 3 took 246 s at tt on the same machine the same morning
+(7.6 core-minutes for the three corners in the CI run of 62c38d4). Each of its 14 operating points
+at tt and ff_hot needs source stepping, as before, now with two bias blocks (and their poly
+resistors) in every one and in every .ac point; at ss_cold the bandgap's block and its .ac runs
+find their operating points by ngspice's transient op (R3-7, see the deck). About 7 core-minutes
+more for the three corners.
+
+**Model bench.** Its transistor filter (benches/model_filter.sp) now runs at reltol 1e-3 (it stopped
+at ss_cold in the supply ramp at 2e-3): 82,591, 80,660 iterations at tt and ss_cold for 10 us,
+against 64,377 at tt at 2e-3 (+28 %); about 1 core-minute more for the three corners.
+
+**Other benches.** The bias block (23 devices) in the OTA, integrator, trim, DAC, comparator and
+servo benches and in the model's and noise bench's OTA and DAC runs: a few seconds a run.
+
+Altogether revision 3's bench changes add about 14 core-minutes to CI (ac 6, loop 7, model 1, the
+rest under 1): about 7 minutes of wall time on two cores, inside the 16 minutes of margin that the
+plan keeps for the revision's additions (an estimate from these runs, not a CI run).
+Not measured here: a whole CI run (`taskset -c 0,1 bash .ci/run`), which the plan asks for at the
+end of the issue.
