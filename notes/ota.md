@@ -111,11 +111,16 @@ configuration, one a run), netlists of commits 6420779 to the bench commits of t
 | trim: span, LSB, supply shift (mV) | 43.86, 0.696, 0.006 | 43.47, 0.691, 0.098 | 44.37, 0.707, 0.182 | 43.9/0.697/0.009, 43.5/0.692/0.097, 44.3/0.707/0.196 |
 | integ1 (gailad_integ1.toml): a1_err_pct | +0.066 | +0.067 | -0.218 | -0.014, +0.016, -0.183 |
 | sfdr (model, tt parameters) | 73.3 dB | | | 77.2 dB |
+| whole: offset_after_mv, final code, cal_cycles | 0.257, 63, 423 | | | 0.037, 64, 423 |
+| whole: idd_ma (<= 2.6), gain_100k_err_db | 1.089, -0.031 | | | 0.907, -0.021 |
 
 recover_us is the same 3.80 us at every corner: OUT comes within 1 mV at the 38th sample after the
 input's return, where the ideal ladder does (design/ladder.py, 3.80 us); OTA1 alone leaves its
 linear range (0.41 to 0.42 V a side). Block benches at tt: integrators' chain a1, a2, a3 errors
 -0.19, -0.10, -0.16 %, output CM within 0.35 mV (schematic INTEG1), supply 1028 uA with the bias
 block; DAC LSB 7.055 nA, span 448 nA; comparator 0 decision errors, 2.5 ns; servo 74.1 deg.
-Not run on this revision: the whole bench at ss_cold and ff_hot and its mismatch samples (its
-first 4 us at ss_cold went through), the crossings (`make crossings`), the startup bench.
+The whole bench at tt ended on code 63, half an LSB from the CI run's 64: the null at tt lies near a
+code edge (notes/run_time.md); 0.257 mV is inside the half-LSB quantisation of the offset budget.
+Its supply grew by the OTAs' output branches (3 x ~60 uA). Not run on this revision: the whole
+bench at ss_cold and ff_hot and its mismatch samples (its first 4 us at ss_cold went through), the
+crossings (`make crossings`), the startup bench (the bias block is unchanged).

@@ -327,8 +327,13 @@ against 64,377 at tt at 2e-3 (+28 %); about 1 core-minute more for the three cor
 **Other benches.** The bias block (23 devices) in the OTA, integrator, trim, DAC, comparator and
 servo benches and in the model's and noise bench's OTA and DAC runs: a few seconds a run.
 
-Altogether revision 3's bench changes add about 14 core-minutes to CI (ac 6, loop 7, model 1, the
-rest under 1): about 7 minutes of wall time on two cores, inside the 16 minutes of margin that the
-plan keeps for the revision's additions (an estimate from these runs, not a CI run).
+**Whole bench.** Revision 3's OTA at tt: 466,648 iterations and 127,168 timepoints (447,624 in the
+CI run of 62c38d4, +4.3 %), 1174 s of user time beside two other runs. At that ratio the eleven
+whole runs take about 6 core-minutes more.
+
+Altogether revision 3's OTA and bench changes add about 20 core-minutes to CI (ac 6, loop 7, whole
+6, model 1, the rest under 1): about 10 minutes of wall time on two cores, inside the 16 minutes of
+margin that the plan keeps for the revision's additions (an estimate from these runs, not a CI
+run).
 Not measured here: a whole CI run (`taskset -c 0,1 bash .ci/run`), which the plan asks for at the
 end of the issue.
