@@ -105,10 +105,14 @@ XWTN t3n 0 cparasitic c=10f
 .ic v(xt1.xn.bip)={vocm} v(xt1.xn.bin)={vocm} v(xt1.xn.bfp)={vocm} v(xt1.xn.bfn)={vocm} v(xt1.xn.bvp)={vocm} v(xt1.xn.bvn)={vocm}
 .ic v(xt2.xn.bap)={vocm} v(xt2.xn.ban)={vocm} v(xt2.xn.bbp)={vocm} v(xt2.xn.bbn)={vocm}
 .ic v(xt3.xn.bap)={vocm} v(xt3.xn.ban)={vocm} v(xt3.xn.bdp)={vocm} v(xt3.xn.bdn)={vocm}
-* and the OTAs' CMFB plates (CS) at their refresh levels, VOCM and about the CMFB node's
+* and the OTAs' CMFB plates (CS) at their refresh levels, VOCM and about the CMFB node's.
+* INTEG2's and INTEG3's OTAs are the drawn cell's extraction (signoff/gailad.toml), a flat netlist
+* whose inner nets are named x0_ap and so on; signoff renames a schematic path only below an
+* instance that the deck itself places (xt1, the drawn INTEG1), so those two are written as the
+* extraction names them (with --schematic they would not resolve)
 .ic v(xt1.xota.x0.ap)={vocm} v(xt1.xota.x0.an)={vocm} v(xt1.xota.x0.bp)={vct0} v(xt1.xota.x0.bn)={vct0}
-.ic v(xt2.xota.x0.ap)={vocm} v(xt2.xota.x0.an)={vocm} v(xt2.xota.x0.bp)={vct0} v(xt2.xota.x0.bn)={vct0}
-.ic v(xt3.xota.x0.ap)={vocm} v(xt3.xota.x0.an)={vocm} v(xt3.xota.x0.bp)={vct0} v(xt3.xota.x0.bn)={vct0}
+.ic v(xt2.xota.x0_ap)={vocm} v(xt2.xota.x0_an)={vocm} v(xt2.xota.x0_bp)={vct0} v(xt2.xota.x0_bn)={vct0}
+.ic v(xt3.xota.x0_ap)={vocm} v(xt3.xota.x0_an)={vocm} v(xt3.xota.x0_bp)={vct0} v(xt3.xota.x0_bn)={vct0}
 * CMFB nodes near their running level (about 0.38, 0.43 and 0.34 V at tt, ss_cold and ff_hot: a
 * start value only, from which the SC CMFB converges; 0.32 V at every corner left the outputs' CM
 * and the bias block's VOCM still moving 1.5 mV a cycle after 1.5 us)
