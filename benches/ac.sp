@@ -82,9 +82,13 @@ ccmp cmp 0 5f
 * uic: the supplies start at 0 V, so the all-zero state is the true initial state (no operating
 * point is searched, so none can silently fall back to a transient one).
 .tran 1n {t_stop} 0 10n uic
-* Gear integration, as in the whole bench: under the trapezoidal rule this bench stopped in the
-* supply ramp at ss_cold ('timestep too small', trouble with node phi1; notes/run_time.md)
-.option method=gear
+* The trapezoidal rule (the configuration's method), as in the whole bench. Gear ran here from
+* revision 2 on, when the trapezoidal rule stopped in the supply ramp at ss_cold; with revision 3's
+* OTA, bias and drawn cells gear stopped there instead ('timestep too small' at 0.753 us, trouble
+* with node phi1), and the trapezoidal rule ran through at every corner, at tt with 31 % fewer
+* iterations than gear (176,184 against 256,018). Its gains agree with a run at reltol 1e-3 within
+* 0.0013 dB; gear's read 0.035 dB higher at 500 kHz and 0.14 dB less attenuation at 2 MHz
+* (notes/run_time.md)
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.vocm)
 
 .control

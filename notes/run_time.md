@@ -380,3 +380,26 @@ margin that the plan keeps for the revision's additions (an estimate from these 
 run).
 Not measured here: a whole CI run (`taskset -c 0,1 bash .ci/run`), which the plan asks for at the
 end of the issue.
+
+## The ac bench back on the trapezoidal rule (2026-12-25)
+
+On main after the revision-3 merges (commit 8fd2dfd: the OTA of revision 3 on gailad_bias, the
+hand-drawn INTEG1 and OTA extracted, the overload tail), `signoff sim signoff/gailad.toml ac
+--corner tt,ss_cold,ff_hot --samples 0` under gear (the deck's `.option method=gear`) stopped at
+ss_cold in the supply ramp: 'timestep too small' at 0.753 us, trouble with node phi1, 4,128
+iterations in. The run's deck cut to 1.3 us went through with each of: the trapezoidal rule, gear
+at reltol 1e-3, 500 fF on the phase pins, a 1 ns step limit. The trapezoidal rule (the
+configuration's method, as in the whole bench) is the cheapest and the most accurate of them:
+
+| run (37 us, tt unless said) | method, reltol | iterations | timepoints | gain_100k_err | gain_500k_err | atten_2mhz |
+|---|---|---|---|---|---|---|
+| r3-bias's deck, old drawn INTEG1, schematic OTAs | gear, 2e-3 | 256,018 | | | | |
+| 8fd2dfd | gear, 2e-3 | | | -0.0077 dB | -0.0059 dB | 33.993 dB |
+| this commit | trap, 2e-3 | 176,184 | 49,071 | -0.0188 dB | -0.0431 dB | 34.135 dB |
+| this commit's tt deck, reltol halved (by hand, /tmp) | trap, 1e-3 | 213,662 | | -0.0178 dB | -0.0419 dB | 34.139 dB |
+| this commit, ss_cold | trap, 2e-3 | 185,295 | 51,334 | -0.0164 dB | -0.0388 dB | 34.136 dB |
+| this commit, ff_hot | trap, 2e-3 | 174,275 | 48,051 | -0.0278 dB | -0.0523 dB | 34.148 dB |
+
+Halving reltol moves the trapezoidal rule's gains by at most 0.0013 dB; gear's read 0.035 dB
+higher at 500 kHz and 0.14 dB lower in attenuation at 2 MHz, its numerical damping of the clocked
+steps. recover_us is 3.7975 us at every corner under both.
