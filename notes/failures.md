@@ -192,6 +192,12 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   same ramp went through. Fix: reltol 1e-3 in benches/model_filter.sp (as the whole bench); the
   whole bench's first 4 us at ss_cold went through on the new OTA (19,684 iterations).
 
+- **The ac bench stopped at ss_cold in the supply ramp under gear** (0.753 us, 'timestep too
+  small', trouble with node phi1) once revision 3's OTA, its bias and the hand-drawn cells were
+  together (each had run through alone). Fix: the trapezoidal rule, the configuration's method:
+  every corner runs, with 31 % fewer iterations, and its gains agree with reltol halved within
+  0.0013 dB, where gear's read 0.035 dB high at 500 kHz (notes/run_time.md).
+
 ## gailad_bias
 
 - **Core stuck at 0.6 uA.** MN2's drain sat on a stray node; the core found a wrong state. Caught by
