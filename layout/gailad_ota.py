@@ -100,6 +100,10 @@ BAR = 0.36                     # a gate bar's centre from its active edge
 STRAP = 0.3                    # Metal2 straps and Metal3/4 lines
 CAP_Y = (59.0, 70.4)           # the CMFB's cap rows (MIM bottoms)
 Y_SW = 54.6                    # the CMFB switches' active bottom
+SW_BAR, SW_PAD = 1.0, 0.45     # their gate contacts this far below the active, drain/source vias above it
+Y_PHASE = {"P1": Y_SW - SW_BAR, "P2": Y_SW - SW_BAR - 0.7}   # Metal4 phase lines along the switches' foot
+Y_SHIELD = (56.4, 80.3)        # VSS lines on Metal4 beside the phase lines (cmfb)
+X_S9 = 36.0                    # S9 (N side): under the outer CC unit, 6 um from S7's OUTN strip
 TOP_LINES = {"P1": 81.4, "P2": 82.1, "VOCM": 82.8}   # Metal4 lines across the top edge
 # trunks (Metal3, x of the P half; the N half's at -x) and their nets
 X_IN, X_DRN, X_TAIL, X_F, X_G, X_OUT, X_CTRL = 2.5, 3.5, 6.0, 10.0, 12.5, 14.0, 20.8
@@ -138,8 +142,9 @@ class Row:
     straps {net: (y, [x...])}: that net's other strips that span y join on a Metal2 strap at y,
     drawn out to the x given (trunks). A Metal1 run that would cross another net's bar stops the script."""
 
-    def __init__(self, k):
+    def __init__(self, k, bar=None):
         self.k, self.strips, self.fingers, self.bars, self.straps, self.boxes = k, [], [], [], {}, []
+        self.bar_gap = BAR if bar is None else bar   # the gate bars' centres from the active's edge
 
     def part(self, kind, x0, y0, wf, l, strips, gates, tops):
         if len(strips) != len(gates) + 1 or len(tops) != len(gates):
@@ -152,7 +157,7 @@ class Row:
             raise SystemExit("%s: %d strips and %d fingers drawn, %d and %d wanted" % (kind, len(sx), len(gx), len(strips), len(gates)))
         first = len(self.fingers)
         for i, (x, net, top) in enumerate(zip(gx, gates, tops)):
-            self.fingers.append(dict(x=x0 + x, net=net, top=top, l=l, y=y0 + wf + BAR if top else y0 - BAR,
+            self.fingers.append(dict(x=x0 + x, net=net, top=top, l=l, y=y0 + wf + self.bar_gap if top else y0 - self.bar_gap,
                                      edge=y0 + wf if top else y0, part=first))
         for j, (x, net) in enumerate(zip(sx, strips)):
             beside = [self.fingers[first + i] for i in (j - 1, j) if 0 <= i < len(gates)]
@@ -170,7 +175,8 @@ class Row:
                 runs.append([f])
         for run in runs:
             a, b, f = run[0], run[-1], run[0]
-            lo, hi = (f["edge"] + 0.17, f["edge"] + BAR + 0.18) if f["top"] else (f["edge"] - BAR - 0.18, f["edge"] - 0.17)
+            gap = self.bar_gap
+            lo, hi = (f["edge"] + 0.17, f["edge"] + gap + 0.18) if f["top"] else (f["edge"] - gap - 0.18, f["edge"] - 0.17)
             k.box("GatPoly", a["x"] - a["l"] / 2, lo, b["x"] + b["l"] / 2, hi)
             for g in run:
                 k.box("Cont", g["x"] - 0.08, g["y"] - 0.08, g["x"] + 0.08, g["y"] + 0.08)
@@ -543,9 +549,12 @@ def rows(k):
 def cmfb(k, s, meet):
     """One side's CMFB, s = -1: the P side (left), +1: the N side, mirrored. u is the distance from
     the axis. Caps: the CC pair (OUT / VCTRL) below, the CS pair (A / B) above, columns from u 23.7
-    and 33.0; the switches S6/S8, S2/S4, S1/S3, S5/S7 in a row under them (u 22 to 30), and S9 at
-    the N side's end, their gates on the phase lines along the row's foot, a substrate tie under
-    those."""
+    and 33.0; the switches S6/S8, S2/S4, S1/S3, S5/S7 in a row under them (u 22 to 30), and S9 on
+    the N side alone, under the outer CC unit, 6 um from the nearest output strip. Each switch's
+    gate runs down on poly to a contact SW_BAR below its active and straight down to its phase line
+    along the row's foot; its drain and source leave upwards, from SW_PAD above the active, to their
+    nets' lines: the phase wiring stays 1.7 um from the plates' and VCTRL's. A substrate tie runs
+    under the phase lines."""
     a, b, out = ("AP", "BP", "OUTP") if s < 0 else ("AN", "BN", "OUTN")
     pins = {}
     for y0, top_net, bottom_net in ((CAP_Y[0], out, "VCTRL"), (CAP_Y[1], a, b)):
@@ -554,27 +563,37 @@ def cmfb(k, s, meet):
             bottom, top = cap(k, x0, y0, s)
             pins.setdefault(bottom_net, []).append(bottom)
             pins.setdefault(top_net, []).append(top)
-    # the switches: (u0, gate, inner strip's net, outer strip's net)
-    sw = Row(k)
-    for u0, gate, inner, outer in ((22.0, "P2", b, "VCTRL"), (24.4, "P1", "VBR", b), (26.8, "P1", "VOCM", a), (29.2, "P2", a, out)):
-        x0 = u0 if s > 0 else -(u0 + act(1, SWITCH[1]))
-        sw.part("nmosHV", x0, Y_SW, SWITCH[0], SWITCH[1], [inner, outer] if s > 0 else [outer, inner], [gate], [False])
+    # the switches: (u0, (w, l), gate, inner strip's net, outer strip's net)
+    sw = Row(k, bar=SW_BAR)
+    switches = [(22.0, SWITCH, "P2", b, "VCTRL"), (24.4, SWITCH, "P1", "VBR", b), (26.8, SWITCH, "P1", "VOCM", a),
+                (29.2, SWITCH, "P2", a, out)]
     if s > 0:   # S9, the dummy switch on VCS (one device, on the N side)
-        sw.part("nmosHV", 31.6, Y_SW, DUMMY_SW[0], DUMMY_SW[1], ["VCTRL", "VCTRL"], ["P1"], [False])
+        switches.append((X_S9, DUMMY_SW, "P1", "VCTRL", "VCTRL"))
+    for u0, (w, l), gate, inner, outer in switches:
+        x0 = u0 if s > 0 else -(u0 + act(1, l))
+        sw.part("nmosHV", x0, Y_SW, w, l, [inner, outer] if s > 0 else [outer, inner], [gate], [False])
     sw.finish()
-    k.box("ThickGateOx", s * 21.6, Y_SW - 1.05, s * 33.1, Y_SW + 1.15)
-    # Metal4 lines: (net, y, u from, u to); the switch strips rise on Metal3 to their net's line
+    k.box("ThickGateOx", s * 21.6, Y_SW - SW_BAR - 0.3, s * (X_S9 + 1.5), Y_SW + 1.15)
+    # Metal4 lines: (net, y, u of its trunk); the switch strips rise on Metal3 to their net's line
     lines = {"VBR": (57.5, X_VBR), "VCTRL": (CAP_Y[0] - 0.3, X_CTRL), out: (pins[out][0][1], X_OUT),
              b: (CAP_Y[1] - 0.3, None), a: (pins[a][0][1], None), "VOCM": (TOP_LINES["VOCM"], None)}
     ends = {net: [abs(p[0]) for p in pins.get(net, [])] for net in lines}
     for st in sw.strips:
         net, x = st["net"], st["x"]
-        y = lines[net][0]
-        k.box("Metal1", x - 0.15, Y_SW + SWITCH[0] / 2 - 0.18, x + 0.15, Y_SW + SWITCH[0] / 2 + 0.18)   # least area
-        k.via(x, Y_SW + SWITCH[0] / 2, 1, 3)
-        wire(k, "Metal3", x, Y_SW + SWITCH[0] / 2, x, y)
+        y, yp = lines[net][0], st["y1"] + SW_PAD
+        k.box("Metal1", x - 0.08, st["y1"] - 0.05, x + 0.08, yp)
+        k.via(x, yp, 1, 3)
+        wire(k, "Metal3", x, yp, x, y)
         k.via(x, y, 3, 4)
         ends[net].append(abs(x))
+    if s < 0:   # S9's Metal3 and Metal4 wiring mirrored on the P side (no device there): VCTRL's
+        # wiring is the same on both sides, so OUTP and OUTN couple to it alike
+        made = k.pcell("nmosHV", w=size(DUMMY_SW[0]), l=size(DUMMY_SW[1]), ng="1")
+        for dx in geometry(k, made)[0]:
+            x, yp = -(X_S9 + dx), Y_SW + DUMMY_SW[0] + SW_PAD
+            wire(k, "Metal3", x, yp, x, lines["VCTRL"][0])   # from its Metal3 pad's level
+            k.via(x, lines["VCTRL"][0], 3, 4)
+            ends["VCTRL"].append(abs(x))
     for net, (y, trunk) in lines.items():
         if net == "VOCM":
             continue   # the top line, drawn across the cell
@@ -583,18 +602,29 @@ def cmfb(k, s, meet):
         if trunk:
             k.via(s * trunk, y, 3, 4)
             meet(net, s * trunk, y)
-    # phases: drops from the bars to the lines along the foot, up the outer edge to the top lines
-    for gate, u_drops, y_line, u_up in (("P1", [26.165] + [33.3] * (s > 0), Y_SW - 1.3, 47.6), ("P2", [21.5, 31.0], Y_SW - 2.0, 47.0)):
-        for u in u_drops:
-            bar = sw.bar(gate, False, s * (min(u, 32.165) if gate == "P1" else 22.565 if u < 25 else 29.765))
-            extend(k, bar, s * u)
-            k.via(s * u, bar["y"], 1, 3)
-            wire(k, "Metal3", s * u, bar["y"], s * u, y_line)
-            k.via(s * u, y_line, 3, 4)
-        wire(k, "Metal4", s * min(u_drops), y_line, s * u_up, y_line)
+    # phases: each gate's contact straight down to its line (P1's line at the contacts' level), the
+    # lines along the foot to the outer edge, up to the top lines
+    drops = {"P1": [], "P2": []}
+    for f in sw.fingers:
+        x, yb = f["x"], f["bar"]["y"]
+        if f["net"] == "P1":
+            k.via(x, yb, 1, 4)
+        else:
+            k.via(x, yb, 1, 3)
+            wire(k, "Metal3", x, yb, x, Y_PHASE["P2"])
+            k.via(x, Y_PHASE["P2"], 3, 4)
+        drops[f["net"]].append(abs(x))
+    for gate, u_up in (("P1", 47.6), ("P2", 47.0)):
+        y_line = Y_PHASE[gate]
+        wire(k, "Metal4", s * min(drops[gate]), y_line, s * u_up, y_line)
         k.via(s * u_up, y_line, 3, 4)
         wire(k, "Metal3", s * u_up, y_line, s * u_up, TOP_LINES[gate])
         k.via(s * u_up, TOP_LINES[gate], 3, 4)
+    # VSS shields on Metal4 (Magic's halo couples lines 5 um apart): between the phase lines and
+    # VCTRL's and VBR's lines, and between the A plates' line and the top lines
+    for y in Y_SHIELD:
+        wire(k, "Metal4", s * 21.6, y, s * 49.3, y)
+        k.via(s * 49.3, y, 1, 4)   # on the substrate ring's side
     # substrate tie under the switches, its Metal1 to the substrate ring
     tie_half = WIDTH / 2 - 0.2 - 1.0
     k.place(k.pcell("ptap1", w=size(tie_half - 0.5 - 21.0), l="0.8u"), 21.0 if s > 0 else -(tie_half - 0.5), Y_SW - 2.4)
