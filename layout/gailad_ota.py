@@ -103,6 +103,10 @@ Y_SW = 54.6                    # the CMFB switches' active bottom
 SW_BAR, SW_PAD = 1.0, 0.45     # their gate contacts this far below the active, drain/source vias above it
 Y_PHASE = {"P1": Y_SW - SW_BAR, "P2": Y_SW - SW_BAR - 0.7}   # Metal4 phase lines along the switches' foot
 Y_SHIELD = (56.4, 80.3)        # VSS lines on Metal4 beside the phase lines (cmfb)
+# unit orders of the single-row pairs: A and B each other's mirror image (A at one end, B at the
+# other), each device's centroid on the axis, so that FN/FP and DN/DP see the same neighbours
+N2_ORDER = "ABABBBAAABAB"      # MN3 (A), MN4 (B)
+P2_ORDER = "ABBABAAB"          # MP1 (A, drains DN), MP2 (B)
 X_S9 = 36.0                    # S9 (N side): under the outer CC unit, 6 um from S7's OUTN strip
 TOP_LINES = {"P1": 81.4, "P2": 82.1, "VOCM": 82.8}   # Metal4 lines across the top edge
 # trunks (Metal3, x of the P half; the N half's at -x) and their nets
@@ -323,7 +327,7 @@ def rows(k):
         strips, gates = shared_row(order, "VSS", "FN", "FP", "VCTRL", "VCTRL", "VSS")
         r = Row(k)
         r.part("nmos", -act(18, l) / 2, y0, wf, l, strips, gates, [up] + [not up] * 16 + [up])
-        ys = {"FN": y0 + 0.7, "FP": y0 + 1.7} if not up else {"FN": y0 + 0.8, "FP": y0 + 1.7}
+        ys = {"FN": y0 + 0.7, "FP": y0 + 1.7} if not up else {"FN": y0 + 0.8, "FP": y0 + 1.8}   # mirror images
         r.finish(rails={"VSS": Y_TIE1 if up else RAIL}, straps={n: (y, [-X_F, X_F]) for n, y in ys.items()})
         meet("FN", X_F, ys["FN"], True)
         meet("FP", -X_F, ys["FP"], True)
@@ -335,6 +339,7 @@ def rows(k):
     y_ctrl = (ctrl["y"] + top["y"]) / 2
     half = act(18, l) / 2 + 1.5
     k.place(k.pcell("ptap1", w=size(2 * half), l="1u"), -half, Y_TIE1)
+    k.via(0.0, Y_TIE1 + 0.5, 1, 2, w=2 * half - 0.6, h=0.8)   # Metal2 over it: N1b's straps see what N1a's see below
     for s in (-1, 1):
         k.box("Metal1", s * (half - 0.45), RAIL - 0.1, s * (half - 0.15), Y_TIE1 + 0.5)
     for s in (-1, 1):   # VCTRL: the plate to Metal4, across to its trunks
@@ -404,7 +409,7 @@ def rows(k):
     # ---- N2: cascodes MN3 (A) / MN4 (B) in units ABBAABBAABBA, dummies; GN bars above, GP below
     wf, l = CASN
     n2 = Row(k)
-    for x0, part in row_of_units("ABBAABBAABBA", "A", "B", "D", act(2, l), act(1, l), 0.4):
+    for x0, part in row_of_units(N2_ORDER, "A", "B", "D", act(2, l), act(1, l), 0.4):
         if part == "D":
             n2.part("nmos", x0, Y_N2, wf, l, ["VSS", "VSS"], ["VSS"], [True])
         elif part == "A":
@@ -439,12 +444,13 @@ def rows(k):
             else:
                 r.part("pmos", x0, y0, wf, l, ["DP", "OUTP", "DP"], ["VCP", "VCP"], [True, True])
         ys = {"DN": y0 + 1.4, "DP": y0 + 2.2, "OUTN": y0 + wf - 1.8, "OUTP": y0 + wf - 1.0}
+        if y0 == Y_P1B:   # the other row's order of straps: DN and DP, OUTN and OUTP take turns nearest VDD
+            ys = {"DP": ys["DN"], "DN": ys["DP"], "OUTP": ys["OUTN"], "OUTN": ys["OUTP"]}
         straps = {"DN": (ys["DN"], []), "DP": (ys["DP"], []), "OUTN": (ys["OUTN"], [-X_OUT, X_OUT]),
                   "OUTP": (ys["OUTP"], [-X_OUT, X_OUT])}
-        if y0 == Y_P1B:
-            straps["VDD"] = (y0 + 0.6, [-(WELL[0] - 0.5), WELL[0] - 0.5])
-            for s in (-1, 1):
-                k.via(s * (WELL[0] - 0.5), y0 + 0.6, 1, 2)
+        straps["VDD"] = (y0 + 0.6, [-(WELL[0] - 0.5), WELL[0] - 0.5])   # both rows alike
+        for s in (-1, 1):
+            k.via(s * (WELL[0] - 0.5), y0 + 0.6, 1, 2)
         r.finish(rails={"VDD": WELL[1] + 1.0} if y0 == Y_P1A else {}, straps=straps)
         for net, x in (("DN", X_DRN), ("DP", -X_DRN), ("OUTN", X_OUT), ("OUTP", -X_OUT)):
             meet(net, x, ys[net], True)
@@ -463,7 +469,7 @@ def rows(k):
     wf, l = SRCP
     y2 = P2_TOP - wf
     p2 = Row(k)
-    strips, gates = shared_row("ABBAABBA", "VDD", "DN", "DP", "IBIAS", "IBIAS", "VDD")
+    strips, gates = shared_row(P2_ORDER, "VDD", "DN", "DP", "IBIAS", "IBIAS", "VDD")
     x_mb0 = -act(18, l) / 2 - GAP - act(1, MBP[1])
     p2.part("pmos", mb4["DR"] - 0.15, y2, MB3[0], MB3[1], ["DR", "VDD"], ["IBIAS"], [False])
     p2.part("pmos", x_mb0, y2, MBP[0], MBP[1], ["IBIAS", "VDD"], ["IBIAS"], [False])
