@@ -52,13 +52,13 @@ XMB2  VBN   VBN   VSS VSS sg13_lv_nmos w=3.0u l=0.5u
 * Vds, fed from an uncascoded 10 uA, 3 to 17 mV (the PMOS sources' current falls with their Vds,
 * 0.17 V at ss_cold, and the pair's share with the tail's and the boosters').
 XMB3  DR    IBIAS VDD VDD sg13_lv_pmos w=2.25u l=0.5u
-XMB4  VBR   VCP   DR  VDD sg13_lv_pmos w=4.5u l=1u
+XMB4  VBR   VCP   DR  VDD sg13_lv_pmos w=5.25u l=1.25u
 XMR5  XR    INP   TAIL VDD sg13_lv_pmos w=4u l=0.5u
 XMR6  XR    INN   TAIL VDD sg13_lv_pmos w=4u l=0.5u
 XMR1  XR    VBR   VSS VSS sg13_lv_nmos w=2.5u l=0.5u
 XMR2  VBR   GR    XR  VSS sg13_lv_nmos w=13.3u l=0.5u ng=2
 XMR3  GR    XR    TAIL VDD sg13_lv_pmos w=3.6u l=1u
-XMR4  GR    VBN   VSS VSS sg13_lv_nmos w=1u l=1u
+XMR4  GR    VBN   VSS VSS sg13_lv_nmos w=0.8u l=1.5u
 * VCP: PMOS cascode gate; 10 uA sunk by a VBN copy (MB2's size) from a narrow PMOS diode
 XMB5  VCP   VBN   VSS VSS sg13_lv_nmos w=3.0u l=0.5u
 XMB6  VCP   VCP   VDD VDD sg13_lv_pmos w=0.6u l=0.5u
@@ -93,14 +93,22 @@ XMN4  OUTP  GP    FP  VSS sg13_lv_nmos w=120u l=0.5u ng=12
 * raise the fold node ~30 mV (0.190 V, ss, 85 C, 1.08 V). Wider boosters would raise it further,
 * but at 14u (and at 22u) the ss_cold DC point of the OTA bench falls into a second state (booster
 * in triode, fold node near the output, tail source in triode): kept at 11u.
+* The loads at 2.4u/1.5u (3u/1u before): ~2 uA less a booster, which the tail gives to the input
+* pair (+7 %: slew and GBW), half the loads' gds (booster gain), the fold node ~20 mV higher (the
+* sinks' Vds); the pair's gain at +-0.3 V swing falls by ~2.5 dB (the cascodes' Vds at the low
+* output). 2u/1u gave the same slew with the sinks at 1.21 times the pair; 1.5u/1u left 1.20.
 XMG1  GN    FN    TAIL VDD sg13_lv_pmos w=11u l=1u ng=2
 XMG2  GP    FP    TAIL VDD sg13_lv_pmos w=11u l=1u ng=2
-XML1  GN    VBN   VSS VSS sg13_lv_nmos w=3.0u l=1u
-XML2  GP    VBN   VSS VSS sg13_lv_nmos w=3.0u l=1u
-* ---- PMOS cascodes (L=1u) and sources, 83 uA (9x MB0 at ~0.25 V of Vsd; 6x before R3-2, when the
-* sinks carried only ~121 uA against the pair's ~122 uA)
-XMP3  OUTN  VCP   DN  VDD sg13_lv_pmos w=72u l=1u ng=12
-XMP4  OUTP  VCP   DP  VDD sg13_lv_pmos w=72u l=1u ng=12
+XML1  GN    VBN   VSS VSS sg13_lv_nmos w=2.4u l=1.5u
+XML2  GP    VBN   VSS VSS sg13_lv_nmos w=2.4u l=1.5u
+* ---- PMOS cascodes and sources, 83 uA (9x MB0 at ~0.25 V of Vsd; 6x before R3-2, when the
+* sinks carried only ~121 uA against the pair's ~122 uA). The PMOS side sets the output
+* resistance: the cascodes at 84u/1.25u (72u/1u before: 0.4 dB more DC gain, the same Vdsat;
+* 7 um fingers, as many as the drawn rows hold). At 85 C and VDD 1.08 V on fast devices the
+* stack has 0.54 V for two Vdsat of ~0.23 V and its cascode sits 18 mV from triode: the DC gain
+* there (~54 dB) would need ~4x the cascodes' area (216u/1.5u with MB6 0.9u: 60.1 dB)
+XMP3  OUTN  VCP   DN  VDD sg13_lv_pmos w=84u l=1.25u ng=12
+XMP4  OUTP  VCP   DP  VDD sg13_lv_pmos w=84u l=1.25u ng=12
 XMP1  DN    IBIAS VDD VDD sg13_lv_pmos w=36u l=0.5u ng=8
 XMP2  DP    IBIAS VDD VDD sg13_lv_pmos w=36u l=0.5u ng=8
 

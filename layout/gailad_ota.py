@@ -60,13 +60,13 @@ PIN_W, PIN_L = 0.6, 1.0   # a pin's shape: PIN_W across, PIN_L into the cell (ra
 # finger width wf and length l (um) of each device as drawn; fingers = the netlist's ng.
 SINK = (2.5, 0.5)     # MN1, MN2: w=40u l=0.5u ng=16 each: rows N1a, N1b of 16 fingers, drains ABBAABBA / BAABBAAB
 CASN = (10.0, 0.5)    # MN3, MN4: w=120u l=0.5u ng=12 each: six 2-finger units each, ABBAABBAABBA
-LOAD = (3.0, 1.0)     # ML1, ML2: w=3u l=1u
+LOAD = (2.4, 1.5)     # ML1, ML2: w=2.4u l=1.5u
 MBN = (3.0, 0.5)      # MB2, MB5: w=3u l=0.5u
-CASP = (6.0, 1.0)     # MP3, MP4: w=72u l=1u ng=12 each: rows P1a, P1b of six units, ABBAAB / BAABBA
+CASP = (7.0, 1.25)    # MP3, MP4: w=84u l=1.25u ng=12 each: rows P1a, P1b of six units, ABBAAB / BAABBA
 SRCP = (4.5, 0.5)     # MP1, MP2: w=36u l=0.5u ng=8 each: one 16-finger device, drains ABBAABBA
 MBP = (4.0, 0.5)      # MB0, MB1: w=4u l=0.5u
 MB3 = (2.25, 0.5)     # MB3 (the replica's PMOS source, 1/16 of MP1): w=2.25u l=0.5u
-MB4 = (4.5, 1.0)      # MB4 (its cascode, 1/16 of MP3): w=4.5u l=1u
+MB4 = (5.25, 1.25)    # MB4 (its cascode, 1/16 of MP3): w=5.25u l=1.25u
 MB6 = (0.6, 0.5)      # MB6: w=0.6u l=0.5u
 TAIL = (7.0, 0.5)     # M0: w=56u l=0.5u ng=8: one 8-finger device
 PAIR = (8.0, 0.5)     # M1, M2: w=128u l=0.5u ng=16 each: eight 2-finger units each, four a row
@@ -75,7 +75,7 @@ MR3 = (3.6, 1.0)      # MR3 (the replica booster): w=3.6u l=1u
 MR56 = (4.0, 0.5)     # MR5, MR6 (the replica's pair halves): w=4u l=0.5u
 MR1 = (2.5, 0.5)      # MR1 (one sink finger): w=2.5u l=0.5u
 MR2 = (6.65, 0.5)     # MR2 (the replica's NMOS cascode): w=13.3u l=0.5u ng=2
-MR4 = (1.0, 1.0)      # MR4 (the replica booster's load): w=1u l=1u
+MR4 = (0.8, 1.5)      # MR4 (the replica booster's load, 1/3 of ML1): w=0.8u l=1.5u
 SWITCH = (0.3, 0.45)  # S1-S8: sg13_hv_nmos w=0.3u l=0.45u
 DUMMY_SW = (0.5, 0.45)  # S9, the dummy switch on VCS: w=0.5u l=0.45u
 CAP = 7.5             # CC1-CC4, CS1-CS4: cap_cmim w=7.5u l=7.5u
@@ -87,15 +87,16 @@ Y_N1A, Y_N1B = 3.2, 7.0        # active bottoms of the rows (P2: all its devices
 Y_TIE1 = 10.2                  # substrate tie over N1b (its sources run up to it)
 Y_N2 = 12.4
 Y_TIE = 23.8                   # substrate tie strip between the NMOS and the NWell
-Y_P1A, Y_P1B = 27.5, 34.7
+Y_P1A, Y_P1B = 27.5, 35.7
 P2_TOP = VDD_Y - 0.9
 Y_P3 = VDD_Y + RAIL + 0.9
 Y_P4 = 61.3
 Y_P5 = 70.7
-X_REP = 22.0                   # the NMOS replica devices MR1, MR4, MR2, right of the rows
 WELL = (18.5, 25.6, 80.9)      # NWell tie ring: half width, bottom, top (outer edges of its ties)
 RING = (0.7, HEIGHT - 1.0)     # substrate tie ring around the cell: bottom and top
-GAP = 0.6                      # between the PCells of a row of units
+N1_FINGERS = 22                # the sink rows: 16 sink fingers, a dummy at each end, two more fingers at each end
+X_JOG, Y_JOG = 13.4, 7.4       # MR1's gate line: right at its bar, up at X_JOG, on to the VBR trunk at Y_JOG
+GAP = 0.6                      # between the PCells of a row of units (0.4 in N2 and the PMOS cascodes' rows)
 BAR = 0.36                     # a gate bar's centre from its active edge
 STRAP = 0.3                    # Metal2 straps and Metal3/4 lines
 CAP_Y = (59.0, 70.4)           # the CMFB's cap rows (MIM bottoms)
@@ -322,13 +323,25 @@ def rows(k):
     # N1a ABBAABBA and N1b BAABBAAB (cross-coupled rows), a dummy finger at each end; the gate bars
     # (VCTRL) face each other and are one Metal1 plate; N1a's sources run down to the VSS rail,
     # N1b's up to a substrate tie whose Metal1 runs down to the rail at both ends
+    # Each row has two more fingers at each end: dummies, but at N1b's right end MR1 (the CMFB
+    # reference's replica of one sink finger, gate VBR, drain XR, its bar below) with a dummy
+    # beyond it (gate, drain and source on XR: a shorted device), so that it sits in the sinks' own
+    # active with a finger on either side.
     wf, l = SINK
     for y0, order, up in ((Y_N1A, "ABBAABBA", False), (Y_N1B, "BAABBAAB", True)):
         strips, gates = shared_row(order, "VSS", "FN", "FP", "VCTRL", "VCTRL", "VSS")
+        tops = [up] + [not up] * 16 + [up]
+        if up:
+            strips, gates, tops = ["VSS"] * 2 + strips + ["XR", "XR"], ["VSS"] * 2 + gates + ["VBR", "XR"], [up] * 3 + tops[1:] + [not up, up]
+        else:
+            strips, gates, tops = ["VSS"] * 2 + strips + ["VSS"] * 2, ["VSS"] * 2 + gates + ["VSS"] * 2, [up] * 2 + tops + [up] * 2
         r = Row(k)
-        r.part("nmos", -act(18, l) / 2, y0, wf, l, strips, gates, [up] + [not up] * 16 + [up])
-        ys = {"FN": y0 + 0.7, "FP": y0 + 1.7} if not up else {"FN": y0 + 0.8, "FP": y0 + 1.8}   # mirror images
-        r.finish(rails={"VSS": Y_TIE1 if up else RAIL}, straps={n: (y, [-X_F, X_F]) for n, y in ys.items()})
+        r.part("nmos", -act(N1_FINGERS, l) / 2, y0, wf, l, strips, gates, tops)
+        ys = {"FN": y0 + 0.8, "FP": y0 + 1.8} if not up else {"FN": y0 + 0.7, "FP": y0 + 1.7}   # mirror images
+        straps = {n: (y, [-X_F, X_F]) for n, y in ys.items()}
+        if up:
+            straps["XR"] = (y0 + wf - 0.2, [X_XR])   # MR1's drain, above FP's strap
+        r.finish(rails={"VSS": Y_TIE1 if up else RAIL}, straps=straps)
         meet("FN", X_F, ys["FN"], True)
         meet("FP", -X_F, ys["FP"], True)
         if not up:
@@ -336,8 +349,16 @@ def rows(k):
         else:
             top = r.bar("VCTRL", False)
             k.box("Metal1", ctrl["x1"], ctrl["y"], ctrl["x2"], top["y"])   # the two bars as one plate
+            meet("XR", X_XR, y0 + wf - 0.2, True)
+            mr1 = r.bar("VBR", False)   # MR1's gate: Metal2 right, over the loads, to the VBR trunk
+            xg = (mr1["x1"] + mr1["x2"]) / 2
+            k.via(xg, mr1["y"], 1, 2)
+            wire(k, "Metal2", xg, mr1["y"], X_JOG, mr1["y"])
+            wire(k, "Metal2", X_JOG, mr1["y"], X_JOG, Y_JOG)
+            wire(k, "Metal2", X_JOG, Y_JOG, X_VBR, Y_JOG)
+            meet("VBR", X_VBR, Y_JOG, True)
     y_ctrl = (ctrl["y"] + top["y"]) / 2
-    half = act(18, l) / 2 + 1.5
+    half = act(N1_FINGERS, l) / 2 + 0.62   # its Metal1 legs 0.17 um beyond the rows' ends
     k.place(k.pcell("ptap1", w=size(2 * half), l="1u"), -half, Y_TIE1)
     k.via(0.0, Y_TIE1 + 0.5, 1, 2, w=2 * half - 0.6, h=0.8)   # Metal2 over it: N1b's straps see what N1a's see below
     for s in (-1, 1):
@@ -352,12 +373,15 @@ def rows(k):
     # ---- beside N1a: the booster loads ML2/ML1 and MB2/MB5 mirrored, gates VBN, sources to VSS
     n1 = {-1: Row(k), 1: Row(k)}   # one a side: their VBN bars are joined on Metal4, not across the sinks
     n1[-1].part("nmos", -X_VCP - 0.15, Y_N1A, MBN[0], MBN[1], ["VBN", "VSS"], ["VBN"], [True])
-    n1[-1].part("nmos", -X_G - 0.15, Y_N1A, LOAD[0], LOAD[1], ["GP", "VSS"], ["VBN"], [True])
-    n1[1].part("nmos", X_G + 0.15 - act(1, LOAD[1]), Y_N1A, LOAD[0], LOAD[1], ["VSS", "GN"], ["VBN"], [True])
+    y_load = Y_N1A + MBN[0] - LOAD[0]   # top-aligned with MB2/MB5: one VBN bar a side
+    n1[-1].part("nmos", -X_G - 0.15, y_load, LOAD[0], LOAD[1], ["GP", "VSS"], ["VBN"], [True])
+    n1[1].part("nmos", X_G + 0.15 - act(1, LOAD[1]), y_load, LOAD[0], LOAD[1], ["VSS", "GN"], ["VBN"], [True])
     n1[1].part("nmos", X_VCP + 0.15 - act(1, MBN[1]), Y_N1A, MBN[0], MBN[1], ["VSS", "VCP"], ["VBN"], [True])
+    # MR4 (the replica booster's load, 1/3 of ML1) beside MB5, top-aligned with ML1
+    n1[1].part("nmos", X_VCP + 0.55, Y_N1A + MBN[0] - MR4[0], MR4[0], MR4[1], ["VSS", "GR"], ["VBN"], [True])
     for side in n1.values():
         side.finish(rails={"VSS": RAIL})
-    y_small = Y_N1A + LOAD[0] / 2
+    y_small = y_load + LOAD[0] / 2
     for net, x in (("GP", -X_G), ("GN", X_G), ("VCP", X_VCP)):
         k.via(x, y_small, 1, 3)
         meet(net, x, y_small)
@@ -369,38 +393,13 @@ def rows(k):
         k.via(s * X_VBN, Y4_VBN, 3, 4)
         meet("VBN", s * X_VBN, Y4_VBN)
 
-    # ---- the NMOS replica devices of the CMFB reference (MR1: one sink finger; MR4; MR2 above)
-    rep = Row(k)
-    rep.part("nmos", X_REP, Y_N1A, MR1[0], MR1[1], ["VSS", "XR"], ["VBR"], [True])
-    rep.part("nmos", X_REP + 2.0, Y_N1A, MR4[0], MR4[1], ["VSS", "GR"], ["VBN"], [True])
-    rep.part("nmos", X_REP, Y_N1B + 1.0, MR2[0], MR2[1], ["XR", "VBR", "XR"], ["GR", "GR"], [True, True])
-    y_xr, y_vbr = Y_N1B + 2.0, Y_N1B + 3.5
-    rep.finish(rails={"VSS": RAIL}, straps={"XR": (y_xr, [X_XR]), "VBR": (y_vbr, [X_VBR])})
-    meet("XR", X_XR, y_xr, True)
-    meet("VBR", X_VBR, y_vbr, True)
-    xr1 = [st["x"] for st in rep.strips if st["net"] == "XR"][0]   # MR1's drain
-    k.via(xr1, Y_N1A + 0.6, 1, 2)
-    wire(k, "Metal2", xr1, Y_N1A + 0.6, X_XR, Y_N1A + 0.6)
-    meet("XR", X_XR, Y_N1A + 0.6, True)
-    bar = rep.bar("VBR", True)   # MR1's gate
-    k.via(bar["x1"] + 0.13, bar["y"], 1, 2)
-    wire(k, "Metal2", bar["x1"] + 0.13, bar["y"], X_VBR, bar["y"])
-    meet("VBR", X_VBR, bar["y"], True)
-    gr = [st["x"] for st in rep.strips if st["net"] == "GR"][0]   # MR4's drain, up and over to GR
-    y_gr = Y_N1B + 0.3
-    k.via(gr, Y_N1A + MR4[0] / 2, 1, 2)
-    wire(k, "Metal2", gr, Y_N1A + MR4[0] / 2, gr, y_gr)
+    # MR4's drain to the GR trunk on Metal2
+    gr = [st["x"] for st in n1[1].strips if st["net"] == "GR"][0]
+    y_gr = Y_N1A + MBN[0] - MR4[0] / 2
+    k.via(gr, y_gr, 1, 2)
     wire(k, "Metal2", gr, y_gr, X_GR, y_gr)
     meet("GR", X_GR, y_gr, True)
-    bar = rep.bar("GR", True)   # MR2's gates
-    k.via(bar["x1"] + 0.13, bar["y"], 1, 2)
-    wire(k, "Metal2", bar["x1"] + 0.13, bar["y"], X_GR, bar["y"])
-    meet("GR", X_GR, bar["y"], True)
-    bar = rep.bar("VBN", True)   # MR4's gate, down to the VBN line
-    xg = bar["x1"] + 0.13
-    k.via(xg, bar["y"], 1, 4)
-    wire(k, "Metal4", xg, bar["y"], xg, Y4_VBN)
-    wire(k, "Metal4", -X_VBN, Y4_VBN, xg, Y4_VBN)
+    wire(k, "Metal4", -X_VBN, Y4_VBN, X_VBN, Y4_VBN)   # VBN across, over the VSS rail
     for s in (-1, 1):   # VBR across, left trunk to right
         k.via(s * X_VBR, Y4_VBR, 3, 4)
         meet("VBR", s * X_VBR, Y4_VBR)
@@ -409,7 +408,8 @@ def rows(k):
     # ---- N2: cascodes MN3 (A) / MN4 (B) in units ABBAABBAABBA, dummies; GN bars above, GP below
     wf, l = CASN
     n2 = Row(k)
-    for x0, part in row_of_units(N2_ORDER, "A", "B", "D", act(2, l), act(1, l), 0.4):
+    placed = row_of_units(N2_ORDER, "A", "B", "D", act(2, l), act(1, l), 0.4)
+    for x0, part in placed:
         if part == "D":
             n2.part("nmos", x0, Y_N2, wf, l, ["VSS", "VSS"], ["VSS"], [True])
         elif part == "A":
@@ -426,6 +426,18 @@ def rows(k):
         extend(k, bar, x)
         k.via(x, bar["y"], 1, 3)
         meet(net, x, bar["y"])
+    # MR2 (the replica's NMOS cascode) beside the cascodes' row at the right, bottom-aligned with it,
+    # under the VBR, GR and XR trunks
+    x_mr2 = placed[-1][0] + act(1, l) + 0.4
+    mr2 = Row(k)
+    mr2.part("nmos", x_mr2, Y_N2, MR2[0], MR2[1], ["XR", "VBR", "XR"], ["GR", "GR"], [True, True])
+    mr2.finish(straps={"XR": (Y_N2 + 1.0, [X_XR]), "VBR": (Y_N2 + 2.0, [X_VBR])})
+    meet("XR", X_XR, Y_N2 + 1.0, True)
+    meet("VBR", X_VBR, Y_N2 + 2.0, True)
+    bar = mr2.bar("GR", True)
+    extend(k, bar, X_GR)
+    k.via(X_GR, bar["y"], 1, 3)
+    meet("GR", X_GR, bar["y"])
 
     # ---- P1a, P1b: PMOS cascodes MP3 (A) / MP4 (B), six units a row, P1a ABBAAB, P1b BAABBA
     # (cross-coupled rows), dummies; VCP bars above. P1a's dummies run down to the NWell ties,
@@ -433,9 +445,9 @@ def rows(k):
     wf, l = CASP
     for y0, order in ((Y_P1A, "ABBAAB"), (Y_P1B, "BAABBA")):
         r = Row(k)
-        placed = row_of_units(order, "A", "B", "D", act(2, l), act(1, l), GAP)
+        placed = row_of_units(order, "A", "B", "D", act(2, l), act(1, l), 0.4)
         if y0 == Y_P1B:
-            r.part("pmos", placed[0][0] - GAP - act(1, MB4[1]), y0 + wf - MB4[0], MB4[0], MB4[1], ["VBR", "DR"], ["VCP"], [True])
+            r.part("pmos", placed[0][0] - 0.4 - act(1, MB4[1]), y0 + wf - MB4[0], MB4[0], MB4[1], ["VBR", "DR"], ["VCP"], [True])
         for x0, part in placed:
             if part == "D":
                 r.part("pmos", x0, y0, wf, l, ["VDD", "VDD"], ["VDD"], [False])
@@ -455,7 +467,7 @@ def rows(k):
         for net, x in (("DN", X_DRN), ("DP", -X_DRN), ("OUTN", X_OUT), ("OUTP", -X_OUT)):
             meet(net, x, ys[net], True)
         r.implant()
-        vcp = r.bar("VCP", True, 0.0 if y0 == Y_P1A else placed[1][0] + 0.84)
+        vcp = r.bar("VCP", True, placed[1][0] + act(2, l) / 2)
         extend(k, vcp, X_VCP)
         k.via(X_VCP, vcp["y"], 1, 3)
         meet("VCP", X_VCP, vcp["y"])
