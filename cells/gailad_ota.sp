@@ -7,14 +7,14 @@
 * VDDH is not used inside (switch gates swing 0/VDDH from P1/P2); kept for the port contract.
 *
 * Currents by KCL at the operating point (OTA bench at tt, IBIAS = 10 uA; every current scales with
-* IBIAS, 6.2 uA at ss_cold and 15.5 uA at ff_hot from gailad_bias): tail MM0 134.5 uA (14x MB0 at
-* its lower Vsd) = pair 2 x 55.1 + boosters 2 x 9.0 + the replica's pair halves 2 x 1.8 and booster
-* 2.6; each output branch (PMOS source, 9x MB0) 83.0 uA (its Vsd is only ~0.25 V); so each folding
-* sink carries its pair half plus its output branch, 55.1 + 83.0 = 138.1 uA: 1.25 x the whole pair's
-* 110.2 uA (1.27 at ss_cold, 1.24 at ff_hot). R3-2: a fully steered pair puts the whole pair current
-* into one fold node, and that side's NMOS cascode still keeps ~28 uA (before R3-2 the sinks carried
+* IBIAS, 6.2 uA at ss_cold and 15.5 uA at ff_hot from gailad_bias): tail MM0 134.3 uA (14x MB0 at
+* its lower Vsd) = pair 2 x 58.8 + boosters 2 x 5.6 + the replica's pair halves 2 x 1.9 and booster
+* 1.7; each output branch (PMOS source, 9x MB0) 83.9 uA (its Vsd is only ~0.24 V); so each folding
+* sink carries its pair half plus its output branch, 58.8 + 83.9 = 142.7 uA: 1.21 x the whole pair's
+* 117.7 uA (1.23 at ss_cold, 1.21 at ff_hot). R3-2: a fully steered pair puts the whole pair current
+* into one fold node, and that side's NMOS cascode still keeps ~25 uA (before R3-2 the sinks carried
 * ~121 uA against a ~122 uA pair). Bias branches MB0 10, MB1 10.3, MB5 10.6 and the replica's MB3
-* 5.5 uA: 337 uA from VDD (budget 450 uA).
+* 5.5 uA: 338 uA from VDD (budget 450 uA).
 * Revision 2 doubled every width and current of the first circuit's OTA (mirror ratios from the
 * same 10 uA kept): the integrators' enlarged unit (C_u 0.43 pF) doubled the load, which left
 * GBW at 72 MHz and slew at 19 V/us at ss_cold; twice the gm and area also halves every noise
@@ -40,13 +40,14 @@ XMB2  VBN   VBN   VSS VSS sg13_lv_nmos w=3.0u l=0.5u
 *   MB3, MB4   PMOS source and cascode, 1/16 of MP1 and MP3 (gate VCP, so MB3 sits at MP1's Vds):
 *              1/16 of the output branch (5.5 uA at tt), into VBR
 *   MR5, MR6   1/32 of the input pair each, gates on INP and INN (the differential parts cancel),
-*              sources on TAIL: 1/16 of a pair half (3.6 uA), into XR
+*              sources on TAIL: 1/16 of a pair half (3.8 uA), into XR
 *   MR1        one finger of a folding sink (1/16), gate on VBR, drain XR: it carries what a sink
-*              carries, /16 (9.0 uA; the sink/replica ratio is 15.3 +- 0.6 % over the corners)
+*              carries, /16 (9.25 uA; the sink/replica ratio is 15.43, 15.51, 15.34 at tt, ss_cold,
+*              ff_hot)
 *   MR2        the NMOS cascode from VBR to XR (wider than 1/16: it sits at only 0.06..0.2 V of Vds)
-*   MR3, MR4   a replica of the booster (source TAIL, gate XR, ~3 uA, MR4 a VBN-mirror load) that
+*   MR3, MR4   a replica of the booster (source TAIL, gate XR, ~1.7 uA, MR4 1/3 of ML1) that
 *              holds XR at TAIL - Vsg(booster), the fold nodes' level
-* VBR sits within 1.0 to 4.4 mV of the sinks' gate voltage at tt, ss_cold and ff_hot (OTA bench).
+* VBR sits 2.2, 0.9 and 4.0 mV above the sinks' gate voltage at tt, ss_cold and ff_hot (OTA bench).
 * The first cut's plain diode (VBN, Vds = Vgs ~ 0.33..0.42 V against the fold nodes' ~0.19..0.25 V)
 * left the output CM 3 to 10.5 mV low, by corner; a replica of the sink alone at the fold node's
 * Vds, fed from an uncascoded 10 uA, 3 to 17 mV (the PMOS sources' current falls with their Vds,
@@ -63,15 +64,15 @@ XMR4  GR    VBN   VSS VSS sg13_lv_nmos w=0.8u l=1.5u
 XMB5  VCP   VBN   VSS VSS sg13_lv_nmos w=3.0u l=0.5u
 XMB6  VCP   VCP   VDD VDD sg13_lv_pmos w=0.6u l=0.5u
 
-* ---- tail: 134.5 uA (14x MB0): 2 x 55 uA to the input pair (weak inversion, gm/Id ~ 19; 64 um2
-* a device for flicker), 2 x 9 uA to the cascode boosters, 3.6 uA to the pair's replica MR5, MR6
-* and 2.6 uA to the replica booster MR3
+* ---- tail: 134.3 uA (14x MB0): 2 x 59 uA to the input pair (weak inversion, gm/Id ~ 19; 64 um2
+* a device for flicker), 2 x 5.6 uA to the cascode boosters, 3.8 uA to the pair's replica MR5, MR6
+* and 1.7 uA to the replica booster MR3
 XM0   TAIL  IBIAS VDD VDD sg13_lv_pmos w=56u l=0.5u ng=8
 XM1   FN    INP   TAIL VDD sg13_lv_pmos w=128u l=0.5u ng=16
 XM2   FP    INN   TAIL VDD sg13_lv_pmos w=128u l=0.5u ng=16
 
-* ---- folding sinks, gate from the CMFB (VCTRL ~ VBR); by KCL each carries its pair half (55 uA)
-* and its output branch (83 uA): 138 uA, >= 1.2 x the whole pair's 110 uA (R3-2), so a fully
+* ---- folding sinks, gate from the CMFB (VCTRL ~ VBR); by KCL each carries its pair half (59 uA)
+* and its output branch (84 uA): 143 uA, >= 1.2 x the whole pair's 118 uA (R3-2), so a fully
 * steered pair never starves a cascode; ~3.5 uA/um at L=0.5u keeps Vdsat ~ 0.15 V below the fold
 * nodes' ~0.2 V and their gate area (VCTRL's load) small against CC. 16 fingers of 2.5u, so that
 * the CMFB reference's replica MR1 is one such finger (a single 2.2u device, at the same current
@@ -85,7 +86,7 @@ XMN3  OUTN  GN    FN  VSS sg13_lv_nmos w=120u l=0.5u ng=12
 XMN4  OUTP  GP    FP  VSS sg13_lv_nmos w=120u l=0.5u ng=12
 * ---- boosters (regulated cascode): the halo-implanted lv NMOS has gm/gds ~ 25, too little for
 * 60 dB in a plain cascode. A PMOS common-source stage, source at TAIL, gate at the fold node,
-* ~9 uA into a VBN-mirror load, drives the cascode gate (gain ~ 20, unity gain ~ 300 MHz).
+* ~5.6 uA into a VBN-mirror load, drives the cascode gate (gain ~ 24, unity gain ~ 220 MHz).
 * Referred to TAIL (= VCMI + Vsg of the input pair), the fold node settles at
 * TAIL - Vsg(booster) and the input pair keeps Vsd ~ Vsg. Hot at VDD 1.08 V (VCMI 0.27 V) the
 * 10 uA loads at L=0.5u left it at 0.162 V under the sinks' Vdsat of 0.173 V (58 dB at ss, 85 C).
@@ -143,7 +144,8 @@ XS8   BN  P2 VCS   VSS sg13_hv_nmos w=0.3u l=0.45u
 * output CM stepped up by 4.5 to 8 mV from the hold phase to the transfer phase (the step is that
 * charge over CC). The split of XS6's charge depends on the CS side's capacitance, so the width is
 * set by simulation: 0.3u left a 3.6 mV step (OTA bench, tt), 0.5u 0.3 to 1.0 mV at the three
-* corners, 0.6u -1.4 mV. The plates' wiring moves the split: retune on the drawn cell's extraction
-* (on the scripted drawing of INTEG1 the transfer-phase CM sits 2 to 5 mV below the schematic's).
-XS9   VCS P1 VCS   VSS sg13_hv_nmos w=0.5u l=0.45u
+* corners, 0.6u -1.4 mV. The plates' wiring moves the split: set on the drawn cell's extraction
+* (the loop bench, each integrator's OTA drawn): 0.5u left the output CM 0.1 to 3.4 mV low (worst
+* OTA1 -3.37 mV at ff_hot), 0.4u -1.56 to +0.92 mV at tt, ss_cold and ff_hot.
+XS9   VCS P1 VCS   VSS sg13_hv_nmos w=0.4u l=0.45u
 .ends gailad_ota_core

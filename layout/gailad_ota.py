@@ -12,15 +12,19 @@ circuit (INN, FP, GP, DP, OUTP, AP, BP) lies at the left, the N half mirrored at
 Rows, bottom to top, each centred on the axis; a unit is two fingers around one drain:
 - VSS rail (Metal1 and Metal2, RAIL um wide, labelled at both ends) on the substrate ring's bottom side;
 - N1a, N1b: the folding sinks MN1 (A) and MN2 (B), eight units a row, N1a ABBAABBA and N1b
-  BAABBAAB, each row one shared-source device with a dummy finger at each end; their gate bars
-  (VCTRL) face each other as one Metal1 plate; N1a's sources run down to the VSS rail, N1b's up
-  to a substrate tie; beside N1a the booster loads ML2/ML1 and MB2/MB5, mirrored about the axis;
-- right of the NMOS rows, the VBR replica's NMOS devices: MR1 (one sink finger), MR4, MR2;
-- N2: the NMOS cascodes MN3 (A) / MN4 (B) in twelve units ABBAABBAABBA, dummies at the ends;
+  BAABBAAB, each row one shared-source device with a dummy finger at each end and two more
+  fingers beyond: dummies, but at N1b's right end MR1 (the VBR replica's sink finger) and a dummy
+  beyond it; their gate bars (VCTRL) face each other as one Metal1 plate; N1a's sources run down
+  to the VSS rail, N1b's up to a substrate tie (Metal2 over it, as over the rail: N1b's straps are
+  the mirror image of N1a's); beside N1a the booster loads ML2/ML1 and MB2/MB5, mirrored about the
+  axis, and MR4 (the replica booster's load) beside MB5;
+- N2: the NMOS cascodes MN3 (A) / MN4 (B) in twelve units ABABBBAAABAB (A at one end, B at the
+  other: the row's mirror image swaps them), dummies at the ends; MR2 (the replica's cascode)
+  beside it at the right;
 - a substrate tie strip, then the NWell with its tie ring:
-- P1a, P1b: the PMOS cascodes MP3 (A) / MP4 (B), six units a row, P1a ABBAAB and P1b BAABBA;
-  MB4 (the replica's cascode) left of P1b;
-- P2: the PMOS sources MP1/MP2 as one device, drains ABBAABBA, dummy fingers; MB3 and MB0 left,
+- P1a, P1b: the PMOS cascodes MP3 (A) / MP4 (B), six units a row, P1a ABBAAB and P1b BAABBA,
+  a VDD strap in each and their straps in alternate orders; MB4 (the replica's cascode) left of P1b;
+- P2: the PMOS sources MP1/MP2 as one device, drains ABBABAAB, dummy fingers; MB3 and MB0 left,
   MB1 and MB6 right;
 - VDD rail (Metal2 across the cell, Metal1 over an NWell tie inside the well, labelled at both
   ends), between P2 and P3 so that the tail and the sources draw from it alike on both sides;
@@ -30,8 +34,11 @@ Rows, bottom to top, each centred on the axis; a unit is two fingers around one 
   two units), a dummy finger at each row end; both devices' centroids on the axis, between the
   two rows;
 - the CMFB at the upper left and right, mirrored: the two CC and two CS units of a side (cap_cmim
-  7.5 um) and its four switches (S9, the dummy switch on VCS, at the right), the phase and VOCM
-  lines along the top edge.
+  7.5 um) and its four switches, their gates contacted 1 um below them and dropped straight to the
+  phase lines (Metal4) along the row's foot, drains and sources leaving upwards; S9 (the dummy
+  switch on VCS) on the N side alone, its Metal3 and Metal4 wiring mirrored on the P side; VSS
+  shields on Metal4 between the phase lines and VCTRL's and VBR's lines, and between the A plates'
+  line and the phase and VOCM lines along the top edge.
 Wiring: Metal1 in the devices and gate bars (a gate's bar above its fingers or below them), Metal2
 straps over the devices (one a net), Metal3 trunks up and down (the P half's at -x, the N half's
 at +x), Metal4 across. Substrate tie ring around the cell, NWell tie ring around the PMOS rows.
@@ -77,7 +84,7 @@ MR1 = (2.5, 0.5)      # MR1 (one sink finger): w=2.5u l=0.5u
 MR2 = (6.65, 0.5)     # MR2 (the replica's NMOS cascode): w=13.3u l=0.5u ng=2
 MR4 = (0.8, 1.5)      # MR4 (the replica booster's load, 1/3 of ML1): w=0.8u l=1.5u
 SWITCH = (0.3, 0.45)  # S1-S8: sg13_hv_nmos w=0.3u l=0.45u
-DUMMY_SW = (0.5, 0.45)  # S9, the dummy switch on VCS: w=0.5u l=0.45u
+DUMMY_SW = (0.4, 0.45)  # S9, the dummy switch on VCS: w=0.4u l=0.45u
 CAP = 7.5             # CC1-CC4, CS1-CS4: cap_cmim w=7.5u l=7.5u
 
 # ---------------------------------------------------------------- the floorplan (um)
