@@ -88,6 +88,14 @@ figures are given instead.
 | phases | phases | ss_mos_bcs_passives | 3.60; 2.42 (0.99) ns; 0.62 ns; 0.87 ns; 72.6 uA | pass |
 | phases | phases | ss_hot_lv_overlap | **2.00**; 1.40 (1.49) ns; 0.80 ns; 1.35 ns; 74.6 uA | pass |
 
+The OTA rows above are revision 2's OTA on ideal bias. Revision 3's OTA (the sinks at 1.2 times the
+pair, R3-2) on gailad_bias read 53.08 dB at ff_hot_lv (main at 8fd2dfd), and 54.17 dB after the
+drawn cell's second pass (GBW 129.2 MHz, PM 83.3 / 88.7 deg, slew 43.5 V/us, settling 38.1 ns,
+517 uA, gain at +-0.3 V 21.6 dB, CM +0.4 mV; `signoff sim benches/blocks/crossings.toml ota
+--corner ff_hot_lv --samples 0` through a copy, 2026-12-25): below the 60 dB that the locked
+corners hold (notes/ota.md, "The drawn cell's second pass"). The other crossings were not run on
+revision 3's OTA.
+
 Integrator figures: gain errors at 100 and 500 kHz, attenuation at 2 MHz, the three transfer
 ratios' errors, worst output CM less VOCM, the three OTAs' current. The bias's total (block and
 its five outputs) is above the architecture's 60 uA budget line for bias, VOCM and VCMI at ff_hot_lv (81.6 uA) as at the

@@ -66,6 +66,11 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   tests/logic/tb_gailad_cal_model.sv. Cause: `before` is a SystemVerilog keyword. Fix: renamed.
 - **`$finish` printed into the bench's output.** vvp writes "$finish called at ..." on stdout, which
   the model bench's strict parser took for a garbled line. Fix: `$finish(0)`, which prints nothing.
+- **Noise bench: "unknown subckt ... gailad_ota_core"** (`signoff sim signoff/gailad.toml noise
+  --corner tt --samples 0`, 2026-12-25): its deck instances the OTA's core, but its cell list named
+  gailad_ota and gailad_bias only, and since gailad_ota has its layout key the netlist signoff
+  writes holds the drawn OTA's flat extraction, which defines no core. Fix: gailad_ota_core in the
+  bench's cell list, as the loop and model benches have it (198.2 uVrms at tt).
 
 ## gailad_ota and the integrators
 
@@ -168,6 +173,18 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   .ic levels of the transient copy's floating summing nodes (0.55 V in place of VCMI): output CM
   -26.7 mV and a smaller step. Fix: `.option rshunt=1e12` in the bench; every operating point
   then converges (source stepping at worst).
+- **DC gain 53.1 dB at the crossing ff_hot_lv (85 C, VDD 1.08 V, fast)** on revision 3's OTA
+  (`signoff sim benches/blocks/crossings.toml ota --corner ff_hot_lv --samples 0`, 2026-12-25; the
+  61.65 / 62.47 dB in notes/crossings.md are revision 2's). Cause: R3-2's output branches (130 uA
+  there) leave the PMOS stack 0.54 V for two Vdsat of 0.233 V, its cascode 18 mV from triode; the
+  sinks sat at their edge too. The booster loads at 2.4u/1.5u lifted the fold nodes (sinks +50 mV
+  of margin there) and the cascodes at 84u/1.25u added 0.4 dB: 54.2 dB. 60 dB needs ~4.5 times the
+  PMOS cascodes' area (216u/1.5u with MB6 at 0.9u: 60.1 dB), more than the drawn well holds. Open
+  (notes/ota.md, "The drawn cell's second pass").
+- **Output CM 3.37 mV below VOCM at ff_hot after the CMFB's redraw** (loop bench, OTA1; the limit is
+  3 mV): the redraw took the phase lines' coupling off VCTRL (P2 0.533 to 0.138 fF) and the new
+  sizes moved the CM; every OTA sat 1.3 to 2.4 mV lower than before. Fix: the dummy switch XS9
+  0.5u -> 0.4u: -1.56 to +0.92 mV at tt, ss_cold and ff_hot.
 
 ## The whole circuit
 
@@ -463,3 +480,25 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   benches/blocks/ota.sp's loop-gain run). Fix: benches/ota_gain.py runs the bias block alone,
   then the OTA's deck on its IB_OTA1 current, VOCM and VCMI (the same circuit at DC), with the
   transient fallback off (a failed search stops the run) and 1 Tohm shunts.
+- **CMFB couplings over scripts/cmfb_coupling.py's limits** (INTEG1's extraction and the OTA cell's
+  alike: P1 -> VCTRL 0.438, P2 -> VCTRL 0.533, P1 -> AP and AN 0.308 fF against 0.2; OUTP/OUTN ->
+  VCTRL 2.472/2.621 fF, not equal). Causes: the switches' gate bars 0.36 um below a 0.3 um active,
+  their phase drops beside the drains' and sources' via stacks, P2's drop 0.4 um from VCTRL's trunk;
+  S9 beside S7's OUTN strip on the N side alone. With gates contacted 1 um below the switches and
+  dropped straight to their lines, P2 -> VCTRL fell to 0.144 fF but P1 -> VCTRL stayed at 0.375 fF
+  with S9 taken out of a copy (schematic and drawing): Magic couples lines on one layer over several
+  um, and P1's Metal4 line ran 5 um from VCTRL's, 2.3 um from the A plates'. Fix: VSS lines on
+  Metal4 in both gaps (0.043, 0.050 fF), S9 under the outer CC unit with its Metal3/Metal4 wiring
+  mirrored on the P side (OUTP/OUTN -> VCTRL 2.503/2.511 fF); every coupling within the limits
+  (notes/layout.md, "The drawn OTA's second pass").
+- **M1.d on the P side's copy of S9's wiring**: bare via stacks, whose Metal1 pads are under the
+  least area. Fix: the copy drawn from Metal3 up.
+- **FN/FP 4.75 % and DN/DP 5.8 % apart in the extraction.** Causes: the cascodes' and PMOS sources'
+  single rows in mirror-symmetric orders (A at both ends, beside the dummies' supply strips); N1a's
+  FN strap near the rail's Metal2 while N1b's FP strap faced a tie with Metal1 alone; a VDD strap
+  in P1b only. Fixes: orders whose mirror image swaps A and B (ABABBBAAABAB, ABBABAAB), Metal2 over
+  N1b's tie with its straps the mirror of N1a's, a VDD strap in both cascode rows with their strap
+  orders alternated: every pair within 1.1 % (scripts/pn_wiring.py).
+- **LVS: one NMOS more in the layout** once MR1 joined the sinks' row with a dummy beyond it (gate on
+  VSS, drain and source on XR): such a device is not a shorted dummy. Fix: its gate on XR as well;
+  a device with all three terminals on one net is dropped.

@@ -181,12 +181,14 @@ Outline 100 x 84 um (8,400 um2), the symmetry axis at x = 0, the bottom edge at 
 INP at x -2.5 and +2.5, OUTP and OUTN at -14 and +14, P1 and P2 at -22.5 and +22.5, VOCM at -25.5
 and VDDH (no connection inside) at +25.5, all on Metal3 at the top edge; IBIAS on Metal3 at the
 bottom edge on the axis; VSS and VDD on Metal2 at both side edges. Rows, bottom to top: the VSS
-rail, the folding sinks in two cross-coupled rows (ABBAABBA over BAABBAAB, 2.5 um fingers), the
-NMOS cascodes (twelve units ABBAABBAABBA), a substrate tie, then in the NWell the PMOS cascodes
-(two rows, ABBAAB over BAABBA), the PMOS sources (ABBAABBA), the VDD rail, the tail and boosters,
-and the input pair as a cross-quad (ABBA over BAAB, dummy fingers at each row end). The CMFB's
-capacitors and switches sit at the upper left and right, mirrored; the phase and VOCM lines run
-along the top edge. The script's docstring has the rest.
+rail, the folding sinks in two cross-coupled rows (ABBAABBA over BAABBAAB, 2.5 um fingers; the
+replica's MR1 a finger at N1b's right end), the NMOS cascodes (twelve units ABABBBAAABAB; MR2
+beside them), a substrate tie, then in the NWell the PMOS cascodes (two rows, ABBAAB over BAABBA),
+the PMOS sources (ABBABAAB), the VDD rail, the tail and boosters, and the input pair as a
+cross-quad (ABBA over BAAB, dummy fingers at each row end). The CMFB's capacitors and switches sit
+at the upper left and right, mirrored; the phase and VOCM lines run along the top edge. The
+script's docstring has the rest. (Orders and places as of the second pass, below; the figures of
+this section are the first cut's.)
 
 Figures of the drawing (`make ota-layout`, `$PYTHON_EXE scripts/layout_margins.py
 build/gds/gailad_ota.gds gailad_ota`, and the extraction of the run below, 2026-12-25):
@@ -226,8 +228,93 @@ at 597.12 mV, OTA2 (drawn) 598.38 mV and OTA3 (drawn) 601.04 mV against VOCM 600
 +1.0 mV); dm_pm_deg 71.9 (the DAC servo's; the OTAs' 106.0, 101.2, 89.9), cm_pm_deg 98.9. Its
 probed copies are gailad_ota_core, a schematic. The ac bench: notes/run_time.md.
 
-Known limits of this first cut: the VBR replica's NMOS devices (MR1, one sink finger; MR4, MR2)
-stand right of the NMOS rows, 13 to 15 um from the sinks, not among them; the extraction drops
-mm_ok=1 from the cap_cmim units (as INTEG1's does), so a mismatch run sees perfect CMFB
-capacitors; FN and FP differ by 4.7 % in wiring; the CMFB nodes' couplings were not measured
-(scripts/cmfb_coupling.py reads INTEG1's extraction); no LEF.
+Limits of the first cut, and what the second pass (below) did with them: the VBR replica's NMOS
+devices stood 13 to 15 um from the sinks (now beside what each copies); FN and FP differed by 4.7 %
+in wiring (now 1.1 %); the CMFB nodes' couplings failed scripts/cmfb_coupling.py (now within its
+limits); the extraction drops mm_ok=1 from the cap_cmim units (as INTEG1's does), so a mismatch run
+sees perfect CMFB capacitors (still so); no LEF.
+
+## The drawn OTA's second pass (2026-12-25)
+
+Commits 5aac932 (CMFB), 4c48f9b (P/N balance), e1d3c4d (sizes and the replica's places), bf8f89d
+(XS9 0.4u), on layout/gailad_ota.py and cells/gailad_ota.sp; INTEG1's scripts unchanged. The
+outline (100 x 84 um) and the pins stay.
+
+**CMFB couplings.** The first cut's switches had their gate bars 0.36 um below a 0.3 um active and
+their phase drops beside the drains' and sources' via stacks; P2's drop ran 0.4 um beside VCTRL's
+trunk. Now each switch's gate runs down on poly to a contact 1 um below its active and straight
+down to its phase line (P1's line at the contacts' level, P2's 0.7 um lower), and its drain and
+source leave upwards from 0.45 um above the active. That took P2 -> VCTRL from 0.533 to 0.144 fF
+but left P1 -> VCTRL at 0.375 fF and P1 -> AP/AN at 0.30 fF: Magic's extraction couples lines on
+one layer over several um, and P1's Metal4 line ran 5 um from VCTRL's line along the caps' lower
+edge and 2.3 um from the A plates' line under the top lines. A VSS line on Metal4 in each of those
+gaps (y 56.4 and 80.3, from the switches to the substrate ring) took them to 0.043 and 0.050 fF.
+S9 (the dummy switch, N side alone) moved from beside S7's OUTN strip to u 36 under the outer CC
+unit, and its Metal3 and Metal4 wiring is drawn again, without a device, at the mirror place on
+the P side: OUTP and OUTN then couple into VCTRL within 0.3 %.
+`python3 scripts/cmfb_coupling.py build/signoff/gailad_integ1/netlists/gailad_integ1.spice` after
+`signoff run signoff/gailad_integ1.toml` (commit bf8f89d, 2026-12-25; the OTA cell extracted alone
+gives the same figures):
+
+```
+node               P1    P1D     P2    P2D      OUTP     OUTN
+XOTA_VCTRL      0.080  0.000  0.138  0.000     2.503    2.511
+XOTA_X0_AP      0.051  0.000  0.037  0.000     1.904    0.000
+XOTA_X0_AN      0.051  0.000  0.037  0.000     0.000    1.904
+XOTA_X0_BP      0.039  0.000  0.034  0.000     0.687    0.000
+XOTA_X0_BN      0.039  0.000  0.034  0.000     0.000    0.687
+cmfb_coupling: all within the limits
+```
+
+(First cut: P1 -> VCTRL 0.438, P2 -> VCTRL 0.533, P1 -> AP/AN 0.308, OUTP/OUTN -> VCTRL 2.472 /
+2.621 fF.) What is left of P2 -> VCTRL (0.138 fF) is S6's own gate beside its VCTRL strip.
+
+**P/N balance.** `python3 scripts/pn_wiring.py build/extracted/gailad_ota.spice` (each net's
+extracted capacitance summed, difference over the smaller; `make layout extract`, commit bf8f89d):
+
+```
+P           fF  N           fF  apart
+INP      21.12  INN      21.23   0.53 %
+FN       51.81  FP       51.25   1.08 %
+GN       22.63  GP       22.62   0.07 %
+DN       23.83  DP       23.79   0.17 %
+OUTP     42.07  OUTN     42.46   0.93 %
+AP       10.55  AN       10.55   0.00 %
+BP        9.71  BN        9.71   0.00 %
+pn_wiring: every pair within 2 %
+```
+
+First cut: FN/FP 51.80/49.45 (4.75 %), DN/DP 21.26/20.10 (5.77 %), GN/GP 22.66/22.26 (1.80 %),
+OUTP/OUTN 41.43/41.61, INP/INN 21.12/21.23. Causes and fixes, each checked on the extraction:
+- the single-row pairs (N2, the cascodes; P2, the PMOS sources) were in mirror-symmetric orders
+  (ABBAABBAABBA, ABBAABBA), so A stood at both ends beside the dummies' VSS or VDD strips (FN 2.5 fF
+  more to VSS). Now ABABBBAAABAB and ABBABAAB: each device's centroid stays on the axis, and the
+  row's mirror image swaps A and B (FN/FP 1.5 %, GN/GP 0.04 %);
+- N1a's FN strap ran 1.5 um above the VSS rail's Metal2, N1b's FP strap 1.5 um below a tie with
+  Metal1 alone: Metal2 over N1b's tie, and N1b's straps the exact mirror of N1a's (1.2 %);
+- only P1b had a VDD strap, 0.8 um from its DN strap: a VDD strap in P1a too, and P1b's straps in
+  the other order (DN/DP 0.1 %).
+
+**The replica's NMOS devices.** MR1 (one sink finger) is now a finger of the sinks' own row N1b, at
+its right end, with a sink dummy on one side and a dummy beyond (gate, drain and source on XR, a
+shorted device) on the other; each sink row has two more fingers at each end so that both rows
+stay alike (22 fingers, 19.7 um). MR1's centre stands 1.76 um from the nearest sink finger's (8.36
+um from the row's centre), where it stood 13 to 15 um beyond the rows. MR2 (the replica's cascode)
+stands 0.4 um beside the cascodes' row N2, bottom-aligned with it; MR4 (1/3 of a booster load)
+0.4 um beside MB5, top-aligned with ML1, 5.4 um centre to centre from ML1.
+
+**Drawing and runs** (2026-12-25, commit bf8f89d):
+
+| item | value |
+|---|---|
+| `signoff run signoff/gailad_ota.toml` | SIGNOFF PASS (lock, DRC, LVS, extraction, the row, the fault), 16 s |
+| ota_dc_gain, extracted (>= 60 dB) | tt 65.03, ss_cold 66.12, ff_hot 62.56 dB |
+| the crossed-cascode fault | caught by ota_dc_gain (45.54, 47.42, 44.52 dB) |
+| `signoff run signoff/gailad_integ1.toml` | SIGNOFF PASS: 124 devices and 20 ports match, 781.4 fF of wiring; integ1_transfer tt +0.053, ss_cold +0.051, ff_hot -0.071 %; the array-map fault caught by LVS |
+| OTA cell wiring (extraction) | 475.9 fF (455.9 in the first cut) |
+| `make margins` (OTA) | LU.b 11.07 um (farthest N+ 8.93 um from a tie); Metal1 wide-line space 0.02 um (unchanged, N1b's tie); Metal2 0.61; Metal5 0.36 um |
+
+The loop bench's output CM and margins with this cell in all three integrators: notes/ota.md
+("The drawn cell's second pass"). docs/img/ota_layout.png is this drawing (`make layout-png`);
+docs/img/integ1_layout.png, which `make layout-png` also writes, was left as committed (it
+shows the first cut's OTA inside INTEG1).
