@@ -12,15 +12,19 @@ circuit (INN, FP, GP, DP, OUTP, AP, BP) lies at the left, the N half mirrored at
 Rows, bottom to top, each centred on the axis; a unit is two fingers around one drain:
 - VSS rail (Metal1 and Metal2, RAIL um wide, labelled at both ends) on the substrate ring's bottom side;
 - N1a, N1b: the folding sinks MN1 (A) and MN2 (B), eight units a row, N1a ABBAABBA and N1b
-  BAABBAAB, each row one shared-source device with a dummy finger at each end; their gate bars
-  (VCTRL) face each other as one Metal1 plate; N1a's sources run down to the VSS rail, N1b's up
-  to a substrate tie; beside N1a the booster loads ML2/ML1 and MB2/MB5, mirrored about the axis;
-- right of the NMOS rows, the VBR replica's NMOS devices: MR1 (one sink finger), MR4, MR2;
-- N2: the NMOS cascodes MN3 (A) / MN4 (B) in twelve units ABBAABBAABBA, dummies at the ends;
+  BAABBAAB, each row one shared-source device with a dummy finger at each end and two more
+  fingers beyond: dummies, but at N1b's right end MR1 (the VBR replica's sink finger) and a dummy
+  beyond it; their gate bars (VCTRL) face each other as one Metal1 plate; N1a's sources run down
+  to the VSS rail, N1b's up to a substrate tie (Metal2 over it, as over the rail: N1b's straps are
+  the mirror image of N1a's); beside N1a the booster loads ML2/ML1 and MB2/MB5, mirrored about the
+  axis, and MR4 (the replica booster's load) beside MB5;
+- N2: the NMOS cascodes MN3 (A) / MN4 (B) in twelve units ABABBBAAABAB (A at one end, B at the
+  other: the row's mirror image swaps them), dummies at the ends; MR2 (the replica's cascode)
+  beside it at the right;
 - a substrate tie strip, then the NWell with its tie ring:
-- P1a, P1b: the PMOS cascodes MP3 (A) / MP4 (B), six units a row, P1a ABBAAB and P1b BAABBA;
-  MB4 (the replica's cascode) left of P1b;
-- P2: the PMOS sources MP1/MP2 as one device, drains ABBAABBA, dummy fingers; MB3 and MB0 left,
+- P1a, P1b: the PMOS cascodes MP3 (A) / MP4 (B), six units a row, P1a ABBAAB and P1b BAABBA,
+  a VDD strap in each and their straps in alternate orders; MB4 (the replica's cascode) left of P1b;
+- P2: the PMOS sources MP1/MP2 as one device, drains ABBABAAB, dummy fingers; MB3 and MB0 left,
   MB1 and MB6 right;
 - VDD rail (Metal2 across the cell, Metal1 over an NWell tie inside the well, labelled at both
   ends), between P2 and P3 so that the tail and the sources draw from it alike on both sides;
@@ -30,8 +34,11 @@ Rows, bottom to top, each centred on the axis; a unit is two fingers around one 
   two units), a dummy finger at each row end; both devices' centroids on the axis, between the
   two rows;
 - the CMFB at the upper left and right, mirrored: the two CC and two CS units of a side (cap_cmim
-  7.5 um) and its four switches (S9, the dummy switch on VCS, at the right), the phase and VOCM
-  lines along the top edge.
+  7.5 um) and its four switches, their gates contacted 1 um below them and dropped straight to the
+  phase lines (Metal4) along the row's foot, drains and sources leaving upwards; S9 (the dummy
+  switch on VCS) on the N side alone, its Metal3 and Metal4 wiring mirrored on the P side; VSS
+  shields on Metal4 between the phase lines and VCTRL's and VBR's lines, and between the A plates'
+  line and the phase and VOCM lines along the top edge.
 Wiring: Metal1 in the devices and gate bars (a gate's bar above its fingers or below them), Metal2
 straps over the devices (one a net), Metal3 trunks up and down (the P half's at -x, the N half's
 at +x), Metal4 across. Substrate tie ring around the cell, NWell tie ring around the PMOS rows.
@@ -60,13 +67,13 @@ PIN_W, PIN_L = 0.6, 1.0   # a pin's shape: PIN_W across, PIN_L into the cell (ra
 # finger width wf and length l (um) of each device as drawn; fingers = the netlist's ng.
 SINK = (2.5, 0.5)     # MN1, MN2: w=40u l=0.5u ng=16 each: rows N1a, N1b of 16 fingers, drains ABBAABBA / BAABBAAB
 CASN = (10.0, 0.5)    # MN3, MN4: w=120u l=0.5u ng=12 each: six 2-finger units each, ABBAABBAABBA
-LOAD = (3.0, 1.0)     # ML1, ML2: w=3u l=1u
+LOAD = (2.4, 1.5)     # ML1, ML2: w=2.4u l=1.5u
 MBN = (3.0, 0.5)      # MB2, MB5: w=3u l=0.5u
-CASP = (6.0, 1.0)     # MP3, MP4: w=72u l=1u ng=12 each: rows P1a, P1b of six units, ABBAAB / BAABBA
+CASP = (7.0, 1.25)    # MP3, MP4: w=84u l=1.25u ng=12 each: rows P1a, P1b of six units, ABBAAB / BAABBA
 SRCP = (4.5, 0.5)     # MP1, MP2: w=36u l=0.5u ng=8 each: one 16-finger device, drains ABBAABBA
 MBP = (4.0, 0.5)      # MB0, MB1: w=4u l=0.5u
 MB3 = (2.25, 0.5)     # MB3 (the replica's PMOS source, 1/16 of MP1): w=2.25u l=0.5u
-MB4 = (4.5, 1.0)      # MB4 (its cascode, 1/16 of MP3): w=4.5u l=1u
+MB4 = (5.25, 1.25)    # MB4 (its cascode, 1/16 of MP3): w=5.25u l=1.25u
 MB6 = (0.6, 0.5)      # MB6: w=0.6u l=0.5u
 TAIL = (7.0, 0.5)     # M0: w=56u l=0.5u ng=8: one 8-finger device
 PAIR = (8.0, 0.5)     # M1, M2: w=128u l=0.5u ng=16 each: eight 2-finger units each, four a row
@@ -75,9 +82,9 @@ MR3 = (3.6, 1.0)      # MR3 (the replica booster): w=3.6u l=1u
 MR56 = (4.0, 0.5)     # MR5, MR6 (the replica's pair halves): w=4u l=0.5u
 MR1 = (2.5, 0.5)      # MR1 (one sink finger): w=2.5u l=0.5u
 MR2 = (6.65, 0.5)     # MR2 (the replica's NMOS cascode): w=13.3u l=0.5u ng=2
-MR4 = (1.0, 1.0)      # MR4 (the replica booster's load): w=1u l=1u
+MR4 = (0.8, 1.5)      # MR4 (the replica booster's load, 1/3 of ML1): w=0.8u l=1.5u
 SWITCH = (0.3, 0.45)  # S1-S8: sg13_hv_nmos w=0.3u l=0.45u
-DUMMY_SW = (0.5, 0.45)  # S9, the dummy switch on VCS: w=0.5u l=0.45u
+DUMMY_SW = (0.4, 0.45)  # S9, the dummy switch on VCS: w=0.4u l=0.45u
 CAP = 7.5             # CC1-CC4, CS1-CS4: cap_cmim w=7.5u l=7.5u
 
 # ---------------------------------------------------------------- the floorplan (um)
@@ -87,19 +94,28 @@ Y_N1A, Y_N1B = 3.2, 7.0        # active bottoms of the rows (P2: all its devices
 Y_TIE1 = 10.2                  # substrate tie over N1b (its sources run up to it)
 Y_N2 = 12.4
 Y_TIE = 23.8                   # substrate tie strip between the NMOS and the NWell
-Y_P1A, Y_P1B = 27.5, 34.7
+Y_P1A, Y_P1B = 27.5, 35.7
 P2_TOP = VDD_Y - 0.9
 Y_P3 = VDD_Y + RAIL + 0.9
 Y_P4 = 61.3
 Y_P5 = 70.7
-X_REP = 22.0                   # the NMOS replica devices MR1, MR4, MR2, right of the rows
 WELL = (18.5, 25.6, 80.9)      # NWell tie ring: half width, bottom, top (outer edges of its ties)
 RING = (0.7, HEIGHT - 1.0)     # substrate tie ring around the cell: bottom and top
-GAP = 0.6                      # between the PCells of a row of units
+N1_FINGERS = 22                # the sink rows: 16 sink fingers, a dummy at each end, two more fingers at each end
+X_JOG, Y_JOG = 13.4, 7.4       # MR1's gate line: right at its bar, up at X_JOG, on to the VBR trunk at Y_JOG
+GAP = 0.6                      # between the PCells of a row of units (0.4 in N2 and the PMOS cascodes' rows)
 BAR = 0.36                     # a gate bar's centre from its active edge
 STRAP = 0.3                    # Metal2 straps and Metal3/4 lines
 CAP_Y = (59.0, 70.4)           # the CMFB's cap rows (MIM bottoms)
 Y_SW = 54.6                    # the CMFB switches' active bottom
+SW_BAR, SW_PAD = 1.0, 0.45     # their gate contacts this far below the active, drain/source vias above it
+Y_PHASE = {"P1": Y_SW - SW_BAR, "P2": Y_SW - SW_BAR - 0.7}   # Metal4 phase lines along the switches' foot
+Y_SHIELD = (56.4, 80.3)        # VSS lines on Metal4 beside the phase lines (cmfb)
+# unit orders of the single-row pairs: A and B each other's mirror image (A at one end, B at the
+# other), each device's centroid on the axis, so that FN/FP and DN/DP see the same neighbours
+N2_ORDER = "ABABBBAAABAB"      # MN3 (A), MN4 (B)
+P2_ORDER = "ABBABAAB"          # MP1 (A, drains DN), MP2 (B)
+X_S9 = 36.0                    # S9 (N side): under the outer CC unit, 6 um from S7's OUTN strip
 TOP_LINES = {"P1": 81.4, "P2": 82.1, "VOCM": 82.8}   # Metal4 lines across the top edge
 # trunks (Metal3, x of the P half; the N half's at -x) and their nets
 X_IN, X_DRN, X_TAIL, X_F, X_G, X_OUT, X_CTRL = 2.5, 3.5, 6.0, 10.0, 12.5, 14.0, 20.8
@@ -138,8 +154,9 @@ class Row:
     straps {net: (y, [x...])}: that net's other strips that span y join on a Metal2 strap at y,
     drawn out to the x given (trunks). A Metal1 run that would cross another net's bar stops the script."""
 
-    def __init__(self, k):
+    def __init__(self, k, bar=None):
         self.k, self.strips, self.fingers, self.bars, self.straps, self.boxes = k, [], [], [], {}, []
+        self.bar_gap = BAR if bar is None else bar   # the gate bars' centres from the active's edge
 
     def part(self, kind, x0, y0, wf, l, strips, gates, tops):
         if len(strips) != len(gates) + 1 or len(tops) != len(gates):
@@ -152,7 +169,7 @@ class Row:
             raise SystemExit("%s: %d strips and %d fingers drawn, %d and %d wanted" % (kind, len(sx), len(gx), len(strips), len(gates)))
         first = len(self.fingers)
         for i, (x, net, top) in enumerate(zip(gx, gates, tops)):
-            self.fingers.append(dict(x=x0 + x, net=net, top=top, l=l, y=y0 + wf + BAR if top else y0 - BAR,
+            self.fingers.append(dict(x=x0 + x, net=net, top=top, l=l, y=y0 + wf + self.bar_gap if top else y0 - self.bar_gap,
                                      edge=y0 + wf if top else y0, part=first))
         for j, (x, net) in enumerate(zip(sx, strips)):
             beside = [self.fingers[first + i] for i in (j - 1, j) if 0 <= i < len(gates)]
@@ -170,7 +187,8 @@ class Row:
                 runs.append([f])
         for run in runs:
             a, b, f = run[0], run[-1], run[0]
-            lo, hi = (f["edge"] + 0.17, f["edge"] + BAR + 0.18) if f["top"] else (f["edge"] - BAR - 0.18, f["edge"] - 0.17)
+            gap = self.bar_gap
+            lo, hi = (f["edge"] + 0.17, f["edge"] + gap + 0.18) if f["top"] else (f["edge"] - gap - 0.18, f["edge"] - 0.17)
             k.box("GatPoly", a["x"] - a["l"] / 2, lo, b["x"] + b["l"] / 2, hi)
             for g in run:
                 k.box("Cont", g["x"] - 0.08, g["y"] - 0.08, g["x"] + 0.08, g["y"] + 0.08)
@@ -312,13 +330,25 @@ def rows(k):
     # N1a ABBAABBA and N1b BAABBAAB (cross-coupled rows), a dummy finger at each end; the gate bars
     # (VCTRL) face each other and are one Metal1 plate; N1a's sources run down to the VSS rail,
     # N1b's up to a substrate tie whose Metal1 runs down to the rail at both ends
+    # Each row has two more fingers at each end: dummies, but at N1b's right end MR1 (the CMFB
+    # reference's replica of one sink finger, gate VBR, drain XR, its bar below) with a dummy
+    # beyond it (gate, drain and source on XR: a shorted device), so that it sits in the sinks' own
+    # active with a finger on either side.
     wf, l = SINK
     for y0, order, up in ((Y_N1A, "ABBAABBA", False), (Y_N1B, "BAABBAAB", True)):
         strips, gates = shared_row(order, "VSS", "FN", "FP", "VCTRL", "VCTRL", "VSS")
+        tops = [up] + [not up] * 16 + [up]
+        if up:
+            strips, gates, tops = ["VSS"] * 2 + strips + ["XR", "XR"], ["VSS"] * 2 + gates + ["VBR", "XR"], [up] * 3 + tops[1:] + [not up, up]
+        else:
+            strips, gates, tops = ["VSS"] * 2 + strips + ["VSS"] * 2, ["VSS"] * 2 + gates + ["VSS"] * 2, [up] * 2 + tops + [up] * 2
         r = Row(k)
-        r.part("nmos", -act(18, l) / 2, y0, wf, l, strips, gates, [up] + [not up] * 16 + [up])
-        ys = {"FN": y0 + 0.7, "FP": y0 + 1.7} if not up else {"FN": y0 + 0.8, "FP": y0 + 1.7}
-        r.finish(rails={"VSS": Y_TIE1 if up else RAIL}, straps={n: (y, [-X_F, X_F]) for n, y in ys.items()})
+        r.part("nmos", -act(N1_FINGERS, l) / 2, y0, wf, l, strips, gates, tops)
+        ys = {"FN": y0 + 0.8, "FP": y0 + 1.8} if not up else {"FN": y0 + 0.7, "FP": y0 + 1.7}   # mirror images
+        straps = {n: (y, [-X_F, X_F]) for n, y in ys.items()}
+        if up:
+            straps["XR"] = (y0 + wf - 0.2, [X_XR])   # MR1's drain, above FP's strap
+        r.finish(rails={"VSS": Y_TIE1 if up else RAIL}, straps=straps)
         meet("FN", X_F, ys["FN"], True)
         meet("FP", -X_F, ys["FP"], True)
         if not up:
@@ -326,9 +356,18 @@ def rows(k):
         else:
             top = r.bar("VCTRL", False)
             k.box("Metal1", ctrl["x1"], ctrl["y"], ctrl["x2"], top["y"])   # the two bars as one plate
+            meet("XR", X_XR, y0 + wf - 0.2, True)
+            mr1 = r.bar("VBR", False)   # MR1's gate: Metal2 right, over the loads, to the VBR trunk
+            xg = (mr1["x1"] + mr1["x2"]) / 2
+            k.via(xg, mr1["y"], 1, 2)
+            wire(k, "Metal2", xg, mr1["y"], X_JOG, mr1["y"])
+            wire(k, "Metal2", X_JOG, mr1["y"], X_JOG, Y_JOG)
+            wire(k, "Metal2", X_JOG, Y_JOG, X_VBR, Y_JOG)
+            meet("VBR", X_VBR, Y_JOG, True)
     y_ctrl = (ctrl["y"] + top["y"]) / 2
-    half = act(18, l) / 2 + 1.5
+    half = act(N1_FINGERS, l) / 2 + 0.62   # its Metal1 legs 0.17 um beyond the rows' ends
     k.place(k.pcell("ptap1", w=size(2 * half), l="1u"), -half, Y_TIE1)
+    k.via(0.0, Y_TIE1 + 0.5, 1, 2, w=2 * half - 0.6, h=0.8)   # Metal2 over it: N1b's straps see what N1a's see below
     for s in (-1, 1):
         k.box("Metal1", s * (half - 0.45), RAIL - 0.1, s * (half - 0.15), Y_TIE1 + 0.5)
     for s in (-1, 1):   # VCTRL: the plate to Metal4, across to its trunks
@@ -341,12 +380,15 @@ def rows(k):
     # ---- beside N1a: the booster loads ML2/ML1 and MB2/MB5 mirrored, gates VBN, sources to VSS
     n1 = {-1: Row(k), 1: Row(k)}   # one a side: their VBN bars are joined on Metal4, not across the sinks
     n1[-1].part("nmos", -X_VCP - 0.15, Y_N1A, MBN[0], MBN[1], ["VBN", "VSS"], ["VBN"], [True])
-    n1[-1].part("nmos", -X_G - 0.15, Y_N1A, LOAD[0], LOAD[1], ["GP", "VSS"], ["VBN"], [True])
-    n1[1].part("nmos", X_G + 0.15 - act(1, LOAD[1]), Y_N1A, LOAD[0], LOAD[1], ["VSS", "GN"], ["VBN"], [True])
+    y_load = Y_N1A + MBN[0] - LOAD[0]   # top-aligned with MB2/MB5: one VBN bar a side
+    n1[-1].part("nmos", -X_G - 0.15, y_load, LOAD[0], LOAD[1], ["GP", "VSS"], ["VBN"], [True])
+    n1[1].part("nmos", X_G + 0.15 - act(1, LOAD[1]), y_load, LOAD[0], LOAD[1], ["VSS", "GN"], ["VBN"], [True])
     n1[1].part("nmos", X_VCP + 0.15 - act(1, MBN[1]), Y_N1A, MBN[0], MBN[1], ["VSS", "VCP"], ["VBN"], [True])
+    # MR4 (the replica booster's load, 1/3 of ML1) beside MB5, top-aligned with ML1
+    n1[1].part("nmos", X_VCP + 0.55, Y_N1A + MBN[0] - MR4[0], MR4[0], MR4[1], ["VSS", "GR"], ["VBN"], [True])
     for side in n1.values():
         side.finish(rails={"VSS": RAIL})
-    y_small = Y_N1A + LOAD[0] / 2
+    y_small = y_load + LOAD[0] / 2
     for net, x in (("GP", -X_G), ("GN", X_G), ("VCP", X_VCP)):
         k.via(x, y_small, 1, 3)
         meet(net, x, y_small)
@@ -358,38 +400,13 @@ def rows(k):
         k.via(s * X_VBN, Y4_VBN, 3, 4)
         meet("VBN", s * X_VBN, Y4_VBN)
 
-    # ---- the NMOS replica devices of the CMFB reference (MR1: one sink finger; MR4; MR2 above)
-    rep = Row(k)
-    rep.part("nmos", X_REP, Y_N1A, MR1[0], MR1[1], ["VSS", "XR"], ["VBR"], [True])
-    rep.part("nmos", X_REP + 2.0, Y_N1A, MR4[0], MR4[1], ["VSS", "GR"], ["VBN"], [True])
-    rep.part("nmos", X_REP, Y_N1B + 1.0, MR2[0], MR2[1], ["XR", "VBR", "XR"], ["GR", "GR"], [True, True])
-    y_xr, y_vbr = Y_N1B + 2.0, Y_N1B + 3.5
-    rep.finish(rails={"VSS": RAIL}, straps={"XR": (y_xr, [X_XR]), "VBR": (y_vbr, [X_VBR])})
-    meet("XR", X_XR, y_xr, True)
-    meet("VBR", X_VBR, y_vbr, True)
-    xr1 = [st["x"] for st in rep.strips if st["net"] == "XR"][0]   # MR1's drain
-    k.via(xr1, Y_N1A + 0.6, 1, 2)
-    wire(k, "Metal2", xr1, Y_N1A + 0.6, X_XR, Y_N1A + 0.6)
-    meet("XR", X_XR, Y_N1A + 0.6, True)
-    bar = rep.bar("VBR", True)   # MR1's gate
-    k.via(bar["x1"] + 0.13, bar["y"], 1, 2)
-    wire(k, "Metal2", bar["x1"] + 0.13, bar["y"], X_VBR, bar["y"])
-    meet("VBR", X_VBR, bar["y"], True)
-    gr = [st["x"] for st in rep.strips if st["net"] == "GR"][0]   # MR4's drain, up and over to GR
-    y_gr = Y_N1B + 0.3
-    k.via(gr, Y_N1A + MR4[0] / 2, 1, 2)
-    wire(k, "Metal2", gr, Y_N1A + MR4[0] / 2, gr, y_gr)
+    # MR4's drain to the GR trunk on Metal2
+    gr = [st["x"] for st in n1[1].strips if st["net"] == "GR"][0]
+    y_gr = Y_N1A + MBN[0] - MR4[0] / 2
+    k.via(gr, y_gr, 1, 2)
     wire(k, "Metal2", gr, y_gr, X_GR, y_gr)
     meet("GR", X_GR, y_gr, True)
-    bar = rep.bar("GR", True)   # MR2's gates
-    k.via(bar["x1"] + 0.13, bar["y"], 1, 2)
-    wire(k, "Metal2", bar["x1"] + 0.13, bar["y"], X_GR, bar["y"])
-    meet("GR", X_GR, bar["y"], True)
-    bar = rep.bar("VBN", True)   # MR4's gate, down to the VBN line
-    xg = bar["x1"] + 0.13
-    k.via(xg, bar["y"], 1, 4)
-    wire(k, "Metal4", xg, bar["y"], xg, Y4_VBN)
-    wire(k, "Metal4", -X_VBN, Y4_VBN, xg, Y4_VBN)
+    wire(k, "Metal4", -X_VBN, Y4_VBN, X_VBN, Y4_VBN)   # VBN across, over the VSS rail
     for s in (-1, 1):   # VBR across, left trunk to right
         k.via(s * X_VBR, Y4_VBR, 3, 4)
         meet("VBR", s * X_VBR, Y4_VBR)
@@ -398,7 +415,8 @@ def rows(k):
     # ---- N2: cascodes MN3 (A) / MN4 (B) in units ABBAABBAABBA, dummies; GN bars above, GP below
     wf, l = CASN
     n2 = Row(k)
-    for x0, part in row_of_units("ABBAABBAABBA", "A", "B", "D", act(2, l), act(1, l), 0.4):
+    placed = row_of_units(N2_ORDER, "A", "B", "D", act(2, l), act(1, l), 0.4)
+    for x0, part in placed:
         if part == "D":
             n2.part("nmos", x0, Y_N2, wf, l, ["VSS", "VSS"], ["VSS"], [True])
         elif part == "A":
@@ -415,6 +433,18 @@ def rows(k):
         extend(k, bar, x)
         k.via(x, bar["y"], 1, 3)
         meet(net, x, bar["y"])
+    # MR2 (the replica's NMOS cascode) beside the cascodes' row at the right, bottom-aligned with it,
+    # under the VBR, GR and XR trunks
+    x_mr2 = placed[-1][0] + act(1, l) + 0.4
+    mr2 = Row(k)
+    mr2.part("nmos", x_mr2, Y_N2, MR2[0], MR2[1], ["XR", "VBR", "XR"], ["GR", "GR"], [True, True])
+    mr2.finish(straps={"XR": (Y_N2 + 1.0, [X_XR]), "VBR": (Y_N2 + 2.0, [X_VBR])})
+    meet("XR", X_XR, Y_N2 + 1.0, True)
+    meet("VBR", X_VBR, Y_N2 + 2.0, True)
+    bar = mr2.bar("GR", True)
+    extend(k, bar, X_GR)
+    k.via(X_GR, bar["y"], 1, 3)
+    meet("GR", X_GR, bar["y"])
 
     # ---- P1a, P1b: PMOS cascodes MP3 (A) / MP4 (B), six units a row, P1a ABBAAB, P1b BAABBA
     # (cross-coupled rows), dummies; VCP bars above. P1a's dummies run down to the NWell ties,
@@ -422,9 +452,9 @@ def rows(k):
     wf, l = CASP
     for y0, order in ((Y_P1A, "ABBAAB"), (Y_P1B, "BAABBA")):
         r = Row(k)
-        placed = row_of_units(order, "A", "B", "D", act(2, l), act(1, l), GAP)
+        placed = row_of_units(order, "A", "B", "D", act(2, l), act(1, l), 0.4)
         if y0 == Y_P1B:
-            r.part("pmos", placed[0][0] - GAP - act(1, MB4[1]), y0 + wf - MB4[0], MB4[0], MB4[1], ["VBR", "DR"], ["VCP"], [True])
+            r.part("pmos", placed[0][0] - 0.4 - act(1, MB4[1]), y0 + wf - MB4[0], MB4[0], MB4[1], ["VBR", "DR"], ["VCP"], [True])
         for x0, part in placed:
             if part == "D":
                 r.part("pmos", x0, y0, wf, l, ["VDD", "VDD"], ["VDD"], [False])
@@ -433,17 +463,18 @@ def rows(k):
             else:
                 r.part("pmos", x0, y0, wf, l, ["DP", "OUTP", "DP"], ["VCP", "VCP"], [True, True])
         ys = {"DN": y0 + 1.4, "DP": y0 + 2.2, "OUTN": y0 + wf - 1.8, "OUTP": y0 + wf - 1.0}
+        if y0 == Y_P1B:   # the other row's order of straps: DN and DP, OUTN and OUTP take turns nearest VDD
+            ys = {"DP": ys["DN"], "DN": ys["DP"], "OUTP": ys["OUTN"], "OUTN": ys["OUTP"]}
         straps = {"DN": (ys["DN"], []), "DP": (ys["DP"], []), "OUTN": (ys["OUTN"], [-X_OUT, X_OUT]),
                   "OUTP": (ys["OUTP"], [-X_OUT, X_OUT])}
-        if y0 == Y_P1B:
-            straps["VDD"] = (y0 + 0.6, [-(WELL[0] - 0.5), WELL[0] - 0.5])
-            for s in (-1, 1):
-                k.via(s * (WELL[0] - 0.5), y0 + 0.6, 1, 2)
+        straps["VDD"] = (y0 + 0.6, [-(WELL[0] - 0.5), WELL[0] - 0.5])   # both rows alike
+        for s in (-1, 1):
+            k.via(s * (WELL[0] - 0.5), y0 + 0.6, 1, 2)
         r.finish(rails={"VDD": WELL[1] + 1.0} if y0 == Y_P1A else {}, straps=straps)
         for net, x in (("DN", X_DRN), ("DP", -X_DRN), ("OUTN", X_OUT), ("OUTP", -X_OUT)):
             meet(net, x, ys[net], True)
         r.implant()
-        vcp = r.bar("VCP", True, 0.0 if y0 == Y_P1A else placed[1][0] + 0.84)
+        vcp = r.bar("VCP", True, placed[1][0] + act(2, l) / 2)
         extend(k, vcp, X_VCP)
         k.via(X_VCP, vcp["y"], 1, 3)
         meet("VCP", X_VCP, vcp["y"])
@@ -457,7 +488,7 @@ def rows(k):
     wf, l = SRCP
     y2 = P2_TOP - wf
     p2 = Row(k)
-    strips, gates = shared_row("ABBAABBA", "VDD", "DN", "DP", "IBIAS", "IBIAS", "VDD")
+    strips, gates = shared_row(P2_ORDER, "VDD", "DN", "DP", "IBIAS", "IBIAS", "VDD")
     x_mb0 = -act(18, l) / 2 - GAP - act(1, MBP[1])
     p2.part("pmos", mb4["DR"] - 0.15, y2, MB3[0], MB3[1], ["DR", "VDD"], ["IBIAS"], [False])
     p2.part("pmos", x_mb0, y2, MBP[0], MBP[1], ["IBIAS", "VDD"], ["IBIAS"], [False])
@@ -543,9 +574,12 @@ def rows(k):
 def cmfb(k, s, meet):
     """One side's CMFB, s = -1: the P side (left), +1: the N side, mirrored. u is the distance from
     the axis. Caps: the CC pair (OUT / VCTRL) below, the CS pair (A / B) above, columns from u 23.7
-    and 33.0; the switches S6/S8, S2/S4, S1/S3, S5/S7 in a row under them (u 22 to 30), and S9 at
-    the N side's end, their gates on the phase lines along the row's foot, a substrate tie under
-    those."""
+    and 33.0; the switches S6/S8, S2/S4, S1/S3, S5/S7 in a row under them (u 22 to 30), and S9 on
+    the N side alone, under the outer CC unit, 6 um from the nearest output strip. Each switch's
+    gate runs down on poly to a contact SW_BAR below its active and straight down to its phase line
+    along the row's foot; its drain and source leave upwards, from SW_PAD above the active, to their
+    nets' lines: the phase wiring stays 1.7 um from the plates' and VCTRL's. A substrate tie runs
+    under the phase lines."""
     a, b, out = ("AP", "BP", "OUTP") if s < 0 else ("AN", "BN", "OUTN")
     pins = {}
     for y0, top_net, bottom_net in ((CAP_Y[0], out, "VCTRL"), (CAP_Y[1], a, b)):
@@ -554,27 +588,37 @@ def cmfb(k, s, meet):
             bottom, top = cap(k, x0, y0, s)
             pins.setdefault(bottom_net, []).append(bottom)
             pins.setdefault(top_net, []).append(top)
-    # the switches: (u0, gate, inner strip's net, outer strip's net)
-    sw = Row(k)
-    for u0, gate, inner, outer in ((22.0, "P2", b, "VCTRL"), (24.4, "P1", "VBR", b), (26.8, "P1", "VOCM", a), (29.2, "P2", a, out)):
-        x0 = u0 if s > 0 else -(u0 + act(1, SWITCH[1]))
-        sw.part("nmosHV", x0, Y_SW, SWITCH[0], SWITCH[1], [inner, outer] if s > 0 else [outer, inner], [gate], [False])
+    # the switches: (u0, (w, l), gate, inner strip's net, outer strip's net)
+    sw = Row(k, bar=SW_BAR)
+    switches = [(22.0, SWITCH, "P2", b, "VCTRL"), (24.4, SWITCH, "P1", "VBR", b), (26.8, SWITCH, "P1", "VOCM", a),
+                (29.2, SWITCH, "P2", a, out)]
     if s > 0:   # S9, the dummy switch on VCS (one device, on the N side)
-        sw.part("nmosHV", 31.6, Y_SW, DUMMY_SW[0], DUMMY_SW[1], ["VCTRL", "VCTRL"], ["P1"], [False])
+        switches.append((X_S9, DUMMY_SW, "P1", "VCTRL", "VCTRL"))
+    for u0, (w, l), gate, inner, outer in switches:
+        x0 = u0 if s > 0 else -(u0 + act(1, l))
+        sw.part("nmosHV", x0, Y_SW, w, l, [inner, outer] if s > 0 else [outer, inner], [gate], [False])
     sw.finish()
-    k.box("ThickGateOx", s * 21.6, Y_SW - 1.05, s * 33.1, Y_SW + 1.15)
-    # Metal4 lines: (net, y, u from, u to); the switch strips rise on Metal3 to their net's line
+    k.box("ThickGateOx", s * 21.6, Y_SW - SW_BAR - 0.3, s * (X_S9 + 1.5), Y_SW + 1.15)
+    # Metal4 lines: (net, y, u of its trunk); the switch strips rise on Metal3 to their net's line
     lines = {"VBR": (57.5, X_VBR), "VCTRL": (CAP_Y[0] - 0.3, X_CTRL), out: (pins[out][0][1], X_OUT),
              b: (CAP_Y[1] - 0.3, None), a: (pins[a][0][1], None), "VOCM": (TOP_LINES["VOCM"], None)}
     ends = {net: [abs(p[0]) for p in pins.get(net, [])] for net in lines}
     for st in sw.strips:
         net, x = st["net"], st["x"]
-        y = lines[net][0]
-        k.box("Metal1", x - 0.15, Y_SW + SWITCH[0] / 2 - 0.18, x + 0.15, Y_SW + SWITCH[0] / 2 + 0.18)   # least area
-        k.via(x, Y_SW + SWITCH[0] / 2, 1, 3)
-        wire(k, "Metal3", x, Y_SW + SWITCH[0] / 2, x, y)
+        y, yp = lines[net][0], st["y1"] + SW_PAD
+        k.box("Metal1", x - 0.08, st["y1"] - 0.05, x + 0.08, yp)
+        k.via(x, yp, 1, 3)
+        wire(k, "Metal3", x, yp, x, y)
         k.via(x, y, 3, 4)
         ends[net].append(abs(x))
+    if s < 0:   # S9's Metal3 and Metal4 wiring mirrored on the P side (no device there): VCTRL's
+        # wiring is the same on both sides, so OUTP and OUTN couple to it alike
+        made = k.pcell("nmosHV", w=size(DUMMY_SW[0]), l=size(DUMMY_SW[1]), ng="1")
+        for dx in geometry(k, made)[0]:
+            x, yp = -(X_S9 + dx), Y_SW + DUMMY_SW[0] + SW_PAD
+            wire(k, "Metal3", x, yp, x, lines["VCTRL"][0])   # from its Metal3 pad's level
+            k.via(x, lines["VCTRL"][0], 3, 4)
+            ends["VCTRL"].append(abs(x))
     for net, (y, trunk) in lines.items():
         if net == "VOCM":
             continue   # the top line, drawn across the cell
@@ -583,18 +627,29 @@ def cmfb(k, s, meet):
         if trunk:
             k.via(s * trunk, y, 3, 4)
             meet(net, s * trunk, y)
-    # phases: drops from the bars to the lines along the foot, up the outer edge to the top lines
-    for gate, u_drops, y_line, u_up in (("P1", [26.165] + [33.3] * (s > 0), Y_SW - 1.3, 47.6), ("P2", [21.5, 31.0], Y_SW - 2.0, 47.0)):
-        for u in u_drops:
-            bar = sw.bar(gate, False, s * (min(u, 32.165) if gate == "P1" else 22.565 if u < 25 else 29.765))
-            extend(k, bar, s * u)
-            k.via(s * u, bar["y"], 1, 3)
-            wire(k, "Metal3", s * u, bar["y"], s * u, y_line)
-            k.via(s * u, y_line, 3, 4)
-        wire(k, "Metal4", s * min(u_drops), y_line, s * u_up, y_line)
+    # phases: each gate's contact straight down to its line (P1's line at the contacts' level), the
+    # lines along the foot to the outer edge, up to the top lines
+    drops = {"P1": [], "P2": []}
+    for f in sw.fingers:
+        x, yb = f["x"], f["bar"]["y"]
+        if f["net"] == "P1":
+            k.via(x, yb, 1, 4)
+        else:
+            k.via(x, yb, 1, 3)
+            wire(k, "Metal3", x, yb, x, Y_PHASE["P2"])
+            k.via(x, Y_PHASE["P2"], 3, 4)
+        drops[f["net"]].append(abs(x))
+    for gate, u_up in (("P1", 47.6), ("P2", 47.0)):
+        y_line = Y_PHASE[gate]
+        wire(k, "Metal4", s * min(drops[gate]), y_line, s * u_up, y_line)
         k.via(s * u_up, y_line, 3, 4)
         wire(k, "Metal3", s * u_up, y_line, s * u_up, TOP_LINES[gate])
         k.via(s * u_up, TOP_LINES[gate], 3, 4)
+    # VSS shields on Metal4 (Magic's halo couples lines 5 um apart): between the phase lines and
+    # VCTRL's and VBR's lines, and between the A plates' line and the top lines
+    for y in Y_SHIELD:
+        wire(k, "Metal4", s * 21.6, y, s * 49.3, y)
+        k.via(s * 49.3, y, 1, 4)   # on the substrate ring's side
     # substrate tie under the switches, its Metal1 to the substrate ring
     tie_half = WIDTH / 2 - 0.2 - 1.0
     k.place(k.pcell("ptap1", w=size(tie_half - 0.5 - 21.0), l="0.8u"), 21.0 if s > 0 else -(tie_half - 0.5), Y_SW - 2.4)
