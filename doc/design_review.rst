@@ -2,7 +2,9 @@ gailad: design review table
 ===========================
 
 The project's one record of its design reviews: the first review of the plan (DR-1 to DR-12), the
-second reading after the first circuit (R2-1 to R2-4) and the review of revision 2 (DR-13, DR-14).
+second reading after the first circuit (R2-1 to R2-4), the review of revision 2 (DR-13, DR-14),
+the third review after the specification was built (R3-1 to R3-7) and the review of revision 3
+(DR-15 to DR-19).
 Each case has its severity, the fix (or the reason there is none), the test or run that shows it,
 and its status. "Shown" means that the named test or run was made and passed; each run is named
 where it is given. Severity: *high*, a specification row or the calibration itself fails;
@@ -165,8 +167,11 @@ should be.
      - medium
      - Only RST_N low for 10 us was required; a chip that starts its clocks with the reset release
        begins the search with unsettled integrators.
-     - PHI1, PHI2 and CLK run at least 10 us before RST_N rises; the whole bench uses that minimum.
-     - Whole bench timeline (clocks from 1 us, RST_N at 11.025 us); datasheet start condition.
+     - PHI1, PHI2 and CLK run at least 5 us before RST_N rises (10 us until revision 3; the bias
+       and bandgap settle within 2.80 us of their ramp at the slowest corner, and the first decision
+       comes 40 cycles after RST_N); the whole bench uses that minimum.
+     - Whole bench timeline (clocks from 1 us, RST_N at 6.025 us) at every corner and mismatch
+       sample (RUN_CI); datasheet start condition.
      - shown
    * - R2-4
      - medium
@@ -176,3 +181,110 @@ should be.
        clocked run's.
      - Loop bench (CI run of 62c38d4): servo 71.9, 75.3, 68.3 deg at tt, ss_cold, ff_hot.
      - shown
+   * - R3-1
+     - high
+     - The loop bench, the OTA and integrator block benches and the model's OTA runs took ideal
+       10 uA sinks and ideal VOCM and VCMI, while gailad_bias gives 6.2 uA at ss_cold and 15.5 uA
+       at ff_hot: the servo's margin at ff_hot fell to 63.3 deg, and at ss_cold OTA1's output CM
+       sat 10.65 mV low, outside the loop bench's own check.
+     - Every bench takes its bias sinks, VOCM and VCMI from gailad_bias at the run's corner (loop,
+       ota and integ block benches, integ1, model's OTA decks, noise, trim, dac, comp); the
+       gailad_bias header no longer claims that GBW tracks 1/(R C).
+     - Loop bench on gailad_bias (RUN_CI): dm_pm_deg LOOP_DM, cm_pm_deg LOOP_CM at tt, ss_cold,
+       ff_hot; model_agreement MODEL_AGREE dB.
+     - shown
+   * - R3-2
+     - medium
+     - The folding sinks carried about 121 uA by KCL against the pair's 122 uA: a fully steered
+       pair starved a cascode, and no bench overdrove the filter.
+     - Output branches from 60 to 83 uA (9 x IBIAS), so that each sink carries 1.25 times the
+       whole pair current by KCL (notes/ota.md); an overload segment at the end of the ac bench
+       (2 Vpp differential at 550 kHz for 5 us, then zero) and the project's row
+       overload_recovery (recover_us at most the ideal ladder's 3.80 us plus 1 us).
+     - ac bench (RUN_CI): OTA1 swings OVL_SWING V a side, beyond its 0.3 V linear range;
+       recover_us OVL_REC us at the three corners, the ideal ladder's own settling.
+     - shown
+   * - R3-3
+     - medium
+     - INTEG1's layout script was a netlist reader, placer and channel router: the input pair
+       91.5 um apart, branch groups up to 3 um off C1's centroid, N units unmirrored (OUTN 196 fF
+       against OUTP 191 fF), 85 % of 63,561 um2 wiring, 149 fF on each summing node.
+     - A hand-placed hierarchy: layout/gailad_ota.py (the OTA once, its pair a cross-quad with
+       dummies, pairs interdigitated, one axis), layout/integ1_switches.py and layout/integ1_array.py
+       (a literal map, odd inner grid, dummy ring, N the mirror of P), layout/gailad_integ1.py
+       placing them with explicit straps; layout/kit.py places PCells, vias, labels and rings only.
+     - gailad_integ1.toml and gailad_ota.toml (RUN_CI): DRC 0, LVS match, rows met; INTEG1
+       27,850 um2, every group's centroid on the array's centre (0.000 um), SUMP/SUMN 32.92/32.91 fF
+       extracted (notes/layout.md); scripts/cmfb_coupling.py passes.
+     - shown
+   * - R3-4
+     - low
+     - No fill exclusion over the array; VDD one 0.3 um track carrying about 290 uA.
+     - The kit's no-fill layers over the array; VDD and VSS rails 2.4 um wide, fed from both ends
+       symmetrically about the pair.
+     - The layout check's printed rail widths (layout/gailad_integ1.py); `make margins` (RUN_CI).
+     - shown
+   * - R3-5
+     - low
+     - The planted layout fault was an ``if`` in the script that renamed a top plate's net.
+     - One character of the array map mistyped: a dummy drawn as a P side Vin unit
+       (tests/faults/array_map_dummy_as_vin.patch).
+     - gailad_integ1.toml's faults check: LVS fails on the patched copy (RUN_CI).
+     - shown
+   * - R3-6
+     - low
+     - ``make`` ran the whole bench with its 8 mismatch samples: nine runs for the main job.
+     - ``make`` runs ``signoff sim signoff/gailad.toml whole --corner tt --samples 0``.
+     - README's set-up section gives its minutes (MAKE_MIN).
+     - shown
+   * - R3-7
+     - low
+     - The loop bench's operating point at ss_cold fell back to ngspice's transient op after its
+       alters, unexplained.
+     - The bandgap nodeset that held the search off was removed: the probed chain's operating
+       points converge; the bandgap block's own operating point at ss_cold comes from the transient
+       op, and the deck says why that is the running state (its V_ref check refuses any other).
+     - Loop bench at ss_cold (RUN_CI).
+     - shown
+   * - DR-15
+     - medium
+     - Revision 3's benches and gailad5's rows would take two-core CI past 110 minutes.
+     - Each new bench costed from the measured rate before it lands; overload as a tail of the ac
+       bench; clocks 5 us before RST_N (6.7 % fewer whole-bench iterations); the ac bench on the
+       trapezoidal rule (31 % fewer iterations); gailad5's rows join CI only while a measured
+       two-core run stays within 110 minutes.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone: TWO_CORE (README).
+     - TWO_CORE_STATUS
+   * - DR-16
+     - high
+     - The model-moving planted fault patched only the OTA's schematic; with a hand-drawn OTA every
+       bench would simulate the unpatched drawing.
+     - One patch makes the slip in cells/gailad_ota.sp and in layout/gailad_ota.py's strap alike;
+       its build remakes every layout and merged extraction (``make -B layout extract``), and
+       signoff extract matches the patched drawing against the patched schematic.
+     - Faults check of gailad.toml (model_ota_gain fails) and of gailad_ota.toml (ota_dc_gain
+       fails) (RUN_CI).
+     - shown
+   * - DR-17
+     - high
+     - Each OTA's output CM sat about 7 mV below VOCM with ideal bias and 10.65 mV below it at
+       ss_cold on the real currents.
+     - The CMFB's reference VBR from a 1/16 replica of one folded half at the fold node's Vds
+       (cells/gailad_ota.sp), a dummy switch on VCS; the project's row ota_output_cm (at most
+       3 mV, the worst of the three OTAs).
+     - Loop bench (RUN_CI): worst output CM error CM_ERR mV at tt, ss_cold, ff_hot.
+     - shown
+   * - DR-18
+     - medium
+     - An overload bench at 1.2 Vpp overloads nothing (V1 peaks at 0.855 of the input), and a
+       fixed 5 us recovery limit fails gailad5 by construction.
+     - 2 Vpp near 550 kHz; the bench refuses a figure unless an OTA left its linear range; the limit
+       is design/ladder.py's linear settling for that order plus 1 us.
+     - As R3-2.
+     - shown
+   * - DR-19
+     - medium
+     - gailad_bias has three OTA outputs; gailad5 needs five.
+     - A bias cell with five OTA outputs, its divider's ripple checked with five integrators.
+     - Not built: gailad5 is the fifth-order version's work.
+     - open (the fifth-order version)

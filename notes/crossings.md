@@ -94,7 +94,11 @@ drawn cell's second pass (GBW 129.2 MHz, PM 83.3 / 88.7 deg, slew 43.5 V/us, set
 517 uA, gain at +-0.3 V 21.6 dB, CM +0.4 mV; `signoff sim benches/blocks/crossings.toml ota
 --corner ff_hot_lv --samples 0` through a copy, 2026-12-25): below the 60 dB that the locked
 corners hold (notes/ota.md, "The drawn cell's second pass"). The other crossings were not run on
-revision 3's OTA.
+revision 3's OTA, but for the integrator chain at ff_hot_lv (`signoff sim
+benches/blocks/crossings.toml integ --corner ff_hot_lv --samples 0`, commit b75c141, 2026-12-25,
+every OTA on gailad_bias): -0.066, -0.129 dB, 34.21 dB; -0.49, -0.24, -0.37 %; 2.08 mV; 1,574 uA.
+The filter's rows hold there with the OTA at 54 dB; the transfer ratios sit 0.2 to 0.3 % further
+from design than revision 2's at the same crossing.
 
 Integrator figures: gain errors at 100 and 500 kHz, attenuation at 2 MHz, the three transfer
 ratios' errors, worst output CM less VOCM, the three OTAs' current. The bias's total (block and
