@@ -4,29 +4,33 @@
     python3 scripts/datasheet_tables.py SIGNOFF_DIR LABEL [--doc PATH]
 
 SIGNOFF_DIR is the folder that `signoff run` leaves its outputs in (build/signoff after
-`make signoff`); it must hold gailad/ (signoff/gailad.toml) and gailad_integ1/
-(signoff/gailad_integ1.toml). LABEL names that run in the datasheet, for example
-"CI run of commit abc1234, 2026-12-25". The script rewrites every block of docs/datasheet.md
-between `<!-- tables:NAME begin -->` and `<!-- tables:NAME end -->`, and nothing else.
+`make signoff`); it must hold gailad/ (signoff/gailad.toml), gailad_integ1/
+(signoff/gailad_integ1.toml) and gailad_ota/ (signoff/gailad_ota.toml). LABEL names that run in
+the datasheet, for example "CI run of commit abc1234, 2026-12-25". The script rewrites every block
+of docs/datasheet.md between `<!-- tables:NAME begin -->` and `<!-- tables:NAME end -->`, and
+nothing else.
 
 What it reads, and only that:
-- gailad/report.json and gailad_integ1/report.json: verdicts, each row's status and text, the
-  pending reasons, notes, DRC, LVS, extraction and the planted faults;
-- gailad/spec/values.csv and gailad_integ1/spec/values.csv: every figure that signoff judged;
-- the run folders gailad/spec/BENCH/WHERE/: cells.spice (whether the drawn INTEG1's extraction
-  stood in its schematic) and the lines "name = number" that the bench printed (post.log,
-  command.log, run.log). Those give the figures that signoff does not judge but the datasheet
-  shows beside them (offset before calibration at the nominal corners, each sample of a row that
-  was not judged, the noise terms, the supply in each mode, the trim span in the whole bench), and
-  the figures of a row whose other runs stopped (marked as such in the tables).
+- CONFIG/report.json of the three configurations: verdicts, each row's status and text, the
+  pending reasons, notes, DRC, LVS, extraction, the drawn cells' areas and the planted faults;
+- CONFIG/spec/values.csv of the three: every figure that signoff judged;
+- the run folders CONFIG/spec/BENCH/WHERE/: cells.spice (which drawn cells' extractions the run's
+  netlist held: the lines "* CELL, extracted by ..." that head an extraction) and the lines
+  "name = number" that the bench printed (post.log, command.log, run.log). Those give the figures
+  that signoff does not judge but the datasheet shows beside them (offset before calibration at
+  the nominal corners, each sample of a row that was not judged, the noise terms, the supply in
+  each mode, each OTA's output common mode and overload swing), and the figures of a row whose
+  other runs stopped (marked as such in the tables).
 
-Every status word comes from the report; this script judges nothing. Limits and units come from
-signoff/gailad.limits.toml, signoff/gailad.toml and signoff/gailad_integ1.limits.toml.
+Every status word comes from the report; this script judges nothing. Limits, units and the list
+of planted faults come from signoff/gailad.limits.toml, signoff/gailad.toml,
+signoff/gailad_integ1.limits.toml, signoff/gailad_integ1.toml and signoff/gailad_ota.toml.
 
 A missing file, a figure that is neither in the outputs nor explained by the report (a row that
 passed but has no value, a run folder without its printed figure and without a failed item), an
-unreadable report or values file, or a marker missing from the datasheet: the script prints why,
-exits 1 and writes nothing.
+unreadable report or values file, a drawn cell's check or area missing from its report, a planted
+fault that the report does not list, or a marker missing from the datasheet: the script prints
+why, exits 1 and writes nothing.
 """
 import argparse
 import csv
@@ -40,31 +44,56 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GENERATOR = "scripts/datasheet_tables.py"
 VERDICTS = ("PASS", "OPEN", "FAIL", "PARTIAL", "ERROR")
+CHECK_STATUSES = ("pass", "open", "fail", "error", "n/a")
 STATUSES = ("pass", "fail", "error", "n/a")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PRINTED = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+EXTRACTED = re.compile(r"(?m)^\* (\S+), extracted by ")
 MINUS = "\u2212"
 
-# section 6: the electrical characteristics, in the order printed
+# the three configurations: their files (limits first), in the order read
+CONFIGS = {
+    "gailad": ("signoff/gailad.limits.toml", "signoff/gailad.toml"),
+    "gailad_integ1": ("signoff/gailad_integ1.limits.toml", "signoff/gailad_integ1.toml"),
+    "gailad_ota": ("signoff/gailad_ota.toml",),
+}
+# the drawn cells, as the datasheet names them, and the configuration that signs each off
+CELL_WORDS = {"gailad_integ1": "INTEG1", "gailad_ota": "OTA"}
+DRAWN = (("gailad_integ1", "INTEG1"), ("gailad_ota", "OTA"))
+
+# section 6: the electrical characteristics, in the order printed; a row may carry lines of the
+# figures its bench printed beside it: (words, [names], unit, signed); unit "yes/no" prints 1 as yes
+# and 0 as no
 CORNER_ROWS = [
-    ("gain_100k", "gain at 100 kHz less its design value"),
-    ("gain_500k", "gain at 500 kHz less its design value"),
-    ("atten_2mhz", "attenuation at 2 MHz below the DC gain"),
-    ("function", "gain at 100 kHz after calibration, less its design value"),
-    ("offset_after", "output offset after calibration, magnitude"),
-    ("dm_phase_margin", "DM phase margin, lowest of the OTAs, DAC servo, bandgap"),
-    ("cm_phase_margin", "CM phase margin, lowest of the three CMFB loops"),
-    ("startup", "bias and bandgap start-up, 1 \u00b5s and 1 ms ramps"),
-    ("trim_span", "trim reach from mid-code at OUT (project's row)"),
-    ("trim_lsb", "trim step at OUT (project's row)"),
-    ("trim_supply_shift", "OUT move for a VDD step at full code (project's row)"),
-    ("noise", "output noise DC to 1 MHz, estimate (section 8)"),
-    ("supply", "supply current, both rails (section 9)"),
+    ("gain_100k", "gain at 100 kHz less its design value", None),
+    ("gain_500k", "gain at 500 kHz less its design value", None),
+    ("atten_2mhz", "attenuation at 2 MHz below the DC gain", None),
+    ("function", "gain at 100 kHz after calibration, less its design value", None),
+    ("offset_after", "output offset after calibration, magnitude", None),
+    ("dm_phase_margin", "DM phase margin, lowest of the OTAs, DAC servo, bandgap", None),
+    ("cm_phase_margin", "CM phase margin, lowest of the three CMFB loops", None),
+    ("ota_output_cm", "OTA output CM less VOCM at the end of the transfer phase, worst magnitude of the three (project's row)",
+     [("each OTA's output CM less VOCM, OTA1 / OTA2 / OTA3", ["cm_err_i1_mv", "cm_err_i2_mv", "cm_err_i3_mv"], "mV", True)]),
+    ("overload_recovery", "recovery after 5 \u00b5s of a 2 Vpp 550 kHz overload, OUT within 1 mV (project's row)",
+     [("each OTA's peak swing a side about VOCM in the overload, OTA1 / OTA2 / OTA3",
+       ["swing_ota1_v", "swing_ota2_v", "swing_ota3_v"], "V", False),
+      ("some OTA beyond its linear range in the overload", ["overload_left_range"], "yes/no", False)]),
+    ("startup", "bias and bandgap start-up, 1 \u00b5s and 1 ms ramps", None),
+    ("trim_span", "trim reach from mid-code at OUT (project's row)", None),
+    ("trim_lsb", "trim step at OUT (project's row)", None),
+    ("trim_supply_shift", "OUT move for a VDD step at full code (project's row)", None),
+    ("noise", "output noise DC to 1 MHz, estimate (section 8)", None),
+    ("supply", "supply current, both rails (section 9)", None),
 ]
-# number format by unit; signed units print their sign
+# the drawn cells' own rows (section 10)
+CELL_ROWS = [
+    ("gailad_integ1", "integ1_transfer", "transfer coefficient less 5/16"),
+    ("gailad_ota", "ota_dc_gain", "DC gain (10 Hz) in INTEG1's transfer-phase feedback and load, on gailad_bias"),
+]
 # decimals by unit; a figure whose row has a lower and an upper limit (an error) prints its sign
-FORMATS = {"dB": 3, "mV": 3, "deg": 1, "us": 2, "cycles": 0, "uVrms": 1, "mA": 3, "uA": 1, "%": 3, "count": 0, "ns": 3}
+FORMATS = {"dB": 3, "mV": 3, "deg": 1, "us": 2, "cycles": 0, "uVrms": 1, "mA": 3, "uA": 1, "%": 3, "count": 0, "ns": 3,
+           "V": 3}
 UNIT_WORDS = {"us": "\u00b5s", "uVrms": "\u00b5Vrms", "uA": "\u00b5A", "deg": "\u00b0", "um2": "\u00b5m\u00b2"}
 
 
@@ -92,6 +121,11 @@ def unit_word(unit):
     return UNIT_WORDS.get(unit, unit)
 
 
+def and_list(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
+
+
 # ---- reading ----------------------------------------------------------------------------------
 
 def read_json(path):
@@ -105,15 +139,15 @@ def read_json(path):
     if not isinstance(report, dict) or report.get("verdict") not in VERDICTS or not isinstance(report.get("checks"), dict):
         raise TableError("%s: no verdict or no checks" % path)
     for name, check in report["checks"].items():
-        if not isinstance(check, dict) or check.get("status") not in STATUSES or not isinstance(check.get("items"), list) \
+        if not isinstance(check, dict) or check.get("status") not in CHECK_STATUSES or not isinstance(check.get("items"), list) \
                 or not isinstance(check.get("notes", []), list):
             raise TableError("%s: check %s is garbled" % (path, name))
         for item in check["items"]:
             if not isinstance(item, dict) or not isinstance(item.get("name"), str) \
                     or item.get("status") not in STATUSES or not isinstance(item.get("text"), str):
                 raise TableError("%s: an item of check %s is garbled" % (path, name))
-    if not isinstance(report.get("figures", {}), dict):
-        raise TableError("%s: figures are garbled" % path)
+    if not isinstance(report.get("figures", {}), dict) or not isinstance(report.get("not_run", []), list):
+        raise TableError("%s: figures or not_run are garbled" % path)
     return report
 
 
@@ -170,22 +204,34 @@ def stop_reason(folder):
     return ""
 
 
-def load_limits():
-    rows, corners = {}, []
-    for name in ("signoff/gailad.limits.toml", "signoff/gailad.toml", "signoff/gailad_integ1.limits.toml"):
-        path = os.path.join(ROOT, name)
-        try:
-            with open(path, "rb") as f:
-                conf = tomllib.load(f)
-        except (OSError, tomllib.TOMLDecodeError) as e:
-            raise TableError("%s: %s" % (path, e))
-        if name.startswith("signoff/gailad.limits"):
-            corners = [c["name"] for c in conf.get("corner", [])]
-        for r in conf.get("spec", []):
-            rows[r["name"]] = r
-    if not corners:
-        raise TableError("signoff/gailad.limits.toml: no corners")
-    return rows, corners
+def fault_name(entry):
+    """A [[fault]]'s name as signoff gives it: its name, or its patch's stem."""
+    name = entry.get("name") or os.path.splitext(os.path.basename(entry.get("patch", "")))[0]
+    return re.sub(r"[^\w.-]", "_", name)
+
+
+class Config:
+    """A configuration's rows, corners and planted faults, from its files in signoff/."""
+
+    def __init__(self, name):
+        self.name, self.files = name, CONFIGS[name]
+        self.rows, self.corners, self.faults, self.kind = {}, [], [], ""
+        for rel_path in self.files:
+            path = os.path.join(ROOT, rel_path)
+            try:
+                with open(path, "rb") as f:
+                    conf = tomllib.load(f)
+            except (OSError, tomllib.TOMLDecodeError) as e:
+                raise TableError("%s: %s" % (path, e))
+            if not self.corners:
+                self.corners = [c["name"] for c in conf.get("corner", [])]
+            self.kind = self.kind or conf.get("kind", "")
+            for r in conf.get("spec", []):
+                self.rows[r["name"]] = r
+            for entry in conf.get("fault", []):
+                self.faults.append((fault_name(entry), entry.get("fails") or ("command: " + entry.get("says", "?"))))
+        if not self.corners:
+            raise TableError("%s: no corners" % " or ".join(self.files))
 
 
 def limit_text(r):
@@ -210,15 +256,23 @@ class Cell:
 
 
 class Run:
-    def __init__(self, top, limits, corners):
-        self.top = top
-        self.base = os.path.abspath(os.path.dirname(top)) + os.sep
-        self.limits, self.corners = limits, corners
-        self.report = read_json(os.path.join(top, "report.json"))
-        self.values = read_values(os.path.join(top, "spec", "values.csv"))
+    """One configuration's outputs in a sign-off run."""
+
+    def __init__(self, signoff_dir, config):
+        self.name, self.config = config.name, config
+        self.top = os.path.join(signoff_dir, config.name)
+        if not os.path.isdir(self.top):
+            raise TableError("%s: missing (the outputs of %s)" % (self.top, config.files[-1]))
+        self.base = os.path.abspath(os.path.dirname(self.top)) + os.sep
+        self.limits, self.corners = config.rows, config.corners
+        self.report_path = os.path.join(self.top, "report.json")
+        self.report = read_json(self.report_path)
+        if self.report.get("name") != config.name:
+            raise TableError("%s: the report of %s expected, not of %r" % (self.report_path, config.name, self.report.get("name")))
+        self.values = read_values(os.path.join(self.top, "spec", "values.csv"))
         spec = self.report["checks"].get("spec")
         if spec is None:
-            raise TableError("%s: the report has no spec check" % os.path.join(top, "report.json"))
+            raise TableError("%s: the report has no spec check" % self.report_path)
         self.items = {i["name"]: i for i in spec["items"]}
         self.notes = spec.get("notes", [])
         self._printed = {}
@@ -239,18 +293,30 @@ class Run:
             self._printed[key] = read_printed(self.folder(bench, where))
         return self._printed[key]
 
-    def source(self, bench, where, netlist):
-        """'schematic', 'schematic, INTEG1 extracted', 'extracted' or 'RTL', from the run's own files."""
-        if netlist == "layout":
-            return "extracted"
-        if netlist == "configured":
-            return "RTL" if bench == "logic" else "configured netlist"
+    def extracted(self, bench, where):
+        """The drawn cells whose extraction the run's netlist held, as cells.spice's headers name them."""
         path = os.path.join(self.folder(bench, where), "cells.spice")
         if not os.path.isfile(path):
             raise TableError("%s: missing (which netlists the run used)" % path)
         with open(path, errors="replace") as f:
-            head = f.read(20000)
-        return "schematic, INTEG1 extracted" if re.search(r"(?m)^\* gailad_integ1, extracted", head) else "schematic"
+            found = list(dict.fromkeys(EXTRACTED.findall(f.read())))
+        order = list(CELL_WORDS)
+        found.sort(key=lambda c: (order.index(c) if c in order else len(order), c))
+        return [CELL_WORDS.get(c, c) for c in found]
+
+    def source(self, bench, where, netlist):
+        """The netlist a figure came from, from the run's own files: 'schematic', 'schematic, INTEG1 and
+        OTA extracted', 'OTA extracted' (a drawn cell alone), 'RTL', ..."""
+        if netlist == "configured" and bench == "logic":
+            return "RTL"
+        cells = self.extracted(bench, where)
+        if netlist == "layout":
+            if not cells:
+                raise TableError("%s: a figure on the layout, but cells.spice holds no extraction" % self.folder(bench, where))
+            return "%s extracted" % and_list(cells)
+        if netlist == "configured":
+            return "%s extracted" % and_list(cells) if cells else "configured netlist"
+        return "schematic, %s extracted" % and_list(cells) if cells else "schematic"
 
     def clean(self, text):
         """A report's text with the run's own folder written as build/signoff/."""
@@ -286,7 +352,8 @@ class Run:
             return Cell(why="not run: " + text)
         got = self.printed(bench, where)
         if name in got:
-            return Cell(got[name], self.source(bench, where, "schematic"), logged=True, folder=folder)
+            netlist = "layout" if self.config.kind == "analog" else "schematic"
+            return Cell(got[name], self.source(bench, where, netlist), logged=True, folder=folder)
         return Cell(why=stop_reason(folder) or "no value printed", folder=folder)
 
     def extra(self, bench, where, name):
@@ -345,14 +412,14 @@ def table_corners(run, label):
     notes = Notes()
     c = run.corners
     lines = ["| characteristic | limit | %s | bench | source | status |" % " | ".join(c), "|---" * (len(c) + 5) + "|"]
-    for row, words in CORNER_ROWS:
+    for row, words, extras in CORNER_ROWS:
         r = run.limits[row]
         bench = r["figure"].split(".")[0]
         unit = r.get("unit", "")
-        cells, sources = [], []
+        cells, sources, got = [], [], {}
         for corner in c:
             if corner in run.wheres(row):
-                cell = run.cell(row, corner)
+                cell = got[corner] = run.cell(row, corner)
                 cells.append(show(cell, unit, notes, run, signed(r)))
                 if cell.source:
                     sources.append(cell.source)
@@ -361,8 +428,39 @@ def table_corners(run, label):
         source = "; ".join(dict.fromkeys(sources)) or "\u2014"
         lines.append("| %s (%s) | %s | %s | %s | %s | %s |" % (words, unit_word(unit), limit_text(r), " | ".join(cells), bench, source,
                                                              status_text(run, row, notes)))
+        for extra in extras or []:
+            lines.append(printed_line(run, bench, got, extra, source))
     lines += notes.render()
     return lines
+
+
+def printed_line(run, bench, got, extras, source):
+    """The figures a row's bench printed beside it, at each corner where the row ran: all of them
+    where the row has a value; none of them only where the row's run gave no value."""
+    words, names, unit, sign = extras
+    cells = []
+    for corner in run.corners:
+        cell = got.get(corner)
+        if cell is None:
+            cells.append("\u2014")
+            continue
+        folder = run.folder(bench, corner)
+        printed = run.printed(bench, corner) if os.path.isdir(folder) else {}
+        have = [n for n in names if n in printed]
+        if not have and cell.value is None:
+            cells.append("no value")
+            continue
+        if len(have) != len(names):
+            raise TableError("%s: no line '%s = number'" % (folder, next(n for n in names if n not in printed)))
+        cells.append(" / ".join(flag(printed[n], folder, n) if unit == "yes/no" else num(printed[n], unit, sign) for n in names))
+    unit = "" if unit == "yes/no" else "%s; " % unit_word(unit)
+    return "| \u2003%s (%sprinted, not a row) | \u2014 | %s | %s | %s | printed |" % (words, unit, " | ".join(cells), bench, source)
+
+
+def flag(value, folder, name):
+    if value not in (0, 1):
+        raise TableError("%s: %s = %g, not 0 or 1" % (folder, name, value))
+    return "yes" if value else "no"
 
 
 def table_timing(run, label):
@@ -488,40 +586,104 @@ def table_supply(run, label):
     return lines
 
 
-def table_integ1(integ, label):
+CHECK_WORDS = {"pass": "pass", "fail": "FAIL", "error": "ERROR", "n/a": "n/a"}
+
+
+def drawn_item(run, check, cell):
+    """'text (status)' of a drawn cell's item in a check of its own configuration's report."""
+    checks = run.report["checks"]
+    if check not in checks:
+        if check in run.report.get("not_run", []):
+            return "not run in this run"
+        raise TableError("%s: the report has no %s check" % (run.report_path, check))
+    its = [i for i in checks[check]["items"] if i["name"] == cell]
+    if len(its) != 1:
+        raise TableError("%s: check %s has no item %s" % (run.report_path, check, cell))
+    item = its[0]
+    text = "%s (%s)" % (run.clean(item["text"]).replace("|", "/"), CHECK_WORDS[item["status"]])
+    if item.get("pending"):
+        text += ", pending: %s" % run.clean(item["pending"]).replace("|", "/")
+    return text
+
+
+def table_cells(runs, label):
+    """Section 10: each drawn cell's DRC, LVS, extraction and area from its own configuration's
+    report, and its own row at the corners."""
     notes = Notes()
-    rep = integ.report
-    checks = rep["checks"]
-    for name in ("drc", "lvs", "pex", "spec"):
-        if name not in checks:
-            raise TableError("%s: the report has no %s check" % (os.path.join(integ.top, "report.json"), name))
-    area = rep.get("figures", {}).get("gailad_integ1.area_um2")
-    if not isinstance(area, (int, float)):
-        raise TableError("%s: no figure gailad_integ1.area_um2" % os.path.join(integ.top, "report.json"))
-
-    def item_text(check):
-        its = [i for i in checks[check]["items"] if i["name"] == "gailad_integ1"]
-        if len(its) != 1:
-            raise TableError("%s: check %s has no item gailad_integ1" % (os.path.join(integ.top, "report.json"), check))
-        return "%s (%s)" % (its[0]["text"], {"pass": "pass", "fail": "FAIL", "error": "ERROR", "n/a": "n/a"}[its[0]["status"]])
-
-    lines = ["| figure | value | source |", "|---|---|---|",
-             "| area (bounding box) | %s \u00b5m\u00b2 | GDS from layout/gailad_integ1.py |" % ("{:,.0f}".format(area)),
-             "| DRC | %s | signoff drc |" % item_text("drc"),
-             "| LVS | %s | signoff lvs |" % item_text("lvs"),
-             "| extraction | %s | signoff pex |" % item_text("pex")]
-    r = integ.limits["integ1_transfer"]
-    cells = [show(integ.cell("integ1_transfer", c), "%", notes, integ, True) for c in integ.corners]
-    lines.append("| transfer coefficient less 5/16 (integ1), %s; limit %s | %s | %s |" % (
-        ", ".join(integ.corners), limit_text(r), ", ".join(cells),
-        "; ".join(dict.fromkeys(integ.cell("integ1_transfer", c).source for c in integ.corners if integ.cell("integ1_transfer", c).source))))
-    for fault in checks.get("faults", {}).get("items", []):
-        lines.append("| planted fault %s | %s: %s | signoff faults |" % (fault["name"], {"pass": "caught", "fail": "NOT caught"}.get(
-            fault["status"], fault["status"]), fault["text"].replace("|", "/")))
+    cells = [(runs[cell], cell, words) for cell, words in DRAWN]
+    lines = ["| figure | %s | source |" % " | ".join("%s (%s)" % (words, cell) for _, cell, words in cells), "|---" * (len(cells) + 2) + "|"]
+    lines.append("| configuration | %s | \u2014 |" % " | ".join(run.config.files[-1] for run, _, _ in cells))
+    areas = []
+    for run, cell, _ in cells:
+        area = run.report.get("figures", {}).get("%s.area_um2" % cell)
+        if not isinstance(area, (int, float)) or isinstance(area, bool) or not math.isfinite(area):
+            raise TableError("%s: no figure %s.area_um2" % (run.report_path, cell))
+        areas.append("{:,.0f} \u00b5m\u00b2".format(area))
+    lines.append("| area (bounding box) | %s | report figure CELL.area_um2 |" % " | ".join(areas))
+    for check, words in (("drc", "DRC"), ("lvs", "LVS"), ("pex", "extraction")):
+        lines.append("| %s | %s | signoff %s |" % (words, " | ".join(drawn_item(run, check, cell) for run, cell, _ in cells), check))
+    lines.append("| verdict of the configuration | %s | report.json |" % " | ".join("SIGNOFF " + run.report["verdict"] for run, _, _ in cells))
     lines.append("")
-    lines.append("Row integ1_transfer: %s. Verdict of signoff/gailad_integ1.toml in this run: SIGNOFF %s." % (
-        status_text(integ, "integ1_transfer", notes), rep["verdict"]))
+    lines.append("Each cell's own row, on its extraction:")
+    lines.append("")
+    corners = cells[0][0].corners
+    lines.append("| cell | row | limit | %s | bench | source | status |" % " | ".join(corners))
+    lines.append("|---" * (len(corners) + 6) + "|")
+    for cell, row, words in CELL_ROWS:
+        run = runs[cell]
+        if run.corners != corners:
+            raise TableError("%s: corners %s, not %s" % (run.config.files[-1], ", ".join(run.corners), ", ".join(corners)))
+        r = run.limits.get(row)
+        if r is None:
+            raise TableError("%s: no [[spec]] row %s" % (" or ".join(run.config.files), row))
+        unit = r.get("unit", "")
+        got, sources = [], []
+        for corner in corners:
+            if corner in run.wheres(row):
+                c = run.cell(row, corner)
+                got.append(show(c, unit, notes, run, signed(r)))
+                if c.source:
+                    sources.append(c.source)
+            else:
+                got.append("\u2014")
+        lines.append("| %s | %s, %s (%s) | %s | %s | %s | %s | %s |" % (
+            CELL_WORDS[cell], row, words, unit_word(unit), limit_text(r), " | ".join(got), r["figure"].split(".")[0],
+            "; ".join(dict.fromkeys(sources)) or "\u2014", status_text(run, row, notes)))
     lines += notes.render()
+    return lines
+
+
+FAULT_WORDS = {"pass": "caught", "fail": "NOT caught", "error": "not planted"}
+
+
+def table_faults(runs, label):
+    """Every planted fault of the three configurations, as each report gives it."""
+    lines = ["| configuration | planted fault | must fail | result | the report's words |", "|---|---|---|---|---|"]
+    for name in CONFIGS:
+        run = runs[name]
+        checks = run.report["checks"]
+        if not run.config.faults:
+            continue
+        if "faults" not in checks:
+            if "faults" in run.report.get("not_run", []):
+                for fault, fails in run.config.faults:
+                    lines.append("| %s | %s | %s | not run | \u2014 |" % (run.config.files[-1], fault, fails))
+                continue
+            raise TableError("%s: the report has no faults check" % run.report_path)
+        items = {i["name"]: i for i in checks["faults"]["items"]}
+        for fault, fails in run.config.faults:
+            item = items.get(fault)
+            if item is None:
+                raise TableError("%s: the faults check has no item %s (%s lists it)" % (run.report_path, fault, run.config.files[-1]))
+            word = FAULT_WORDS.get(item["status"], item["status"])
+            if item.get("pending"):
+                word += " (pending: %s)" % run.clean(item["pending"])
+            lines.append("| %s | %s | %s | %s | %s |" % (run.config.files[-1], fault, fails, word,
+                                                      run.clean(item["text"]).replace("|", "/")))
+        listed = {f for f, _ in run.config.faults}
+        for fault in items:
+            if fault not in listed:
+                raise TableError("%s: the faults check has an item %s that %s does not list" % (run.report_path, fault, run.config.files[-1]))
     return lines
 
 
@@ -529,6 +691,7 @@ def table_model(run, label):
     notes = Notes()
     lines = ["| figure | limit | %s | status |" % " | ".join(run.corners), "|---" * (len(run.corners) + 3) + "|"]
     for row, words in (("model_agreement", "model less transistors, gain at 500 kHz, magnitude (model)"),
+                       ("model_ota_gain", "DC gain of the OTA that the model takes, INTEG1's transfer-phase load (model; project's row)"),
                        ("sfdr", "SFDR, 0.6 Vpp diff. 100 kHz tone, on the model (stretch)")):
         r = run.limits[row]
         cells = []
@@ -542,37 +705,47 @@ def table_model(run, label):
     return lines
 
 
-def table_run(run, integ, label):
+def table_run(runs, label):
     lines = ["The tables of sections 5 to 11 read that run's build/signoff/gailad/report.json, spec/values.csv "
-             "and the run folders under spec/, and build/signoff/gailad_integ1/report.json and spec/values.csv. "
-             "Do not edit them by hand; the generator rewrites everything between the `tables:` markers.", "",
-             "Verdicts of that run: signoff/gailad.toml SIGNOFF %s; signoff/gailad_integ1.toml SIGNOFF %s." % (
-                 run.report["verdict"], integ.report["verdict"])]
-    unlisted = []
-    for top, rep in ((run, run.report), (integ, integ.report)):
+             "and the run folders under spec/, and the same files of build/signoff/gailad_integ1/ and "
+             "build/signoff/gailad_ota/. Do not edit them by hand; the generator rewrites everything between "
+             "the `tables:` markers.", "",
+             "Verdicts of that run: %s." % "; ".join("%s SIGNOFF %s" % (runs[n].config.files[-1], runs[n].report["verdict"])
+                                                     for n in CONFIGS)]
+    unlisted, pending = [], []
+    for name in CONFIGS:
+        run = runs[name]
+        rep = run.report
         for cname, check in rep["checks"].items():
             for item in check["items"]:
-                if item["status"] in ("fail", "error") and not item.get("pending"):
-                    unlisted.append("%s %s:%s (%s): %s" % (rep["name"], cname, item["name"], item["status"], top.clean(item["text"])))
+                if item["status"] in ("fail", "error"):
+                    text = "%s %s:%s (%s): %s" % (name, cname, item["name"], item["status"], run.clean(item["text"]))
+                    if item.get("pending"):
+                        pending.append(text + " [pending: %s]" % run.clean(item["pending"]))
+                    else:
+                        unlisted.append(text)
             if check["status"] in ("fail", "error") and not check["items"]:
-                unlisted.append("%s %s (%s): %s" % (rep["name"], cname, check["status"], "; ".join(check.get("notes", [])) or "no item"))
-    if unlisted:
-        lines.append("")
-        lines.append("Failures of that run that are not on the pending list:")
-        lines.append("")
-        lines += ["- " + u.replace("|", "/") for u in unlisted]
+                unlisted.append("%s %s (%s): %s" % (name, cname, check["status"], "; ".join(check.get("notes", [])) or "no item"))
+        for cname in rep.get("not_run", []):
+            unlisted.append("%s %s: not run" % (name, cname))
+    for words, got in (("Failures of that run that are on the pending list (signoff/pending as that run read it):", pending),
+                       ("Failures of that run that are not on the pending list:", unlisted)):
+        if got:
+            lines += ["", words, ""]
+            lines += ["- " + u.replace("|", "/") for u in got]
     return lines
 
 
 TABLES = {
-    "run": lambda run, integ, label: table_run(run, integ, label),
-    "timing": lambda run, integ, label: table_timing(run, label),
-    "corners": lambda run, integ, label: table_corners(run, label),
-    "offset": lambda run, integ, label: table_offset(run, label),
-    "noise": lambda run, integ, label: table_noise(run, label),
-    "supply": lambda run, integ, label: table_supply(run, label),
-    "integ1": lambda run, integ, label: table_integ1(integ, label),
-    "model": lambda run, integ, label: table_model(run, label),
+    "run": lambda runs, label: table_run(runs, label),
+    "timing": lambda runs, label: table_timing(runs["gailad"], label),
+    "corners": lambda runs, label: table_corners(runs["gailad"], label),
+    "offset": lambda runs, label: table_offset(runs["gailad"], label),
+    "noise": lambda runs, label: table_noise(runs["gailad"], label),
+    "supply": lambda runs, label: table_supply(runs["gailad"], label),
+    "cells": lambda runs, label: table_cells(runs, label),
+    "faults": lambda runs, label: table_faults(runs, label),
+    "model": lambda runs, label: table_model(runs["gailad"], label),
 }
 
 
@@ -594,12 +767,10 @@ def rewrite(doc_text, blocks, label):
 
 
 def make(signoff_dir, label, doc):
-    limits, corners = load_limits()
-    run = Run(os.path.join(signoff_dir, "gailad"), limits, corners)
-    integ = Run(os.path.join(signoff_dir, "gailad_integ1"), limits, corners)
-    if run.report.get("name") != "gailad" or integ.report.get("name") != "gailad_integ1":
-        raise TableError("%s: reports of gailad and gailad_integ1 expected" % signoff_dir)
-    blocks = {name: fn(run, integ, label) for name, fn in TABLES.items()}
+    if not os.path.isdir(signoff_dir):
+        raise TableError("%s: missing" % signoff_dir)
+    runs = {name: Run(signoff_dir, Config(name)) for name in CONFIGS}
+    blocks = {name: fn(runs, label) for name, fn in TABLES.items()}
     if not os.path.isfile(doc):
         raise TableError("%s: missing" % doc)
     with open(doc) as f:
@@ -613,7 +784,7 @@ def make(signoff_dir, label, doc):
 
 def main(argv):
     p = argparse.ArgumentParser(description="Rewrite the datasheet's figure tables from a sign-off run.")
-    p.add_argument("signoff_dir", help="folder holding gailad/ and gailad_integ1/ (build/signoff)")
+    p.add_argument("signoff_dir", help="folder holding gailad/, gailad_integ1/ and gailad_ota/ (build/signoff)")
     p.add_argument("label", help='the run, as the datasheet names it, e.g. "CI run of commit abc1234"')
     p.add_argument("--doc", default=os.path.join(ROOT, "docs", "datasheet.md"))
     a = p.parse_args(argv)

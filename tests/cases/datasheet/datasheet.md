@@ -15,8 +15,10 @@ old timing text
 <!-- tables:noise end -->
 <!-- tables:supply begin -->
 <!-- tables:supply end -->
-<!-- tables:integ1 begin -->
-<!-- tables:integ1 end -->
+<!-- tables:cells begin -->
+<!-- tables:cells end -->
+<!-- tables:faults begin -->
+<!-- tables:faults end -->
 <!-- tables:model begin -->
 <!-- tables:model end -->
 
