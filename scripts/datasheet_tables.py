@@ -12,7 +12,8 @@ nothing else.
 
 What it reads, and only that:
 - CONFIG/report.json of the three configurations: verdicts, each row's status and text, the
-  pending reasons, notes, DRC, LVS, extraction, the drawn cells' areas and the planted faults;
+  pending reasons, the checks' notes (what a check left out), DRC, LVS, extraction, the drawn
+  cells' areas and the planted faults;
 - CONFIG/spec/values.csv of the three: every figure that signoff judged;
 - the run folders CONFIG/spec/BENCH/WHERE/: cells.spice (which drawn cells' extractions the run's
   netlist held: the lines "* CELL, extracted by ..." that head an extraction) and the lines
@@ -356,12 +357,18 @@ class Run:
             return Cell(got[name], self.source(bench, where, netlist), logged=True, folder=folder)
         return Cell(why=stop_reason(folder) or "no value printed", folder=folder)
 
-    def extra(self, bench, where, name):
-        """A figure the bench printed beside its judged ones (never judged by signoff)."""
-        got = self.printed(bench, where)
-        if name not in got:
-            raise TableError("%s: no line '%s = number'" % (self.folder(bench, where), name))
-        return got[name]
+    def beside(self, row, where, name):
+        """A figure that the bench of a row printed beside it at where (never judged by signoff):
+        required where the row has a value there; None where the row's run gave none (the row's own
+        cell says why)."""
+        bench = self.limits[row]["figure"].split(".")[0]
+        folder = self.folder(bench, where)
+        got = self.printed(bench, where) if os.path.isdir(folder) else {}
+        if name in got:
+            return got[name]
+        if self.cell(row, where).value is None:
+            return None
+        raise TableError("%s: no line '%s = number'" % (folder, name))
 
 
 # ---- tables -----------------------------------------------------------------------------------
@@ -478,8 +485,8 @@ def table_timing(run, label):
     for what, name, fmt in (("final trim code", "final_code", "%.0f"), ("ERR", "err", "%.0f")):
         vals = []
         for corner in run.corners:
-            got = run.printed("whole", corner)
-            vals.append(fmt % got[name] if name in got else "no value")
+            v = run.beside("cal_cycles", corner, name)
+            vals.append("no value" if v is None else fmt % v)
         lines.append("| %s (whole, printed, not a row) | \u2014 | %s | as above | printed |" % (what, " | ".join(vals)))
     for row, words in (("logic_reset", "outputs unknown after reset, Icarus (logic)"),
                        ("logic_bench", "failed checks of the self-checking logic bench (logic)")):
@@ -503,8 +510,8 @@ def table_offset(run, label):
     got_after, got_before = [], []
     for where in wheres:
         ca, cb = run.cell("offset_after_mismatch", where), run.cell("offset_before", where)
-        printed = run.printed("whole", where) if os.path.isdir(run.folder("whole", where)) else {}
-        code = "%.0f" % printed["final_code"] if "final_code" in printed and ca.value is not None else "\u2014"
+        code = run.beside("offset_after_mismatch", where, "final_code") if ca.value is not None else None
+        code = "\u2014" if code is None else "%.0f" % code
         lines.append("| %s | %s | %s | %s | %s |" % (where.split("sample ")[-1], show(cb, "mV", notes, run), show(ca, "mV", notes, run),
                                                      code, ca.source or cb.source or "\u2014"))
         if ca.value is not None:
@@ -523,7 +530,10 @@ def table_offset(run, label):
         lines.append("No sample gave a value.")
     lines.append("Row offset_after_mismatch: %s. Row offset_before: %s." % (
         status_text(run, "offset_after_mismatch", notes), status_text(run, "offset_before", notes)))
-    nominal = ["%s %s" % (corner, num(run.extra("whole", corner, "offset_before_mv"), "mV")) for corner in run.corners]
+    nominal = []
+    for corner in run.corners:
+        v = run.beside("offset_after", corner, "offset_before_mv")
+        nominal.append("%s %s" % (corner, "no value (the run gave no offset_after)" if v is None else num(v, "mV")))
     lines.append("Offset before calibration at the nominal corners (printed by the whole bench beside offset_after, "
                  "not judged): %s mV." % ", ".join(nominal))
     lines += notes.render()
@@ -549,7 +559,7 @@ def table_noise(run, label):
         for words, name in (("kT/C of every sampling capacitor", "ktc_uvrms"), ("OTA1 and OTA2", "ota12_uvrms"),
                             ("OTA3 (hold phase read at OUT)", "ota3_uvrms"), ("all three OTAs", "ota_uvrms"),
                             ("trim DAC current noise", "dac_uvrms")):
-            lines.append("| %s | %s |" % (words, num(run.extra("noise", "tt", name), "uVrms")))
+            lines.append("| %s | %s |" % (words, num(run.beside("noise", "tt", name), "uVrms")))
         lines.append("| **total (root sum of squares), limit %s** | **%s** |" % (limit_text(run.limits["noise"]), num(cell.value, "uVrms")))
     lines.append("")
     lines.append("Source: %s; status: %s." % (cell.source or "\u2014", status_text(run, "noise", notes)))
@@ -561,8 +571,10 @@ def table_supply(run, label):
     notes = Notes()
     cell = run.cell("supply", "tt")
     lines = ["| figure, tt (whole) | mA |", "|---|---|"]
-    lines.append("| calibrating (2 \u00b5s after RST_N rises to 1 \u00b5s before DONE) | %s |" % num(run.extra("whole", "tt", "idd_cal_ma"), "mA"))
-    lines.append("| running (after DONE, passing the 100 kHz tone) | %s |" % num(run.extra("whole", "tt", "idd_run_ma"), "mA"))
+    for words, name in (("calibrating (2 \u00b5s after RST_N rises to 1 \u00b5s before DONE)", "idd_cal_ma"),
+                        ("running (after DONE, passing the 100 kHz tone)", "idd_run_ma")):
+        v = run.beside("supply", "tt", name)
+        lines.append("| %s | %s |" % (words, "no value" if v is None else num(v, "mA")))
     lines.append("| **row supply: the larger, VDD and VDDH together, limit %s** | **%s** |" % (limit_text(run.limits["supply"]),
                                                                                           show(cell, "mA", notes, run)))
     lines.append("")
@@ -589,8 +601,14 @@ def table_supply(run, label):
 CHECK_WORDS = {"pass": "pass", "fail": "FAIL", "error": "ERROR", "n/a": "n/a"}
 
 
-def drawn_item(run, check, cell):
-    """'text (status)' of a drawn cell's item in a check of its own configuration's report."""
+def check_notes(run, check, notes):
+    """' [n]' references to the notes of a check (what it left out or estimated), as the report words them."""
+    refs = [notes.add("%s: %s" % (check, run.clean(note).rstrip(".") + ".")) for note in run.report["checks"][check].get("notes", [])]
+    return (" " + " ".join(refs)) if refs else ""
+
+
+def drawn_item(run, check, cell, notes):
+    """'text (status)' of a drawn cell's item in a check of its own configuration's report, with the check's notes."""
     checks = run.report["checks"]
     if check not in checks:
         if check in run.report.get("not_run", []):
@@ -603,7 +621,7 @@ def drawn_item(run, check, cell):
     text = "%s (%s)" % (run.clean(item["text"]).replace("|", "/"), CHECK_WORDS[item["status"]])
     if item.get("pending"):
         text += ", pending: %s" % run.clean(item["pending"]).replace("|", "/")
-    return text
+    return text + check_notes(run, check, notes)
 
 
 def table_cells(runs, label):
@@ -621,7 +639,7 @@ def table_cells(runs, label):
         areas.append("{:,.0f} \u00b5m\u00b2".format(area))
     lines.append("| area (bounding box) | %s | report figure CELL.area_um2 |" % " | ".join(areas))
     for check, words in (("drc", "DRC"), ("lvs", "LVS"), ("pex", "extraction")):
-        lines.append("| %s | %s | signoff %s |" % (words, " | ".join(drawn_item(run, check, cell) for run, cell, _ in cells), check))
+        lines.append("| %s | %s | signoff %s |" % (words, " | ".join(drawn_item(run, check, cell, notes) for run, cell, _ in cells), check))
     lines.append("| verdict of the configuration | %s | report.json |" % " | ".join("SIGNOFF " + run.report["verdict"] for run, _, _ in cells))
     lines.append("")
     lines.append("Each cell's own row, on its extraction:")
@@ -648,7 +666,7 @@ def table_cells(runs, label):
                 got.append("\u2014")
         lines.append("| %s | %s, %s (%s) | %s | %s | %s | %s | %s |" % (
             CELL_WORDS[cell], row, words, unit_word(unit), limit_text(r), " | ".join(got), r["figure"].split(".")[0],
-            "; ".join(dict.fromkeys(sources)) or "\u2014", status_text(run, row, notes)))
+            "; ".join(dict.fromkeys(sources)) or "\u2014", status_text(run, row, notes) + check_notes(run, "spec", notes)))
     lines += notes.render()
     return lines
 

@@ -115,12 +115,15 @@ def test_known_answer(tmp_path):
     cells = block(text, "cells")
     assert row_of(cells, "area")[1:3] == ["27,850 \u00b5m\u00b2", "8,400 \u00b5m\u00b2"]
     assert row_of(cells, "LVS")[1:3] == ["124 devices and 20 ports match (pass)", "45 devices and 11 ports match (pass)"]
-    assert row_of(cells, "DRC")[1:3] == ["no violation (pass)", "no violation (pass)"]
+    assert row_of(cells, "DRC")[1:3] == ["no violation (pass) [1] [2]", "no violation (pass) [1] [2]"]
     assert row_of(cells, "verdict")[1:3] == ["SIGNOFF PASS", "SIGNOFF PASS"]
     integ = row_of(cells, "INTEG1 | integ1_transfer")
-    assert integ[3:6] == [M + "0.014", "+0.016", M + "0.183"] and integ[7] == "INTEG1 extracted" and integ[-1] == "met"
+    assert integ[3:6] == [M + "0.014", "+0.016", M + "0.183"] and integ[7] == "INTEG1 extracted" and integ[-1] == "met [3]"
     ota = row_of(cells, "OTA | ota_dc_gain")
     assert ota[2] == "\u2265 60 dB" and ota[3:6] == ["65.030", "66.120", "62.560"] and ota[7] == "OTA extracted"
+    # what a check left out, as its report words it
+    assert row_of(cells, "DRC")[1] == "no violation (pass) [1] [2]" and "[2] drc: antenna rules are not run." in cells
+    assert ota[-1] == "met [3]" and "[3] spec: mismatch was not simulated." in cells
     faults = block(text, "faults")
     assert row_of(faults, "signoff/gailad.toml | bandgap_startup_pullup")[2:4] == ["spec:startup", "caught"]
     assert row_of(faults, "signoff/gailad.toml | ota_cascode_gate_crossed")[3].startswith("NOT caught (pending: the model")
@@ -207,6 +210,43 @@ def test_stopped_sample_reads_the_rest_from_their_logs(tmp_path):
     assert "Read from the run's own log" in offset
     assert "Over the 7 of 8 samples" in offset
     assert "Row offset_after_mismatch: not judged" in offset
+
+
+def test_stopped_corner_leaves_its_printed_figures_empty(tmp_path):
+    sdir, doc = case(tmp_path)
+    rows = ("offset_after", "cal_cycles", "function")
+    edit_values(sdir, drop={(r, "ss_cold") for r in rows})
+    folder = sdir / "gailad" / "spec" / "whole" / "ss_cold"
+    (folder / "post.log").unlink()
+    (folder / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 6.40419e-06, timestep = 1.25e-20: cause unrecorded.\n")
+
+    def errored(rep):
+        for it in rep["checks"]["spec"]["items"]:
+            if it["name"] in rows:
+                it["status"], it["text"] = "error", "1 of 3 runs gave no value: at ss_cold, timestep too small"
+    edit_report(sdir, errored)
+    r = run(sdir, doc)
+    assert r.returncode == 0, r.stderr
+    text = doc.read_text()
+    timing = block(text, "timing")
+    assert row_of(timing, "CLK cycles")[3].startswith("no value [") and row_of(timing, "final trim code")[2:5] == ["64", "no value", "63"]
+    assert "stopped at 6.4 \u00b5s (timestep too small)" in timing
+    assert "tt 1.100, ss_cold no value (the run gave no offset_after), ff_hot 1.300 mV" in block(text, "offset")
+    assert "Failures of that run that are not on the pending list" in block(text, "run")
+
+
+def test_missing_final_code_of_a_finished_run_fails(tmp_path):
+    sdir, doc = case(tmp_path)
+    log = sdir / "gailad" / "spec" / "whole" / "ff_hot" / "post.log"
+    log.write_text("\n".join(line for line in log.read_text().splitlines() if not line.startswith("final_code")) + "\n")
+    must_fail(sdir, doc, "no line 'final_code = number'")
+
+
+def test_missing_supply_term_fails(tmp_path):
+    sdir, doc = case(tmp_path)
+    log = sdir / "gailad" / "spec" / "whole" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("idd_run_ma = 0.85\n", ""))
+    must_fail(sdir, doc, "no line 'idd_run_ma = number'")
 
 
 def test_missing_values_file_fails(tmp_path):

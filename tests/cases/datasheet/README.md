@@ -17,7 +17,8 @@ three configurations, with these values:
 - gailad_integ1/: area 27,850.3 um2, DRC, LVS, extraction passed, integ1_transfer -0.0144,
   +0.0156, -0.183 %, the array-map fault caught by LVS.
 - gailad_ota/: area 8,400 um2, DRC, LVS, extraction passed, ota_dc_gain 65.03, 66.12, 62.56 dB,
-  the crossed-cascode fault caught by ota_dc_gain.
+  the crossed-cascode fault caught by ota_dc_gain. Both reports carry the DRC and spec notes
+  that signoff prints (density and antenna rules not run, mismatch not simulated).
 
 datasheet.md holds every marker block, with text around them that must stay.
 The tests change copies of these files for the missing, garbled and reordered cases.
