@@ -101,9 +101,9 @@ SIGNOFF_OUT := $(BUILD)/signoff
 datasheet:
 	@test -n "$(RUN)" || { echo 'datasheet: name the run: make datasheet RUN="CI run of commit ..."'; exit 1; }
 	$(PYTHON) scripts/datasheet_tables.py $(SIGNOFF_OUT) "$(RUN)"
-	$(PYTHON) scripts/plots.py response "$(RUN), schematic with INTEG1 extracted" $(foreach c,tt ss_cold ff_hot,$(SIGNOFF_OUT)/gailad/spec/ac/$(c)) --model $(SIGNOFF_OUT)/gailad/spec/model/tt $(SIGNOFF_OUT)/gailad/spec/sfdr/tt
+	$(PYTHON) scripts/plots.py response "$(RUN), schematic with INTEG1 and the OTA extracted" $(foreach c,tt ss_cold ff_hot,$(SIGNOFF_OUT)/gailad/spec/ac/$(c)) --model $(SIGNOFF_OUT)/gailad/spec/model/tt $(SIGNOFF_OUT)/gailad/spec/sfdr/tt
 	$(PYTHON) scripts/plots.py sfdr "$(RUN), model at tt" $(SIGNOFF_OUT)/gailad/spec/sfdr/tt
-	$(PYTHON) scripts/plots.py calibration "$(RUN), tt, schematic with INTEG1 extracted" $(SIGNOFF_OUT)/gailad/spec/whole/tt
+	$(PYTHON) scripts/plots.py calibration "$(RUN), tt, schematic with INTEG1 and the OTA extracted" $(SIGNOFF_OUT)/gailad/spec/whole/tt
 
 # block benches at typical (design aids, outside CI; their own configuration, benches/blocks/blocks.toml)
 BLOCK_BENCHES := ota integ comp dac dac_servo_loop lvlshift bias phases
