@@ -138,6 +138,13 @@ XWCN o3n 0 cparasitic c=10f
 * DC: 1 Tohm from every node to ground gives them a DC level (nothing at the loop's frequencies;
 * those plates then sit near 0 V rather than at the input CM, which barely moves the switches' Ron)
 .option rshunt=1e12
+* every operating point here (24: the integrators', the servo's, the bandgap's and the one before
+* each .ac) failed ngspice's direct Newton and both gmin steppings and was found by source stepping
+* (at ss_cold, the bandgap block's three by the transient op after that): about 3,000 iterations
+* each, three quarters of the bench. noopiter and gminsteps=0 go to source stepping at once; the
+* same operating points come out (tt: margins within 0.015 deg, output CMs to 0.0001 mV), in
+* 26,483 iterations at tt against 92,026 (notes/run_time.md)
+.option gminsteps=0 noopiter
 * ---- OTA1: DM probes (a = OTA pin, o = network), CM probe (VCS -> VCG), DC paths
 VZ1P o1p a1p dc 0 ac 0
 VZ1N o1n a1n dc 0 ac 0
@@ -227,7 +234,11 @@ XBGR vrefr vddbg 0 gailad_bandgap
 .control
 * ---- short clocked transient of gailad_integ1/2/3: CMFB nodes and output CMs at the end of each
 * OTA's transfer phase (INTEG1, INTEG3: phi1 ends at 1448 ns; INTEG2: phi2 ends at 1398 ns)
-tran 0.5n 1500n
+* steps up to 10 ns between the clocks' edges (ngspice's breakpoints put a timepoint on each), as
+* in the filter's other benches; with tran's default limit (tstep, 0.5 ns) the two transients took
+* 2.3 times the timepoints for the same figures (cm_err within 0.04 mV, margins within 0.03 deg,
+* I_ref within 0.03 %; notes/run_time.md)
+tran 1n 1500n 0 10n
 meas tran vocm_t find v(vocm) at=1447n
 meas tran vocm_t2 find v(vocm) at=1397n
 let vocmv = vocm_t
@@ -557,7 +568,7 @@ alter lf2p = 1n
 alter lf2n = 1n
 alter lf3p = 1n
 alter lf3n = 1n
-tran 0.5n 4u
+tran 1n 4u 0 10n
 let irefa = @n.xda.xcore.xmc.nsg13_lv_nmos[ids]
 let ira = -1
 let vxa = -1

@@ -25,6 +25,13 @@ rclk clks clk 100
 xwphi1 phi1 0 cparasitic c=200f
 xwphi2 phi2 0 cparasitic c=200f
 xwclk clk 0 cparasitic c=50f
+* timepoints every 5 ns through the supply ramp (the corners of a 50-period pulse on a node of its
+* own, nothing after 1 us): the bias blocks switch the OTAs' bias on within about 20 ns near 0.7 us
+* (their gates 0 to 0.8 V), and taken in 10 ns steps that event left the solver cutting its step
+* to nothing ('timestep too small', trouble with node phi1: the ac bench at ss_cold, the whole bench's
+* mismatch sample 5, the model bench's filter at reltol 1e-3; notes/failures.md)
+vramp tramp 0 pulse(0 1 0 5n 5n 5n 20n 50)
+rramp tramp 0 1meg
 
 * differential 500 kHz tone around VDD/2 through 1 kohm per side
 bsd srcd 0 v = {a_b}*sin(2*pi*{f_b}*(time-{t_clk}))*u(time-{t_clk})
@@ -52,11 +59,12 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 ccmp cmp 0 5f
 
-* integration as in benches/ac.sp (uic: supplies from 0; gear), at reltol 1e-3 as the whole bench:
-* at 2e-3 the ss_cold run on revision 3's OTA stopped in the supply ramp (0.71 us, 'timestep too
-* small', trouble with node phi1; notes/failures.md); at 1e-3 it ran its 10 us in 80,660 iterations
+* integration as in benches/ac.sp: uic (supplies from 0) and the configuration's trapezoidal rule at
+* reltol 2e-3. Gear at reltol 1e-3 ran here before (gear at 2e-3 had stopped in the supply ramp at
+* ss_cold): it took 79,035 to 80,377 iterations for the 10 us at the three corners and read the
+* filter 0.005 to 0.051 dB apart from the model; the trapezoidal rule takes 44,885 to 47,856 and
+* reads it 0.0005 to 0.0015 dB apart (notes/run_time.md)
 .tran 1n {t_stop} 0 10n uic
-.option method=gear reltol=1e-3
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn)
 
 .control

@@ -37,6 +37,13 @@ rclk clks clk 100
 xwphi1 phi1 0 cparasitic c=200f
 xwphi2 phi2 0 cparasitic c=200f
 xwclk clk 0 cparasitic c=50f
+* timepoints every 5 ns through the supply ramp (the corners of a 50-period pulse on a node of its
+* own, nothing after 1 us): the bias blocks switch the OTAs' bias on within about 20 ns near 0.7 us
+* (their gates 0 to 0.8 V), and taken in 10 ns steps that event left the solver cutting its step
+* to nothing ('timestep too small', trouble with node phi1: the ac bench at ss_cold, the whole bench's
+* mismatch sample 5, the model bench's filter at reltol 1e-3; notes/failures.md)
+vramp tramp 0 pulse(0 1 0 5n 5n 5n 20n 50)
+rramp tramp 0 1meg
 vrst rsts 0 pwl(0 0 {t_rst-0.25n} 0 {t_rst+0.25n} {vdd})
 rrst rsts rst_n 100
 

@@ -3,7 +3,9 @@ the second drawn with drain and source the other way round (their areas must swa
 they add), beside devices that share all but the gate or the length (never merged); then a
 garbled MOS line, m = 2, a missing .ends and a missing file, which must fail. A cap_cmim without
 mm_ok gets mm_ok=1 (Magic drops it), one with mm_ok=1 keeps it once, one with mm_ok=0 fails; and
-every cap_cmim of the drawn cells' schematics carries mm_ok=1, which is what makes that right."""
+every cap_cmim of the drawn cells' schematics carries mm_ok=1, which is what makes that right.
+A MOS and a cap_cmim whose terminals are all one net are left out; a MOS dummy with its bulk on
+another net is kept."""
 import os
 import subprocess
 import sys
@@ -31,7 +33,7 @@ def test_fingers_merge_with_areas_on_the_right_side(tmp_path):
     r = run(CASE, str(dst))
     assert r.returncode == 0, r.stderr
     dev = devices(dst)
-    assert sorted(dev) == ["X0", "X2", "X3", "X4"]
+    assert sorted(dev) == ["X0", "X2", "X3", "X4", "X9"]
     nodes, p = dev["X0"]
     assert nodes == ["A", "G", "B", "VSS"]
     assert p["w"] == "16u" and p["ng"] == "2" and p["l"] == "0.5u"
@@ -46,6 +48,10 @@ def test_fingers_merge_with_areas_on_the_right_side(tmp_path):
     assert "X5 A B cap_cmim l=7.5u w=7.5u mm_ok=1" in lines
     assert "X6 A VSS cap_cmim l=7.5u w=7.5u mm_ok=1" in lines
     assert "2 cap_cmim with mm_ok=1" in lines[0]
+    # the dummies whose terminals are one net are gone, the one that loads A is kept
+    assert not any(l.split()[:1] in (["X7"], ["X8"]) for l in lines)
+    assert "2 devices on one net left out" in lines[0]
+    assert dev["X9"][0] == ["A", "A", "A", "VDD"]
 
 
 def test_unmatched_mim_fails(tmp_path):

@@ -109,8 +109,10 @@ $PDK_ROOT, `signoff` on PATH):
 The project's sign-off is the machine's `signoff` command; the project needs it, and does not write,
 wrap or copy any of its checks. `make check` runs `signoff run` on each configuration in signoff/:
 `signoff/gailad.toml` (kind models, the whole filter's rows; it includes the locked limits
-`signoff/gailad.limits.toml`) and `signoff/gailad_integ1.toml` (kind analog, the drawn INTEG1: DRC,
-LVS, extraction and its row; it includes the locked `signoff/gailad_integ1.limits.toml`). Only a
+`signoff/gailad.limits.toml`), `signoff/gailad_integ1.toml` (kind analog, the drawn INTEG1: DRC,
+LVS, extraction and its row; it includes the locked `signoff/gailad_integ1.limits.toml`) and
+`signoff/gailad_ota.toml` (kind analog, the drawn OTA cell: DRC, LVS, extraction and the project's
+own row on its DC gain). Only a
 run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure is on the
 pending list, `signoff/pending`, which CI prints.
 
@@ -120,17 +122,18 @@ pending list, `signoff/pending`, which CI prints.
 |---|---|
 | design/ladder.py | ladder synthesis: g, prewarped ratios, drawn unit counts, z-domain design values, kT/C, DAC transresistance over both phases (DR-13), step settling, each OTA's noise path to OUT |
 | cells/ | one block a file, hand-written SPICE (the capacitor arrays in the integrators are typed out by cells/gen_arrays.py); gailad_bandgap is the trim DAC's reference |
-| layout/gailad_integ1.py | the drawn INTEG1 (klayout.db script, `make layout`; GDS in build/, never committed) |
+| layout/ | the drawn cells, klayout.db scripts with coordinates chosen for matching (`make layout`; GDS in build/, never committed): gailad_ota.py (the OTA, drawn once), gailad_integ1.py (INTEG1: places the OTA cell, the switch row of integ1_switches.py and the capacitor array of integ1_array.py, a literal map, and joins them with explicit straps; prints its own check), kit.py (places PCells, vias, labels and tie rings; decides no placement or route) |
 | rtl/gailad_cal.sv | calibration logic (synthesisable SystemVerilog); rtl/gailad_cal_cosim.sv wraps it for d_cosim |
-| benches/ | spec benches (ac, whole, loop, startup, noise, trim, integ1, model, sfdr, logic, flow) and block benches (benches/blocks/, run by `make blocks`; the crossings by `make crossings`, outside CI) |
+| benches/ | spec benches (ac with its overload segment, whole, loop, startup, noise, trim, integ1, ota_gain, model, sfdr, logic, flow) and block benches (benches/blocks/, run by `make blocks`; the crossings by `make crossings`, outside CI) |
 | model/ | the real-number SystemVerilog model (gailad_model.sv, its parameters in model/README.md; params_tt.txt is written by benches/model.py); `make sweep` runs the DR-3 calibration sweep on it (scripts/model_sweep.py, outside CI) |
 | flow/ | the calibration logic through the kit's stock OpenROAD flow (run.sh, config.mk, the SDC; slow and fast corners, 5 % derate), read by benches/flow.py |
-| scripts/merge_fingers.py | merges the drawn INTEG1's extracted gate fingers into multi-finger devices for the filter's benches (`make extract`) |
+| scripts/merge_fingers.py | merges the drawn cells' extracted gate fingers into multi-finger devices for the filter's benches and puts back the mm_ok=1 that the extraction drops from each cap_cmim (`make extract`) |
+| scripts/cmfb_coupling.py, scripts/pn_wiring.py | the OTA's CMFB nodes' couplings to the phases and outputs, and the P/N balance of its inner nets, from the extractions |
 | benches/measure.py, trim.py, integ1_measure.py, noise.py | the measurements (gains, offsets, calibration time, supply; trim span, LSB and supply shift at OUT; INTEG1's transfer coefficient; the noise estimate) |
-| scripts/layout_margins.py | LU.b and wide-metal spacing margins on the drawn INTEG1 (`make margins`) |
+| scripts/layout_margins.py | LU.b and wide-metal spacing margins on the drawn INTEG1 and OTA (`make margins`) |
 | tests/ | tests of the design script, measurements, model, layout margins, logic and flow benches; tests/faults/ holds the planted faults (`make test`) |
 | signoff/ | configurations, locked limits (copies), pending list |
 | docs/ | blocks and ports (blocks.md), datasheet (datasheet.md), plots (img/) |
 | scripts/datasheet_tables.py, scripts/plots.py | generators of the datasheet's figure tables (from a sign-off run's report.json, values.csv and run folders) and of its plots (`make datasheet RUN="..."`) |
-| doc/design_review.rst | the review table: DR-1 to DR-14 and R2-1 to R2-4, with what shows each fix |
+| doc/design_review.rst | the review table: DR-1 to DR-19, R2-1 to R2-4 and R3-1 to R3-7, with what shows each fix |
 | notes/ | design failures (failures.md), run time, noise, trim, layout, crossings, model, logic |

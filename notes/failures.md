@@ -508,3 +508,17 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
 - **LVS: one NMOS more in the layout** once MR1 joined the sinks' row with a dummy beyond it (gate on
   VSS, drain and source on XR): such a device is not a shorted dummy. Fix: its gate on XR as well;
   a device with all three terminals on one net is dropped.
+- **'timestep too small' in four whole-filter runs** (CI run of b75c141, 2026-12-25: the ac bench
+  at ss_cold at 0.784 us and the whole bench's mismatch sample 5 at 0.641 us, trouble with node
+  phi1; the whole bench at ss_cold at 6.40 us and its sample 3 at 41.7 us, cause unrecorded), all
+  under the trapezoidal rule. In the ramp, near 0.7 us, the bias blocks switch the three OTAs' bias
+  on within about 20 ns (their gates 0 to 0.8 V between two 10 ns timepoints, read from a run with
+  every node saved); the cut steps that followed ended at 1.25e-20 s, where the nodes held at 0 V
+  (phi1 behind its 100 ohm) meet only vntol (1 uV) in the Newton test. Options alone moved the
+  failure around: with abstol 1e-10 the ac run stopped at 0.759 us instead, with vntol 10 uV and
+  abstol 1e-10 at 0.776 us, with vntol 10 uV the model bench's filter at reltol 1e-3 at 0.642 us.
+  Fix: a timepoint every 5 ns through the ramp in the three benches that ramp the supplies (a
+  50-period pulse on a node of its own; every ramp failure above ran through with it, 1,300
+  iterations more a run), and vntol 10 uV in the configuration (the two mid-run failures ran
+  through with it; the tt offset after calibration moved by 0.0025 mV). A pulse with a zero width
+  was the first try: ngspice held it high and put no timepoints through the ramp.

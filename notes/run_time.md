@@ -403,3 +403,25 @@ configuration's method, as in the whole bench) is the cheapest and the most accu
 Halving reltol moves the trapezoidal rule's gains by at most 0.0013 dB; gear's read 0.035 dB
 higher at 500 kHz and 0.14 dB lower in attenuation at 2 MHz, its numerical damping of the clocked
 steps. recover_us is 3.7975 us at every corner under both.
+
+## Numerical repairs and run time before the end of revision 3 (2026-12-25)
+
+The CI run of b75c141 (8 cores) stopped four runs with 'timestep too small' (notes/failures.md) and
+counted the whole bench at 144.4 core-minutes with three of its eleven runs ended early; at that
+rate a 2-core CI would have passed 110 minutes. Changes, each measured with `signoff sim` or on
+the run's own deck (one thread a run, beside up to eight other runs on the 8 cores):
+
+| change | bench | before | after | figures |
+|---|---|---|---|---|
+| vntol 10 uV (configuration) | whole, tt, 66.5 us | 423,587 iterations, 116,577 timepoints (CI run of b75c141) | 410,720, 116,544 | code 64 both; offset after calibration -0.3962 / -0.3987 mV |
+| a timepoint every 5 ns through the supply ramp | ac, whole, model (filter) | | about 1,300 iterations more a run | the ramp's failures ran through (notes/failures.md) |
+| noopiter, gminsteps=0 (the operating points go to source stepping at once) | loop, tt | 92,026 iterations, 5.4 min | 26,483, 1.45 min | margins within 0.015 deg, output CMs to 0.0001 mV |
+| the same | loop, ss_cold, ff_hot | 7.2, 3.5 min (CI, 8 at once) | 3.0, 1.1 min | ff_hot as before within 0.003 deg; ss_cold's bandgap loop reads 79.72 deg against 80.96 (the operating points of its two .ac runs come from the transient op, whose end state differs) |
+| transient steps up to 10 ns between the clocks' edges | loop | tran's default limit, 0.5 ns | 10 ns | cm_err within 0.04 mV, margins within 0.03 deg |
+| the configuration's trapezoidal rule at 2e-3 in place of gear at 1e-3 | model (filter), three corners | 79,035 to 80,377 iterations, up to 4.0 min a corner | 44,885 to 47,856, 2.5 min | model agreement 0.0005 to 0.0015 dB (gear: 0.005 to 0.051 dB) |
+| KLU in place of Sparse 1.3 | whole, tt, first 8 us | 40,820 iterations, 73.2 s | 40,740, 66.7 s | |
+| devices with every terminal on one net left out of the merged extractions (MOS dummies on a rail, VSS-VSS capacitors) | all that use the drawn cells | | INTEG1 79, the OTA 20 fewer devices | nothing electrical: such a device carries no current and stores no charge |
+
+The whole bench's eleven runs are most of CI; at tt a run takes 410,720 iterations and 1,047 s of
+user time beside eight other runs (2.55 ms an iteration; alone about 1.7 ms: the 8 us window
+above). The whole CI run on 2 cores is in the README.
