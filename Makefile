@@ -27,7 +27,11 @@ $(VVP): $(RTL)
 # cell, the switch row and the capacitor array, then prints its own check and exits 1 on a budget
 # missed; the GDS is kept only when the check passes (a failed one is left as gailad_integ1.failed.gds)
 PYTHON_EXE ?= /opt/eda/bin/python3
-KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# the kit's PCell library writes each preprocessed module to the temp folder under a fixed name and
+# deletes it after loading: two layout builds on one machine that share TMPDIR (/tmp, as .ci/run
+# sets it for Yosys) race on that file, so each build's PCells get a temp folder of their own
+KLAYOUT_TMP := $(abspath $(BUILD))/tmp
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(KLAYOUT_TMP)
 GDS := $(BUILD)/gds/gailad_integ1.gds
 OTA_GDS := $(BUILD)/gds/gailad_ota.gds
 INTEG1_LAYOUT := layout/gailad_integ1.py layout/integ1_array.py layout/integ1_switches.py layout/integ1_check.py \
@@ -38,11 +42,11 @@ layout: $(GDS) $(OTA_GDS)
 ota-layout: $(OTA_GDS)
 
 $(OTA_GDS): layout/gailad_ota.py layout/kit.py
-	@mkdir -p $(dir $@)
+	@mkdir -p $(dir $@) $(KLAYOUT_TMP)
 	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/gailad_ota.py $@
 
 $(GDS): $(INTEG1_LAYOUT)
-	@mkdir -p $(dir $@)
+	@mkdir -p $(dir $@) $(KLAYOUT_TMP)
 	$(KLAYOUT_ENV) $(PYTHON_EXE) layout/gailad_integ1.py $(@:.gds=.new.gds) \
 	  || { mv -f $(@:.gds=.new.gds) $(@:.gds=.failed.gds) 2>/dev/null; exit 1; }
 	mv -f $(@:.gds=.new.gds) $@

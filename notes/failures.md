@@ -522,3 +522,8 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   iterations more a run), and vntol 10 uV in the configuration (the two mid-run failures ran
   through with it; the tt offset after calibration moved by 0.0025 mV). A pulse with a zero width
   was the first try: ngspice held it high and put no timepoints through the ramp.
+- **The drawn INTEG1's build stopped in the kit's PCell library** (FileNotFoundError on
+  /tmp/bondpad_code_pre.py) while a second clean-clone CI ran beside it. Cause: the library writes
+  each preprocessed PCell module to the temp folder under a fixed name and deletes it after
+  loading, and .ci/run sets TMPDIR=/tmp (for Yosys), so two layout builds on one machine race on
+  that file. Fix: the Makefile gives the layout scripts a temp folder of their own (build/tmp).
