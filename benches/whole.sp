@@ -24,24 +24,21 @@ vvdd vdd 0 pwl(0 0 1u {vdd})
 vvddh vddh 0 pwl(0 0 1u {vddh})
 vvss vss 0 0
 
-vphi1 phi1s 0 pulse(0 {vddh} {t_clk+2n} 0.5n 0.5n 45.5n 100n)
-vphi2 phi2s 0 pulse(0 {vddh} {t_clk+52n} 0.5n 0.5n 45.5n 100n)
-vclk clks 0 pulse(0 {vdd} {t_clk-0.25n} 0.5n 0.5n 49.5n 100n)
-rphi1 phi1s phi1 100
-rphi2 phi2s phi2 100
-rclk clks clk 100
-* the chip's clock routing to the macro's pins (estimated wire loads, about 1 mm of route for each
-* phase): with only the few fF of gate behind each 100 ohm source, a sub-picosecond pole, the run
-* stopped during the supply ramp at ss_cold ('timestep too small', trouble with node phi1); it did
-* so with 50 fF too once the bandgap had joined (notes/run_time.md)
-xwphi1 phi1 0 cparasitic c=200f
-xwphi2 phi2 0 cparasitic c=200f
-xwclk clk 0 cparasitic c=50f
+* PHI1, PHI2 and CLK driven at the pins by the sources themselves (0.5 ns edges). Behind a 100 ohm
+* source and 200 fF of estimated route, PHI1 was a 20 ps node that sits at 0 V for half of each
+* period, where the Newton test asks it for vntol alone; the trapezoidal rule carried its uV kicks
+* from the phase block's gates as an alternating error, and runs stopped on it ('timestep too
+* small', trouble with node phi1: in the supply ramp, and at 18.6 us in the whole bench's mismatch
+* sample 3 of the CI run of f6874c3, a comparator decision beside S2's edge). The pins' own edge is
+* the datasheet's 0.5 ns; the route's 20 ps added nothing to it (notes/failures.md)
+vphi1 phi1 0 pulse(0 {vddh} {t_clk+2n} 0.5n 0.5n 45.5n 100n)
+vphi2 phi2 0 pulse(0 {vddh} {t_clk+52n} 0.5n 0.5n 45.5n 100n)
+vclk clk 0 pulse(0 {vdd} {t_clk-0.25n} 0.5n 0.5n 49.5n 100n)
 * timepoints every 5 ns through the supply ramp (the corners of a 50-period pulse on a node of its
 * own, nothing after 1 us): the bias blocks switch the OTAs' bias on within about 20 ns near 0.7 us
 * (their gates 0 to 0.8 V), and taken in 10 ns steps that event left the solver cutting its step
-* to nothing ('timestep too small', trouble with node phi1: the ac bench at ss_cold, the whole bench's
-* mismatch sample 5, the model bench's filter at reltol 1e-3; notes/failures.md)
+* to nothing ('timestep too small': the ac bench at ss_cold, the whole bench's mismatch sample 5,
+* the model bench's filter at reltol 1e-3; notes/failures.md)
 vramp tramp 0 pulse(0 1 0 5n 5n 5n 20n 50)
 rramp tramp 0 1meg
 vrst rsts 0 pwl(0 0 {t_rst-0.25n} 0 {t_rst+0.25n} {vdd})

@@ -251,8 +251,11 @@ should be.
      - Revision 3's benches and gailad5's rows would take two-core CI past 110 minutes.
      - Each new bench costed from the measured rate before it lands; overload as a tail of the ac
        bench; clocks 5 us before RST_N (6.7 % fewer whole-bench iterations); the ac bench on the
-       trapezoidal rule (31 % fewer iterations); gailad5's rows join CI only while a measured
-       two-core run stays within 110 minutes.
+       trapezoidal rule (31 % fewer iterations); the loop bench's operating points straight to
+       source stepping (92,026 to 26,483 iterations at tt) and its transients on 10 ns steps; the
+       model bench's filter on the trapezoidal rule (about 45 % fewer iterations); KLU; devices
+       on one net left out of the merged extractions (notes/run_time.md); gailad5's rows join CI
+       only while a measured two-core run stays within 110 minutes.
      - ``taskset -c 0,1 bash .ci/run`` on a clean clone: TWO_CORE (README).
      - TWO_CORE_STATUS
    * - DR-16

@@ -109,7 +109,7 @@ The specification's ranges are these; every row of section 6 is judged at the th
 | VDD | 1.08 to 1.32 V | sg13_lv devices, analog and logic |
 | VDDH | 3.0 to 3.6 V | sg13_hv switches and phase buffers |
 | temperature | −40 to 85 C | |
-| clock | 10 MHz, PHI1 high about 2–48 ns and PHI2 about 52–98 ns of each period | 100 Ω source, about 200 fF of route a phase in the benches |
+| clock | 10 MHz, PHI1 high about 2–48 ns and PHI2 about 52–98 ns of each period | driven at the pins with 0.5 ns edges in the benches |
 | output load | 1 pF per side | the monitor ADC's input |
 
 The sign-off corners (signoff/gailad.limits.toml; the drawn cells' configurations,

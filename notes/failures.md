@@ -527,3 +527,16 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   each preprocessed PCell module to the temp folder under a fixed name and deletes it after
   loading, and .ci/run sets TMPDIR=/tmp (for Yosys), so two layout builds on one machine race on
   that file. Fix: the Makefile gives the layout scripts a temp folder of their own (build/tmp).
+- **'timestep too small' again at 18.6 us in the whole bench's mismatch sample 3** (clean-clone CI
+  of f6874c3, trouble with node phi1), with vntol at 10 uV and the ramp's timepoints in. Read from
+  the run's deck with every node saved: a comparator decision at a CLK edge beside S2's rising edge
+  in the phase block; S2 pulls N1S down 17 mV, and N1S kicks PHI1 (XN1A's gate) by tens of uV
+  through its gate capacitance. PHI1 behind its 100 ohm source and 200 fF of estimated route is a
+  20 ps node held at 0 V, where the Newton test asks it for vntol alone, and the trapezoidal rule
+  carries such a kick on so stiff a node as an alternating error. The same deck ran through with
+  each of: PHI1, PHI2 and CLK driven directly by their sources, xmu 0.45, 1 kohm sources, Sparse in
+  place of KLU, vntol 100 uV (each a perturbation of one failing run, so none proves much alone).
+  Fix: the benches drive PHI1, PHI2 and CLK at the pins with the sources themselves (0.5 ns edges,
+  the datasheet's), which takes the stiff node out of the matrix rather than moving the failure
+  (6 % fewer iterations to 19 us). The 200 fF routes of the earlier entry ("Stops in the supply
+  ramp") go with it.
