@@ -540,3 +540,11 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   the datasheet's), which takes the stiff node out of the matrix rather than moving the failure
   (6 % fewer iterations to 19 us). The 200 fF routes of the earlier entry ("Stops in the supply
   ramp") go with it.
+- **'timestep too small' at 16.0 us in the whole bench's mismatch sample 6** (clean-clone CI of
+  38cbd1b, cause unrecorded), with the phase pins driven directly. Read from the run's deck with
+  every node saved: again a comparator decision 1.4 ns after a CLK edge (lop and lon splitting from
+  0.85 V) while S2 rises in the phase block; no Newton trouble node, the truncation-error test cut
+  the step to nothing. Sample 6's deck, stopped at 16.5 us: the plain trapezoidal rule stops at
+  16.0 us, with chgtol 1e-13 at 15.1 us; with xmu 0.45 or 0.4 it runs through. Fix: xmu 0.45 in the
+  whole bench (the comparator strobes only there): a stiff node's error decays by 0.82 a step
+  instead of alternating undamped; the CI run's codes against the plain rule's in notes/run_time.md.
