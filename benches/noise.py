@@ -66,7 +66,9 @@ def spiceinit(workdir):
 
 def run_deck(workdir, name, body, timeout=600):
     deck = os.path.join(workdir, name + ".sp")
-    text = "* gailad noise bench: %s\n.include %s\n.include %s\n%s\n.end\n" % (
+    # .option sparse: ngspice's .noise does not run under the KLU solver that the configuration
+    # chooses for the transient benches ('Noise simulation is not (yet) supported with option KLU')
+    text = "* gailad noise bench: %s\n.include %s\n.option sparse\n.include %s\n%s\n.end\n" % (
         name, env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST"), body)
     open(deck, "w").write(text)
     r = subprocess.run(["ngspice", "-b", deck], cwd=workdir, capture_output=True, text=True, timeout=timeout)

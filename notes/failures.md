@@ -537,14 +537,19 @@ Each failure met while building gailad, with its cause and fix. Newest at the en
   each of: PHI1, PHI2 and CLK driven directly by their sources, xmu 0.45, 1 kohm sources, Sparse in
   place of KLU, vntol 100 uV (each a perturbation of one failing run, so none proves much alone).
   Fix: the benches drive PHI1, PHI2 and CLK at the pins with the sources themselves (0.5 ns edges,
-  the datasheet's), which takes the stiff node out of the matrix rather than moving the failure
-  (6 % fewer iterations to 19 us). The 200 fF routes of the earlier entry ("Stops in the supply
+  the datasheet's), which takes that stiff node out of the matrix (6 % fewer iterations to 19 us);
+  it did not end the stops at comparator decisions (the next entry). The 200 fF routes of the earlier entry ("Stops in the supply
   ramp") go with it.
 - **'timestep too small' at 16.0 us in the whole bench's mismatch sample 6** (clean-clone CI of
   38cbd1b, cause unrecorded), with the phase pins driven directly. Read from the run's deck with
   every node saved: again a comparator decision 1.4 ns after a CLK edge (lop and lon splitting from
   0.85 V) while S2 rises in the phase block; no Newton trouble node, the truncation-error test cut
   the step to nothing. Sample 6's deck, stopped at 16.5 us: the plain trapezoidal rule stops at
-  16.0 us, with chgtol 1e-13 at 15.1 us; with xmu 0.45 or 0.4 it runs through. Fix: xmu 0.45 in the
+  16.0 us, with Sparse in place of KLU at the same point, with chgtol 1e-13 at 15.1 us; gear runs
+  through in 137,823 iterations, xmu 0.45 in 89,424 and xmu 0.4 in 92,272. Fix: xmu 0.45 in the
   whole bench (the comparator strobes only there): a stiff node's error decays by 0.82 a step
   instead of alternating undamped; the CI run's codes against the plain rule's in notes/run_time.md.
+- **The noise bench stopped on its first deck** once the configuration chose KLU (clean-clone CI of
+  1dde857): ngspice runs .noise only with Sparse ('Noise simulation is not (yet) supported with
+  option KLU'). Fix: benches/noise.py's decks set `.option sparse` after the corner's header
+  (198.24 uVrms at tt, as before).

@@ -425,3 +425,22 @@ the run's own deck (one thread a run, beside up to eight other runs on the 8 cor
 The whole bench's eleven runs are most of CI; at tt a run takes 410,720 iterations and 1,047 s of
 user time beside eight other runs (2.55 ms an iteration; alone about 1.7 ms: the 8 us window
 above). The whole CI run on 2 cores is in the README.
+
+### xmu 0.45 in the whole bench against the plain trapezoidal rule
+
+Both from clean-clone CI runs on 8 cores (the plain rule: 38cbd1b, stopped after its sample 6
+failed; xmu 0.45: 1dde857), the same decks otherwise (phase pins driven directly):
+
+| run | plain rule: code, offset after | xmu 0.45: code, offset after | iterations, plain / xmu |
+|---|---|---|---|
+| tt | 64, -0.033 mV | 63, +0.295 mV | 372,115 / 361,077 |
+| ss_cold | 63, +0.258 mV | 63, +0.212 mV | 381,494 / 392,811 |
+| ff_hot | 63, +0.294 mV | 63, +0.282 mV | 402,011 / 379,250 |
+| sample 1 | 68, +0.180 mV | 68, +0.222 mV | 369,050 / 366,385 |
+| sample 2 | 55, -0.004 mV | 55, -0.039 mV | 380,509 / 372,275 |
+| sample 3 | 53, -0.200 mV | 53, -0.179 mV | 373,068 / 366,930 |
+
+Every code but tt's is the same and the offsets move by at most 0.047 mV. At tt the null lies at a
+decision edge of the last half-code step (0.34 mV): the earlier runs there ended on 64 or 63 as
+reltol, the phase pins' source and now xmu moved OUT by microvolts; both results lie within the
+half step.
