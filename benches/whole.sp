@@ -79,7 +79,9 @@ rqdd qdd 0 1e15
 * after calibration, at 1e-3 on code 64 and -0.037 mV, at 5e-4 on code 64 and -0.038 mV. At tt the
 * null lies within 0.06 LSB of a code edge, and at 2e-3 the solver's own error on OUT (7 uV in the
 * offset before calibration) was enough to move the last decision of a search; from 1e-3 on, halving
-* reltol moves the result by 0.4 uV. It costs 19 % more iterations (notes/run_time.md).
+* reltol moves the result by 0.4 uV. It costs 19 % more iterations (notes/run_time.md). Under xmu
+* 0.45 (below) that no longer holds at tt: halved, the run ends one half-code step away (code 64,
+* -0.030 mV against 63, +0.295 mV; pending offset_reltol_check).
 * xmu 0.45 (ngspice's default 0.5 is the plain trapezoidal rule): a stiff node's error then decays
 * by 0.82 a step instead of alternating undamped. Runs stopped at a comparator decision 1.4 ns after
 * a CLK edge, beside S2's rise in the phase block ('timestep too small', cause unrecorded: mismatch

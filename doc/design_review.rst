@@ -108,10 +108,9 @@ should be.
      - CI's minutes did not add up.
      - Measured minutes per bench; whole bench at most 6 minutes.
      - .ci/run prints each bench's minutes (scripts/bench_minutes.py); notes/run_time.md.
-     - not met: whole bench up to 13.0 min a run and 137.8 core-minutes for 11 runs in the CI run
-       of 62c38d4 (reltol 1e-3, 447,624 iterations at tt); the same commit's CI on 2 cores took
-       87 minutes, inside CI's 120; alone on an idle machine a tt run took 9 min 19 s at reltol
-       2e-3; pending ``whole_bench_minutes``
+     - not met: whole bench up to 12.3 min a run and 120.3 core-minutes for 11 runs in the CI run
+       of b60d45d on 2 cores (361,077 iterations at tt), 157.8 core-minutes for all benches; that
+       CI took 88 minutes, inside the 110 asked; pending ``whole_bench_minutes``
    * - DR-11
      - medium
      - kT/C depends on which termination is delay-free.
@@ -171,7 +170,7 @@ should be.
        and bandgap settle within 2.80 us of their ramp at the slowest corner, and the first decision
        comes 40 cycles after RST_N); the whole bench uses that minimum.
      - Whole bench timeline (clocks from 1 us, RST_N at 6.025 us) at every corner and mismatch
-       sample (RUN_CI); datasheet start condition.
+       sample (CI run of b60d45d on 2 cores); datasheet start condition.
      - shown
    * - R2-4
      - medium
@@ -190,8 +189,8 @@ should be.
      - Every bench takes its bias sinks, VOCM and VCMI from gailad_bias at the run's corner (loop,
        ota and integ block benches, integ1, model's OTA decks, noise, trim, dac, comp); the
        gailad_bias header no longer claims that GBW tracks 1/(R C).
-     - Loop bench on gailad_bias (RUN_CI): dm_pm_deg LOOP_DM, cm_pm_deg LOOP_CM at tt, ss_cold,
-       ff_hot; model_agreement MODEL_AGREE dB.
+     - Loop bench on gailad_bias (CI run of b60d45d on 2 cores): dm_pm_deg 74.1, 78.7, 65.7 deg, cm_pm_deg 95.6, 95.8, 96.4 deg at tt, ss_cold,
+       ff_hot; model_agreement 0.0017, 0.0015, 0.0001 dB.
      - shown
    * - R3-2
      - medium
@@ -201,8 +200,8 @@ should be.
        whole pair current by KCL (notes/ota.md); an overload segment at the end of the ac bench
        (2 Vpp differential at 550 kHz for 5 us, then zero) and the project's row
        overload_recovery (recover_us at most the ideal ladder's 3.80 us plus 1 us).
-     - ac bench (RUN_CI): OTA1 swings OVL_SWING V a side, beyond its 0.3 V linear range;
-       recover_us OVL_REC us at the three corners, the ideal ladder's own settling.
+     - ac bench (CI run of b60d45d on 2 cores): OTA1 swings 0.421 to 0.427 V a side, beyond its 0.3 V linear range;
+       recover_us 3.80 us at the three corners, the ideal ladder's own settling.
      - shown
    * - R3-3
      - medium
@@ -213,7 +212,7 @@ should be.
        dummies, pairs interdigitated, one axis), layout/integ1_switches.py and layout/integ1_array.py
        (a literal map, odd inner grid, dummy ring, N the mirror of P), layout/gailad_integ1.py
        placing them with explicit straps; layout/kit.py places PCells, vias, labels and rings only.
-     - gailad_integ1.toml and gailad_ota.toml (RUN_CI): DRC 0, LVS match, rows met; INTEG1
+     - gailad_integ1.toml and gailad_ota.toml (CI run of b60d45d on 2 cores): DRC 0, LVS match, rows met; INTEG1
        27,850 um2, every group's centroid on the array's centre (0.000 um), SUMP/SUMN 32.92/32.91 fF
        extracted (notes/layout.md); scripts/cmfb_coupling.py passes.
      - shown
@@ -222,20 +221,21 @@ should be.
      - No fill exclusion over the array; VDD one 0.3 um track carrying about 290 uA.
      - The kit's no-fill layers over the array; VDD and VSS rails 2.4 um wide, fed from both ends
        symmetrically about the pair.
-     - The layout check's printed rail widths (layout/gailad_integ1.py); `make margins` (RUN_CI).
+     - The layout check's printed rail widths (layout/gailad_integ1.py); `make margins` (CI run of b60d45d on 2 cores).
      - shown
    * - R3-5
      - low
      - The planted layout fault was an ``if`` in the script that renamed a top plate's net.
      - One character of the array map mistyped: a dummy drawn as a P side Vin unit
        (tests/faults/array_map_dummy_as_vin.patch).
-     - gailad_integ1.toml's faults check: LVS fails on the patched copy (RUN_CI).
+     - gailad_integ1.toml's faults check: LVS fails on the patched copy (CI run of b60d45d on 2 cores).
      - shown
    * - R3-6
      - low
      - ``make`` ran the whole bench with its 8 mismatch samples: nine runs for the main job.
      - ``make`` runs ``signoff sim signoff/gailad.toml whole --corner tt --samples 0``.
-     - README's set-up section gives its minutes (MAKE_MIN).
+     - README's set-up section gives its minutes (about 11: the tt whole run took 10.9 min in the CI run
+       of b60d45d on 2 cores).
      - shown
    * - R3-7
      - low
@@ -244,7 +244,10 @@ should be.
      - The bandgap nodeset that held the search off was removed: the probed chain's operating
        points converge; the bandgap block's own operating point at ss_cold comes from the transient
        op, and the deck says why that is the running state (its V_ref check refuses any other).
-     - Loop bench at ss_cold (RUN_CI).
+     - Loop bench at ss_cold (CI run of b60d45d on 2 cores). The bandgap loop's margin there reads
+       78.7 deg; it read 81.0 and 79.7 deg before the bench's step and operating-point options
+       changed (notes/run_time.md): its two .ac runs each take their operating point from a
+       transient op, whose end state moves with those options. Met in each.
      - shown
    * - DR-15
      - medium
@@ -256,8 +259,9 @@ should be.
        model bench's filter on the trapezoidal rule (about 45 % fewer iterations); KLU; devices
        on one net left out of the merged extractions (notes/run_time.md); gailad5's rows join CI
        only while a measured two-core run stays within 110 minutes.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone: TWO_CORE (README).
-     - TWO_CORE_STATUS
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone of b60d45d: 88 minutes, all three
+       configurations SIGNOFF PASS, benches 157.8 core-minutes (README).
+     - shown
    * - DR-16
      - high
      - The model-moving planted fault patched only the OTA's schematic; with a hand-drawn OTA every
@@ -266,7 +270,7 @@ should be.
        its build remakes every layout and merged extraction (``make -B layout extract``), and
        signoff extract matches the patched drawing against the patched schematic.
      - Faults check of gailad.toml (model_ota_gain fails) and of gailad_ota.toml (ota_dc_gain
-       fails) (RUN_CI).
+       fails) (CI run of b60d45d on 2 cores).
      - shown
    * - DR-17
      - high
@@ -275,7 +279,7 @@ should be.
      - The CMFB's reference VBR from a 1/16 replica of one folded half at the fold node's Vds
        (cells/gailad_ota.sp), a dummy switch on VCS; the project's row ota_output_cm (at most
        3 mV, the worst of the three OTAs).
-     - Loop bench (RUN_CI): worst output CM error CM_ERR mV at tt, ss_cold, ff_hot.
+     - Loop bench (CI run of b60d45d on 2 cores): worst output CM error 0.52, 0.88, 1.58 mV at tt, ss_cold, ff_hot.
      - shown
    * - DR-18
      - medium

@@ -36,73 +36,82 @@ INN ─┴─[in]─┤ INTEG1  ├──> │ INTEG2  ├──> │ INTEG3  �
 
 ## Results
 
-Every figure below comes from one run, **R** = `bash .ci/run` on a clean clone of commit 62c38d4
-(2026-12-25, 8 cores; both configurations ended `SIGNOFF PASS`). "Schematic" means the
+Every figure below comes from one run, **R** = `taskset -c 0,1 bash .ci/run` on a clean clone of
+commit b60d45d (2026-12-25, 2 cores, empty HOME; all three configurations ended `SIGNOFF PASS`). "Schematic" means the
 transistor-level schematics with estimated wire loads; in every bench of the filter the drawn
-INTEG1's extraction stands in for its schematic (Magic's extraction with each device's gate fingers
-merged, scripts/merge_fingers.py); "model" is the real-number model. The datasheet
-(docs/datasheet.md) holds the same run's tables in full.
+INTEG1's extraction stands in for its schematic and the drawn OTA's extraction for INTEG2's and
+INTEG3's OTAs (Magic's extractions with each device's gate fingers merged, scripts/merge_fingers.py);
+"model" is the real-number model. The datasheet (docs/datasheet.md) holds the same run's tables in
+full.
 
 | row | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|
-| gain at 100 kHz, error (ac) | ±0.3 dB | −0.012 dB | +0.002 dB | −0.022 dB | schematic, INTEG1 extracted | met |
-| gain at 500 kHz, error (ac) | ±0.5 dB | −0.005 dB | +0.029 dB | −0.035 dB | same | met |
-| attenuation at 2 MHz below DC (ac) | ≥ 30 dB | 34.00 dB | 33.92 dB | 34.07 dB | same | met |
-| offset after calibration (whole) | ≤ 1.5 mV | 0.037 mV | 0.182 mV | 0.042 mV | same | met |
-| offset after, fixed-seed mismatch, 8 samples at tt (whole) | ≤ 1.5 mV | 0.057, 0.100, 0.284, 0.391, 0.213, 0.070, 0.025, 0.259 mV | | | same | met |
-| offset before calibration (stretch, printed) | ≤ 40 mV | 0.71 to 10.42 mV over the samples; 0.043 mV nominal | 0.035 mV | 0.044 mV | same | met |
+| gain at 100 kHz, error (ac) | ±0.3 dB | −0.013 dB | −0.012 dB | −0.017 dB | schematic, INTEG1 and OTA extracted | met |
+| gain at 500 kHz, error (ac) | ±0.5 dB | −0.036 dB | −0.032 dB | −0.049 dB | same | met |
+| attenuation at 2 MHz below DC (ac) | ≥ 30 dB | 34.14 dB | 34.13 dB | 34.14 dB | same | met |
+| overload recovery, 2 Vpp at 550 kHz for 5 µs (ac; the project's own row) | ≤ 4.80 µs | 3.80 µs (OTA1 0.424 V a side) | 3.80 µs (0.421 V) | 3.80 µs (0.427 V) | same | met |
+| offset after calibration (whole) | ≤ 1.5 mV | 0.295 mV (code 63) | 0.212 mV | 0.282 mV | same | met |
+| offset after, fixed-seed mismatch, 8 samples at tt (whole) | ≤ 1.5 mV | 0.222, 0.039, 0.179, 0.116, 0.020, 0.101, 0.229, 0.120 mV | | | same | met |
+| offset before calibration (stretch, printed) | ≤ 40 mV | 1.62 to 11.67 mV over the samples; 0.008 mV nominal | 0.006 mV | 0.005 mV | same | met |
 | calibration time (whole) | ≤ 480 cycles | 423 | 423 | 423 | same | met |
-| supply current, both rails (whole, tt) | ≤ 2.6 mA | 0.907 mA calibrating, 0.879 mA running; logic 26.6 µA beside it (flow's power report) | | | same; logic: flow | met |
-| function: gain at 100 kHz after calibration (whole) | ±0.3 dB | −0.021 dB | −0.017 dB | −0.028 dB | same | met |
-| noise DC–1 MHz, estimate (noise, tt), flicker from 10 Hz | ≤ 300 µVrms | 188.4 µVrms (kT/C 106.8, OTA3 92.6, OTA1+2 116.8, DAC 43.4) | | | schematic | met |
-| DM phase margin, lowest of 3 OTAs, the DAC servo and the bandgap (loop) | ≥ 60° | 71.9° (servo) | 75.3° (servo) | 68.3° (servo) | schematic, INTEG1 extracted | met |
-| CM phase margin, lowest of 3 CMFB loops (loop) | ≥ 45° | 98.0° | 95.4° | 98.9° | same | met |
+| supply current, both rails (whole, tt) | ≤ 2.6 mA | 1.104 mA calibrating, 1.076 mA running | | | same | met |
+| function: gain at 100 kHz after calibration (whole) | ±0.3 dB | −0.014 dB | −0.011 dB | −0.018 dB | same | met |
+| noise DC–1 MHz, estimate (noise, tt), flicker from 10 Hz | ≤ 300 µVrms | 198.2 µVrms (kT/C 106.8, OTA3 100.2, OTA1+2 126.4, DAC 43.4) | | | schematic | met |
+| DM phase margin, lowest of 3 OTAs, the DAC servo and the bandgap (loop) | ≥ 60° | 74.1° (servo) | 78.7° (bandgap) | 65.7° (servo) | schematic, INTEG1 and OTA extracted | met |
+| CM phase margin, lowest of 3 CMFB loops (loop) | ≥ 45° | 95.6° | 95.8° | 96.4° | same | met |
+| OTA output CM from VOCM, worst of the 3 OTAs (loop; the project's own row) | ≤ 3 mV | 0.52 mV | 0.88 mV | 1.58 mV | same | met |
 | bias and bandgap start-up, 1 µs and 1 ms ramps (startup) | ≤ 10 µs | 1.81 µs | 2.80 µs | 1.49 µs | schematic | met |
-| model less transistors at 500 kHz (model) | ≤ 0.3 dB | 0.023 dB | 0.062 dB | 0.008 dB | model; transistors | met |
-| SFDR, 0.6 Vpp 100 kHz (sfdr, stretch) | ≥ 60 dB | 77.2 dB | | | model | met |
-| OTA DC gain in the model's parameters (model; the project's own row) | ≥ 60 dB | 66.5 dB | 65.8 dB | 67.2 dB | schematic | met |
+| model less transistors at 500 kHz (model) | ≤ 0.3 dB | 0.0017 dB | 0.0015 dB | 0.0001 dB | model; transistors | met |
+| SFDR, 0.6 Vpp 100 kHz (sfdr, stretch) | ≥ 60 dB | 73.3 dB | | | model | met |
+| OTA DC gain in the model's parameters (model; the project's own row) | ≥ 60 dB | 65.0 dB | 66.1 dB | 62.5 dB | schematic | met |
 | logic self-checking bench around the model (logic) | 0 failures | 0 of 16 cases | | | RTL, model | met |
 | logic reset test in Icarus (logic) | 0 unknown | 0 | | | RTL | met |
 | flow: setup, hold slack, route violations (flow; slow and fast corners, 5 % derate) | ≥ 0, ≥ 0, 0 | +29.84 ns, +0.101 ns, 0 | | | routed logic | met |
-| trim span, LSB, supply shift at OUT (trim; the project's own rows) | ≥ 40 mV, ≤ 0.77 mV, ≤ 0.3 mV | 43.9, 0.697, 0.009 | 43.5, 0.692, 0.097 | 44.3, 0.707, 0.196 | schematic | met |
-| INTEG1's transfer coefficient less 5/16 (gailad_integ1.toml) | ±1 % | −0.014 % | +0.016 % | −0.183 % | extracted | met; DRC 0, LVS match, 63,561 µm² |
+| trim span, LSB, supply shift at OUT (trim; the project's own rows) | ≥ 40 mV, ≤ 0.77 mV, ≤ 0.3 mV | 43.9, 0.696, 0.006 | 43.5, 0.691, 0.098 | 44.4, 0.707, 0.182 | schematic | met |
+| INTEG1's transfer coefficient less 5/16 (gailad_integ1.toml) | ±1 % | +0.053 % | +0.051 % | −0.071 % | extracted | met; DRC 0, LVS match, 27,850 µm² |
+| the drawn OTA's DC gain in INTEG1's feedback and load (gailad_ota.toml; the project's own row) | ≥ 60 dB | 65.03 dB | 66.12 dB | 62.56 dB | extracted | met; DRC 0, LVS match, 8,400 µm² |
 
-Other figures of run R: the whole bench's trim span is 42.9, 42.2 and 43.8 mV at tt, ss_cold and
-ff_hot, 2.3, 3.0 and 1.3 % below the trim bench's (DR-13 asks for 5 %); the CAL, CONN and SWAP
-switch gates reach VDDH and 0 at every corner. Planted faults, all caught in run R: the bandgap's
-start-up tied wrong (startup row), an OTA cascode's gate crossed (the model bench's OTA gain row),
-the second search's decision left uninverted (logic bench), and a C1 unit's top plate left open
-in the drawn INTEG1 (LVS). The DR-3 calibration sweep on the model (`make sweep`, outside CI,
-seed 2026): 1,000 of 1,000 parts within 1.5 mV, worst 0.728 mV (notes/model.md).
+Other figures of run R: the whole bench's trim span is 43.4, 42.8 and 44.3 mV at tt, ss_cold and
+ff_hot, 1.1, 1.7 and 0.2 % below the trim bench's (DR-13 asks for 5 %); the CAL, CONN and SWAP
+switch gates reach VDDH and 0 at every corner; OTA2 and OTA3 swing 0.26 and 0.17 V a side in the
+overload. Planted faults, all caught in run R: the bandgap's start-up tied wrong (startup row), an
+OTA cascode's gate crossed in the schematic and the drawn OTA alike (the model bench's OTA gain row
+and gailad_ota.toml's ota_dc_gain), the second search's decision left uninverted (logic bench), and
+one character of INTEG1's array map, a dummy drawn as a P side Vin unit (LVS). The DR-3 calibration
+sweep on the model (`make sweep`, outside CI, seed 2026): 1,000 of 1,000 parts within 1.5 mV, worst
+0.728 mV (notes/model.md).
 
-Integration settings: the whole bench runs at reltol 1e-3 (the other benches at 2e-3). Its tt
-deck from run R with reltol halved again (5e-4, outside CI, 2026-12-25) ends on the same code (64);
-offset_after -0.0375 mV against -0.0369 mV in run R, 0.0006 mV apart (0.05 mV asked: met). At 2e-3 the tt
-run had ended half an LSB away (code 63, 0.235 mV), since the null at tt lies 0.06 LSB from a code
-edge (notes/run_time.md).
+Integration settings: the trapezoidal rule at reltol 2e-3, vntol 10 uV and the KLU solver in every
+bench (signoff/gailad.toml says why); the whole bench at reltol 1e-3 with xmu 0.45, which damps the
+trapezoidal rule's alternating error on stiff nodes (plain, it stopped mismatch runs at comparator
+decisions; notes/failures.md). The offset check on reltol is not met at tt (pending
+`offset_reltol_check`): with reltol halved the tt run ends on code 64 and −0.030 mV, against 63 and
++0.295 mV at 1e-3, one half-code step apart, since the tt null lies at a decision edge; the plain
+rule at 1e-3 had given 64 and −0.033 mV (notes/run_time.md).
 
-Bench minutes of run R (one thread a run, at most 8 at once; read from the runs' own files by
-scripts/bench_minutes.py as fixed after run R, which had counted the whole bench from the start of
-CI through a linked file): whole up to 13.0 min, 137.8 core-minutes for 11 runs; ac 12.2, loop 7.6,
-model 6.5, trim 2.7, flow 1.5, startup 0.5, integ1 0.9 core-minutes; `.ci/run` 29 minutes in all.
-The same commit on 2 cores (`taskset -c 0,1 bash .ci/run` on a clean clone, 2026-12-25): both
-configurations `SIGNOFF PASS`, 87 minutes in all, inside CI's 120; whole up to 12.3 min, 128.8
-core-minutes, all benches 159.5 core-minutes. Alone on an idle machine a tt whole run took 9 min
-19 s at reltol 2e-3 (382,958 iterations); at the bench's 1e-3 it takes 447,624 iterations, 11 min 54 s
-beside three other runs. The plan's 6-minute whole bench and 150 core-minutes are not met (pending
-`whole_bench_minutes`; attempts in notes/run_time.md).
+Bench minutes of run R (one thread a run, two at once; scripts/bench_minutes.py): whole up to 12.3 min a run, 120.3 core-minutes for 11
+runs; ac 13.4, loop 6.8, model 7.3, trim 4.3, flow 2.4, startup 0.7, noise 0.3, integ1 2.1, ota_gain
+0.2 core-minutes, 157.8 in all; the planted faults 408 s;
+`.ci/run` 88 minutes in all, against the 110 asked (`signoff run` of gailad.toml 85 min 17 s). A clean-clone run of the commit before
+(1dde857, 6 cores, 2026-12-25) gave the same figures to the digit for every bench but the noise
+bench, whose decks then failed under KLU. The plan's 6-minute whole bench and 150 core-minutes are not met
+(pending `whole_bench_minutes`; attempts in notes/run_time.md).
 
 Plots (scripts/plots.py from run R; `make layout-png`):
 ![response](docs/img/response.png) ![SFDR on the model](docs/img/sfdr.png)
 ![calibration](docs/img/calibration.png) ![INTEG1's layout](docs/img/integ1_layout.png)
+![the OTA cell's layout](docs/img/ota_layout.png)
 
 ## Set-up
 
 On a fresh machine of the project's kind (Debian with the EDA tools and the IHP kit under
 $PDK_ROOT, `signoff` on PATH):
 
-    make            # the main job: builds the logic and runs the whole bench at typical
+    make            # the main job: builds the logic and runs the whole bench at typical (about 11 min)
     bash .ci/run    # installs what the project uses, runs the tests and `signoff run` (= make check)
+
+`make` builds the logic, the drawn cells and their extractions, then runs the nominal tt whole run
+alone (`--samples 0`): 10.9 minutes for that run in run R, beside one other run.
 
 ## Sign-off
 

@@ -444,3 +444,44 @@ Every code but tt's is the same and the offsets move by at most 0.047 mV. At tt 
 decision edge of the last half-code step (0.34 mV): the earlier runs there ended on 64 or 63 as
 reltol, the phase pins' source and now xmu moved OUT by microvolts; both results lie within the
 half step.
+
+The reltol check under xmu 0.45 (the tt deck of 1dde857's clean-clone run, reltol halved to 5e-4,
+outside CI, 2026-12-25): code 64 and -0.030 mV after calibration (offset before -0.0102 mV), in
+520,490 iterations, against code 63 and +0.295 mV (offset before -0.0081 mV) at the bench's 1e-3 in
+361,077. Not within the 0.05 mV asked (pending `offset_reltol_check`): xmu's damping is a
+first-order error, a few microvolts on OUT at 1e-3, and at tt that moves the last half-code
+decision. The plain rule's 64 and -0.033 mV at 1e-3 agree with the halved run within 0.003 mV.
+
+The loop bench's bandgap margin at ss_cold read 80.96 deg (CI run of b75c141), 79.72 deg (its
+operating points straight to source stepping, `signoff sim`) and 78.67 deg (CI run of 1dde857):
+at ss_cold each of its two .ac runs takes its operating point from ngspice's transient op, whose
+end state moves with the bench's options, and the double injection combines the two. The other
+loops' margins moved by under 0.05 deg between those runs, the bandgap's at ff_hot by 0.17 deg.
+
+### The CI run of b60d45d on 2 cores (run R of the README)
+
+`taskset -c 0,1 bash .ci/run` on a clean clone of b60d45d with an empty HOME and a copy of shared/
+beside it (2026-12-25; alone on its two cores, with no other run on the machine after its first 2
+minutes): all three configurations `SIGNOFF PASS`, 88 minutes in all (5,302 s), `signoff run` of
+gailad.toml 85 min 17 s, gailad_integ1.toml 1 min 29 s, gailad_ota.toml 16 s. Bench minutes as
+printed (one thread a run, two at once):
+
+| bench | runs | longest (min) | core-minutes |
+|---|---|---|---|
+| whole | 11 | 12.3 | 120.3 |
+| ac | 3 | 4.6 | 13.4 |
+| model | 3 | 2.5 | 7.3 |
+| loop | 3 | 2.9 | 6.8 |
+| trim | 3 | 1.6 | 4.3 |
+| flow | 1 | 2.4 | 2.4 |
+| integ1 | 3 | 0.7 | 2.1 |
+| startup | 3 | 0.2 | 0.7 |
+| noise | 1 | 0.3 | 0.3 |
+| ota_gain | 3 | 0.1 | 0.2 |
+| all | | | 157.8 |
+
+The planted faults of gailad.toml took 408 s. The whole bench's tt run took 10.9 min (361,077
+iterations), the `make` job's run. Against the CI run of 62c38d4 on 2 cores (87 minutes, 159.5
+core-minutes), revision 3's drawn OTA in INTEG2 and INTEG3, its bias in every bench and the overload
+tail are paid for by this section's changes. Every whole-bench figure of run R equals the 6-core
+clean-clone run of 1dde857 to the digit.
