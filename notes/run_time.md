@@ -461,8 +461,8 @@ loops' margins moved by under 0.05 deg between those runs, the bandgap's at ff_h
 ### The CI run of b60d45d on 2 cores (run R of the README)
 
 `taskset -c 0,1 bash .ci/run` on a clean clone of b60d45d with an empty HOME and a copy of shared/
-beside it (2026-12-25; alone on its two cores, with no other run on the machine after its first 2
-minutes): all three configurations `SIGNOFF PASS`, 88 minutes in all (5,302 s), `signoff run` of
+beside it (2026-12-25; alone on its two cores; on the other six, the end of a 6-core CI run and one
+whole-bench run during its first 12 minutes, and the tests for a minute later): all three configurations `SIGNOFF PASS`, 88 minutes in all (5,302 s), `signoff run` of
 gailad.toml 85 min 17 s, gailad_integ1.toml 1 min 29 s, gailad_ota.toml 16 s. Bench minutes as
 printed (one thread a run, two at once):
 
