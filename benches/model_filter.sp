@@ -14,7 +14,7 @@ vvdd vdd 0 pwl(0 0 1u {vdd})
 vvddh vddh 0 pwl(0 0 1u {vddh})
 vvss vss 0 0
 
-* PHI1 high 2..48 ns, PHI2 52..98 ns, 0.5 ns edges, 100 ohm; CLK rises at the period's start
+* PHI1 high 2..48 ns, PHI2 52..98 ns, 0.5 ns edges; CLK rises at the period's start
 * PHI1, PHI2 and CLK driven at the pins by the sources themselves (0.5 ns edges). Behind a 100 ohm
 * source and 200 fF of estimated route, PHI1 was a 20 ps node that sits at 0 V for half of each
 * period, where the Newton test asks it for vntol alone; the trapezoidal rule carried its uV kicks
