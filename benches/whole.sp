@@ -87,10 +87,9 @@ rqdd qdd 0 1e15
 * a CLK edge, beside S2's rise in the phase block ('timestep too small', cause unrecorded: mismatch
 * sample 6 at 16.0 us in the clean-clone CI of 38cbd1b; sample 3 at 41.7 us in that of b75c141);
 * sample 6's deck runs through with xmu 0.45 or 0.4 and stops with the plain rule or a larger
-* chgtol (notes/failures.md). A growing mode (the latch's regeneration) keeps growing for steps
-* up to 1.8 of its time constant, and the truncation-error control holds the steps far below that
-* through a decision; the whole CI run's codes are compared with the plain rule's in
-* notes/run_time.md.
+* chgtol (notes/failures.md). A growing mode (the latch's regeneration) still grows for steps up to
+* 1.8 of its time constant. Against the plain rule every code of the CI runs compared is the same
+* but tt's, whose null sits at a decision edge (notes/run_time.md).
 .option method=trap reltol=1e-3 xmu=0.45
 .save v(phi2) v(outp) v(outn) v(srcp) v(srcn) v(clk) v(rst_n) v(done) v(err) v(t0) v(t1) v(t2) v(t3)
 + v(t4) v(t5) v(t6) v(dith) v(cmp) v(xdut.calh) v(xdut.connh) v(xdut.swaph) v(qdd)
